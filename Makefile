@@ -1,0 +1,38 @@
+PYTHON := /usr/bin/python3
+CONFIG := signoff/rimec.toml
+CORNER ?= tt
+
+.PHONY: all setup test pytest lock signoff loop bench pending clean
+
+all: test
+
+setup:
+	tools/setup.sh
+
+# TESTS
+test: setup pytest lock signoff pending
+
+pytest:
+	$(PYTHON) -B -m pytest -q -p no:cacheprovider tests
+
+lock:
+	signoff lock
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# MAIN JOB
+# The transistor loop at one corner, with its lock transient drawn into doc/.
+loop: setup
+	RIMEC_PLOT=$(CURDIR)/doc/lock_transient.png signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# One bench at one corner while designing (make bench BENCH=vcdl CORNER=ss).
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from rimec import crossings, read_wrdata  # noqa: E402
+from rimec.netlist import count_transistors  # noqa: E402
+
+LOAD_CELL = "INVx1_ASAP7_75t_R"
+WINDOW = (0.22, 0.45)
+BANDS = range(8)
+T_LOCK = 1 / 1.2e9         # reference period of the Kd point (s)
+KD_STEP = 0.010            # half span of the Kd difference (V)
+REF_PERIOD = 1.0e-9        # reference period of the refbuf skew run (s)
+REF_EDGE = 25e-12
+FINE_STEP = "1p"
+# The starved ramps take over 100 ps, so the sweep runs at a 5 ps maximum step. The
+# lock point is run again at 1 ps and the difference is printed as step_error_ps.
+SWEEP_STEPS = ("5p", "2p", "1p")  # a point that stalls is run again at the next one
+LINE_STOP = "8n"           # a point ends once phase 8 has risen, long before this
+
+
+class BenchError(Exception):
+    pass
+
+
+# ENVIRONMENT
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    env = {name: os.environ[name] for name in names}
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    for cell in ("refbuf", "delay_cell", "replica_bias", "tap", LOAD_CELL.lower()):
+        if cell not in defined:
+            raise BenchError(f"{cell} is not in {env['SIGNOFF_NETLIST']}; list it in the bench's cells")
+    env["netlist_text"] = netlist
+    env["vcdl"] = ROOT / "core" / "vcdl.sp"
+    return env
+
+
+def preamble(env, title):
+    return [title,
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            f".include {env['vcdl']}",
+            ".options method=trap",
+            "",
+            "* SUPPLY AND BIAS",
+            "Vdd vdd 0 {vdd}",
+            "Ven en 0 {vdd}",
+            "Vctrl vctrl 0 0.335",
+            "Xbias vctrl vbn vbp vmid en vdd 0 replica_bias",
+            "Vband2 band2 0 0",
+            "Vband1 band1 0 0",
+            "Vband0 band0 0 0"]
+
+
+STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+# gmin stepping may warn of a singular matrix on its way; only a failed analysis counts
+FAILURE = re.compile(r"\berror\b|timestep too small|aborted|simulation\(s\) failed", re.I)
+MARK = "@@ point"
+
+
+def run_ngspice(env, name, deck):
+    folder = Path(env["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    return result.returncode, log.read_text(), log
+
+
+def check_run(code, text, log):
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if bad:
+        raise BenchError(f"ngspice reported '{bad[0].strip()}'; see {log}")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}; see {log}")
+
+
+def band_sources(band, vdd):
+    return [f"alter Vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in (2, 1, 0)]
+
+
+# REFBUF SKEW
+def refbuf_deck(env, vmid_guess=0.335):
+    vdd = env["vdd"]
+    points, start = [(0.0, 0.0)], 0.1e-9
+    edges = []
+    for duty in (0.5, 0.5, 0.4, 0.4, 0.6, 0.6):
+        fall = start + duty * REF_PERIOD
+        points += [(start, 0.0), (start + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+        edges.append((start, fall, duty))
+        start += REF_PERIOD
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    deck = preamble(env, "refbuf skew into the first stages of the line")
+    deck[deck.index("Vctrl vctrl 0 0.335")] = f"Vctrl vctrl 0 {vmid_guess}"
+    deck += ["",
+             "* REFERENCE",
+             f"Vref refsrc 0 pwl({pwl})",
+             "Rref refsrc ref 1k",
+             "Xrefbuf ref inp inn vdd 0 refbuf",
+             "",
+             "* FIRST STAGES WITH THEIR TAPS",
+             "Xd0 inp inn p0 n0 vbn vbp band2 band1 band0 vdd 0 delay_cell",
+             "Xd1 p0 n0 p1 n1 vbn vbp band2 band1 band0 vdd 0 delay_cell",
+             "Xd2 p1 n1 p2 n2 vbn vbp band2 band1 band0 vdd 0 delay_cell"]
+    for k in range(2):
+        deck += [f"Xtp{k}a p{k} tp{k}a vdd 0 tap", f"Xtp{k}b p{k} tp{k}b vdd 0 tap",
+                 f"Xtn{k}a n{k} tn{k}a vdd 0 tap", f"Xtn{k}b n{k} tn{k}b vdd 0 tap"]
+    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+             "op", "print v(vmid)",
+             f"tran {FINE_STEP} {start + 0.2e-9:.6g}",
+             "wrdata refbuf.txt v(inp) v(inn)",
+             ".endc", ".end"]
+    return deck, edges
+
+
+def refbuf_skew(env, edges):
+    waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / "refbuf.txt")
+    t, half = waves["time"], env["vdd"] / 2
+    inp_rise = crossings(t, waves["v(inp)"], half, "rise")
+    inp_fall = crossings(t, waves["v(inp)"], half, "fall")
+    inn_rise = crossings(t, waves["v(inn)"], half, "rise")
+    inn_fall = crossings(t, waves["v(inn)"], half, "fall")
+    skews = []
+    # the first cycle settles the buffer; every later edge counts
+    for rise, fall, _ in edges[1:]:
+        for a, b, at in ((inp_rise, inn_fall, rise), (inp_fall, inn_rise, fall)):
+            ta = a[(a > at) & (a < at + REF_PERIOD / 4)]
+            tb = b[(b > at) & (b < at + REF_PERIOD / 4)]
+            if len(ta) != 1 or len(tb) != 1:
+                raise BenchError(f"refbuf edge after {at * 1e9:.3f} ns not found once on each output")
+            skews.append(ta[0] - tb[0])
+    return skews, len(t)
+
+
+# LINE SWEEP
+def line_deck(env, title, points, tag, step):
+    vdd = env["vdd"]
+    deck = preamble(env, title)
+    deck += ["",
+             "* REFERENCE",
+             f"Vref refsrc 0 pulse(0 {{vdd}} 50p {REF_EDGE:.3g} {REF_EDGE:.3g} 5n 10n)",
+             "Rref refsrc ref 1k",
+             "Xrefbuf ref inp inn vdd 0 refbuf",
+             "",
+             "* LINE",
+             "Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd 0 vcdl",
+             "",
+             "* TAP LOADS",
+             "* Each main tap drives a combiner input, a flip-flop D pin and a PFD clock pin.",
+             "* Until those cells are placed here, two kit inverters of similar input",
+             "* capacitance stand in for them. s0 sees the same capacitor as the second taps.",
+             ]
+    for k in range(9):
+        deck += [f"Xload{k}a 0 vdd t{k} load{k}a {LOAD_CELL}", f"Xload{k}b 0 vdd t{k} load{k}b {LOAD_CELL}"]
+    deck += ["Cs0 s0 0 {6f*cap_scale}", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    phases = " ".join(f"v(xline.p{k})" for k in range(9))
+    for index, (band, vctrl) in enumerate(points):
+        deck += [f"echo {MARK} {index}"]
+        deck += band_sources(band, vdd)
+        deck += [f"alter Vctrl dc={vctrl:.6f}",
+                 "delete all",
+                 f"stop when v(xline.p8) > {0.8 * vdd:.4f}",
+                 f"tran {step} {LINE_STOP}",
+                 f"wrdata {tag}{index}.txt {phases}",
+                 "destroy all"]
+    deck += [".endc", ".end"]
+    return deck
+
+
+def phase_times(env, tag, index):
+    waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{tag}{index}.txt")
+    t, half = waves["time"], env["vdd"] / 2
+    times = []
+    for k in range(9):
+        rises = crossings(t, waves[f"v(xline.p{k})"], half, "rise")
+        if len(rises) != 1:
+            raise BenchError(f"{tag}{index}: phase {k} rose {len(rises)} times, expected once")
+        times.append(rises[0])
+    if np.any(np.diff(times) <= 0):
+        raise BenchError(f"{tag}{index}: phases out of order")
+    return np.array(times), len(t)
+
+
+def sweep(env, title, points, tag, steps=SWEEP_STEPS):
+    """Phase times of every point. A point whose transient stalls is run again alone at the next step."""
+    results, rows, retried = {}, 0, 0
+    todo = list(range(len(points)))
+    for attempt, step in enumerate(steps):
+        name = f"{tag}_{step}"
+        code, text, log = run_ngspice(env, name, line_deck(env, title, [points[i] for i in todo], name, step))
+        parts = re.split(rf"^{MARK} (\d+)\s*$", text, flags=re.M)
+        if len(parts) != 2 * len(todo) + 1:
+            check_run(code, text, log)
+            raise BenchError(f"{log}: {(len(parts) - 1) // 2} of {len(todo)} points ran")
+        check_run(code if not STALL.search(text) else 0, parts[0], log)
+        stalled = []
+        for position, index in enumerate(todo):
+            segment = parts[2 * position + 2]
+            if STALL.search(segment) and attempt < len(steps) - 1:
+                stalled.append(index)
+                continue
+            check_run(0, segment, log)
+            results[index], more = phase_times(env, name, position)
+            rows += more
+        if not stalled:
+            break
+        retried += len(stalled)
+        todo = stalled
+    return [results[i] for i in range(len(points))], rows, retried
+
+
+# INTERPOLATION
+def delay_at(levels, delays, vctrl):
+    """Quadratic through the three levels of one band (delay falls with vctrl)."""
+    return float(np.polyval(np.polyfit(levels, delays, 2), vctrl))
+
+
+def vctrl_for(levels, delays, target):
+    """Vctrl inside the window where the quadratic through a band's points gives target."""
+    coefficients = np.polyfit(levels, delays, 2)
+    coefficients[-1] -= target
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if WINDOW[0] - 1e-9 <= r <= WINDOW[1] + 1e-9]
+    return min(inside, key=lambda r: abs(r - levels[1])) if inside else None
+
+
+def main():
+    start = time.monotonic()
+    env = environment()
+    vdd = env["vdd"]
+
+    # REFBUF AND VMID
+    deck, edges = refbuf_deck(env)
+    code, text, log = run_ngspice(env, "refbuf", deck)
+    check_run(code, text, log)
+    match = re.search(r"v\(vmid\)\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError("vmid missing from the operating point")
+    vmid = float(match.group(1))
+    if not WINDOW[0] < vmid < WINDOW[1]:
+        raise BenchError(f"vmid = {vmid:.4f} V lies outside the control window")
+    skews, steps = refbuf_skew(env, edges)
+
+    # BANDS OVER THE WINDOW
+    levels = [WINDOW[0], vmid, WINDOW[1]]
+    points = [(band, v) for band in BANDS for v in levels]
+    results, more, retried = sweep(env, "line delay over bands and vctrl", points, "sweep")
+    steps += more
+    delay = {(band, v): times[8] - times[0] for (band, v), times in zip(points, results)}
+
+    fout = [4 / d for d in delay.values()]
+    overlaps = []
+    for band in BANDS:
+        if band + 1 in BANDS:
+            slow_edge = 4 / delay[(band, WINDOW[0])]
+            fast_edge = 4 / delay[(band + 1, WINDOW[1])]
+            overlaps.append(100 * (fast_edge - slow_edge) / ((fast_edge + slow_edge) / 2))
+
+    # LOCK POINT AT 1.2 GHz
+    candidates = []
+    for band in BANDS:
+        v = vctrl_for(levels, [delay[(band, x)] for x in levels], T_LOCK)
+        if v is not None:
+            candidates.append((abs(v - vmid), band, v))
+    if not candidates:
+        raise BenchError(f"no band reaches D = {T_LOCK * 1e9:.4f} ns inside the window")
+    _, band_lock, guess = min(candidates)
+    guess = min(max(guess, WINDOW[0] + KD_STEP), WINDOW[1] - KD_STEP)
+    near = [guess - KD_STEP, guess, guess + KD_STEP]
+    lock_results, more, again = sweep(env, "line delay around the 1.2 GHz lock point",
+                                      [(band_lock, v) for v in near], "lock")
+    steps += more
+    retried += again
+    near_delay = [times[8] - times[0] for times in lock_results]
+    kd = (near_delay[2] - near_delay[0]) / (2 * KD_STEP)
+    # local line through the three points for the lock voltage
+    slope, offset = np.polyfit(near, near_delay, 1)
+    vctrl_lock = (T_LOCK - offset) / slope
+    if abs(vctrl_lock - guess) > 2 * KD_STEP:
+        raise BenchError(f"lock voltage {vctrl_lock:.4f} V lies outside the points around {guess:.4f} V")
+    stages = np.diff(lock_results[1])
+    fine_results, more, _ = sweep(env, "line delay at the 1.2 GHz lock point, fine step",
+                                  [(band_lock, guess)], "fine", steps=(FINE_STEP,))
+    steps += more
+    step_error = (fine_results[0][8] - fine_results[0][0]) - near_delay[1]
+
+    # COST
+    wall = time.monotonic() - start
+    devices_line = count_transistors(env["netlist_text"] + "\n" + env["vcdl"].read_text(), "vcdl")
+    devices_deck = devices_line + sum(count_transistors(env["netlist_text"], cell)
+                                      for cell in ("refbuf", "replica_bias")) \
+        + 18 * count_transistors(env["netlist_text"], LOAD_CELL)
+
+    # FIGURES
+    print(f"fout_min_ghz = {min(fout) / 1e9:.4f}")
+    print(f"fout_max_ghz = {max(fout) / 1e9:.4f}")
+    print(f"band_overlap_pct = {min(overlaps):.3f}")
+    for band in BANDS:
+        print(f"d_vmid_b{band}_ns = {delay[(band, vmid)] * 1e9:.4f}")
+    for band in BANDS:
+        print(f"d_slow_b{band}_ns = {delay[(band, WINDOW[0])] * 1e9:.4f}")
+    for band in BANDS:
+        print(f"d_fast_b{band}_ns = {delay[(band, WINDOW[1])] * 1e9:.4f}")
+    for k, stage in enumerate(stages, start=1):
+        print(f"stage{k}_ps = {stage * 1e12:.3f}")
+    print(f"kd_ns_per_v = {kd * 1e9:.4f}")
+    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
+    print(f"band_lock = {band_lock}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"step_error_ps = {step_error * 1e12:.3f}")
+    print(f"refbuf_skew_ps = {max(abs(s) for s in skews) * 1e12:.3f}")
+    print(f"devices_line = {devices_line}")
+    print(f"devices_deck = {devices_deck}")
+    print(f"time_steps = {steps}")
+    print(f"retried_points = {retried}")
+    print(f"wall_s = {wall:.1f}")
+    print(f"step_cost_us = {wall / steps / devices_deck * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"vcdl: {error}", file=sys.stderr)
+        sys.exit(1)

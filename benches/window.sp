@@ -1,0 +1,71 @@
+vctrl_window trip points and supply current
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f
+.options method=trap rshunt=1e12
+
+Vdd vdd 0 {vdd}
+* own supply so that the cell current is measured alone
+Vdd_window vdd_window 0 {vdd}
+
+* CONTROL VOLTAGE
+* 0.1 mV/ns, slow next to the comparator delay
+Vctrl vctrl 0 pwl(0 0.15 100n 0.15 4.1u 0.55 4.2u 0.55 8.2u 0.15 8.3u 0.15)
+
+Xwindow vctrl lo hi vdd_window 0 vctrl_window
+Xload_lo 0 vdd lo load_lo INVx1_ASAP7_75t_R
+Xload_hi 0 vdd hi load_hi INVx1_ASAP7_75t_R
+
+.control
+* The step is capped because Newton stalls at the comparator edges with longer steps. The
+* 1 Tohm shunt (rshunt) gives the operating point with kit gate loads at -40 C.
+tran 0.5n 8.3u 0 50p
+let half = v(vdd)[0]/2
+let ok = 1
+
+let lo_rise_v = -1
+let hi_rise_v = -1
+let hi_fall_v = -1
+let lo_fall_v = -1
+meas tran lo_rise_v find v(vctrl) when v(lo)=$&half fall=1 td=100n
+meas tran hi_rise_v find v(vctrl) when v(hi)=$&half rise=1 td=100n
+meas tran hi_fall_v find v(vctrl) when v(hi)=$&half fall=1 td=4.1u
+meas tran lo_fall_v find v(vctrl) when v(lo)=$&half rise=1 td=4.1u
+if lo_rise_v lt 0 or hi_rise_v lt 0 or hi_fall_v lt 0 or lo_fall_v lt 0
+  let ok = 0
+end
+
+* static current with vctrl near Vmid, both flags clear
+let mid_t = -1
+meas tran mid_t when v(vctrl)=0.335 rise=1
+let supply = 1
+if mid_t gt 0
+  let mid_end = mid_t + 20e-9
+  meas tran supply avg i(Vdd_window) from=$&mid_t to=$&mid_end
+else
+  let ok = 0
+end
+let current_ua = -supply*1e6
+let peak = -1
+meas tran peak min i(Vdd_window) from=200n to=8.2u
+let peak_ua = -peak*1e6
+
+if ok gt 0
+  let lo_v = (lo_rise_v + lo_fall_v)/2
+  let hi_v = (hi_rise_v + hi_fall_v)/2
+  let lo_hyst_mv = (lo_rise_v - lo_fall_v)*1000
+  let hi_hyst_mv = (hi_rise_v - hi_fall_v)*1000
+  echo window_lo_v = $&lo_v
+  echo window_hi_v = $&hi_v
+  echo window_lo_rise_v = $&lo_rise_v
+  echo window_lo_fall_v = $&lo_fall_v
+  echo window_hi_rise_v = $&hi_rise_v
+  echo window_hi_fall_v = $&hi_fall_v
+  echo window_lo_hyst_mv = $&lo_hyst_mv
+  echo window_hi_hyst_mv = $&hi_hyst_mv
+  echo window_current_ua = $&current_ua
+  echo window_peak_current_ua = $&peak_ua
+else
+  echo window_measure_failed = 1
+end
+.endc
+
+.end

@@ -1,0 +1,234 @@
+.subckt charge_pump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd vss CF=250f
+
+* CONTROL DECODE
+Nenb_n enb en vss vss nmos_rvt l=20n nfin=1
+Nenb_p enb en vdd vdd pmos_rvt l=20n nfin=1
+Nrun_n1 run enb vss vss nmos_rvt l=20n nfin=1
+Nrun_n2 run cal vss vss nmos_rvt l=20n nfin=1
+Nrun_p1 run_x enb vdd vdd pmos_rvt l=20n nfin=2
+Nrun_p2 run cal run_x vdd pmos_rvt l=20n nfin=2
+
+* up and dn gates see the same NAND load, so the PFD outputs are balanced
+Nupb_n1 upb up upb_x vss nmos_rvt l=20n nfin=2
+Nupb_n2 upb_x run vss vss nmos_rvt l=20n nfin=2
+Nupb_p1 upb up vdd vdd pmos_rvt l=20n nfin=2
+Nupb_p2 upb run vdd vdd pmos_rvt l=20n nfin=2
+Ndnb_n1 dnb dn dnb_x vss nmos_rvt l=20n nfin=2
+Ndnb_n2 dnb_x run vss vss nmos_rvt l=20n nfin=2
+Ndnb_p1 dnb dn vdd vdd pmos_rvt l=20n nfin=2
+Ndnb_p2 dnb run vdd vdd pmos_rvt l=20n nfin=2
+Ndng_n dng dnb vss vss nmos_rvt l=20n nfin=2
+Ndng_p dng dnb vdd vdd pmos_rvt l=20n nfin=2
+
+* calibration window: cal, win and en together
+Ncalb_n1 calb cal calb_x vss nmos_rvt l=20n nfin=1
+Ncalb_n2 calb_x win calb_y vss nmos_rvt l=20n nfin=1
+Ncalb_n3 calb_y en vss vss nmos_rvt l=20n nfin=1
+Ncalb_p1 calb cal vdd vdd pmos_rvt l=20n nfin=1
+Ncalb_p2 calb win vdd vdd pmos_rvt l=20n nfin=1
+Ncalb_p3 calb en vdd vdd pmos_rvt l=20n nfin=1
+Ncalg_n calg calb vss vss nmos_rvt l=20n nfin=1
+Ncalg_p calg calb vdd vdd pmos_rvt l=20n nfin=1
+
+Npresetb_n presetb preset vss vss nmos_rvt l=20n nfin=2
+Npresetb_p presetb preset vdd vdd pmos_rvt l=20n nfin=2
+
+* BIAS REFERENCE
+* 8 leg units in the diode; the resistor sets about 6 uA
+Rbias legbias vss {66k*res_scale}
+Nref1 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref2 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref3 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref4 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref5 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref6 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref7 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+Nref8 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
+
+* TRIM LEGS
+* base of 13 units plus 1, 2, 4, 8 and 16 switched units into the vbn diode
+Nbase1 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase2 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase3 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase4 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase5 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase6 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase7 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase8 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase9 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase10 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase11 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase12 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+Nbase13 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
+
+Ntrim0_leg1 leg0 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim0_sw vbn trim0b leg0 vdd pmos_rvt l=20n nfin=1
+
+Ntrim1_leg1 leg1 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim1_leg2 leg1 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim1_sw vbn trim1b leg1 vdd pmos_rvt l=20n nfin=1
+
+Ntrim2_leg1 leg2 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim2_leg2 leg2 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim2_leg3 leg2 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim2_leg4 leg2 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim2_sw vbn trim2b leg2 vdd pmos_rvt l=20n nfin=1
+
+Ntrim3_leg1 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg2 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg3 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg4 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg5 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg6 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg7 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_leg8 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3_sw vbn trim3b leg3 vdd pmos_rvt l=20n nfin=2
+
+Ntrim4_leg1 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg2 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg3 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg4 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg5 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg6 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg7 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg8 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg9 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg10 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg11 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg12 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg13 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg14 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg15 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_leg16 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4_sw vbn trim4b leg4 vdd pmos_rvt l=20n nfin=4
+
+Ntrim0b_n trim0b trim0 vss vss nmos_rvt l=20n nfin=1
+Ntrim0b_p trim0b trim0 vdd vdd pmos_rvt l=20n nfin=1
+Ntrim1b_n trim1b trim1 vss vss nmos_rvt l=20n nfin=1
+Ntrim1b_p trim1b trim1 vdd vdd pmos_rvt l=20n nfin=1
+Ntrim2b_n trim2b trim2 vss vss nmos_rvt l=20n nfin=1
+Ntrim2b_p trim2b trim2 vdd vdd pmos_rvt l=20n nfin=1
+Ntrim3b_n trim3b trim3 vss vss nmos_rvt l=20n nfin=1
+Ntrim3b_p trim3b trim3 vdd vdd pmos_rvt l=20n nfin=1
+Ntrim4b_n trim4b trim4 vss vss nmos_rvt l=20n nfin=1
+Ntrim4b_p trim4b trim4 vdd vdd pmos_rvt l=20n nfin=1
+
+* SINK BIAS
+* the diode carries Icp/2 through half the sink's width, with a closed switch to match its drop
+Nvbn1 vbn vbn vbn_x vss nmos_rvt l=20n nfin=8
+Nvbn2 vbn_x vbn vbn_s vss nmos_rvt l=20n nfin=8
+Nvbn_sw vbn_s vdd vss vss nmos_rvt l=20n nfin=4
+Cvbn vbn vss {50f*cap_scale}
+
+* SOURCE BIAS
+* open-loop Icp/8 a unit into the vbp diode; the amplifiers trim it around that point
+Nvbpd1 vbp vbp vbpd_x vdd pmos_rvt l=20n nfin=6
+Nvbpd2 vbpd_x vbp vbpd_s vdd pmos_rvt l=20n nfin=6
+Nvbpd_sw vbpd_s vss vdd vdd pmos_rvt l=20n nfin=3
+Nvbps1 vbp vbn vbps_x vss nmos_rvt l=20n nfin=4
+Nvbps2 vbps_x vbn vbps_s vss nmos_rvt l=20n nfin=4
+Nvbps_sw vbps_s vdd vss vss nmos_rvt l=20n nfin=2
+Cvbp vbp vdd {50f*cap_scale}
+
+* REPLICA
+* a quarter of the pump, switches held on; its middle node follows vctrl
+Nrep_psw rep_ps vss vdd vdd pmos_rvt l=20n nfin=3
+Nrep_p1 rep_px vbp rep_ps vdd pmos_rvt l=20n nfin=6
+Nrep_p2 replica vbp rep_px vdd pmos_rvt l=20n nfin=6
+Nrep_n2 replica vbn rep_nx vss nmos_rvt l=20n nfin=4
+Nrep_n1 rep_nx vbn rep_ns vss nmos_rvt l=20n nfin=4
+Nrep_nsw rep_ns vdd vss vss nmos_rvt l=20n nfin=2
+* dominant pole of the matching loop
+Creplica replica vss {100f*cap_scale}
+
+* MATCHING AMPLIFIER
+* vctrl is sensed through a 5 ns low-pass, so a pump step does not kick vbp before the replica can follow
+Rsense vctrl sense {25k*res_scale}
+Csense sense vss {200f*cap_scale}
+* two complementary pairs cover 0.22 to 0.45 V; each pushes current into the vbp diode
+Nota_ntail ota_ns vbn vss vss nmos_rvt l=20n nfin=2
+Nota_na ota_nm replica ota_ns vss nmos_slvt l=20n nfin=2
+Nota_nb vbp sense ota_ns vss nmos_slvt l=20n nfin=2
+Nota_pm1 ota_nm ota_nm vdd vdd pmos_rvt l=20n nfin=2
+Nota_pm2 vbp ota_nm vdd vdd pmos_rvt l=20n nfin=2
+
+Nota_ptail ota_ps legbias vdd vdd pmos_rvt l=20n nfin=8
+Nota_pa ota_pm replica ota_ps vdd pmos_slvt l=20n nfin=2
+Nota_pb vbp sense ota_ps vdd pmos_slvt l=20n nfin=2
+Nota_nm1 ota_pm ota_pm vss vss nmos_rvt l=20n nfin=2
+Nota_nm2 vbp ota_pm vss vss nmos_rvt l=20n nfin=2
+
+* PUMP
+* switches sit on the rail side of each current source, away from vctrl
+Nup_sw up_s upb vdd vdd pmos_rvt l=20n nfin=12
+Nup_1 up_x vbp up_s vdd pmos_rvt l=20n nfin=24
+Nup_2 vctrl vbp up_x vdd pmos_rvt l=20n nfin=24
+Ndn_2 vctrl vbn dn_x vss nmos_rvt l=20n nfin=16
+Ndn_1 dn_x vbn dn_s vss nmos_rvt l=20n nfin=16
+Ndn_sw dn_s dng vss vss nmos_rvt l=20n nfin=8
+
+* CALIBRATION SINK
+* one eighth of the sink, gated by the window
+Ncal_2 vctrl vbn cal_x vss nmos_rvt l=20n nfin=2
+Ncal_1 cal_x vbn cal_s vss nmos_rvt l=20n nfin=2
+Ncal_sw cal_s calg vss vss nmos_rvt l=20n nfin=1
+
+* PRESET
+Npreset_n vctrl preset vmid vss nmos_slvt l=20n nfin=8
+Npreset_p vctrl presetb vmid vdd pmos_slvt l=20n nfin=8
+
+* LOOP FILTER
+Cf vctrl vss {CF*cap_scale}
+
+* WIRE LOADS
+Cw_enb enb vss {wire_cap}
+Cw_run run vss {wire_cap}
+Cw_run_x run_x vss {wire_cap}
+Cw_upb upb vss {wire_cap}
+Cw_upb_x upb_x vss {wire_cap}
+Cw_dnb dnb vss {wire_cap}
+Cw_dnb_x dnb_x vss {wire_cap}
+Cw_dng dng vss {wire_cap}
+Cw_calb calb vss {wire_cap}
+Cw_calb_x calb_x vss {wire_cap}
+Cw_calb_y calb_y vss {wire_cap}
+Cw_calg calg vss {wire_cap}
+Cw_presetb presetb vss {wire_cap}
+Cw_legbias legbias vss {wire_cap}
+Cw_leg0 leg0 vss {wire_cap}
+Cw_leg1 leg1 vss {wire_cap}
+Cw_leg2 leg2 vss {wire_cap}
+Cw_leg3 leg3 vss {wire_cap}
+Cw_leg4 leg4 vss {wire_cap}
+Cw_trim0b trim0b vss {wire_cap}
+Cw_trim1b trim1b vss {wire_cap}
+Cw_trim2b trim2b vss {wire_cap}
+Cw_trim3b trim3b vss {wire_cap}
+Cw_trim4b trim4b vss {wire_cap}
+Cw_vbn vbn vss {wire_cap}
+Cw_vbn_x vbn_x vss {wire_cap}
+Cw_vbn_s vbn_s vss {wire_cap}
+Cw_vbp vbp vss {wire_cap}
+Cw_vbpd_x vbpd_x vss {wire_cap}
+Cw_vbpd_s vbpd_s vss {wire_cap}
+Cw_vbps_x vbps_x vss {wire_cap}
+Cw_vbps_s vbps_s vss {wire_cap}
+Cw_rep_ps rep_ps vss {wire_cap}
+Cw_rep_px rep_px vss {wire_cap}
+Cw_replica replica vss {wire_cap}
+Cw_sense sense vss {wire_cap}
+Cw_rep_nx rep_nx vss {wire_cap}
+Cw_rep_ns rep_ns vss {wire_cap}
+Cw_ota_ns ota_ns vss {wire_cap}
+Cw_ota_nm ota_nm vss {wire_cap}
+Cw_ota_ps ota_ps vss {wire_cap}
+Cw_ota_pm ota_pm vss {wire_cap}
+Cw_up_s up_s vss {wire_cap}
+Cw_up_x up_x vss {wire_cap}
+Cw_dn_x dn_x vss {wire_cap}
+Cw_dn_s dn_s vss {wire_cap}
+Cw_cal_x cal_x vss {wire_cap}
+Cw_cal_s cal_s vss {wire_cap}
+Cw_vctrl vctrl vss {wire_cap}
+
+.ends charge_pump
