@@ -21,6 +21,7 @@ HOLD = 10
 VMID_NOMINAL = 0.335
 WINDOW = (0.25, 0.42)
 TRIM_PRESET = 16
+PRESET_BAND = {"tt": 2, "ss": 1, "ff": 2}  # first band tried; the line runs below confirm or step it
 INITIAL_ERROR = 25e-12
 ARM_AT = 1.5e-9
 STEP = "1p"
@@ -135,15 +136,14 @@ def line_points(env, folder, band, levels, dwell=3e-9):
             else:
                 if at > start + 0.3e-9 and arrival < end:
                     found.append(arrival - at)
-        if not found:
-            raise BenchError(f"no φ0 edge launched and arrived inside the dwell at Vctrl = {level} V in band {band}")
-        delays.append(found[-1])
+        # no edge through the line inside the dwell: slower than the dwell allows
+        delays.append(found[-1] if found else math.inf)
     return delays, seconds
 
 
 def lock_point(levels, delays):
     """Vctrl where D = T, and the slope dD/dVctrl there, between the two points that bracket it."""
-    pairs = list(zip(levels, delays))
+    pairs = [(level, delay) for level, delay in zip(levels, delays) if math.isfinite(delay)]
     for (v1, d1), (v2, d2) in zip(pairs, pairs[1:]):
         if (d1 - PERIOD) * (d2 - PERIOD) <= 0 and d1 != d2:
             slope = (d2 - d1) / (v2 - v1)
@@ -241,7 +241,7 @@ def main():
 
     # BAND AND VCTRL AT LOCK
     levels = [0.27, 0.335, 0.40]
-    band = int(os.environ.get("RIMEC_BAND", "2"))
+    band = PRESET_BAND.get(env["SIGNOFF_CORNER"], 2)
     for attempt in range(4):
         delays, line_seconds = line_points(env, folder, band, levels)
         vlock, kd = lock_point(levels, delays)

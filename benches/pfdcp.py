@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-PERIOD = 833.33e-12  # 1.2 GHz reference
+# 1.2 GHz reference; PFDCP_PERIOD_PS=1250 runs the 0.8 GHz end by hand
+PERIOD = float(os.environ.get("PFDCP_PERIOD_PS", "833.33")) * 1e-12
 EDGE = 25e-12
 SETTLE = 0.6e-9  # flip-flop settling after uic, before the first source edge
 VMID_DEFAULT = 0.335
 WINDOW = (0.22, 0.45)
 MID_CODE = 16
 CF_BENCH = "250f"
-EXTRA = []
 
 # the arm is released this far (in periods) after a reference edge at the PFD pin
 ARM_PHASES = [0.0, 0.25, 0.5, 0.75]
@@ -177,19 +177,43 @@ def internal_nodes(netlist, cell):
     return sorted(nets - ports - {"0"})
 
 
-def pump_currents(env, work, vmid):
+PUMP_MODES = {"idle": ("0", "0", "0", "0"), "up": ("vdd", "0", "0", "0"),
+              "dn": ("0", "vdd", "0", "0"), "cal": ("0", "0", "vdd", "vdd")}  # up, dn, cal, win
+
+
+def pump_states(env, work, vmid):
+    """Settled voltage of every internal net of one pump at Vmid in each mode."""
+    # the many-pump decks start from these states; from all-zero nets, or from a state that the
+    # inputs contradict, they can stop on a singular matrix at -40 C
+    nodes = internal_nodes(env["netlist"], "charge_pump")
+    lines = header("single charge pumps at the middle of the window", env, "gear")
+    lines.append(f"Vmid vmid 0 {vmid}")
+    probes = []
+    for mode, (up, dn, cal, win) in PUMP_MODES.items():
+        lines += [f"V{mode} {mode}_v 0 {vmid}",
+                  f"X{mode} {up} {dn} {win} {code_bits(MID_CODE)} vdd {cal} 0 vmid {mode}_v vdd 0 charge_pump CF={CF_BENCH}",
+                  f".ic v(x{mode}.sense)={vmid} v(x{mode}.replica)={vmid}"]
+        probes += [f"v(x{mode}.{node})" for node in nodes]
+    stop = 16e-9
+    lines += control("state", "1p", stop, probes, "50p", env["vdd"])
+    wave = run_deck(work, "state", "\n".join(lines) + "\n")
+    return {mode: {node: float(wave[f"v(x{mode}.{node})"][-1]) for node in nodes} for mode in PUMP_MODES}
+
+
+def pump_currents(env, work, vmid, states):
     levels = [WINDOW[0], 0.26, 0.30, vmid, 0.375, 0.41, WINDOW[1]]
     # gear, because trapezoidal steps ring on a held node at these long steps
     lines = header("charge pump currents over the control window", env, "gear")
     lines.append(f".param vmid={vmid}")
     lines.append("Vmid vmid 0 {vmid}")
-    probes, ics = [], []
+    probes = []
 
     def pump(name, vctrl, up, dn, code, en="vdd", cal="0", win="0"):
         lines.append(f"V{name} {name}_v 0 {vctrl:.4f}")
         lines.append(f"X{name} {up} {dn} {win} {code_bits(code)} {en} {cal} 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
+        mode = "cal" if cal != "0" else "up" if up != "0" else "dn"
+        lines.append(pump_start(f"x{name}", dict(states[mode], sense=vctrl, replica=vctrl)))
         probes.append(f"i(V{name})")
-        ics.extend([f"v(x{name}.sense)={vctrl:.4f}", f"v(x{name}.replica)={vctrl:.4f}"])
 
     for k, level in enumerate(levels):
         pump(f"up{k}", level, "vdd", "0", MID_CODE)
@@ -198,12 +222,7 @@ def pump_currents(env, work, vmid):
         pump(f"up_c{code}", vmid, "vdd", "0", code)
         pump(f"dn_c{code}", vmid, "0", "vdd", code)
     pump("cal", vmid, "0", "0", MID_CODE, cal="vdd", win="vdd")
-    pump("idle", vmid, "0", "0", MID_CODE)
-    # every internal net of the idle pump, to start the later decks settled
-    nodes = internal_nodes(env["netlist"], "charge_pump")
-    probes += [f"v(xidle.{node})" for node in nodes]
-    lines.append(".ic " + " ".join(ics))
-    stop = 16e-9
+    stop = 12e-9
     lines += control("pump", "1p", stop, probes, "50p", env["vdd"])
     wave = run_deck(work, "pump", "\n".join(lines) + "\n")
 
@@ -216,6 +235,8 @@ def pump_currents(env, work, vmid):
 
     up = [current(f"up{k}") for k in range(len(levels))]
     dn = [-current(f"dn{k}") for k in range(len(levels))]
+    for level, source, sink in zip(levels, up, dn):
+        print(f"window vctrl={level:.3f}V up_ua={source * 1e6:.2f} dn_ua={sink * 1e6:.2f}")
     mismatch = max(abs(u - d) / (0.5 * (u + d)) for u, d in zip(up, dn)) * 100
     mid = levels.index(vmid)
     return {
@@ -225,7 +246,7 @@ def pump_currents(env, work, vmid):
         "icp_max_ua": 0.5 * (current("up_c31") - current("dn_c31")) * 1e6,
         "pump_mismatch_pct": mismatch,
         "icp_cal_ua": -current("cal") * 1e6,
-    }, {node: float(wave[f"v(xidle.{node})"][-1]) for node in nodes}
+    }
 
 
 def pump_start(instance, bias):
@@ -236,10 +257,12 @@ def pump_leakage(env, work, vmid, bias):
     """Net current into vctrl with the pump gated off and with up and dn idle."""
     lines = header("charge pump leakage at the middle of the window", env, "gear")
     lines.append(f"Vmid vmid 0 {vmid}")
-    for name, up_dn, en in (("off", "vdd", "0"), ("idle", "0", "vdd")):
+    vdd = env["vdd"]
+    gated = dict(bias, enb=vdd, run=0.0)
+    for name, up_dn, en, start in (("off", "vdd", "0", gated), ("idle", "0", "vdd", bias)):
         lines.append(f"V{name} {name}_v 0 {vmid}")
         lines.append(f"X{name} {up_dn} {up_dn} 0 {code_bits(MID_CODE)} {en} 0 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
-        lines.append(pump_start(f"x{name}", bias))
+        lines.append(pump_start(f"x{name}", start))
     # switch nodes that float when off settle on leakage alone, which takes microseconds
     stop = 3e-6
     lines += control("leak", "1p", stop, ["i(Voff)", "i(Vidle)"], "5n", env["vdd"])
@@ -281,7 +304,7 @@ def pfd_deck(env, name, title, ref_edges, fb_edges, arm_points, stop, bias, vmid
                       f"N{net}_load4 {net}_ld vdd vdd vdd pmos_rvt l=20n nfin=2",
                       f"Cw{net}_ld {net}_ld 0 {{wire_cap}}",
                       f"Cw{net}_ldx {net}_ldx 0 {{wire_cap}}"]
-    lines += control(name, "1p", stop, vectors + EXTRA, "1p", vdd)
+    lines += control(name, "1p", stop, vectors, "1p", vdd)
     return "\n".join(lines) + "\n"
 
 
@@ -289,7 +312,7 @@ def pulses(t, up, dn, level, start, stop):
     """Widths of the first up and dn pulses that start after start, as one event."""
     up_rise, up_fall = crossings(t, up, level, True, start), crossings(t, up, level, False, start)
     dn_rise, dn_fall = crossings(t, dn, level, True, start), crossings(t, dn, level, False, start)
-    first = min([x for x in (up_rise[:1].tolist() + dn_rise[:1].tolist())] or [np.inf])
+    first = min(up_rise[:1].tolist() + dn_rise[:1].tolist() or [np.inf])
     if first > stop:
         return None
     widths = []
@@ -393,11 +416,12 @@ def arming_cases(env, work, vmid, ref_delay, arm_delay):
     fb_edges = [x for x in fb_edges if x > start / 2]
 
     # arm edges are placed at the PFD pin, relative to the ref pin
-    pin = lambda cycle: start + ref_delay + cycle * PERIOD - arm_delay
-    arm = [(0, 0)]
+    def pin(cycle):
+        return start + ref_delay + cycle * PERIOD - arm_delay
+
+    arm = [(0, 0), (start / 2, 0), (start / 2 + EDGE, 1)]
     for _, _, fall, rise, _ in cases:
         arm += [(pin(fall), 1), (pin(fall) + EDGE, 0), (pin(rise), 0), (pin(rise) + EDGE, 1)]
-    arm = [(0, 0), (start / 2, 0), (start / 2 + EDGE, 1)] + arm[1:]
     stop = ref_edges[-1]
     text = pfd_deck(env, "cases", "cases of the PFD first pulse after arming", ref_edges, fb_edges, arm, stop, None, vmid,
                     env["line"] and env["cases_through_line"])
@@ -439,7 +463,9 @@ def main():
             fail(f"the netlist has no {cell}")
     vmid = middle_voltage(env, work)
 
-    figures, bias = pump_currents(env, work, vmid)
+    states = pump_states(env, work, vmid)
+    bias = states["idle"]
+    figures = pump_currents(env, work, vmid, states)
     figures.update(pump_leakage(env, work, vmid, bias))
     offset, ref_delay, arm_delay = offset_search(env, work, vmid, bias)
     figures.update(offset)

@@ -61,7 +61,7 @@ def deck(errors_ps, header, netlist, vdd):
     lines.append("* t8 also drives a sampler data pin, so t0 gets the same pin as a dummy")
     lines.append("Xload0 0 vdd tc0 t0 load0 DFFHQNx1_ASAP7_75t_R")
     lines += ["",
-              "* PFD WITH A FOUR-INVERTER RESET DELAY",
+              "* PFD",
               "Xpfdu 0 vdd t0 vdd rstn vdd upn DFFASRHQNx1_ASAP7_75t_R",
               "Xpfdd 0 vdd t8 vdd rstn vdd dnn DFFASRHQNx1_ASAP7_75t_R",
               "Nupn up upn 0 0 nmos_rvt l=20n nfin=2",
@@ -69,19 +69,20 @@ def deck(errors_ps, header, netlist, vdd):
               "Ndnn dn dnn 0 0 nmos_rvt l=20n nfin=2",
               "Ndnp dn dnn vdd vdd pmos_rvt l=20n nfin=2",
               "* two stacks in opposite order, so up and dn load the NAND alike",
-              "Nra1 rb up rs 0 nmos_rvt l=20n nfin=1",
-              "Nra2 rs dn 0 0 nmos_rvt l=20n nfin=1",
-              "Nra3 rb dn rt 0 nmos_rvt l=20n nfin=1",
-              "Nra4 rt up 0 0 nmos_rvt l=20n nfin=1",
+              "Nra1 rb up rs 0 nmos_rvt l=20n nfin=2",
+              "Nra2 rs dn 0 0 nmos_rvt l=20n nfin=2",
+              "Nra3 rb dn rt 0 nmos_rvt l=20n nfin=2",
+              "Nra4 rt up 0 0 nmos_rvt l=20n nfin=2",
               "Nra5 rb up vdd vdd pmos_rvt l=20n nfin=2",
-              "Nra6 rb dn vdd vdd pmos_rvt l=20n nfin=2"]
-    chain = ["rb", "rc1", "rc2", "rc3", "rstn"]
-    for j in range(4):
-        lines.append(f"Nrc{j}n {chain[j + 1]} {chain[j]} 0 0 nmos_rvt l=20n nfin=1")
-        lines.append(f"Nrc{j}p {chain[j + 1]} {chain[j]} vdd vdd pmos_rvt l=20n nfin=1")
+              "Nra6 rb dn vdd vdd pmos_rvt l=20n nfin=2",
+              "* reset delay of about 30 ps at tt, from the later output to RESETN",
+              "Nrc1n rc1 rb 0 0 nmos_rvt l=20n nfin=1",
+              "Nrc1p rc1 rb vdd vdd pmos_rvt l=20n nfin=1",
+              "Nrc2n rstn rc1 0 0 nmos_rvt l=20n nfin=2",
+              "Nrc2p rstn rc1 vdd vdd pmos_rvt l=20n nfin=2"]
     lines += ["Xpumpu 0 vdd up pumpu INVx1_ASAP7_75t_R",
               "Xpumpd 0 vdd dn pumpd INVx1_ASAP7_75t_R"]
-    lines += [f"Cw{net} {net} 0 {{wire_cap}}" for net in ["upn", "dnn", "up", "dn", "rb", "rs", "rt", "rc1", "rc2", "rc3", "rstn"]]
+    lines += [f"Cw{net} {net} 0 {{wire_cap}}" for net in ["upn", "dnn", "up", "dn", "rb", "rs", "rt", "rc1", "rstn"]]
     lines += ["",
               "* SAMPLER AND LOGIC INPUTS",
               "Xdut tc0 t1 t2 t3 t4 t5 t6 t7 t8 up dn smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl vdd 0 phase_sampler"]

@@ -168,6 +168,9 @@ def line_deck(env, title, points, tag, step):
              ]
     for k in range(9):
         deck += [f"Xload{k}a 0 vdd t{k} load{k}a {LOAD_CELL}", f"Xload{k}b 0 vdd t{k} load{k}b {LOAD_CELL}"]
+    # An inverter output with next to no capacitance stalls ff transients at a 5 ps step.
+    for k in range(9):
+        deck += [f"Cload{k}a load{k}a 0 {{wire_cap}}", f"Cload{k}b load{k}b 0 {{wire_cap}}"]
     deck += ["Cs0 s0 0 {6f*cap_scale}", "", ".control", "set wr_singlescale", "set wr_vecnames"]
     phases = " ".join(f"v(xline.p{k})" for k in range(9))
     for index, (band, vctrl) in enumerate(points):

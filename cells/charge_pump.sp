@@ -8,7 +8,7 @@ Nrun_n2 run cal vss vss nmos_rvt l=20n nfin=1
 Nrun_p1 run_x enb vdd vdd pmos_rvt l=20n nfin=2
 Nrun_p2 run cal run_x vdd pmos_rvt l=20n nfin=2
 
-* up and dn gates see the same NAND load, so the PFD outputs are balanced
+* up and dn see the same NAND input, so the PFD outputs are loaded alike
 Nupb_n1 upb up upb_x vss nmos_rvt l=20n nfin=2
 Nupb_n2 upb_x run vss vss nmos_rvt l=20n nfin=2
 Nupb_p1 upb up vdd vdd pmos_rvt l=20n nfin=2
@@ -20,7 +20,7 @@ Ndnb_p2 dnb run vdd vdd pmos_rvt l=20n nfin=2
 Ndng_n dng dnb vss vss nmos_rvt l=20n nfin=2
 Ndng_p dng dnb vdd vdd pmos_rvt l=20n nfin=2
 
-* calibration window: cal, win and en together
+* calibration window, open while cal, win and en are all high
 Ncalb_n1 calb cal calb_x vss nmos_rvt l=20n nfin=1
 Ncalb_n2 calb_x win calb_y vss nmos_rvt l=20n nfin=1
 Ncalb_n3 calb_y en vss vss nmos_rvt l=20n nfin=1
@@ -30,11 +30,11 @@ Ncalb_p3 calb en vdd vdd pmos_rvt l=20n nfin=1
 Ncalg_n calg calb vss vss nmos_rvt l=20n nfin=1
 Ncalg_p calg calb vdd vdd pmos_rvt l=20n nfin=1
 
-Npresetb_n presetb preset vss vss nmos_rvt l=20n nfin=2
+Npresetb_n presetb preset vss vss nmos_rvt l=20n nfin=2 ; drives the 8-fin PMOS gate
 Npresetb_p presetb preset vdd vdd pmos_rvt l=20n nfin=2
 
 * BIAS REFERENCE
-* 8 leg units in the diode; the resistor sets about 6 uA
+* The resistor sets about 6 uA through eight leg units, 0.7 uA a unit.
 Rbias legbias vss {66k*res_scale}
 Nref1 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
 Nref2 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
@@ -46,7 +46,8 @@ Nref7 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
 Nref8 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
 
 * TRIM LEGS
-* base of 13 units plus 1, 2, 4, 8 and 16 switched units into the vbn diode
+* A base of 13 units and switched legs of 1, 2, 4, 8 and 16 units feed the vbn diode.
+* The base is 13 and not 16 because the legs lose current as vbn rises with the code.
 Nbase1 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
 Nbase2 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
 Nbase3 vbn legbias vdd vdd pmos_rvt l=20n nfin=1
@@ -82,7 +83,7 @@ Ntrim3_leg5 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
 Ntrim3_leg6 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
 Ntrim3_leg7 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
 Ntrim3_leg8 leg3 legbias vdd vdd pmos_rvt l=20n nfin=1
-Ntrim3_sw vbn trim3b leg3 vdd pmos_rvt l=20n nfin=2
+Ntrim3_sw vbn trim3b leg3 vdd pmos_rvt l=20n nfin=2 ; switches keep a few mV at their leg's current
 
 Ntrim4_leg1 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
 Ntrim4_leg2 leg4 legbias vdd vdd pmos_rvt l=20n nfin=1
@@ -114,67 +115,71 @@ Ntrim4b_n trim4b trim4 vss vss nmos_rvt l=20n nfin=1
 Ntrim4b_p trim4b trim4 vdd vdd pmos_rvt l=20n nfin=1
 
 * SINK BIAS
-* the diode carries Icp/2 through half the sink's width, with a closed switch to match its drop
+* The diode carries Icp/2 through half the sink's width. Its closed switch copies the sink
+* switch's drop, which would otherwise cost the sink a third of its current.
 Nvbn1 vbn vbn vbn_x vss nmos_rvt l=20n nfin=8
 Nvbn2 vbn_x vbn vbn_s vss nmos_rvt l=20n nfin=8
-Nvbn_sw vbn_s vdd vss vss nmos_rvt l=20n nfin=4
+Nvbn_sw vbn_s vdd vss vss nmos_rvt l=20n nfin=4 ; half the sink switch
 Cvbn vbn vss {50f*cap_scale}
 
 * SOURCE BIAS
-* open-loop Icp/8 a unit into the vbp diode; the amplifiers trim it around that point
+* An open-loop Icp/4 into a quarter-size diode sets vbp, and the amplifiers trim it around that point.
 Nvbpd1 vbp vbp vbpd_x vdd pmos_rvt l=20n nfin=6
 Nvbpd2 vbpd_x vbp vbpd_s vdd pmos_rvt l=20n nfin=6
-Nvbpd_sw vbpd_s vss vdd vdd pmos_rvt l=20n nfin=3
+Nvbpd_sw vbpd_s vss vdd vdd pmos_rvt l=20n nfin=3 ; quarter of the source switch
 Nvbps1 vbp vbn vbps_x vss nmos_rvt l=20n nfin=4
 Nvbps2 vbps_x vbn vbps_s vss nmos_rvt l=20n nfin=4
-Nvbps_sw vbps_s vdd vss vss nmos_rvt l=20n nfin=2
-Cvbp vbp vdd {50f*cap_scale}
+Nvbps_sw vbps_s vdd vss vss nmos_rvt l=20n nfin=2 ; quarter of the sink switch
+Cvbp vbp vdd {50f*cap_scale} ; to vdd, so Iup follows supply ripple less
 
 * REPLICA
-* a quarter of the pump, switches held on; its middle node follows vctrl
+* A quarter of the pump with its switches held on. The amplifiers hold its middle node at vctrl.
 Nrep_psw rep_ps vss vdd vdd pmos_rvt l=20n nfin=3
 Nrep_p1 rep_px vbp rep_ps vdd pmos_rvt l=20n nfin=6
 Nrep_p2 replica vbp rep_px vdd pmos_rvt l=20n nfin=6
 Nrep_n2 replica vbn rep_nx vss nmos_rvt l=20n nfin=4
 Nrep_n1 rep_nx vbn rep_ns vss nmos_rvt l=20n nfin=4
 Nrep_nsw rep_ns vdd vss vss nmos_rvt l=20n nfin=2
-* dominant pole of the matching loop
-Creplica replica vss {100f*cap_scale}
+Creplica replica vss {100f*cap_scale} ; dominant pole of the matching loop
 
 * MATCHING AMPLIFIER
-* vctrl is sensed through a 5 ns low-pass, so a pump step does not kick vbp before the replica can follow
+* vctrl is sensed through a 5 ns low-pass. Without it a pump step moved vbp before the replica
+* could follow and kicked the up current by 9 %.
 Rsense vctrl sense {25k*res_scale}
 Csense sense vss {200f*cap_scale}
-* two complementary pairs cover 0.22 to 0.45 V; each pushes current into the vbp diode
-Nota_ntail ota_ns vbn vss vss nmos_rvt l=20n nfin=2
-Nota_na ota_nm replica ota_ns vss nmos_slvt l=20n nfin=2
+* Two complementary pairs cover 0.22 to 0.45 V between them, and both push current into the vbp diode.
+Nota_ntail ota_ns vbn vss vss nmos_rvt l=20n nfin=2 ; tail follows Icp
+Nota_na ota_nm replica ota_ns vss nmos_slvt l=20n nfin=2 ; slvt leaves the tail headroom down to about 0.3 V in
 Nota_nb vbp sense ota_ns vss nmos_slvt l=20n nfin=2
 Nota_pm1 ota_nm ota_nm vdd vdd pmos_rvt l=20n nfin=2
 Nota_pm2 vbp ota_nm vdd vdd pmos_rvt l=20n nfin=2
 
-Nota_ptail ota_ps legbias vdd vdd pmos_rvt l=20n nfin=8
-Nota_pa ota_pm replica ota_ps vdd pmos_slvt l=20n nfin=2
+Nota_ptail ota_ps legbias vdd vdd pmos_rvt l=20n nfin=8 ; eight leg units, about 5 uA
+Nota_pa ota_pm replica ota_ps vdd pmos_slvt l=20n nfin=2 ; slvt leaves the tail headroom up to about 0.4 V in
 Nota_pb vbp sense ota_ps vdd pmos_slvt l=20n nfin=2
 Nota_nm1 ota_pm ota_pm vss vss nmos_rvt l=20n nfin=2
 Nota_nm2 vbp ota_pm vss vss nmos_rvt l=20n nfin=2
 
 * PUMP
-* switches sit on the rail side of each current source, away from vctrl
-Nup_sw up_s upb vdd vdd pmos_rvt l=20n nfin=12
+* Switches sit on the rail side of each current source, away from vctrl. Sources are two
+* stacked devices at about 1.7 uA a fin, sinks at 2.5 uA a fin, for a low knee at 0.665 V.
+Nup_sw up_s upb vdd vdd pmos_rvt l=20n nfin=12 ; about 20 mV at 40 uA
 Nup_1 up_x vbp up_s vdd pmos_rvt l=20n nfin=24
 Nup_2 vctrl vbp up_x vdd pmos_rvt l=20n nfin=24
 Ndn_2 vctrl vbn dn_x vss nmos_rvt l=20n nfin=16
 Ndn_1 dn_x vbn dn_s vss nmos_rvt l=20n nfin=16
-Ndn_sw dn_s dng vss vss nmos_rvt l=20n nfin=8
+Ndn_sw dn_s dng vss vss nmos_rvt l=20n nfin=8 ; about 15 mV at 40 uA
 
 * CALIBRATION SINK
-* one eighth of the sink, gated by the window
+* one eighth of the sink, switch included
 Ncal_2 vctrl vbn cal_x vss nmos_rvt l=20n nfin=2
 Ncal_1 cal_x vbn cal_s vss nmos_rvt l=20n nfin=2
 Ncal_sw cal_s calg vss vss nmos_rvt l=20n nfin=1
 
 * PRESET
-Npreset_n vctrl preset vmid vss nmos_slvt l=20n nfin=8
+* slvt, because rvt devices sit near threshold at Vmid. Off, both gates are driven beyond
+* their terminals, so they leak no more than rvt.
+Npreset_n vctrl preset vmid vss nmos_slvt l=20n nfin=8 ; settles 1 pF within 20 ns at ss
 Npreset_p vctrl presetb vmid vdd pmos_slvt l=20n nfin=8
 
 * LOOP FILTER

@@ -5,19 +5,20 @@ Xup_ff vss vdd ref vdd reset_n vdd up_n DFFASRHQNx1_ASAP7_75t_R
 Xdn_ff vss vdd fb vdd reset_n vdd dn_n DFFASRHQNx1_ASAP7_75t_R
 
 * ARM RE-TIMING
-* arm clears this flop at once and is taken on the falling edge of ref, so both phase flops are released together mid-cycle
-Nref_n_n ref_n ref vss vss nmos_rvt l=20n nfin=1
+* arm low clears this flop at once. A high arm is taken on the falling edge of ref, so both
+* phase flops are released together in the middle of a cycle.
+Nref_n_n ref_n ref vss vss nmos_rvt l=20n nfin=1 ; smallest load on ref
 Nref_n_p ref_n ref vdd vdd pmos_rvt l=20n nfin=1
 Xarm_ff vss vdd ref_n vdd arm vdd armed_n DFFASRHQNx1_ASAP7_75t_R
 
-* the same inverter on fb, driving a like load, keeps the two inputs balanced
+* the same inverter on fb, with a like load, keeps the two inputs balanced
 Nfb_n_n fb_n fb vss vss nmos_rvt l=20n nfin=1
 Nfb_n_p fb_n fb vdd vdd pmos_rvt l=20n nfin=1
-Nfb_load_n fb_load fb_n vss vss nmos_rvt l=20n nfin=2
+Nfb_load_n fb_load fb_n vss vss nmos_rvt l=20n nfin=2 ; about one clock pin
 Nfb_load_p fb_load fb_n vdd vdd pmos_rvt l=20n nfin=2
 
 * OUTPUTS
-Nup_n up up_n vss vss nmos_rvt l=20n nfin=2
+Nup_n up up_n vss vss nmos_rvt l=20n nfin=2 ; drives the pump NAND and a sampler pin
 Nup_p up up_n vdd vdd pmos_rvt l=20n nfin=2
 Ndn_n dn dn_n vss vss nmos_rvt l=20n nfin=2
 Ndn_p dn dn_n vdd vdd pmos_rvt l=20n nfin=2
@@ -32,7 +33,8 @@ Nboth_p3 both_y dn_n vdd vdd pmos_rvt l=20n nfin=1
 Nboth_p4 both up_n both_y vdd pmos_rvt l=20n nfin=1
 
 * RESET DELAY
-* a stacked and a plain inverter, about 30 ps from both-high to reset with the gate below
+* A stacked and a plain inverter give 31 ps from both-high to reset at tt, with the gate below.
+* The kit flop adds about 64 ps from RESETN to QN, so up and dn overlap for about 105 ps.
 Ndelay1_n1 delay1 both delay1_n vss nmos_rvt l=20n nfin=1
 Ndelay1_n2 delay1_n both vss vss nmos_rvt l=20n nfin=1
 Ndelay1_p1 delay1 both delay1_p vdd pmos_rvt l=20n nfin=1
@@ -42,7 +44,7 @@ Ndelay2_p delay2 delay1 vdd vdd pmos_rvt l=20n nfin=1
 
 * RESET
 * reset_n falls on a delayed both-high, or while the re-timed arm is low
-Nreset_n1 reset_n delay2 vss vss nmos_rvt l=20n nfin=2
+Nreset_n1 reset_n delay2 vss vss nmos_rvt l=20n nfin=2 ; two RESETN pins
 Nreset_n2 reset_n armed_n vss vss nmos_rvt l=20n nfin=1
 Nreset_p1 reset_x armed_n vdd vdd pmos_rvt l=20n nfin=2
 Nreset_p2 reset_n delay2 reset_x vdd pmos_rvt l=20n nfin=2

@@ -29,13 +29,13 @@ Ns8n smp8 pq8 vss vss nmos_rvt l=20n nfin=1
 Ns8p smp8 pq8 vdd vdd pmos_rvt l=20n nfin=1
 
 * LOCK WINDOW
-* Each PFD output is sampled on the other one's rising edge, delayed by 21 ps
-* at tt. Less the flop set-up, that leaves a window of about +-12 ps around the
+* Each PFD output is sampled on the other one's rising edge, delayed by 20 ps
+* at tt. Less the flop set-up, that leaves a window of about +-11 ps around the
 * point where up and dn rise together, whatever the PFD's reset delay. QN of a
 * sampling flop is high when the other edge came late (t8 late gives upl).
 
 * UP EDGE DELAY
-Nu1n ua up vss vss nmos_rvt l=20n nfin=1 $ sets the window with the next two
+Nu1n ua up vss vss nmos_rvt l=20n nfin=1 $ with the next stage, sets the window width
 Nu1p ua up vdd vdd pmos_rvt l=20n nfin=1
 Nu2n uk ua vss vss nmos_rvt l=20n nfin=2 $ sharp clock edge for the sampling flop
 Nu2p uk ua vdd vdd pmos_rvt l=20n nfin=2

@@ -47,8 +47,9 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        65 MHz against the 60 MHz limit.
      - Trim targets g = 1 - exp(-2π·50 MHz/fref), capped at 0.40; bandwidth from the model's phase
        transfer.
-     - Unit test of ``loop_bandwidth_hz`` (g = 0.31 at 1 GHz reads 59.7 MHz). The fref sweep through
-       the trim logic comes with the model (``model``, not built).
+     - Unit tests of the bandwidth: g = 0.31 at 1 GHz gives 59.06 MHz from -ln(1 - g)·fref/2π and
+       59.7 MHz at the exact -3 dB point of the sampled transfer, which is the figure the review
+       quoted. The fref sweep through the trim logic comes with the model (``model``, not built).
    * - R5
      - high
      - The band plan did not cover calibration: at ss and 1.2 GHz a band reaches T only near a rail,
@@ -90,8 +91,13 @@ bench or run that holds it. Where that bench belongs to later work, the row says
      - Sampling both ``up`` and ``dn`` on t0 delayed past the PFD reset cannot see a short line: with
        D = T - 80 ps both pulses have ended by the sampling edge, so ``upl`` = ``dnl`` = 0 and lock
        would assert with 80 ps of error.
-     - ``dn`` is sampled on t8 delayed by the same copy of the reset delay and then re-timed to t0.
-     - ``sampler``: both signs of error at 5, 20 and 80 ps through a real PFD pair (row
+     - The suggested fix (``dn`` sampled on a delayed t8) was tried and failed: the kit flip-flops hold
+       both PFD outputs high until about 195 ps after the edge at tt, so any fixed copy of the reset
+       delay samples inside the pulse. Each PFD output is instead sampled on the other's rising
+       edge delayed by about 20 ps, and the result is re-timed to t0. The window then follows the
+       PFD's own edges (±10 to ±17 ps over the corners). ``upl`` and ``dnl`` hold their last value
+       while the PFD is in reset, so the logic must read them only with the PFD armed.
+     - ``sampler``: errors of 0, ±5, ±20 and ±80 ps through a real PFD pair at every corner (row
        ``sampler_window``).
    * - S2
      - medium
