@@ -47,7 +47,9 @@ def table(limits, values, report, open_rows, name):
         reason = open_rows.get(f"{name}:spec:{row['name']}")
         status = verdicts.get(row["name"], "not run")
         if row.get("stretch"):
-            status = f"stretch, {status}"
+            numbers = [float(value[0]) for value in found.values()]
+            met = numbers and all(row.get("min", -1e300) <= x <= row.get("max", 1e300) for x in numbers)
+            status = "stretch, met" if met else "stretch, missed" if numbers else "stretch, not measured"
         elif reason:
             status = f"open: {reason}"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)

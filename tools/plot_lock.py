@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Draws the lock transient of a finished loop bench run, with the loop bench's own plot."""
+
+import argparse
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rimec import measure, waves  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the loop bench's run folder, holding loop.txt")
+    parser.add_argument("png", help="the picture to write")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=0.7)
+    arguments = parser.parse_args()
+
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    data = waves.read_wrdata(Path(arguments.run) / "loop.txt")
+    times, errors = measure.phase_errors(data["time"], data[f"v({bench.PHI0})"], data[f"v({bench.PHI8})"],
+                                         arguments.vdd / 2, bench.PERIOD)
+    armed = times > bench.ARM_AT
+    os.environ["SIGNOFF_CORNER"] = arguments.corner
+    bench.plot(arguments.png, data, times[armed], errors[armed], arguments.vdd)
+
+
+if __name__ == "__main__":
+    main()

@@ -182,6 +182,21 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Cause: the thirteen kit flip-flops of the sampler and PFD carry their parasitic networks, and every time point solves them although only the line matters for D.
 - Fix: the φ0 to φ8 delay is measured on refbuf, replica bias and line alone. φ0 and φ8 are starved nodes that see only tap inputs, so what the taps drive in the core does not move that delay. The run takes about a minute.
 
+### The pump's own loop settled for ten cycles after a cold start
+- Symptom: in the first closed-loop run at tt, Vctrl fell from 331 to 289 mV before the PFD was armed, the first error read 202 ps in place of 25 ps, and the loop needed 31 cycles to settle.
+- Cause: the run starts from uic, because of the kit flip-flops, and the pump's replica and matching amplifier then need more than 10 ns to settle. Until then up and down currents read 16 and 48 µA.
+- Fix: the bench takes the operating point of replica bias and pump alone (they hold no flip-flop, so it converges) and starts the closed loop from it with `.ic` on every node of those two blocks. The pump current is also taken from that operating point.
+
+### C_f of 330 fF gave a loop gain of 0.58
+- Symptom: the second run at tt locked in 6 cycles but rang (20, -3, -23, -19, -8 ps), and the decay ratio read g = 0.58 against 0.37 predicted from Icp, Kd and C_f.
+- Cause: the pump delivers about 16 % more charge per picosecond than its DC current (switch-node charge), and the slope taken between the window points understates the line's gain at the lock point.
+- Fix: C_f raised to 750 fF, giving g of 0.16 to 0.42 by the decay ratio over the corners. The trim logic will set the bandwidth; the model bench will fit g from the measured decay, not from Icp.
+
+### The closed loop started with 7 ps of error, not 25
+- Symptom: with C_f at 750 fF the first error after arming was 7.4 ps at tt and 3.4 ps at ff, against the 20 ps or more that the bench must start with. ss started at 26 ps.
+- Cause: the start voltage was set from the slope between two of three window points, which overstates the line's gain near the lock point where D flattens.
+- Fix: the start point is now run on the line alone, and a secant through the lock point corrects it until D - T lies between 20 and 40 ps. The bench prints that open-loop error as start_error_ps.
+
 ## Measurement code and behavioural loop
 
 ### wrdata repeats times around breakpoints
