@@ -118,7 +118,7 @@ def line_bias(lines, env):
 
 
 def middle_voltage(env, work):
-    """Vmid as the replica bias makes it, or the plan's value without the line."""
+    """Vmid as the replica bias makes it, or the nominal value without the line."""
     if not env["line"]:
         return VMID_DEFAULT
     lines = header("middle of the control window from the replica bias", env, "gear")

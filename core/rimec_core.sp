@@ -1,5 +1,3 @@
-* RIMEC analog core: every leaf block of the loop, wired as in the plan
-
 .subckt rimec_core ref clk_out band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + en cal preset arm rst_n smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl
 + lo hi ref_lost clk_logic clk_ref vctrl vdd vss
