@@ -151,26 +151,6 @@ def lock_point(levels, delays):
     return None, None
 
 
-def start_point(env, folder, band, vlock, kd):
-    """Vctrl that starts the loop with D - T near INITIAL_ERROR, checked on the line alone.
-
-    The three-point slope overstates the gain near the lock point, where the line
-    is flatter, so the first guess is run and corrected by a secant through the lock point.
-    """
-    vctrl, seconds = vlock - INITIAL_ERROR / abs(kd), 0.0
-    for attempt in range(4):
-        delays, spent = line_points(env, folder, band, [vctrl])
-        seconds += spent
-        error = delays[0] - PERIOD
-        if 0.8 * INITIAL_ERROR <= error <= 1.6 * INITIAL_ERROR:
-            return vctrl, error, seconds
-        if not math.isfinite(error) or error <= 0 or vctrl == vlock:
-            vctrl = vlock - 0.5 * (vlock - vctrl if vctrl != vlock else INITIAL_ERROR / abs(kd))
-            continue
-        vctrl = vlock - INITIAL_ERROR * (vlock - vctrl) / error
-    raise BenchError(f"no start point with D - T near {INITIAL_ERROR * 1e12:.0f} ps in band {band}")
-
-
 # PUMP AND BIAS OPERATING POINT
 def bias_point(env, folder, name, vctrl, up="0", dn="0"):
     """Operating point of replica bias and pump with Vctrl held: node voltages and the held current.
@@ -280,7 +260,7 @@ def main():
         raise BenchError(f"loop gain g = {gain:.3f} per cycle is outside (0, 1): the loop would not settle")
 
     # LOCK
-    vstart, start_error, start_seconds = start_point(env, folder, band, vlock, kd)
+    vstart = vlock - INITIAL_ERROR / abs(kd)
     start_nodes, _ = bias_point(env, folder, "start", vstart)
     data, loop_seconds, stop = closed_loop(env, folder, band, vstart, start_nodes)
     cycle_times, errors = measure.phase_errors(data["time"], data[f"v({PHI0})"], data[f"v({PHI8})"], vdd / 2, PERIOD)
@@ -306,7 +286,6 @@ def main():
         "loop_gain_g": gain,
         "bw_predicted_mhz": measure.loop_bandwidth_hz(gain, FREF) / 1e6,
         "loop_gain_measured": 1 - decay,
-        "start_error_ps": start_error * 1e12,
         "initial_error_ps": errors[0] * 1e12,
         "settle_cycles": -1 if settle is None else settle,
         "locked": int(state.locked),
@@ -318,7 +297,7 @@ def main():
         "devices": devices(env),
         "loop_steps": steps,
         "loop_wall_s": loop_seconds,
-        "line_wall_s": line_seconds + start_seconds,
+        "line_wall_s": line_seconds,
         "wall_s": time.monotonic() - started,
     }
     for name, value in figures.items():

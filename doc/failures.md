@@ -195,7 +195,7 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 ### The closed loop started with 7 ps of error, not 25
 - Symptom: with C_f at 750 fF the first error after arming was 7.4 ps at tt and 3.4 ps at ff, against the 20 ps or more that the bench must start with. ss started at 26 ps.
 - Cause: the start voltage was set from the slope between two of three window points, which overstates the line's gain near the lock point where D flattens.
-- Fix: the start point is now run on the line alone, and a secant through the lock point corrects it until D - T lies between 20 and 40 ps. The bench prints that open-loop error as start_error_ps.
+- Fix tried: the start point was run on the line alone and corrected by a secant through the lock point until D - T lay between 20 and 40 ps. That gave 39, 27 and 36 ps at tt, ss and ff, but at ff the operating point of replica bias and pump at the new start voltage (0.320 V) did not converge at -40 C ("timestep too small"), so the bench stopped before the loop. The change was withdrawn; the start error stays open until the bias point is made robust at -40 C.
 
 ## Measurement code and behavioural loop
 
