@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/rimec.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest lock signoff loop bench pending clean
+.PHONY: all setup test pytest lock signoff loop bench pending clean logic
 
 all: test
 
@@ -33,6 +33,13 @@ loop: setup
 # One bench at one corner while designing (make bench BENCH=vcdl CORNER=ss).
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The control logic by hand: lint, synthesis check, and the logic bench on the
+# hand-written tt parameters (sign-off runs it on block runs instead).
+logic:
+	verilator --lint-only -Wall --top-module rimec_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top rimec_ctrl; synth -top rimec_ctrl"
+	$(PYTHON) -B benches/logic.py --params tests/cases/model_params_tt.txt
 
 clean:
 	rm -rf build

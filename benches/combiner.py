@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,20 +6,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rimec.measure import worst  # noqa: E402
+from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products  # noqa: E402
+from rimec.measure import crossings  # noqa: E402
+from rimec.spicelog import RunError, environment, run  # noqa: E402
+from rimec.waves import read_wrdata  # noqa: E402
 
 PERIOD = 833.33e-12  # 1.2 GHz reference, 4.8 GHz out
 EDGE = 25e-12
 START = 100e-12
 SETTLED = 2  # reference cycles run before the measured one
+TRIM = 16  # the loop's preset pump code
+LOOP_CAPACITANCE = "750f"  # C_f as the core sets it
 
 
-def deck(header, netlist):
-    lines = ["combiner and output buffer from ideal phases",
-             "* defaults first, so that the corner's values in the header replace them",
-             ".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f",
-             f".include {header}",
-             f".include {netlist}",
+def deck(env, stop):
+    lines = ["combiner and output buffer from phases through taps",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
              f".param per={PERIOD} tedge={EDGE} tstart={START}",
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
@@ -39,75 +39,61 @@ def deck(header, netlist):
               "Xbuf out clk_out vdd 0 out_buffer",
               "Cload clk_out 0 20f",
               "",
-              f".tran 0.5p {START + (SETTLED + 1.25) * PERIOD:.4e}"]
-
-    # Each window opens an eighth of a period before the product's set edge and
-    # again an eighth after it, so every trigger and target finds its own edge.
-    first = START + SETTLED * PERIOD
-    for k in range(4):
-        before = first + k * PERIOD / 4 - PERIOD / 16
-        inside = before + PERIOD / 8
-        after = before + PERIOD / 4
-        even, odd = f"t{2 * k}", f"t{2 * k + 1}"
-        lines += [
-            f".meas tran set{k} trig v({even}) val={{vdd/2}} rise=1 td={before:.4e} "
-            f"targ v(out) val={{vdd/2}} rise=1 td={before:.4e}",
-            f".meas tran reset{k} trig v({odd}) val={{vdd/2}} rise=1 td={inside:.4e} "
-            f"targ v(out) val={{vdd/2}} fall=1 td={inside:.4e}",
-            f".meas tran bufrise{k} trig v(out) val={{vdd/2}} rise=1 td={before:.4e} "
-            f"targ v(clk_out) val={{vdd/2}} rise=1 td={before:.4e}",
-            f".meas tran buffall{k} trig v(out) val={{vdd/2}} fall=1 td={inside:.4e} "
-            f"targ v(clk_out) val={{vdd/2}} fall=1 td={inside:.4e}",
-            f".meas tran high{k + 1} trig v(clk_out) val={{vdd/2}} rise=1 td={before:.4e} "
-            f"targ v(clk_out) val={{vdd/2}} fall=1 td={inside:.4e}",
-            f".meas tran period{k + 1} trig v(clk_out) val={{vdd/2}} rise=1 td={before:.4e} "
-            f"targ v(clk_out) val={{vdd/2}} rise=1 td={after:.4e}",
-        ]
-    lines.append(".end")
+              "* CALIBRATION GATE ON WIN",
+              "* The pump runs as in lock, with the PFD idle. With cal high the NAND stacks on up and",
+              "* dn float at DC and the operating point fails at -40 C.",
+              f"Xpump 0 0 win {' '.join(f'trim{bit}' for bit in range(4, -1, -1))} en cal preset vmid vctrl"
+              f" vdd 0 charge_pump CF={LOOP_CAPACITANCE}",
+              "Xbias vctrl vbn vbp vmid vdd vdd 0 replica_bias",
+              "Ven en 0 {vdd}",
+              "Vcal cal 0 0",
+              "Vpreset preset 0 0"]
+    lines += [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if TRIM >> bit & 1 else 0}}}" for bit in range(5)]
+    saved = " ".join(f"v({net})" for net in COMBINER_NETS)
+    lines += ["* vctrl has no DC path with the pump idle",
+              ".ic v(vctrl)=0.335",
+              "",
+              f".save {saved}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=15",
+              f"tran 0.5p {stop:.6e} 0 0.5p",
+              f"wrdata combiner.txt {saved}",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
     started = time.monotonic()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    env = environment()
+    work = Path(env["SIGNOFF_DIR"])
+    first = START + SETTLED * PERIOD
 
     # SIMULATION
-    path = work / "combiner.sp"
-    path.write_text(deck(header, netlist))
-    log = work / "combiner.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"failed|aborted|^\s*error", text, re.I | re.M):
-        sys.exit(f"simulation or measure failed, see {log}")
-    values = {m.group(1).lower(): float(m.group(2))
-              for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    expected = [f"{name}{k}" for name in ("set", "reset", "bufrise", "buffall") for k in range(4)]
-    expected += [f"{name}{k}" for name in ("high", "period") for k in range(1, 5)]
-    missing = [name for name in expected if name not in values]
-    if missing:
-        sys.exit(f"measures missing from {log}: {' '.join(missing)}")
+    run(work, "combiner", deck(env, first + 1.25 * PERIOD))
+    waves = read_wrdata(work / "combiner.txt")
+    t, half = waves["time"], env["vdd"] / 2
+    rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
+    falls = {net: crossings(t, waves[f"v({net})"], half, "fall") for net in COMBINER_NETS}
 
     # FIGURES
-    highs = [values[f"high{k}"] for k in range(1, 5)]
-    duties = [100 * values[f"high{k}"] / values[f"period{k}"] for k in range(1, 5)]
-    for k, high in enumerate(highs, 1):
+    figures = combiner_figures(combiner_products(rises, falls, first, PERIOD))
+    for k, high in enumerate(figures["highs"], 1):
         print(f"high{k}_ps = {high * 1e12:.3f}")
-    print(f"duty_min_pct = {min(duties):.3f}")
-    print(f"duty_max_pct = {max(duties):.3f}")
-    # skew is the set path minus the reset path, worst of the four products
-    combiner_skew = worst(values[f"set{k}"] - values[f"reset{k}"] for k in range(4))
-    buffer_skew = worst(values[f"bufrise{k}"] - values[f"buffall{k}"] for k in range(4))
-    print(f"combiner_skew_ps = {combiner_skew * 1e12:.3f}")
-    print(f"buffer_skew_ps = {buffer_skew * 1e12:.3f}")
-    print(f"set_delay_ps = {values['set0'] * 1e12:.3f}")
-    print(f"buffer_delay_ps = {values['bufrise0'] * 1e12:.3f}")
+    print(f"duty_min_pct = {figures['duty_min_pct']:.3f}")
+    print(f"duty_max_pct = {figures['duty_max_pct']:.3f}")
+    print(f"combiner_skew_ps = {figures['combiner_skew'] * 1e12:.3f}")
+    print(f"buffer_skew_ps = {figures['buffer_skew'] * 1e12:.3f}")
+    print(f"set_delay_ps = {figures['set_delay'] * 1e12:.3f}")
+    print(f"buffer_delay_ps = {figures['buffer_delay'] * 1e12:.3f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RunError, ValueError, OSError) as error:
+        print(f"combiner: {error}", file=sys.stderr)
+        sys.exit(1)

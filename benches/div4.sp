@@ -134,6 +134,7 @@ if ok gt 0
 else
   echo div4_measure_failed = 1
 end
+rusage time
 .endc
 
 .end

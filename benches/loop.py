@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -18,14 +20,19 @@ FREF = 1.2e9
 PERIOD = 1 / FREF
 CYCLES = 40
 HOLD = 10
-VMID_NOMINAL = 0.335
 WINDOW = (0.25, 0.42)
-TRIM_PRESET = 16
+TRIM_CODES = range(32)
+TARGET_GAIN = 1 - math.exp(-2 * math.pi * 50e6 * (1 / 1.2e9))  # the trim's target at 1.2 GHz, 0.230
 PRESET_BAND = {"tt": 2, "ss": 1, "ff": 2}  # first band tried; the line runs below confirm or step it
-INITIAL_ERROR = 25e-12
+START_ERROR = (22e-12, 40e-12)  # D - T that the run must start from
+KD_SPAN = 0.010  # Kd from Vctrl 10 mV either side of the lock point
 ARM_AT = 1.5e-9
-STEP = "1p"
-PHI0, PHI8 = "xcore.xline.p0", "xcore.xline.p8"
+STEPS = ("2p", "1p")  # 2 ps moved the cycle errors of a 1 ps run by at most 0.05 ps; 1 ps reruns a stall
+LINE_STEPS = ("5p", "2p", "1p")  # the line bench's step for the band search, then the reruns of a stall
+PHASES = [f"xcore.xline.p{k}" for k in range(9)]
+PFD_INPUTS = ("xcore.t0", "xcore.t8")
+ARMED = "xcore.xpfd.armed_n"
+SPUR_PERIODS = 20
 CORE_PORTS = ("ref clk_out band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en cal preset arm rst_n "
               "smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl lo hi ref_lost clk_logic clk_ref vctrl vdd 0")
 
@@ -35,7 +42,8 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SIGNOFF_CAP_SCALE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)} (run this bench through signoff)")
@@ -64,7 +72,6 @@ def head(env, title):
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT}/core/vcdl.sp"',
         f'.include "{ROOT}/core/rimec_core.sp"',
-        ".options method=trap",
     ])
 
 
@@ -75,8 +82,9 @@ def logic_sources(band, trim, en, arm, preset="0", cal="0"):
         lines.append(f"Vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}")
     for bit in range(5):
         lines.append(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if trim >> bit & 1 else 0}}}")
-    lines += [f"Ven en 0 {en}", f"Vcal cal 0 {cal}", f"Vpreset preset 0 {preset}", f"Varm arm 0 {arm}",
-              "Vrst rst_n 0 {vdd}"]
+    lines += [f"Ven en 0 {en}", f"Vcal cal 0 {cal}", f"Vpreset preset 0 {preset}", "Vrst rst_n 0 {vdd}"]
+    # the arm comes from a logic gate, as the control logic drives it
+    lines += [f"Varm arm_src 0 {arm}", "Rarm arm_src arm_in 1k", "Xarm_drive 0 vdd arm_in arm BUFx2_ASAP7_75t_R"]
     return lines
 
 
@@ -96,49 +104,54 @@ def wrdata(name, vectors):
 
 
 # LINE GAIN
-def line_points(env, folder, band, levels, dwell=3e-9):
+def run_with_steps(folder, name, deck_for_step, steps):
+    """Runs the deck at the first step; a stall ("timestep too small") reruns it at the next."""
+    for step in steps:
+        try:
+            _, seconds = ngspice(folder, name, deck_for_step(step))
+            return step, seconds
+        except BenchError as error:
+            if step == steps[-1] or "timestep too small" not in str(error).lower():
+                raise
+            print(f"loop bench: {name} stalled at a {step} step, rerun at the next", file=sys.stderr)
+
+
+def line_points(env, folder, name, band, levels, steps, dwell=3e-9):
     """D at each Vctrl level, on the line alone with Vctrl held by the bench.
 
     φ0 to φ8 is taken at the starved nodes, which see only tap inputs, so what the
-    taps drive in the core does not change it.
+    taps drive in the core does not change it. A run that stalls at the first step
+    is rerun at the next.
     """
     times = []
     for index, level in enumerate(levels):
         start = index * dwell
-        times += [f"{start + (10e-12 if index else 0):.4e} {level}", f"{start + dwell:.4e} {level}"]
-    deck = [head(env, "rimec line gain at the lock point"), "Vdd vdd 0 {vdd}"]
-    deck += [f"Vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(3)]
-    deck += reference_source()
-    deck += ["Vrst rst_n 0 {vdd}", f"Vhold vctrl 0 pwl({' '.join(times)})",
-             "Xrefbuf ref inp inn vdd 0 refbuf",
-             "Xbias vctrl vbn vbp vmid rst_n vdd 0 replica_bias",
-             "Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd 0 vcdl"]
+        times += [f"{start + (10e-12 if index else 0):.6e} {level:.6f}", f"{start + dwell:.6e} {level:.6f}"]
     stop = dwell * len(levels)
-    deck += [f".tran {STEP} {stop:.4e}"]
-    deck += wrdata("line", [f"v(xline.p{k})" for k in range(9)]) + [".end", ""]
-    _, seconds = ngspice(folder, "line", "\n".join(deck))
-    data = waves.read_wrdata(folder / "line.txt")
+
+    def deck(step):
+        lines = [head(env, "rimec line gain at the lock point"), ".options method=trap klu", "Vdd vdd 0 {vdd}"]
+        lines += [f"Vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(3)]
+        lines += reference_source()
+        lines += ["Vrst rst_n 0 {vdd}", f"Vhold vctrl 0 pwl({' '.join(times)})",
+                  "Xrefbuf ref inp inn vdd 0 refbuf",
+                  "Xbias vctrl vbn vbp vmid rst_n vdd 0 replica_bias",
+                  "Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd 0 vcdl"]
+        lines += [".save " + " ".join(f"v(xline.p{k})" for k in range(9))]
+        lines += [f".tran {step} {stop:.4e} 0 {step}"]
+        return "\n".join(lines + wrdata(name, [f"v(xline.p{k})" for k in range(9)]) + [".end", ""])
+
+    _, seconds = run_with_steps(folder, name, deck, steps)
+    data = waves.read_wrdata(folder / f"{name}.txt")
     vdd = float(env["SIGNOFF_VDD"])
-    # Each φ8 edge is walked back stage by stage to the φ0 edge that launched it. A stage
-    # is far shorter than T, so the latest earlier edge of the phase before is its cause.
-    edges = [measure.crossings(data["time"], data[f"v(xline.p{k})"], vdd / 2, "rise") for k in range(9)]
-    delays = []
-    for index, level in enumerate(levels):
+    arrivals, delays = measure.line_delays(data["time"], [data[f"v(xline.p{k})"] for k in range(9)], vdd / 2)
+    found = []
+    for index in range(len(levels)):
         start, end = index * dwell, (index + 1) * dwell
-        found = []
-        for arrival in edges[8]:
-            at = arrival
-            for k in range(7, -1, -1):
-                earlier = edges[k][edges[k] < at]
-                if not len(earlier):
-                    break
-                at = earlier[-1]
-            else:
-                if at > start + 0.3e-9 and arrival < end:
-                    found.append(arrival - at)
-        # no edge through the line inside the dwell: slower than the dwell allows
-        delays.append(found[-1] if found else math.inf)
-    return delays, seconds
+        # the last edge launched well after the level was set, or none: slower than the dwell allows
+        inside = (arrivals - delays > start + 0.3e-9) & (arrivals < end)
+        found.append(float(delays[inside][-1]) if np.any(inside) else math.inf)
+    return found, seconds
 
 
 def lock_point(levels, delays):
@@ -152,36 +165,79 @@ def lock_point(levels, delays):
 
 
 # PUMP AND BIAS OPERATING POINT
-def bias_point(env, folder, name, vctrl, up="0", dn="0"):
+def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
     """Operating point of replica bias and pump with Vctrl held: node voltages and the held current.
 
     These blocks hold no flip-flop, so their operating point converges; the closed loop,
     which must start from uic, takes their nodes from here so that the pump's own
-    matching loop does not spend the first ten reference cycles settling.
+    matching loop does not spend the first ten reference cycles settling. At -40 C the
+    point away from lock converges only from a nearby solution, given as guess.
     """
     deck = [head(env, f"rimec bias point {name}"), "Vdd vdd 0 {vdd}"]
-    deck += [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if TRIM_PRESET >> bit & 1 else 0}}}" for bit in range(5)]
+    deck += [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if trim >> bit & 1 else 0}}}" for bit in range(5)]
     deck += [f"Vup up 0 {up}", f"Vdn dn 0 {dn}", "Vwin win 0 0", "Ven en 0 {vdd}", "Vcal cal 0 0",
              "Vpreset preset 0 0", "Vrst rst_n 0 {vdd}", f"Vhold vctrl 0 {vctrl:.5f}",
              "Xbias vctrl vbn vbp vmid rst_n vdd 0 replica_bias",
-             "Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd 0 charge_pump",
-             ".control", "op", "print all", ".endc", ".end", ""]
-    text, _ = ngspice(folder, f"bias_{name}", "\n".join(deck))
+             "Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd 0 charge_pump"]
+    if guess:
+        deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(guess.items())]
+    # At -40 C Newton fails at some Vctrl levels and not at others; skipping the direct
+    # iteration, or a slightly larger gmin, gets through where the plain op stalls.
+    for attempt, option in enumerate(("", ".options noopiter", ".options gmin=1e-10")):
+        try:
+            text, _ = ngspice(folder, f"bias_{name}", "\n".join(deck + [option, ".control", "op", "print all",
+                                                                        ".endc", ".end", ""]))
+            break
+        except BenchError as error:
+            if attempt == 2 or "timestep too small" not in str(error).lower():
+                raise
     nodes = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^(x(?:bias|pump)\.[\w.]+|vbn|vbp|vmid) = (\S+)$", text)}
     current = re.search(r"(?m)^vhold#branch = (\S+)$", text)
     if not nodes or not current:
         raise BenchError(f"the bias point {name} printed no node voltages or current")
+    if not all(math.isfinite(volts) for volts in nodes.values()) or not math.isfinite(float(current[1])):
+        raise BenchError(f"the bias point {name} has NaN or inf nodes")
     return nodes, float(current[1])
 
 
-def pump_current(env, folder, vctrl):
-    """Icp up and down at the preset code, Vctrl held."""
-    _, source = bias_point(env, folder, "up", vctrl, up="{vdd}")
-    _, sink = bias_point(env, folder, "dn", vctrl, dn="{vdd}")
-    return {"up": abs(source), "dn": abs(sink)}
+def pump_current(env, folder, vctrl, trim):
+    """Icp up and down at one trim code, Vctrl held; a sign that disagrees with the direction fails."""
+    _, source = bias_point(env, folder, f"up{trim}", vctrl, trim, up="{vdd}")
+    _, sink = bias_point(env, folder, f"dn{trim}", vctrl, trim, dn="{vdd}")
+    # what the pump pushes into vctrl flows on through the holding source: positive for up
+    if not (sink < 0 < source):
+        raise BenchError(f"pump currents have the wrong sign: up {source:.3e} A, dn {sink:.3e} A")
+    return {"up": source, "dn": -sink}
 
 
-def pump_capacitor():
+def trimmed_code(env, folder, vctrl, kd, cf):
+    """The code whose g = Icp * Kd / C_f lies closest to the trim's target, by bisection over the codes.
+
+    This stands in for the trim of the control logic, which the preset codes of this
+    bench leave out. g rises with the code.
+    """
+    gains = {}
+
+    def gain(code):
+        if code not in gains:
+            icp = pump_current(env, folder, vctrl, code)
+            gains[code] = (measure.loop_gain((icp["up"] + icp["dn"]) / 2, kd, cf), icp)
+        return gains[code][0]
+
+    low, high = TRIM_CODES[0], TRIM_CODES[-1]
+    if gain(high) <= TARGET_GAIN:
+        code = high
+    elif gain(low) >= TARGET_GAIN:
+        code = low
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if gain(middle) < TARGET_GAIN else (low, middle)
+        code = min((low, high), key=lambda each: abs(gain(each) - TARGET_GAIN))
+    return code, gains[code][0], gains[code][1]
+
+
+def pump_capacitor(cap_scale):
     """C_f as the core sets it on the pump (or the cell's default), times the corner's cap_scale."""
     core = re.sub(r"\n\+", " ", (ROOT / "core/rimec_core.sp").read_text())
     cell = re.sub(r"\n\+", " ", (ROOT / "cells/charge_pump.sp").read_text())
@@ -192,21 +248,40 @@ def pump_capacitor():
     value = found[1].lower()
     if not value.endswith("f"):
         raise BenchError(f"CF = {found[1]} is not written in femtofarads")
-    return float(value[:-1]) * 1e-15 * float(os.environ.get("SIGNOFF_CAP_SCALE", "1"))
+    return float(value[:-1]) * 1e-15 * cap_scale
 
 
 # CLOSED LOOP
-def closed_loop(env, folder, band, vctrl_start, start_nodes):
-    stop = ARM_AT + (CYCLES + 0.5) * PERIOD
-    deck = [head(env, "rimec closed loop on transistors")]
-    deck += logic_sources(band, TRIM_PRESET, en="{vdd}", arm=f"pwl(0 0 {ARM_AT:.4e} 0 {ARM_AT + 20e-12:.4e} {{vdd}})")
-    deck += reference_source() + core_instance()
-    deck += [f".ic v(vctrl)={vctrl_start:.5f}"]
-    deck += [f".ic v(xcore.{node})={volts:.6g}" for node, volts in sorted(start_nodes.items())]
-    deck += [f".tran {STEP} {stop:.4e} uic"]
-    deck += wrdata("loop", [f"v({PHI0})", f"v({PHI8})", "v(vctrl)", "v(clk_out)", "i(Vdd)"]) + [".end", ""]
-    _, seconds = ngspice(folder, "loop", "\n".join(deck))
-    return waves.read_wrdata(folder / "loop.txt"), seconds, stop
+def closed_loop(env, folder, band, trim, vctrl_start, start_nodes):
+    stop = ARM_AT + (CYCLES + 1.5) * PERIOD
+    vectors = [f"v({node})" for node in PHASES + list(PFD_INPUTS) + [ARMED]]
+    vectors += ["v(vctrl)", "v(clk_out)", "i(Vdd)"]
+
+    def deck(step):
+        lines = [head(env, "rimec closed loop on transistors"), ".options method=trap klu"]
+        lines += logic_sources(band, trim, en="{vdd}",
+                               arm=f"pwl(0 0 {ARM_AT:.4e} 0 {ARM_AT + 20e-12:.4e} {{vdd}})")
+        lines += reference_source() + core_instance()
+        # capacitors to vdd start right only if vdd starts at its value too
+        lines += [".ic v(vdd)={vdd}", f".ic v(vctrl)={vctrl_start:.5f}"]
+        lines += [f".ic v(xcore.{node})={volts:.6g}" for node, volts in sorted(start_nodes.items())]
+        lines += [".save " + " ".join(vectors)]
+        lines += [f".tran {step} {stop:.9e} 0 {step} uic"]
+        return "\n".join(lines + wrdata("loop", vectors) + [".end", ""])
+
+    step, seconds = run_with_steps(folder, "loop", deck, STEPS)
+    return waves.read_wrdata(folder / "loop.txt"), seconds, stop, step
+
+
+def cycle_errors(data, vdd):
+    """D - T of every edge through the line from the first one that the armed PFD pairs."""
+    arrivals, delays = measure.line_delays(data["time"], [data[f"v({node})"] for node in PHASES], vdd / 2)
+    armed_at = measure.crossings(data["time"], data[f"v({ARMED})"], vdd / 2, "fall")
+    armed_at = armed_at[armed_at > ARM_AT]
+    if not len(armed_at):
+        raise BenchError("the PFD never armed")
+    paired = arrivals > armed_at[0]
+    return arrivals[paired], delays[paired] - PERIOD
 
 
 def devices(env):
@@ -214,7 +289,7 @@ def devices(env):
     return netlist.count_transistors(text, "rimec_core")
 
 
-def plot(path, data, cycle_times, errors, vdd):
+def plot(path, data, arrivals, errors, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -223,12 +298,12 @@ def plot(path, data, cycle_times, errors, vdd):
     upper.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3)
     upper.set_ylabel("Vctrl (mV)")
     upper.grid(True, alpha=0.3)
-    lower.plot(cycle_times * 1e9, errors * 1e12, "o-", markersize=3)
+    lower.plot(arrivals * 1e9, errors * 1e12, "o-", markersize=3)
     lower.axhline(0, color="gray", linewidth=0.8)
-    lower.set_ylabel("φ8 - φ0 error (ps)")
+    lower.set_ylabel("D - T, φ0 to φ8 (ps)")
     lower.set_xlabel("time (ns)")
     lower.grid(True, alpha=0.3)
-    figure.suptitle(f"RIMEC lock transient, transistors, {os.environ.get('SIGNOFF_CORNER')}, fref = 1.2 GHz")
+    figure.suptitle(f"RIMEC lock transient, transistors, {corner}, fref = 1.2 GHz")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -239,12 +314,14 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    # BAND AND VCTRL AT LOCK
+    # BAND
     levels = [0.27, 0.335, 0.40]
     band = PRESET_BAND.get(env["SIGNOFF_CORNER"], 2)
+    line_seconds = 0.0
     for attempt in range(4):
-        delays, line_seconds = line_points(env, folder, band, levels)
-        vlock, kd = lock_point(levels, delays)
+        delays, seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
+        line_seconds += seconds
+        vlock, _ = lock_point(levels, delays)
         if vlock is not None:
             break
         # too slow everywhere: fewer capacitors; too fast: more
@@ -253,53 +330,112 @@ def main():
             raise BenchError(f"no band reaches T = {PERIOD * 1e12:.1f} ps inside the Vctrl window")
     else:
         raise BenchError("no band found for the lock point after 4 tries")
-    icp = pump_current(env, folder, vlock)
-    cf = pump_capacitor()
-    gain = measure.loop_gain((icp["up"] + icp["dn"]) / 2, kd, cf)
+
+    # LOCK POINT AND LOCAL GAIN, AT THE LOOP'S STEP
+    near = [vlock - KD_SPAN, vlock, vlock + KD_SPAN]
+    delays, seconds = line_points(env, folder, "gain", band, near, STEPS)
+    line_seconds += seconds
+    if not all(math.isfinite(delay) for delay in delays):
+        raise BenchError(f"no edge through the line near the lock point: {delays}")
+    kd = measure.local_slope(near, delays)
+    if not kd < 0:
+        raise BenchError(f"the line's delay does not fall as Vctrl rises near lock (Kd = {kd:.3e} s/V)")
+    vlock = vlock + (PERIOD - delays[1]) / kd
+
+    # START POINT
+    target = sum(START_ERROR) / 2
+    vstart, start_error = vlock - target / abs(kd), None
+    for attempt in range(3):
+        (delay,), seconds = line_points(env, folder, f"start{attempt}", band, [vstart], STEPS)
+        line_seconds += seconds
+        start_error = delay - PERIOD
+        if START_ERROR[0] <= start_error <= START_ERROR[1]:
+            break
+        # secant through the lock point
+        vstart = vlock + (vstart - vlock) * target / start_error
+    else:
+        raise BenchError(f"no start point with D - T in {START_ERROR} ps after 3 tries: {start_error * 1e12:.1f} ps")
+
+    # PUMP TRIM
+    cf = pump_capacitor(float(env["SIGNOFF_CAP_SCALE"]))
+    trim, gain, icp = trimmed_code(env, folder, vlock, kd, cf)
     if not 0 < gain < 1:
         raise BenchError(f"loop gain g = {gain:.3f} per cycle is outside (0, 1): the loop would not settle")
+    # The idle pump (both switches off) is the state before the first pulse. At ff and
+    # the lowest codes its switch nodes, held only by leakage at -40 C, find no operating
+    # point; the pump with both switches on, as during the up/dn overlap, stands in there.
+    try:
+        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim)
+        start_nodes, _ = bias_point(env, folder, "start", vstart, trim, guess=lock_nodes)
+        switches_on = 0
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"loop bench: idle pump has no operating point ({error}); starting with both switches on",
+              file=sys.stderr)
+        lock_nodes, _ = bias_point(env, folder, "lock_on", vlock, trim, up="{vdd}", dn="{vdd}")
+        start_nodes, _ = bias_point(env, folder, "start_on", vstart, trim, up="{vdd}", dn="{vdd}", guess=lock_nodes)
+        switches_on = 1
+    block_seconds = time.monotonic() - started
 
     # LOCK
-    vstart = vlock - INITIAL_ERROR / abs(kd)
-    start_nodes, _ = bias_point(env, folder, "start", vstart)
-    data, loop_seconds, stop = closed_loop(env, folder, band, vstart, start_nodes)
-    cycle_times, errors = measure.phase_errors(data["time"], data[f"v({PHI0})"], data[f"v({PHI8})"], vdd / 2, PERIOD)
-    armed = cycle_times > ARM_AT
-    cycle_times, errors = cycle_times[armed], errors[armed]
-    state = measure.lock_state(errors, hold=HOLD)
-    settle = measure.settling_index(errors, 1e-12)
-    last = stop - HOLD * PERIOD
-    power = measure.average_power(data["time"], data["i(Vdd)"], vdd, last, stop)
-    spur = measure.spur_dbc(data["time"], data["v(clk_out)"], FREF, 4, HOLD, stop)
-    decay = measure.decay_ratio(errors, 1e-12)
-    if os.environ.get("RIMEC_PLOT"):
-        plot(os.environ["RIMEC_PLOT"], data, cycle_times, errors, vdd)
+    data, loop_seconds, stop, loop_step = closed_loop(env, folder, band, trim, vstart, start_nodes)
+    time_axis = data["time"]
+    stop = min(stop, time_axis[-1])  # the deck writes the stop time rounded
+    arrivals, errors = cycle_errors(data, vdd)
+    if len(errors) < CYCLES:
+        raise BenchError(f"only {len(errors)} cycles after arming, {CYCLES} needed")
+    state = measure.loop_lock(errors, gain, hold=HOLD)
 
-    steps = len(data["time"])
+    # first correction: Vctrl half a period either side of the first paired edge
+    before, after = np.interp([arrivals[0] - PERIOD / 2, arrivals[0] + PERIOD / 2], time_axis, data["v(vctrl)"])
+    first_current = icp["up"] if errors[0] > 0 else icp["dn"]
+    first_ratio = measure.correction_ratio(after - before, first_current, errors[0], cf)
+
+    _, pfd_errors = measure.phase_errors(time_axis, data[f"v({PFD_INPUTS[0]})"], data[f"v({PFD_INPUTS[1]})"],
+                                         vdd / 2, PERIOD)
+    pfd_error = float(np.mean(pfd_errors[-HOLD:]))
+    settle = measure.settling_index(errors, 1e-12)
+    power = measure.average_power(time_axis, data["i(Vdd)"], vdd, stop - HOLD * PERIOD, stop)
+    spur = measure.spur_dbc(time_axis, data["v(clk_out)"], FREF, 4, SPUR_PERIODS, stop)
+    if os.environ.get("RIMEC_PLOT"):
+        plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"])
+
     figures = {
         "band_lock": band,
+        "trim_code": trim,
+        "start_switches_on": switches_on,
         "vctrl_lock_v": vlock,
+        "vctrl_start_v": vstart,
         "kd_ns_per_v": kd * 1e9,
         "icp_up_ua": icp["up"] * 1e6,
         "icp_dn_ua": icp["dn"] * 1e6,
         "cf_ff": cf * 1e15,
         "loop_gain_g": gain,
         "bw_predicted_mhz": measure.loop_bandwidth_hz(gain, FREF) / 1e6,
-        "loop_gain_measured": 1 - decay,
+        "loop_gain_measured": state.gain,
+        "start_error_line_ps": start_error * 1e12,
         "initial_error_ps": errors[0] * 1e12,
+        "first_correction_ratio": first_ratio,
         "settle_cycles": -1 if settle is None else settle,
         "locked": int(state.locked),
         "phase_error_ps": abs(state.error) * 1e12,
         "phase_error_signed_ps": state.error * 1e12,
+        "phase_error_pfd_ps": pfd_error * 1e12,
         "error_spread_ps": state.spread * 1e12,
         "power_mw": power * 1e3,
         "spur_dbc": spur,
         "devices": devices(env),
-        "loop_steps": steps,
+        "loop_steps": len(time_axis),
+        "loop_step_ps": float(loop_step[:-1]),
         "loop_wall_s": loop_seconds,
         "line_wall_s": line_seconds,
+        "block_wall_s": block_seconds,
         "wall_s": time.monotonic() - started,
     }
+    for reason in state.reasons:
+        print(f"loop bench: not locked: {reason}", file=sys.stderr)
+    print("cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in errors))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from rimec.measure import (  # noqa: E402
     decay_ratio,
-    lock_state,
+    loop_lock,
     loop_bandwidth_3db_hz,
     loop_bandwidth_hz,
     loop_gain,
@@ -63,10 +63,9 @@ def main():
     _, errors = phase_errors(waves["time"], waves["v(t0)"], waves["v(t8)"], vdd / 2, period)
     ratio = decay_ratio(errors, 0.5e-12)
     settled = settling_index(errors, 1e-12)
-    state = lock_state(errors)
-
     cf = params["icp"] * abs(params["kd"]) / params["g"]
     design_g = loop_gain(params["icp"], params["kd"], cf)
+    state = loop_lock(errors, design_g)
     measured_g = 1 - ratio
 
     figures = {

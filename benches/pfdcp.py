@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -6,14 +8,18 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-# 1.2 GHz reference; PFDCP_PERIOD_PS=1250 runs the 0.8 GHz end by hand
-PERIOD = float(os.environ.get("PFDCP_PERIOD_PS", "833.33")) * 1e-12
+from rimec import pump as measure  # noqa: E402
+from rimec.measure import crossings, worst  # noqa: E402
+from rimec.waves import read_wrdata  # noqa: E402
+
 EDGE = 25e-12
 SETTLE = 0.6e-9  # flip-flop settling after uic, before the first source edge
-VMID_DEFAULT = 0.335
-WINDOW = (0.22, 0.45)
+VMID_GUESS = 0.335
+WINDOW = (0.22, 0.45)  # the pump's range
+CONTROL_WINDOW = (0.25, 0.42)  # the window comparators' range, for mismatch times overlap
 MID_CODE = 16
 CF_BENCH = "250f"
 
@@ -23,6 +29,20 @@ DELAYS = [0.7, 1.0, 8.0 / 7.0, 1.3]  # line delay D in periods
 OFFSETS_PS = [0.0, -6.0, 6.0]  # fb against ref at D = T, for the zero-charge search
 WARM_CYCLES = 2  # extra cycles at the first offset, while the pump's switch nodes reach their periodic state
 CYCLES_PER_OFFSET = 2
+# Maximum steps, each tried in turn where a run stops on a too-small step. At tt, 2 ps moved the
+# offset by 0.005 ps and the overlap by 0.1 ps against 1 ps; the net pulses of the arming cases are
+# tens of ps wide. A 6 ps step stalled at tt, and 4 ps stalls the cases at ff within 5 ps of the start.
+OFFSET_STEPS = ["2p", "1p"]
+CASES_STEPS = ["4p", "2p"]
+
+# FINE WINDOW BUDGET
+# Hold time of DFFASRHQNx1_ASAP7_75t_R for falling data, from the kit's Liberty
+# (asap7sc7p5t_SEQ_RVT_{TT,SS,FF}_nldm_220123.lib, hold_rising fall_constraint), the larger at a
+# 5 or 10 ps clock transition and a 40 ps data transition; the sampler's DFFHQNx1 is shorter. The
+# bench fails if up or dn falls slower than that.
+HOLD_PS = {"tt": 23.55, "ss": 32.03, "ff": 18.32}
+HOLD_DATA_SLEW_PS = 40.0
+GUARD_PS = 10.0
 
 
 def fail(message):
@@ -30,44 +50,78 @@ def fail(message):
     sys.exit(1)
 
 
-def run_deck(work, name, text):
+def environment():
+    """Run only under signoff: no default supply, models or corner."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"not set: {', '.join(missing)} (run this bench through signoff)")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        fail(f"SIGNOFF_VDD is {vdd}")
+    process = os.environ["SIGNOFF_PROCESS"].lower()
+    if process not in HOLD_PS:
+        fail(f"no flip-flop hold time for process {process!r}")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "work": Path(os.environ["SIGNOFF_DIR"]).resolve(), "vdd": vdd, "process": process}
+
+
+class Stalled(Exception):
+    pass
+
+
+def run_deck(work, name, text, may_stall=False):
     path = work / f"{name}.sp"
     path.write_text(text)
     log = work / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
     report = log.read_text()
-    if result.returncode != 0 or re.search(r"aborted|timestep too small|^\s*error", report, re.I | re.M):
+    if may_stall and re.search(r"timestep too small", report, re.I):
+        raise Stalled(name)
+    if result.returncode != 0 or re.search(r"aborted|timestep too small|^\s*error|\bfailed\b", report, re.I | re.M):
         fail(f"simulation {name} failed, see {log}")
-    data = work / f"{name}.dat"
-    if not data.exists():
-        fail(f"simulation {name} wrote no waveforms, see {log}")
-    lines = data.read_text().splitlines()
-    names = lines[0].lower().split()
-    values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    if values.ndim != 2 or len(values) < 10 or not np.all(np.isfinite(values)):
+    try:
+        wave = read_wrdata(work / f"{name}.dat")
+    except ValueError as error:
+        fail(f"simulation {name}: {error}")
+    if len(wave["time"]) < 10:
         fail(f"simulation {name} gave no usable waveforms, see {log}")
-    return {key: values[:, k] for k, key in enumerate(names)}
+    return wave
 
 
 def header(title, env, method="trap"):
-    # defaults first, so the corner's values in the header win
+    # the corner's header holds vdd, res_scale, cap_scale and wire_cap; there are no defaults
     return [title,
-            ".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f",
             f".include {env['header']}",
             f".include {env['netlist']}",
             f".options method={method} klu",
             "Vdd vdd 0 {vdd}"]
 
 
+def run_stepped(work, name, deck, steps):
+    """Run a deck at the first maximum step in steps that does not stall; returns (waves, step in ps)."""
+    for k, step in enumerate(steps):
+        try:
+            return run_deck(work, name, deck(step), may_stall=k + 1 < len(steps)), float(step.rstrip("p"))
+        except Stalled:
+            (work / f"{name}.log").rename(work / f"{name}_{step}.log")
+    fail(f"simulation {name} stalled at every step")
+
+
 def control(name, step, stop, vectors, max_step, vdd):
     # vdd is given as an initial condition too, so capacitors to vdd start at their .ic voltage
     return [f".ic v(vdd)={vdd}",
+            ".save " + " ".join(vectors),
             f".tran {step} {stop:.5e} 0 {max_step} uic",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
+            "set numdgt=15",
             "run",
             f"wrdata {name}.dat " + " ".join(vectors),
             ".endc",
@@ -78,142 +132,180 @@ def code_bits(code):
     return " ".join("vdd" if (code >> k) & 1 else "0" for k in range(4, -1, -1))
 
 
-def crossings(t, v, level, rising, start=0.0):
-    above = v > level
-    index = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
-    times = t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
-    return times[times >= start]
+def bias(lines, vctrl):
+    """A replica bias that reads vctrl and gives vbn, vbp and the pump's Vmid, as in the core."""
+    lines += [f"Xbias {vctrl} vbn vbp vmid vdd vdd 0 replica_bias"]
 
 
-def charge(t, i, start, stop):
-    keep = (t >= start) & (t <= stop)
-    tk, ik = t[keep], i[keep]
-    return float(np.sum(0.5 * (ik[1:] + ik[:-1]) * np.diff(tk)))
+def cell_lines(netlist, cell):
+    """Element lines of a subcircuit in the netlist, continuation lines joined, comments dropped."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        fail(f"the netlist has no {cell}")
+    ports = [word for word in match.group(1).split() if "=" not in word]
+    body = []
+    for line in match.group(2).splitlines():
+        line = re.split(r"[$;]", line)[0].strip()
+        if line and not line.startswith("*"):
+            body.append(line.split())
+    return ports, body
 
 
 # INPUT SHAPING
 
-def shaping(env, through_line):
-    """Return a function that writes one clock path, source pin to PFD pin."""
-    if through_line:
-        def path(lines, name, source_true, source_comp):
-            lines += [f"R{name}p {source_true} {name}_inp {{1k*res_scale}}",
-                      f"R{name}n {source_comp} {name}_inn {{1k*res_scale}}",
-                      f"X{name}cell {name}_inp {name}_inn {name}_outp {name}_outn vbn vbp 0 vdd vdd vdd 0 delay_cell",
-                      f"X{name}tap {name}_outp {name} vdd 0 tap",
-                      f"X{name}twin {name}_outp {name}_twin vdd 0 tap",
-                      f"X{name}next {name}_outn {name}_next vdd 0 tap"]
-        return path
-
-    def path(lines, name, source_true, source_comp):
-        lines += [f"R{name}p {source_true} {name}_in {{1k*res_scale}}",
-                  f"X{name}tap {name}_in {name} vdd 0 tap",
-                  f"X{name}twin {name}_in {name}_twin vdd 0 tap"]
-    return path
+def clock_path(lines, name, source_true, source_comp):
+    """Source pin to PFD pin through a delay cell and its tap, as in the line."""
+    lines += [f"R{name}p {source_true} {name}_inp {{1k*res_scale}}",
+              f"R{name}n {source_comp} {name}_inn {{1k*res_scale}}",
+              f"X{name}cell {name}_inp {name}_inn {name}_outp {name}_outn vbn vbp 0 vdd vdd vdd 0 delay_cell",
+              f"X{name}tap {name}_outp {name} vdd 0 tap",
+              f"X{name}twin {name}_outp {name}_twin vdd 0 tap",
+              f"X{name}next {name}_outn {name}_next vdd 0 tap",
+              # the core loads t0 and t8 with a dummy tap besides the PFD pin
+              f"X{name}dummy {name} {name}_dummy vdd 0 tap"]
 
 
-def line_bias(lines, env):
-    lines += ["Vline vline 0 {vmid}",
-              "Xlinebias vline vbn vbp line_vmid vdd vdd 0 replica_bias"]
-
-
-def middle_voltage(env, work):
-    """Vmid as the replica bias makes it, or the nominal value without the line."""
-    if not env["line"]:
-        return VMID_DEFAULT
-    lines = header("middle of the control window from the replica bias", env, "gear")
-    lines += [f"Vline vline 0 {VMID_DEFAULT}",
-              "Xlinebias vline vbn vbp vmid vdd vdd 0 replica_bias"]
-    lines += control("vmid", "1p", 5e-9, ["v(vmid)"], "20p", env["vdd"])
-    wave = run_deck(work, "vmid", "\n".join(lines) + "\n")
-    return round(float(wave["v(vmid)"][-1]), 4)
-
-
-def clock_sources(lines, name, edges, vdd):
+def clock_sources(lines, name, edges, vdd, period):
     """Complementary PWL sources with a rising edge at each time in edges, 50 % duty."""
     high = []
     for rise in edges:
         if high and rise <= high[-1][1] + 2 * EDGE:
-            high[-1] = (high[-1][0], rise + PERIOD / 2)
+            high[-1] = (high[-1][0], rise + period / 2)
         else:
-            high.append((rise, rise + PERIOD / 2))
+            high.append((rise, rise + period / 2))
     points = [(0.0, 0.0)]
     for rise, fall in high:
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    true = " ".join(f"{t:.8e} {v:g}" for t, v in points)
-    comp = " ".join(f"{t:.8e} {vdd - v:g}" for t, v in points)
+    true = " ".join(f"{t:.9e} {v:g}" for t, v in points)
+    comp = " ".join(f"{t:.9e} {vdd - v:g}" for t, v in points)
     lines += [f"V{name}s {name}_src 0 pwl({true})",
               f"V{name}c {name}_srcn 0 pwl({comp})"]
 
 
 def arm_path(lines, points, vdd):
-    text = " ".join(f"{t:.8e} {vdd * v:g}" for t, v in points)
+    """The arm, as the logic would drive it, through two kit inverters."""
+    text = " ".join(f"{t:.9e} {vdd * v:g}" for t, v in points)
     lines += [f"Varm arm_src 0 pwl({text})",
               "Rarm arm_src arm_in {1k*res_scale}",
-              "Narm1n arm_mid arm_in 0 0 nmos_rvt l=20n nfin=1",
-              "Narm1p arm_mid arm_in vdd vdd pmos_rvt l=20n nfin=1",
-              "Narm2n arm arm_mid 0 0 nmos_rvt l=20n nfin=2",
-              "Narm2p arm arm_mid vdd vdd pmos_rvt l=20n nfin=2",
-              "Cwarm_mid arm_mid 0 {wire_cap}",
-              "Cwarm arm 0 {wire_cap}"]
+              "Xarm1 0 vdd arm_in arm_mid INVx1_ASAP7_75t_R",
+              "Xarm2 0 vdd arm_mid arm INVx1_ASAP7_75t_R"]
+
+
+def terminals(words):
+    """Terminal nets of an element line: four for a transistor, the pins of an instance, two otherwise."""
+    nets = [word.lower() for word in words[1:] if "=" not in word]
+    kind = words[0][0].lower()
+    if kind in "nm":
+        return nets[:4]
+    if kind == "x":
+        return nets[:-1]
+    return nets[:2]
+
+
+def sampler_load(lines, netlist):
+    """The phase sampler's own devices on up and dn, taken from its cell: the lock window's delay
+    stages and sampling flip-flops, whose clocks are the delayed PFD edges as in the core."""
+    _, body = cell_lines(netlist, "phase_sampler")
+    rails = {"vdd", "vss", "0"}
+    taken = [words for words in body if {"up", "dn"} & set(terminals(words))]
+    # the delay stages: every device whose gate, or capacitor whose node, a taken transistor drives
+    driven = {terminals(words)[0] for words in taken if words[0][0].lower() in "nm"} - rails
+    grown = True
+    while grown:
+        grown = False
+        for words in body:
+            if words in taken:
+                continue
+            nets, kind = terminals(words), words[0][0].lower()
+            if (kind in "nm" and nets[1] in driven) or (kind == "c" and nets[0] in driven):
+                taken.append(words)
+                if kind in "nm" and nets[0] not in rails:
+                    driven.add(nets[0])
+                grown = True
+    flops = [words for words in taken if words[0][0].lower() == "x"]
+    if len(flops) != 2 or len(driven) < 2:
+        fail("the phase sampler no longer has one window flip-flop and delay stage on each of up and dn")
+    for words in taken:
+        nets = terminals(words)
+        mapped = ["0" if net == "vss" else net if net in ("up", "dn", "vdd") else f"smp_{net}" for net in nets]
+        lines.append(" ".join([f"{words[0]}_smp"] + mapped + words[1 + len(nets):]))
+    return sorted(driven)
 
 
 # PUMP CURRENTS
 
 def internal_nodes(netlist, cell):
     """Nets inside a subcircuit of the netlist that are not its ports."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text().lower())
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S)
-    if not match:
-        fail(f"the netlist has no {cell}")
-    ports = {word for word in match.group(1).split() if "=" not in word}
+    ports, body = cell_lines(netlist, cell)
     nets = set()
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "ncr":
+    for words in body:
+        kind = words[0][0].lower()
+        if kind not in "ncr":
             continue
-        count = 4 if words[0][0] == "n" else 2
-        nets.update(words[1:1 + count])
-    return sorted(nets - ports - {"0"})
+        count = 4 if kind == "n" else 2
+        nets.update(word.lower() for word in words[1:1 + count])
+    return sorted(nets - {port.lower() for port in ports} - {"0"})
 
 
 PUMP_MODES = {"idle": ("0", "0", "0", "0"), "up": ("vdd", "0", "0", "0"),
               "dn": ("0", "vdd", "0", "0"), "cal": ("0", "0", "vdd", "vdd")}  # up, dn, cal, win
 
 
-def pump_states(env, work, vmid):
+def middle_voltage(env):
+    """Vmid as the replica bias makes it, and the bias's settled nets there."""
+    nodes = internal_nodes(env["netlist"], "replica_bias")
+    vectors = ["v(vmid)", "v(vbn)", "v(vbp)"] + [f"v(xbias.{node})" for node in nodes]
+    lines = header("middle of the control window from the replica bias", env, "gear")
+    lines.append(f"Vline vline 0 {VMID_GUESS}")
+    bias(lines, "vline")
+    lines += control("vmid", "1p", 5e-9, vectors, "20p", env["vdd"])
+    wave = run_deck(env["work"], "vmid", "\n".join(lines) + "\n")
+    vmid = float(wave["v(vmid)"][-1])
+    if not 0.2 < vmid < 0.5:
+        fail(f"Vmid from the replica bias is {vmid:.4f} V")
+    # the decks with flip-flops start the bias from these nets, as they start each pump from its own
+    state = {vector[2:-1]: float(wave[vector][-1]) for vector in vectors}
+    return round(vmid, 4), ".ic " + " ".join(f"v({net})={value:.5f}" for net, value in state.items())
+
+
+def pump_states(env, vmid):
     """Settled voltage of every internal net of one pump at Vmid in each mode."""
     # the many-pump decks start from these states; from all-zero nets, or from a state that the
     # inputs contradict, they can stop on a singular matrix at -40 C
     nodes = internal_nodes(env["netlist"], "charge_pump")
     lines = header("single charge pumps at the middle of the window", env, "gear")
-    lines.append(f"Vmid vmid 0 {vmid}")
+    lines.append(f"Vline vline 0 {vmid}")
+    bias(lines, "vline")
     probes = []
     for mode, (up, dn, cal, win) in PUMP_MODES.items():
         lines += [f"V{mode} {mode}_v 0 {vmid}",
                   f"X{mode} {up} {dn} {win} {code_bits(MID_CODE)} vdd {cal} 0 vmid {mode}_v vdd 0 charge_pump CF={CF_BENCH}",
                   f".ic v(x{mode}.sense)={vmid} v(x{mode}.replica)={vmid}"]
         probes += [f"v(x{mode}.{node})" for node in nodes]
-    stop = 16e-9
-    lines += control("state", "1p", stop, probes, "50p", env["vdd"])
-    wave = run_deck(work, "state", "\n".join(lines) + "\n")
+    lines += control("state", "1p", 16e-9, probes, "50p", env["vdd"])
+    wave = run_deck(env["work"], "state", "\n".join(lines) + "\n")
     return {mode: {node: float(wave[f"v(x{mode}.{node})"][-1]) for node in nodes} for mode in PUMP_MODES}
 
 
-def pump_currents(env, work, vmid, states):
-    levels = [WINDOW[0], 0.26, 0.30, vmid, 0.375, 0.41, WINDOW[1]]
+def pump_start(instance, state):
+    return ".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in state.items())
+
+
+def pump_currents(env, vmid, states):
+    levels = sorted({WINDOW[0], CONTROL_WINDOW[0], 0.30, vmid, 0.375, CONTROL_WINDOW[1], WINDOW[1]})
     # gear, because trapezoidal steps ring on a held node at these long steps
     lines = header("charge pump currents over the control window", env, "gear")
-    lines.append(f".param vmid={vmid}")
-    lines.append("Vmid vmid 0 {vmid}")
+    lines.append(f"Vline vline 0 {vmid}")
+    bias(lines, "vline")
     probes = []
 
-    def pump(name, vctrl, up, dn, code, en="vdd", cal="0", win="0"):
+    def pump(name, vctrl, up, dn, code, cal="0", win="0"):
         lines.append(f"V{name} {name}_v 0 {vctrl:.4f}")
-        lines.append(f"X{name} {up} {dn} {win} {code_bits(code)} {en} {cal} 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
+        lines.append(f"X{name} {up} {dn} {win} {code_bits(code)} vdd {cal} 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
         mode = "cal" if cal != "0" else "up" if up != "0" else "dn"
         lines.append(pump_start(f"x{name}", dict(states[mode], sense=vctrl, replica=vctrl)))
-        probes.append(f"i(V{name})")
+        probes.append(f"i(v{name})")
 
     for k, level in enumerate(levels):
         pump(f"up{k}", level, "vdd", "0", MID_CODE)
@@ -224,162 +316,131 @@ def pump_currents(env, work, vmid, states):
     pump("cal", vmid, "0", "0", MID_CODE, cal="vdd", win="vdd")
     stop = 12e-9
     lines += control("pump", "1p", stop, probes, "50p", env["vdd"])
-    wave = run_deck(work, "pump", "\n".join(lines) + "\n")
+    wave = run_deck(env["work"], "pump", "\n".join(lines) + "\n")
 
-    t = wave["time"]
-    late = t >= stop - 2e-9
+    def held(name):
+        # the holding source's current, positive when the pump drives current into the held node
+        try:
+            return measure.held_current(wave["time"], wave[f"i(v{name})"], stop - 2e-9)
+        except ValueError as error:
+            fail(f"pump {name}: {error}")
 
-    def current(name):
-        # current out of the pump into the held node, positive when sourcing
-        return float(np.mean(wave[f"i(v{name})"][late]))
+    def pair(up_name, dn_name):
+        try:
+            return measure.pump_currents(held(up_name), held(dn_name))
+        except ValueError as error:
+            fail(f"pump {up_name} and {dn_name}: {error}")
 
-    up = [current(f"up{k}") for k in range(len(levels))]
-    dn = [-current(f"dn{k}") for k in range(len(levels))]
+    up, dn = zip(*[pair(f"up{k}", f"dn{k}") for k in range(len(levels))])
     for level, source, sink in zip(levels, up, dn):
-        print(f"window vctrl={level:.3f}V up_ua={source * 1e6:.2f} dn_ua={sink * 1e6:.2f}")
-    mismatch = max(abs(u - d) / (0.5 * (u + d)) for u, d in zip(up, dn)) * 100
+        print(f"window vctrl={level:.3f}V up_ua={source * 1e6:.2f} dn_ua={sink * 1e6:.2f} "
+              f"mismatch_pct={measure.mismatch(source, sink) * 100:+.3f}")
+    try:
+        wide = measure.worst_mismatch(levels, up, dn, *WINDOW)
+        narrow = measure.worst_mismatch(levels, up, dn, *CONTROL_WINDOW)
+    except ValueError as error:
+        fail(str(error))
     mid = levels.index(vmid)
+    codes = {code: pair(f"up_c{code}", f"dn_c{code}") for code in (0, 31)}
+    cal = -held("cal")
+    if cal <= 0:
+        fail(f"the calibration path sinks no current ({cal:.4e} A)")
     return {
         "icp_up_ua": up[mid] * 1e6,
         "icp_dn_ua": dn[mid] * 1e6,
-        "icp_min_ua": 0.5 * (current("up_c0") - current("dn_c0")) * 1e6,
-        "icp_max_ua": 0.5 * (current("up_c31") - current("dn_c31")) * 1e6,
-        "pump_mismatch_pct": mismatch,
-        "icp_cal_ua": -current("cal") * 1e6,
+        "icp_min_ua": 0.5 * sum(codes[0]) * 1e6,
+        "icp_max_ua": 0.5 * sum(codes[31]) * 1e6,
+        "pump_mismatch_pct": abs(wide[1]) * 100,
+        "pump_mismatch_window_pct": narrow[1] * 100,
+        "pump_mismatch_window_v": narrow[0],
+        "icp_cal_ua": cal * 1e6,
     }
-
-
-def pump_start(instance, bias):
-    return ".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in bias.items())
-
-
-def pump_leakage(env, work, vmid, bias):
-    """Net current into vctrl with the pump gated off and with up and dn idle."""
-    lines = header("charge pump leakage at the middle of the window", env, "gear")
-    lines.append(f"Vmid vmid 0 {vmid}")
-    vdd = env["vdd"]
-    gated = dict(bias, enb=vdd, run=0.0)
-    for name, up_dn, en, start in (("off", "vdd", "0", gated), ("idle", "0", "vdd", bias)):
-        lines.append(f"V{name} {name}_v 0 {vmid}")
-        lines.append(f"X{name} {up_dn} {up_dn} 0 {code_bits(MID_CODE)} {en} 0 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
-        lines.append(pump_start(f"x{name}", start))
-    # switch nodes that float when off settle on leakage alone, which takes microseconds
-    stop = 3e-6
-    lines += control("leak", "1p", stop, ["i(Voff)", "i(Vidle)"], "5n", env["vdd"])
-    wave = run_deck(work, "leak", "\n".join(lines) + "\n")
-    late = wave["time"] >= stop - 0.2e-6
-    return {"pump_leak_off_pa": float(np.mean(wave["i(voff)"][late])) * 1e12,
-            "pump_leak_idle_pa": float(np.mean(wave["i(vidle)"][late])) * 1e12}
 
 
 # PFD AND PUMP AT A HELD CONTROL VOLTAGE
 
-def pfd_deck(env, name, title, ref_edges, fb_edges, arm_points, stop, bias, vmid, through_line):
+def pfd_deck(env, name, title, edges, arm_points, stop, state, vmid, period, max_step, bias_start):
+    """PFD through delay cells, with the real pump held at Vmid and the sampler's window on up and dn."""
     vdd = env["vdd"]
-    path = shaping(env, through_line)
     lines = header(title, env)
-    lines.append(f".param vmid={vmid}")
-    if through_line:
-        line_bias(lines, env)
-    clock_sources(lines, "ref", ref_edges, vdd)
-    clock_sources(lines, "fb", fb_edges, vdd)
-    path(lines, "ref", "ref_src", "ref_srcn")
-    path(lines, "fb", "fb_src", "fb_srcn")
+    lines += ["Vhold hold 0 {:.4f}".format(vmid)]
+    bias(lines, "hold")
+    lines.append(bias_start)
+    clock_sources(lines, "ref", edges["ref"], vdd, period)
+    clock_sources(lines, "fb", edges["fb"], vdd, period)
+    clock_path(lines, "ref", "ref_src", "ref_srcn")
+    clock_path(lines, "fb", "fb_src", "fb_srcn")
     arm_path(lines, arm_points, vdd)
     lines.append("Xpfd ref fb arm up dn vdd 0 pfd")
-    vectors = ["v(ref_src)", "v(ref)", "v(fb)", "v(arm_src)", "v(arm)", "v(up)", "v(dn)",
-               "v(xpfd.both)", "v(xpfd.reset_n)"]
-    if bias:
-        lines += ["Vmid vmid 0 {vmid}",
-                  "Vhold hold 0 {vmid}",
-                  f"Xpump up dn 0 {code_bits(MID_CODE)} vdd 0 0 vmid hold vdd 0 charge_pump CF={CF_BENCH}",
-                  pump_start("xpump", bias)]
-        vectors.append("i(Vhold)")
-    else:
-        lines.append("* the pump's input gates as the load of up and dn")
-        for net in ("up", "dn"):
-            lines += [f"N{net}_load1 {net}_ld {net} {net}_ldx 0 nmos_rvt l=20n nfin=2",
-                      f"N{net}_load2 {net}_ldx vdd 0 0 nmos_rvt l=20n nfin=2",
-                      f"N{net}_load3 {net}_ld {net} vdd vdd pmos_rvt l=20n nfin=2",
-                      f"N{net}_load4 {net}_ld vdd vdd vdd pmos_rvt l=20n nfin=2",
-                      f"Cw{net}_ld {net}_ld 0 {{wire_cap}}",
-                      f"Cw{net}_ldx {net}_ldx 0 {{wire_cap}}"]
-    lines += control(name, "1p", stop, vectors, "1p", vdd)
+    lines += [f"Xpump up dn 0 {code_bits(MID_CODE)} vdd 0 0 vmid hold vdd 0 charge_pump CF={CF_BENCH}",
+              pump_start("xpump", state)]
+    window = sampler_load(lines, env["netlist"])
+    if not {"uk", "dk"} <= set(window):
+        fail(f"the sampler's window stages drive {window}, not uk and dk")
+    vectors = ["v(ref)", "v(fb)", "v(arm)", "v(up)", "v(dn)", "v(smp_uk)", "v(smp_dk)",
+               "v(xpfd.both)", "v(xpfd.reset_n)", "i(vhold)"]
+    lines += control(name, "1p", stop, vectors, max_step, vdd)
     return "\n".join(lines) + "\n"
 
 
-def pulses(t, up, dn, level, start, stop):
-    """Widths of the first up and dn pulses that start after start, as one event."""
-    up_rise, up_fall = crossings(t, up, level, True, start), crossings(t, up, level, False, start)
-    dn_rise, dn_fall = crossings(t, dn, level, True, start), crossings(t, dn, level, False, start)
-    first = min(up_rise[:1].tolist() + dn_rise[:1].tolist() or [np.inf])
-    if first > stop:
-        return None
-    widths = []
-    for rise, fall in ((up_rise, up_fall), (dn_rise, dn_fall)):
-        starts = rise[(rise >= first - 1e-12) & (rise <= first + PERIOD / 2)]
-        if len(starts) == 0:
-            widths.append(0.0)
-            continue
-        ends = fall[fall > starts[0]]
-        if len(ends) == 0:
-            return None
-        widths.append(ends[0] - starts[0])
-    return first, widths[0], widths[1]
-
-
-def offset_search(env, work, vmid, bias):
+def offset_search(env, vmid, state, period, bias_start):
     vdd = env["vdd"]
     # cycle 0 arms the PFD; each offset then runs CYCLES_PER_OFFSET cycles and its last one is measured
     first = [1 + WARM_CYCLES + k * CYCLES_PER_OFFSET for k in range(len(OFFSETS_PS))]
     first[0] = 1
     measured = [1 + WARM_CYCLES + (k + 1) * CYCLES_PER_OFFSET - 1 for k in range(len(OFFSETS_PS))]
     cycles = measured[-1] + 1
-    ref_edges = [SETTLE + n * PERIOD for n in range(cycles + 1)]
+    ref_edges = [SETTLE + n * period for n in range(cycles + 1)]
     fb_edges = []
     for n, rise in enumerate(ref_edges):
         segment = max([k for k in range(len(OFFSETS_PS)) if n >= first[k]] or [0])
         fb_edges.append(rise + OFFSETS_PS[segment] * 1e-12)
     arm = [(0, 0), (SETTLE / 2, 0), (SETTLE / 2 + EDGE, 1)]
     stop = ref_edges[-1]
-    text = pfd_deck(env, "offset", "offset of the PFD and pump at a held control voltage", ref_edges, fb_edges, arm,
-                    stop, bias, vmid, env["line"])
-    wave = run_deck(work, "offset", text)
+    wave, step = run_stepped(env["work"], "offset", lambda step: pfd_deck(
+        env, "offset", "offset and overlap of the PFD and pump at a held control voltage",
+        {"ref": ref_edges, "fb": fb_edges}, arm, stop, state, vmid, period, step, bias_start), OFFSET_STEPS)
     t = wave["time"]
     level = vdd / 2
 
     # path delays, used to place the arm edges of the cases
-    ref_pin = crossings(t, wave["v(ref)"], level, True, SETTLE)
+    ref_pin = crossings(t, wave["v(ref)"], level, "rise")
+    ref_pin = ref_pin[ref_pin >= SETTLE]
     if len(ref_pin) < cycles:
         fail("the reference did not reach the PFD")
     ref_delay = ref_pin[0] - ref_edges[0]
-    arm_pin = crossings(t, wave["v(arm)"], level, True)
+    arm_pin = crossings(t, wave["v(arm)"], level, "rise")
     if len(arm_pin) == 0:
         fail("the arm did not reach the PFD")
     arm_delay = arm_pin[0] - arm[1][0]
 
-    current = wave["i(vhold)"]
-    charges = [charge(t, current, ref_pin[n] - 0.3 * PERIOD, ref_pin[n] + 0.7 * PERIOD) for n in measured]
-    slope, intercept = np.polyfit(OFFSETS_PS, charges, 1)
-    if slope <= 0:
-        fail("net charge does not grow with the fb delay")
-    zero_ps = -intercept / slope
+    try:
+        charges = [measure.charge(t, wave["i(vhold)"], ref_pin[n] - 0.3 * period, ref_pin[n] + 0.7 * period)
+                   for n in measured]
+        zero, slope = measure.zero_charge_offset([x * 1e-12 for x in OFFSETS_PS], charges)
 
-    # overlap at zero input error
-    n = measured[OFFSETS_PS.index(0.0)]
-    event = pulses(t, wave["v(up)"], wave["v(dn)"], level, ref_pin[n] - 0.2 * PERIOD, ref_pin[n] + 0.5 * PERIOD)
-    if event is None:
-        fail("no pulse at zero input error")
-    both = crossings(t, wave["v(xpfd.both)"], level, True, ref_pin[n] - 0.2 * PERIOD)
-    reset = crossings(t, wave["v(xpfd.reset_n)"], level, False, ref_pin[n] - 0.2 * PERIOD)
-    if len(both) == 0 or len(reset) == 0:
-        fail("no reset at zero input error")
+        # overlap, reset delay and the window's delay at zero input error
+        n = measured[OFFSETS_PS.index(0.0)]
+        start, end = ref_pin[n] - 0.2 * period, ref_pin[n] + 0.5 * period
+        _, up_width, dn_width, overlap = measure.pulse_pair(t, wave["v(up)"], wave["v(dn)"], level, start, end,
+                                                            period / 2)
+        reset = measure.edge_delay(t, wave["v(xpfd.both)"], wave["v(xpfd.reset_n)"], level, start, "rise", "fall")
+        window = worst([measure.edge_delay(t, wave["v(up)"], wave["v(smp_uk)"], level, start),
+                        measure.edge_delay(t, wave["v(dn)"], wave["v(smp_dk)"], level, start)])
+        falls = [measure.fall_time(t, wave[f"v({net})"], 0.1 * vdd, 0.9 * vdd, start) for net in ("up", "dn")]
+    except ValueError as error:
+        fail(f"offset run: {error}")
     return {
-        "pfd_offset_ps": zero_ps,
-        "pfd_reset_ps": min(event[1], event[2]) * 1e12,
-        "pfd_reset_delay_ps": (reset[0] - both[0]) * 1e12,
+        "pfd_offset_ps": zero * 1e12,
+        "pfd_overlap_ps": overlap * 1e12,
+        "pfd_up_width_ps": up_width * 1e12,
+        "pfd_dn_width_ps": dn_width * 1e12,
+        "pfd_reset_delay_ps": reset * 1e12,
+        "pfd_window_delay_ps": window * 1e12,
+        "pfd_output_fall_ps": worst(falls) * 1e12,
         "pump_charge_at_zero_fc": charges[OFFSETS_PS.index(0.0)] * 1e15,
-        "pump_gain_fc_per_ps": slope * 1e15,
+        "pump_gain_fc_per_ps": slope * 1e15 * 1e-12,
+        "offset_step_ps": step,
     }, ref_delay, arm_delay
 
 
@@ -399,87 +460,93 @@ def schedule(delays):
     return cases, cycle + 1
 
 
-def arming_cases(env, work, vmid, ref_delay, arm_delay):
+def arming_cases(env, vmid, state, ref_delay, arm_delay, period, bias_start):
     vdd = env["vdd"]
     cases, cycles = schedule(DELAYS)
     start = SETTLE
-    ref_edges = [start + n * PERIOD for n in range(cycles + 1)]
+    ref_edges = [start + n * period for n in range(cycles + 1)]
     fb_edges = []
     for n, rise in enumerate(ref_edges):
         delay = DELAYS[0]
         for case in cases:
             if n >= int(case[2]):
                 delay = case[0]
-        fb_edges.append(rise + delay * PERIOD)
+        fb_edges.append(rise + delay * period)
     # the edges before the first case run the line at its first delay
-    fb_edges = sorted([rise - PERIOD for rise in fb_edges[:2]] + fb_edges)
+    fb_edges = sorted([rise - period for rise in fb_edges[:2]] + fb_edges)
     fb_edges = [x for x in fb_edges if x > start / 2]
 
     # arm edges are placed at the PFD pin, relative to the ref pin
     def pin(cycle):
-        return start + ref_delay + cycle * PERIOD - arm_delay
+        return start + ref_delay + cycle * period - arm_delay
 
     arm = [(0, 0), (start / 2, 0), (start / 2 + EDGE, 1)]
     for _, _, fall, rise, _ in cases:
         arm += [(pin(fall), 1), (pin(fall) + EDGE, 0), (pin(rise), 0), (pin(rise) + EDGE, 1)]
     stop = ref_edges[-1]
-    text = pfd_deck(env, "cases", "cases of the PFD first pulse after arming", ref_edges, fb_edges, arm, stop, None, vmid,
-                    env["line"] and env["cases_through_line"])
-    wave = run_deck(work, "cases", text)
+    wave, step = run_stepped(env["work"], "cases", lambda step: pfd_deck(
+        env, "cases", "cases of the PFD first pulse after arming", {"ref": ref_edges, "fb": fb_edges},
+        arm, stop, state, vmid, period, step, bias_start), CASES_STEPS)
     t = wave["time"]
     level = vdd / 2
     ref_pin = start + ref_delay
 
-    wrong, at_t, results = 0, 0.0, []
+    results = []
     for delay, phase, fall, rise, end in cases:
-        event = pulses(t, wave["v(up)"], wave["v(dn)"], level, ref_pin + rise * PERIOD, ref_pin + end * PERIOD)
-        if event is None:
-            fail(f"no first pulse for D = {delay:.3f} T, arm at {phase} T")
-        net = event[1] - event[2]
-        results.append((delay, phase, net))
-        if abs(delay - 1.0) < 1e-6:
-            at_t = max(at_t, abs(net))
-        elif np.sign(net) != np.sign(delay - 1.0):
-            wrong += 1
-    return wrong, at_t, results
+        try:
+            event = measure.pulse_pair(t, wave["v(up)"], wave["v(dn)"], level, ref_pin + rise * period,
+                                       ref_pin + end * period, period / 2)
+        except ValueError as error:
+            fail(f"no first pulse for D = {delay:.3f} T, arm at {phase} T: {error}")
+        results.append((delay, phase, event[1] - event[2]))
+    try:
+        wrong, at_period = measure.first_pulse_signs([(delay, net) for delay, _, net in results])
+    except ValueError as error:
+        fail(str(error))
+    return wrong, at_period, results, step
 
 
 def main():
     started = time.monotonic()
-    header_file = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header_file or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    cells = Path(netlist).read_text().lower()
-    env = {"header": header_file, "netlist": netlist,
-           "vdd": float(os.environ.get("SIGNOFF_VDD", "0.7")),
-           "line": ".subckt delay_cell" in cells and ".subckt replica_bias" in cells,
-           # the PFD pins see tap edges either way; the cases skip the delay cells to stay inside
-           # the run-time budget unless asked (PFDCP_CASES_LINE=1)
-           "cases_through_line": os.environ.get("PFDCP_CASES_LINE", "0") == "1"}
-    for cell in ("pfd", "charge_pump", "tap"):
+    parser = argparse.ArgumentParser(description="PFD and charge pump bench")
+    # signoff runs the 1.2 GHz end; 1250 runs the 0.8 GHz end by hand
+    parser.add_argument("--period-ps", type=float, default=833.33)
+    period = parser.parse_args().period_ps * 1e-12
+    env = environment()
+    cells = Path(env["netlist"]).read_text().lower()
+    for cell in ("pfd", "charge_pump", "tap", "delay_cell", "replica_bias", "phase_sampler",
+                 "invx1_asap7_75t_r", "dffhqnx1_asap7_75t_r"):
         if f".subckt {cell} " not in cells:
             fail(f"the netlist has no {cell}")
-    vmid = middle_voltage(env, work)
 
-    states = pump_states(env, work, vmid)
-    bias = states["idle"]
-    figures = pump_currents(env, work, vmid, states)
-    figures.update(pump_leakage(env, work, vmid, bias))
-    offset, ref_delay, arm_delay = offset_search(env, work, vmid, bias)
+    vmid, bias_start = middle_voltage(env)
+    states = pump_states(env, vmid)
+    figures = pump_currents(env, vmid, states)
+    offset, ref_delay, arm_delay = offset_search(env, vmid, states["idle"], period, bias_start)
     figures.update(offset)
-    wrong, at_t, results = arming_cases(env, work, vmid, ref_delay, arm_delay)
+    wrong, at_period, results, figures["cases_step_ps"] = arming_cases(env, vmid, states["idle"], ref_delay,
+                                                                       arm_delay, period, bias_start)
     for delay, phase, net in results:
         print(f"case D={delay:.3f}T arm={phase:.2f}T net_pulse_ps={net * 1e12:+.1f}")
     figures["pfd_wrong_sign"] = wrong
-    figures["pfd_first_pulse_ps_at_t"] = at_t * 1e12
-    figures["offset_through_line"] = int(env["line"])
-    figures["cases_through_line"] = int(env["line"] and env["cases_through_line"])
+    figures["pfd_first_pulse_ps_at_t"] = at_period * 1e12
+
+    # budget of the static error and of the fine window
+    hold = HOLD_PS[env["process"]]
+    if figures["pfd_output_fall_ps"] > HOLD_DATA_SLEW_PS:
+        fail(f"up or dn falls in {figures['pfd_output_fall_ps']:.1f} ps, slower than the hold figure assumes")
+    try:
+        figures["mismatch_overlap_ps"] = measure.mismatch_overlap(
+            figures["pump_mismatch_window_pct"] / 100, figures["pfd_overlap_ps"])
+        figures["pfd_overlap_margin_ps"] = measure.overlap_margin(
+            figures["pfd_overlap_ps"], figures["pfd_window_delay_ps"], hold, GUARD_PS)
+    except ValueError as error:
+        fail(str(error))
+    figures["pfd_hold_ps"] = hold
     figures["vmid_v"] = vmid
 
     for name, value in figures.items():
-        if value is None or not np.isfinite(value):
+        if value is None or not math.isfinite(value):
             fail(f"{name} is missing")
         print(f"{name} = {value:.4g}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

@@ -121,6 +121,7 @@ if ok gt 0
 else
   echo refmon_measure_failed = 1
 end
+rusage time
 .endc
 
 .end

@@ -11,6 +11,8 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
+from rimec.line import (band_overlaps, frequency_range, largest_magnitude, line_delay,  # noqa: E402
+                        lock_band, lock_point, narrowest, phase_rises, points_around, refbuf_skews)
 from rimec.netlist import count_transistors  # noqa: E402
 
 LOAD_CELL = "INVx1_ASAP7_75t_R"
@@ -136,15 +138,9 @@ def refbuf_skew(env, edges):
     inp_fall = crossings(t, waves["v(inp)"], half, "fall")
     inn_rise = crossings(t, waves["v(inn)"], half, "rise")
     inn_fall = crossings(t, waves["v(inn)"], half, "fall")
-    skews = []
     # the first cycle settles the buffer; every later edge counts
-    for rise, fall, _ in edges[1:]:
-        for a, b, at in ((inp_rise, inn_fall, rise), (inp_fall, inn_rise, fall)):
-            ta = a[(a > at) & (a < at + REF_PERIOD / 4)]
-            tb = b[(b > at) & (b < at + REF_PERIOD / 4)]
-            if len(ta) != 1 or len(tb) != 1:
-                raise BenchError(f"refbuf edge after {at * 1e9:.3f} ns not found once on each output")
-            skews.append(ta[0] - tb[0])
+    skews = refbuf_skews(inp_rise, inp_fall, inn_rise, inn_fall, [(rise, fall) for rise, fall, _ in edges],
+                         REF_PERIOD / 4, settle=1)
     return skews, len(t)
 
 
@@ -189,15 +185,11 @@ def line_deck(env, title, points, tag, step):
 def phase_times(env, tag, index):
     waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{tag}{index}.txt")
     t, half = waves["time"], env["vdd"] / 2
-    times = []
-    for k in range(9):
-        rises = crossings(t, waves[f"v(xline.p{k})"], half, "rise")
-        if len(rises) != 1:
-            raise BenchError(f"{tag}{index}: phase {k} rose {len(rises)} times, expected once")
-        times.append(rises[0])
-    if np.any(np.diff(times) <= 0):
-        raise BenchError(f"{tag}{index}: phases out of order")
-    return np.array(times), len(t)
+    rises = [crossings(t, waves[f"v(xline.p{k})"], half, "rise") for k in range(9)]
+    try:
+        return phase_rises(rises), len(t)
+    except ValueError as error:
+        raise BenchError(f"{tag}{index}: {error}") from None
 
 
 def sweep(env, title, points, tag, steps=SWEEP_STEPS):
@@ -228,21 +220,6 @@ def sweep(env, title, points, tag, steps=SWEEP_STEPS):
     return [results[i] for i in range(len(points))], rows, retried
 
 
-# INTERPOLATION
-def delay_at(levels, delays, vctrl):
-    """Quadratic through the three levels of one band (delay falls with vctrl)."""
-    return float(np.polyval(np.polyfit(levels, delays, 2), vctrl))
-
-
-def vctrl_for(levels, delays, target):
-    """Vctrl inside the window where the quadratic through a band's points gives target."""
-    coefficients = np.polyfit(levels, delays, 2)
-    coefficients[-1] -= target
-    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12]
-    inside = [r for r in roots if WINDOW[0] - 1e-9 <= r <= WINDOW[1] + 1e-9]
-    return min(inside, key=lambda r: abs(r - levels[1])) if inside else None
-
-
 def main():
     start = time.monotonic()
     env = environment()
@@ -265,43 +242,27 @@ def main():
     points = [(band, v) for band in BANDS for v in levels]
     results, more, retried = sweep(env, "line delay over bands and vctrl", points, "sweep")
     steps += more
-    delay = {(band, v): times[8] - times[0] for (band, v), times in zip(points, results)}
+    delay = {(band, v): line_delay(times) for (band, v), times in zip(points, results)}
 
-    fout = [4 / d for d in delay.values()]
-    overlaps = []
-    for band in BANDS:
-        if band + 1 in BANDS:
-            slow_edge = 4 / delay[(band, WINDOW[0])]
-            fast_edge = 4 / delay[(band + 1, WINDOW[1])]
-            overlaps.append(100 * (fast_edge - slow_edge) / ((fast_edge + slow_edge) / 2))
+    fout_min, fout_max = frequency_range(list(delay.values()))
+    overlap, _ = narrowest(band_overlaps([delay[(band, WINDOW[0])] for band in BANDS],
+                                         [delay[(band, WINDOW[1])] for band in BANDS]))
 
     # LOCK POINT AT 1.2 GHz
-    candidates = []
-    for band in BANDS:
-        v = vctrl_for(levels, [delay[(band, x)] for x in levels], T_LOCK)
-        if v is not None:
-            candidates.append((abs(v - vmid), band, v))
-    if not candidates:
-        raise BenchError(f"no band reaches D = {T_LOCK * 1e9:.4f} ns inside the window")
-    _, band_lock, guess = min(candidates)
-    guess = min(max(guess, WINDOW[0] + KD_STEP), WINDOW[1] - KD_STEP)
-    near = [guess - KD_STEP, guess, guess + KD_STEP]
+    band_lock, guess = lock_band(levels, [[delay[(band, x)] for x in levels] for band in BANDS],
+                                 T_LOCK, vmid, WINDOW)
+    near = points_around(guess, WINDOW, KD_STEP)
     lock_results, more, again = sweep(env, "line delay around the 1.2 GHz lock point",
                                       [(band_lock, v) for v in near], "lock")
     steps += more
     retried += again
-    near_delay = [times[8] - times[0] for times in lock_results]
-    kd = (near_delay[2] - near_delay[0]) / (2 * KD_STEP)
-    # local line through the three points for the lock voltage
-    slope, offset = np.polyfit(near, near_delay, 1)
-    vctrl_lock = (T_LOCK - offset) / slope
-    if abs(vctrl_lock - guess) > 2 * KD_STEP:
-        raise BenchError(f"lock voltage {vctrl_lock:.4f} V lies outside the points around {guess:.4f} V")
+    near_delay = [line_delay(times) for times in lock_results]
+    kd, vctrl_lock = lock_point(near, near_delay, T_LOCK, KD_STEP)
     stages = np.diff(lock_results[1])
     fine_results, more, _ = sweep(env, "line delay at the 1.2 GHz lock point, fine step",
-                                  [(band_lock, guess)], "fine", steps=(FINE_STEP,))
+                                  [(band_lock, near[1])], "fine", steps=(FINE_STEP,))
     steps += more
-    step_error = (fine_results[0][8] - fine_results[0][0]) - near_delay[1]
+    step_error = line_delay(fine_results[0]) - near_delay[1]
 
     # COST
     wall = time.monotonic() - start
@@ -311,9 +272,9 @@ def main():
         + 18 * count_transistors(env["netlist_text"], LOAD_CELL)
 
     # FIGURES
-    print(f"fout_min_ghz = {min(fout) / 1e9:.4f}")
-    print(f"fout_max_ghz = {max(fout) / 1e9:.4f}")
-    print(f"band_overlap_pct = {min(overlaps):.3f}")
+    print(f"fout_min_ghz = {fout_min / 1e9:.4f}")
+    print(f"fout_max_ghz = {fout_max / 1e9:.4f}")
+    print(f"band_overlap_pct = {overlap:.3f}")
     for band in BANDS:
         print(f"d_vmid_b{band}_ns = {delay[(band, vmid)] * 1e9:.4f}")
     for band in BANDS:
@@ -327,7 +288,7 @@ def main():
     print(f"band_lock = {band_lock}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"step_error_ps = {step_error * 1e12:.3f}")
-    print(f"refbuf_skew_ps = {max(abs(s) for s in skews) * 1e12:.3f}")
+    print(f"refbuf_skew_ps = {largest_magnitude(skews) * 1e12:.3f}")
     print(f"devices_line = {devices_line}")
     print(f"devices_deck = {devices_deck}")
     print(f"time_steps = {steps}")

@@ -7,8 +7,12 @@ Vdd vdd 0 {vdd}
 Vdd_window vdd_window 0 {vdd}
 
 * CONTROL VOLTAGE
-* 0.1 mV/ns, slow next to the comparator delay
-Vctrl vctrl 0 pwl(0 0.15 100n 0.15 4.1u 0.55 4.2u 0.55 8.2u 0.15 8.3u 0.15)
+* The ramp charges the loop capacitor through 200 kOhm at 0.1 mV/ns, slow next to the
+* comparator delay, and vctrl lags it by about 15 mV. Above 1 MHz vctrl sees only the
+* capacitor, as in the core, so the comparators' kickback stays on it.
+Vramp ramp 0 pwl(0 0.15 100n 0.15 4.1u 0.55 4.2u 0.55 8.2u 0.15 8.3u 0.15)
+Rramp ramp vctrl 200k
+Cf vctrl 0 {750f*cap_scale} ; the core's C_f
 
 Xwindow vctrl lo hi vdd_window 0 vctrl_window
 Xload_lo 0 vdd lo load_lo INVx1_ASAP7_75t_R
@@ -32,6 +36,76 @@ meas tran lo_fall_v find v(vctrl) when v(lo)=$&half rise=1 td=4.1u
 if lo_rise_v lt 0 or hi_rise_v lt 0 or hi_fall_v lt 0 or lo_fall_v lt 0
   let ok = 0
 end
+
+* KICKBACK
+* Step of vctrl across each flag edge, 5 ns either side, less the ramp's own
+* change taken from the 20 ns before.
+let lo_rise_t = -1
+let hi_rise_t = -1
+let hi_fall_t = -1
+let lo_fall_t = -1
+meas tran lo_rise_t when v(lo)=$&half fall=1 td=100n
+meas tran hi_rise_t when v(hi)=$&half rise=1 td=100n
+meas tran hi_fall_t when v(hi)=$&half fall=1 td=4.1u
+meas tran lo_fall_t when v(lo)=$&half rise=1 td=4.1u
+if lo_rise_t lt 0 or hi_rise_t lt 0 or hi_fall_t lt 0 or lo_fall_t lt 0
+  let ok = 0
+end
+let lo_rise_early = lo_rise_t - 25e-9
+let lo_rise_before = lo_rise_t - 5e-9
+let lo_rise_after = lo_rise_t + 5e-9
+let lo_rise_v_early = -1
+let lo_rise_v_before = -1
+let lo_rise_v_after = -1
+meas tran lo_rise_v_early find v(vctrl) at=$&lo_rise_early
+meas tran lo_rise_v_before find v(vctrl) at=$&lo_rise_before
+meas tran lo_rise_v_after find v(vctrl) at=$&lo_rise_after
+if lo_rise_v_early lt 0 or lo_rise_v_before lt 0 or lo_rise_v_after lt 0
+  let ok = 0
+end
+let lo_rise_kick_mv = (lo_rise_v_after - lo_rise_v_before - (lo_rise_v_before - lo_rise_v_early)/2)*1000
+
+let hi_rise_early = hi_rise_t - 25e-9
+let hi_rise_before = hi_rise_t - 5e-9
+let hi_rise_after = hi_rise_t + 5e-9
+let hi_rise_v_early = -1
+let hi_rise_v_before = -1
+let hi_rise_v_after = -1
+meas tran hi_rise_v_early find v(vctrl) at=$&hi_rise_early
+meas tran hi_rise_v_before find v(vctrl) at=$&hi_rise_before
+meas tran hi_rise_v_after find v(vctrl) at=$&hi_rise_after
+if hi_rise_v_early lt 0 or hi_rise_v_before lt 0 or hi_rise_v_after lt 0
+  let ok = 0
+end
+let hi_rise_kick_mv = (hi_rise_v_after - hi_rise_v_before - (hi_rise_v_before - hi_rise_v_early)/2)*1000
+
+let hi_fall_early = hi_fall_t - 25e-9
+let hi_fall_before = hi_fall_t - 5e-9
+let hi_fall_after = hi_fall_t + 5e-9
+let hi_fall_v_early = -1
+let hi_fall_v_before = -1
+let hi_fall_v_after = -1
+meas tran hi_fall_v_early find v(vctrl) at=$&hi_fall_early
+meas tran hi_fall_v_before find v(vctrl) at=$&hi_fall_before
+meas tran hi_fall_v_after find v(vctrl) at=$&hi_fall_after
+if hi_fall_v_early lt 0 or hi_fall_v_before lt 0 or hi_fall_v_after lt 0
+  let ok = 0
+end
+let hi_fall_kick_mv = (hi_fall_v_after - hi_fall_v_before - (hi_fall_v_before - hi_fall_v_early)/2)*1000
+
+let lo_fall_early = lo_fall_t - 25e-9
+let lo_fall_before = lo_fall_t - 5e-9
+let lo_fall_after = lo_fall_t + 5e-9
+let lo_fall_v_early = -1
+let lo_fall_v_before = -1
+let lo_fall_v_after = -1
+meas tran lo_fall_v_early find v(vctrl) at=$&lo_fall_early
+meas tran lo_fall_v_before find v(vctrl) at=$&lo_fall_before
+meas tran lo_fall_v_after find v(vctrl) at=$&lo_fall_after
+if lo_fall_v_early lt 0 or lo_fall_v_before lt 0 or lo_fall_v_after lt 0
+  let ok = 0
+end
+let lo_fall_kick_mv = (lo_fall_v_after - lo_fall_v_before - (lo_fall_v_before - lo_fall_v_early)/2)*1000
 
 * static current with vctrl near Vmid, both flags clear
 let mid_t = -1
@@ -61,11 +135,18 @@ if ok gt 0
   echo window_hi_fall_v = $&hi_fall_v
   echo window_lo_hyst_mv = $&lo_hyst_mv
   echo window_hi_hyst_mv = $&hi_hyst_mv
+  echo window_lo_rise_kick_mv = $&lo_rise_kick_mv
+  echo window_hi_rise_kick_mv = $&hi_rise_kick_mv
+  echo window_hi_fall_kick_mv = $&hi_fall_kick_mv
+  echo window_lo_fall_kick_mv = $&lo_fall_kick_mv
   echo window_current_ua = $&current_ua
   echo window_peak_current_ua = $&peak_ua
 else
   echo window_measure_failed = 1
 end
+
+* run time, for the bench's wall time
+rusage time
 .endc
 
 .end

@@ -144,21 +144,28 @@ Creplica replica vss {100f*cap_scale} ; dominant pole of the matching loop
 
 * MATCHING AMPLIFIER
 * vctrl is sensed through a 5 ns low-pass. Without it a pump step moved vbp before the replica
-* could follow and kicked the up current by 9 %.
-Rsense vctrl sense {25k*res_scale}
-Csense sense vss {200f*cap_scale}
+* could follow and kicked the up current by 9 %. The capacitor is small because it shares the
+* filter's charge: 200 fF took a quarter of each correction over the next few cycles.
+Rsense vctrl sense {250k*res_scale}
+Csense sense vss {20f*cap_scale}
 * Two complementary pairs cover 0.22 to 0.45 V between them, and both push current into the vbp diode.
 Nota_ntail ota_ns vbn vss vss nmos_rvt l=20n nfin=2 ; tail follows Icp
 Nota_na ota_nm replica ota_ns vss nmos_slvt l=20n nfin=2 ; slvt leaves the tail headroom down to about 0.3 V in
 Nota_nb vbp sense ota_ns vss nmos_slvt l=20n nfin=2
-Nota_pm1 ota_nm ota_nm vdd vdd pmos_rvt l=20n nfin=2
-Nota_pm2 vbp ota_nm vdd vdd pmos_rvt l=20n nfin=2
+* Each mirror device is a stack of two. With single devices the mirror's output sat 0.1 V from
+* its diode, and the offset that this left held the replica 8 to 20 mV below vctrl at ss.
+Nota_pm1a ota_nm ota_nm ota_nmx vdd pmos_rvt l=20n nfin=2
+Nota_pm1b ota_nmx ota_nm vdd vdd pmos_rvt l=20n nfin=2
+Nota_pm2a vbp ota_nm ota_nmy vdd pmos_rvt l=20n nfin=2
+Nota_pm2b ota_nmy ota_nm vdd vdd pmos_rvt l=20n nfin=2
 
 Nota_ptail ota_ps legbias vdd vdd pmos_rvt l=20n nfin=8 ; eight leg units, about 5 uA
 Nota_pa ota_pm replica ota_ps vdd pmos_slvt l=20n nfin=2 ; slvt leaves the tail headroom up to about 0.4 V in
 Nota_pb vbp sense ota_ps vdd pmos_slvt l=20n nfin=2
-Nota_nm1 ota_pm ota_pm vss vss nmos_rvt l=20n nfin=2
-Nota_nm2 vbp ota_pm vss vss nmos_rvt l=20n nfin=2
+Nota_nm1a ota_pm ota_pm ota_pmx vss nmos_rvt l=20n nfin=2 ; stacked like the mirror above
+Nota_nm1b ota_pmx ota_pm vss vss nmos_rvt l=20n nfin=2
+Nota_nm2a vbp ota_pm ota_pmy vss nmos_rvt l=20n nfin=2
+Nota_nm2b ota_pmy ota_pm vss vss nmos_rvt l=20n nfin=2
 
 * PUMP
 * Switches sit on the rail side of each current source, away from vctrl. Sources are two
@@ -228,6 +235,10 @@ Cw_ota_ns ota_ns vss {wire_cap}
 Cw_ota_nm ota_nm vss {wire_cap}
 Cw_ota_ps ota_ps vss {wire_cap}
 Cw_ota_pm ota_pm vss {wire_cap}
+Cw_ota_nmx ota_nmx vss {wire_cap}
+Cw_ota_nmy ota_nmy vss {wire_cap}
+Cw_ota_pmx ota_pmx vss {wire_cap}
+Cw_ota_pmy ota_pmy vss {wire_cap}
 Cw_up_s up_s vss {wire_cap}
 Cw_up_x up_x vss {wire_cap}
 Cw_dn_x dn_x vss {wire_cap}

@@ -9,7 +9,7 @@ Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk_ref vdd v
 
 * LOOP
 Xpfd t0 t8 arm up dn vdd vss pfd
-Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd vss charge_pump CF=750f
+Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd vss charge_pump CF=500f
 Xwindow vctrl lo hi vdd vss vctrl_window
 
 * OUTPUT PATH

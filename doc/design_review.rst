@@ -22,8 +22,9 @@ bench or run that holds it. Where that bench belongs to later work, the row says
      - Lock from the coarse pattern smp[2:1] = 00, smp[7:6] = 11, the fine window (upl, dnl) and both
        window comparators clear, held 16 logic cycles. The loop bench decides ``locked`` from the
        settled φ0 to φ8 error in the waveform, never from a logic flag.
-     - ``loop`` (``locked`` from the waveform, row ``lock_typical``). The logic bench with static
-       offsets of 0, ±2 and ±5 ps and no lock at ±T/8 comes with the control logic (``logic``, not built).
+     - ``loop`` (``locked`` from the waveform, rows ``lock_typical`` and ``lock_corners``).
+       ``logic``: lock with static offsets of 0, ±2 and ±5 ps held at that error in the noiseless
+       model; no lock at ±T/8 (``cal_fail`` after three restarts). The case at D = 8T/7 is not run.
    * - R2
      - high
      - ``pfd_arm`` released from the clk_logic domain lets a φ8 edge launched two reference edges
@@ -31,8 +32,9 @@ bench or run that holds it. Where that bench belongs to later work, the row says
      - The PFD holds both flip-flops in reset while ``arm`` is low and re-times its release to the
        falling edge of t0. It is armed at every acquisition and stays armed through the trim.
      - ``pfdcp``: arm at 0, T/4, T/2 and 3T/4 after a reference edge, D at 0.7T, T, 8T/7 and 1.3T,
-       inputs shaped by delay cells; row ``pfd_sign``. The whole sequence at 0.8 and 1.2 GHz comes
-       with the logic bench (not built).
+       inputs shaped by delay cells; row ``pfd_sign``. ``logic``: every arming through trim and
+       re-acquisition at 0.8, 1.0 and 1.2 GHz and at 40 and 60 % duty moves Vctrl first with the sign
+       of D - T, and a line pulled toward 2T is restarted by the false-lock guard and locks at T.
    * - R3
      - high
      - A sharp φ0 from the reference buffer against slow starved φ1 to φ8 makes stage 1 differ by
@@ -56,13 +58,16 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        and the trim pushes D to 8T/7 beyond what a band gives.
      - Band coverage rule, Vctrl window comparators, band steps toward a rail during acquisition,
        trim timeout.
-     - ``vcdl`` prints D at Vmid and the slow-side reach of every band at each corner. Band-boundary
-       and temperature-ramp cases come with the logic and model benches (not built).
+     - ``vcdl`` prints D at Vmid and the slow-side reach of every band at each corner. ``logic`` at
+       tt: lock 1 % either side of a band boundary and a sweep across it, a line halved after lock
+       moving to a slower band, a band without trim headroom timing out and keeping its code, a
+       reference beyond band 0 giving ``cal_fail``. The same cases at ss and ff are not run.
    * - R6
      - medium
      - Counting trim windows on clk_logic gave ±4 windows, ±17 % in g.
      - A window counter on clk_ref inside the logic stops on the t7 crossing and freezes.
-     - Model sweep of true g from 0.2 to 0.6 (``model``, not built).
+     - ``logic``: true g from 0.20 to 0.60 in 0.01 steps at 0.9 GHz, trimmed g within -4.2 % and
+       +2.8 % of its target. The count is taken at code 0, where it is about twice as long.
    * - R7
      - medium
      - Ripple and duty budgets did not close, and P/N imbalance of the starved stages set the duty.
@@ -85,7 +90,8 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        slowest delay.
      - ``ref_monitor``, clocked by nothing, trips after about 5 ns without a t0 edge.
      - ``refmon``: trip time and no trip while edges run (rows ``refmon_trip``, ``refmon_false``).
-       The logic bench's stop-and-return case comes with the logic (not built).
+       ``logic``: the reference stopped 20 ns high and low at 0.8 and 1.2 GHz; ``locked`` falls
+       4.2 ns after the last edge and lock returns after 384 and 408 cycles.
    * - S1
      - high
      - Sampling both ``up`` and ``dn`` on t0 delayed past the PFD reset cannot see a short line: with
@@ -108,3 +114,145 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        driven single-ended at 40, 50 and 60 % duty.
      - ``vcdl`` prints the buffer's worst skew over the three duties (row ``refbuf_skew``). The
        outpath bench with the buffer comes later (``outpath``, not built).
+
+Review of the first loop
+------------------------
+
+The first loop, locked from preset codes at tt, ss and ff, was read again with its cells, benches,
+measurement code and CI run, and with short single-block runs. The table keeps each finding with the
+fix we carry and the bench or run that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - high
+     - ``locked`` accepted a mean error up to 20 ps with a 2 ps spread, so a pump at a tenth of its
+       strength or a correction of the wrong sign read locked, and the runs started with 7.4 ps (tt)
+       and 3.4 ps (ff).
+     - The loop starts from a Vctrl checked on the line to give D - T of 22 to 40 ps. ``locked`` needs
+       the error, taken as D - T through the line and never wrapped, to fall from outside 5 ps to a
+       final mean within it, the last 10 cycles within 0.5 ps, and a measured g within a factor of 2
+       of Icp·Kd/C_f, with Kd fitted over Vctrl 10 mV either side of the lock point.
+     - ``loop`` rows ``initial_error``, ``lock_typical`` and ``lock_corners``. Unit tests of
+       ``rimec.measure.loop_lock``: a pump at a tenth of its strength, a wrong-sign correction from
+       3 ps, a dead pump and a settle at 2T read unlocked; a clean decay from 25 ps reads locked.
+   * - L2
+     - high
+     - The loop bench took 37 minutes a corner, and the whole run about 170 CPU-minutes on 8 cores
+       and 320 on another machine.
+     - The loop saves only the vectors it reads and runs with KLU at a 2 ps step (1 ps only where a
+       run stalls). Against a 1 ps run of the same tt deck, 2 ps moved the cycle errors by at most
+       0.05 ps; 3 ps moved the static error by 0.18 ps and was not taken. The band search runs at the
+       line bench's 5 ps step. The pump leak moved to a deck of its own, so its fault reruns one
+       operating point. The loop still takes 20 to 29 minutes a corner on a loaded 8-core machine, so
+       the plan's give-back rule applies.
+     - The loop bench prints ``loop_wall_s``, ``block_wall_s`` and ``wall_s``; the README gives the
+       whole run's CPU-minutes.
+   * - L3
+     - high
+     - The first PFD pulse after arming moved Vctrl about eight times Icp·e0/C_f, and the decay ran
+       faster than the blocks said (g 0.42 against 0.17 at tt).
+     - vdd gets its ``.ic``, so the pump's vbp starts at its operating point. The rest of the
+       difference was the pump's sense filter, whose 200 fF took a quarter of every correction over
+       the next cycles; it is now 250 kOhm and 20 fF with the same 5 ns. C_f went back to 500 fF
+       and the bench trims Icp to g = 0.23 from the block runs.
+     - ``loop`` row ``first_correction`` (0.7 to 1.3) and the g test inside ``locked``.
+   * - L4
+     - medium
+     - Block rows judged other circuits than the core: ``pfd_sign`` ran through taps, the sampler used
+       a copy of the PFD, the arm pin was an ideal source, ``pfdcp`` fed an ideal Vmid, the window
+       bench held Vctrl and the combiner's ``win`` was unloaded.
+     - ``pfdcp`` runs its arming cases through delay cells, drives the real pump and the sampler's own
+       window devices, arms the PFD through kit inverters and takes Vmid from the replica bias.
+       ``sampler`` runs the PFD cell armed through a kit buffer with its outputs on the pump and the
+       sampler. The window bench ramps the loop capacitor through 200 kOhm. The combiner's ``win``
+       drives the pump's calibration gate. The loop bench arms the PFD through a kit buffer.
+     - Rows ``pfd_sign``, ``pfd_offset``, ``sampler_window``, ``window_lo``, ``window_hi``,
+       ``combiner_skew`` and ``buffer_skew`` at tt, ss and ff.
+   * - L8
+     - medium
+     - With kit flip-flops up and dn overlap for about 105 ps at tt and 145 ps at ss, so 2.9 % of
+       pump mismatch at ss alone was worth about 3 ps of the 5 ps limit, and the reset-delay row
+       missed at ss and ff without saying what it protected.
+     - ``pfdcp`` prints the overlap and the mismatch times the overlap; the reset-delay row is
+       replaced by the rows below (P1).
+     - ``pfdcp`` rows ``mismatch_overlap`` and ``pfd_overlap``.
+   * - L9
+     - medium
+     - The calculations inside the benches had no tests, benches ran outside sign-off on default
+       supplies and environment overrides, and the spur came from 10 cycles at ±fref only.
+     - Pump, PFD, sampler, combiner and line calculations are in ``rimec.pump``, ``rimec.edges`` and
+       ``rimec.line``, with run checks in ``rimec.spicelog``. Command benches write no default supply
+       and stop without the sign-off variables. The spur is the worst of ±fref and ±2fref over the
+       last 20 cycles.
+     - Unit tests with known answers, each worst pick in both orders, swapped edges and signs,
+       missing and garbled inputs, and each bench refusing to run outside sign-off.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - P1
+     - high
+     - A pump row that allowed 5 % mismatch let 3 % at ss give 3.2 ps of static error, and a
+       shorter overlap from a faster PFD would have moved the fine window's sample onto the reset edge.
+     - Stacked mirror loads in the pump's matching amplifier remove its systematic offset, bringing the
+       worst mismatch over 0.25 to 0.42 V at ss from 1.44 % to 0.61 %. The overlap is kept longer
+       than the window's delay, the kit flip-flop's hold time and 10 ps.
+     - ``pfdcp`` rows ``mismatch_overlap`` (at most 1.5 ps) and ``pfd_overlap`` (margin at least 0);
+       ``sampler_window`` on the real PFD at every corner.
+   * - P3
+     - medium
+     - The strict lock test would have landed before the fix of the first kick and failed the met
+       lock rows.
+     - Both landed in one change, and the 1 ps reference run for the larger step was made after it.
+     - ``loop`` at tt, ss and ff.
+   * - P4
+     - medium
+     - The run-time budget had no answer for a loop bench between 15 and 30 minutes a corner and left
+       out the random-jitter bench.
+     - The give-back rule of the plan applies between 15 and 30 minutes; rj is budgeted at 10
+       CPU-minutes.
+     - The README states the loop's minutes a corner and the run's CPU-minutes.
+
+Cases shown by the logic bench
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - G1
+     - high
+     - At 1.2 GHz the band search's first trial band sits at 1.71T. Read from smp[8] alone, which is
+       high again once t8 has wrapped past 1.5T at 50 % duty, the line looked fast, the search ended at
+       band 4 and the loop never locked.
+     - The search reads D - T from the whole tap pattern, which holds up to 2T.
+     - ``logic`` cases ``lock_1p2`` and ``arm_1p2_duty40``.
+   * - G2
+     - medium
+     - With C_f at 500 fF, a loop locked below Vmid had no room left for the trim's excursion toward
+       8T/7, and three points of the true-g sweep timed out 26 to 33 % low.
+     - The search takes the fastest band whose D at Vmid is T or more, so the loop locks at or above
+       Vmid.
+     - ``logic`` case ``gain_sweep``.

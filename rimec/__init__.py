@@ -1,10 +1,12 @@
 from rimec.waves import read_wrdata
 from rimec.measure import (
-    LockState,
     average_power,
     crossings,
+    correction_ratio,
     decay_ratio,
-    lock_state,
+    line_delays,
+    local_slope,
+    loop_lock,
     loop_bandwidth_3db_hz,
     loop_bandwidth_hz,
     loop_gain,
@@ -14,11 +16,13 @@ from rimec.measure import (
 )
 
 __all__ = [
-    "LockState",
     "average_power",
     "crossings",
+    "correction_ratio",
     "decay_ratio",
-    "lock_state",
+    "line_delays",
+    "local_slope",
+    "loop_lock",
     "loop_bandwidth_3db_hz",
     "loop_bandwidth_hz",
     "loop_gain",

@@ -4,13 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 
-@dataclass(frozen=True)
-class LockState:
-    locked: bool
-    error: float   # mean of the last hold errors (s)
-    spread: float  # their peak-to-peak (s)
-
-
 def _vector(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1:
@@ -71,19 +64,6 @@ def phase_errors(t, ref, fb, level, period):
     half = period / 2
     errors = half - np.mod(half - (fb_times - nearest), period)
     return fb_times, errors
-
-
-def lock_state(errors, hold=10, spread=2e-12, bound=20e-12):
-    """Locked when the last hold errors sit within spread and their mean within bound."""
-    errors = _vector(errors, "errors")
-    if hold < 1:
-        raise ValueError(f"hold must be at least 1, not {hold}")
-    if len(errors) < hold:
-        raise ValueError(f"need {hold} errors, have {len(errors)}")
-    tail = errors[-hold:]
-    mean = float(tail.mean())
-    width = float(np.ptp(tail))
-    return LockState(bool(width <= spread and abs(mean) <= bound), mean, width)
 
 
 def settling_index(errors, tolerance):
@@ -193,11 +173,11 @@ def spur_dbc(t, v, fref, multiple, periods, stop):
 
     The window holds exactly `periods` reference periods ending at stop, so the
     carrier (multiple * fref) and every reference sideband fall on bins. The
-    spurs taken are at the carrier plus and minus fref.
+    spurs taken are at the carrier plus and minus fref and plus and minus 2 fref.
     """
     t, v = _waveform(t, v)
-    if not isinstance(multiple, int) or multiple < 2:
-        raise ValueError(f"multiple must be an integer of at least 2, not {multiple!r}")
+    if not isinstance(multiple, int) or multiple < 3:
+        raise ValueError(f"multiple must be an integer of at least 3, not {multiple!r}")
     if not isinstance(periods, int) or periods < 1:
         raise ValueError(f"periods must be a positive integer, not {periods!r}")
     if not fref > 0:
@@ -211,5 +191,100 @@ def spur_dbc(t, v, fref, multiple, periods, stop):
     carrier = spectrum[multiple * periods]
     if carrier <= 0:
         raise ValueError("no carrier at the output frequency")
-    sidebands = spectrum[[(multiple - 1) * periods, (multiple + 1) * periods]]
-    return float(20 * np.log10(max(sidebands.max(), 1e-30) / carrier))
+    bins = [(multiple + side) * periods for side in (-2, -1, 1, 2)]
+    return float(20 * np.log10(max(spectrum[bins].max(), 1e-30) / carrier))
+
+
+# LINE DELAY
+def line_delays(t, phases, level):
+    """Delay through the line of every edge that reaches its last phase.
+
+    phases holds the waveforms of phi0 to phiN in order. Each rising crossing of
+    the last phase is walked back stage by stage to the phi0 crossing that
+    launched it: a stage is far shorter than the reference period, so the
+    latest earlier crossing of the phase before is its cause. Returns (arrival
+    times at the last phase, delays). An edge whose walk runs off the start of
+    the run is left out.
+    """
+    if len(phases) < 2:
+        raise ValueError(f"need at least 2 phases, have {len(phases)}")
+    edges = [crossings(t, phase, level, "rise") for phase in phases]
+    arrivals, delays = [], []
+    for arrival in edges[-1]:
+        at = arrival
+        for earlier_phase in reversed(edges[:-1]):
+            earlier = earlier_phase[earlier_phase < at]
+            if not len(earlier):
+                break
+            at = earlier[-1]
+        else:
+            arrivals.append(arrival)
+            delays.append(arrival - at)
+    if not arrivals:
+        raise ValueError("no edge runs through the whole line")
+    return np.array(arrivals), np.array(delays)
+
+
+def local_slope(levels, delays):
+    """dD/dV from a least-squares line through points taken close around one level."""
+    levels = _vector(levels, "levels")
+    delays = _vector(delays, "delays")
+    if len(levels) != len(delays) or len(levels) < 2:
+        raise ValueError("need at least 2 levels with one delay each")
+    if np.ptp(levels) <= 0:
+        raise ValueError("the levels must differ")
+    return float(np.polyfit(levels, delays, 1)[0])
+
+
+# CLOSED-LOOP LOCK
+@dataclass(frozen=True)
+class LoopLock:
+    locked: bool
+    start: float      # first error after arming (s)
+    error: float      # mean of the last hold errors (s)
+    spread: float     # their peak-to-peak (s)
+    gain: float       # measured fraction of the error removed per cycle (nan when unmeasurable)
+    reasons: tuple    # why it is not locked; empty when locked
+
+
+def loop_lock(errors, predicted_gain, limit=5e-12, hold=10, spread=0.5e-12, factor=2.0, floor=1e-12):
+    """Lock decided from the per-cycle error of a loop started off lock.
+
+    Locked only when the error falls from a start outside limit to a final
+    mean within it, the last hold errors stay within spread, and the error
+    decays per cycle by a measured g within factor of predicted_gain. errors
+    are D - T, not wrapped: a line settled at 2T keeps an error of T.
+    """
+    errors = _vector(errors, "errors")
+    if hold < 2:
+        raise ValueError(f"hold must be at least 2, not {hold}")
+    if len(errors) < hold + 2:
+        raise ValueError(f"need {hold + 2} errors, have {len(errors)}")
+    if not predicted_gain > 0 or not factor > 1 or not limit > 0:
+        raise ValueError("predicted_gain and limit must be positive and factor above 1")
+    tail = errors[-hold:]
+    mean = float(tail.mean())
+    width = float(np.ptp(tail))
+    try:
+        gain = 1 - decay_ratio(errors, floor)
+    except ValueError:
+        gain = math.nan
+    reasons = []
+    if abs(errors[0]) <= limit:
+        reasons.append("the run starts inside the limit, so it shows no fall")
+    if abs(mean) > limit:
+        reasons.append(f"final error {mean * 1e12:.2f} ps is outside {limit * 1e12:.1f} ps")
+    if width > spread:
+        reasons.append(f"last {hold} errors spread {width * 1e12:.2f} ps, over {spread * 1e12:.2f} ps")
+    if not (predicted_gain / factor <= gain <= predicted_gain * factor):
+        reasons.append(f"measured g {gain:.3f} is not within a factor {factor:g} of {predicted_gain:.3f}")
+    return LoopLock(not reasons, float(errors[0]), mean, width, gain, tuple(reasons))
+
+
+def correction_ratio(step, current, error, capacitance):
+    """A Vctrl step over the step that current * error / capacitance would give."""
+    if not capacitance > 0 or not current > 0:
+        raise ValueError("current and capacitance must be positive")
+    if error == 0:
+        raise ValueError("no error, so no correction to compare")
+    return float(step / (current * error / capacitance))

@@ -6,11 +6,9 @@ import pytest
 
 from rimec import measure
 from rimec.measure import (
-    LockState,
     average_power,
     crossings,
     decay_ratio,
-    lock_state,
     loop_bandwidth_3db_hz,
     loop_bandwidth_hz,
     loop_gain,
@@ -127,56 +125,157 @@ def test_phase_errors_need_two_edges_each():
         phase_errors(TIME, REF, REF, 0.35, 0.0)
 
 
-# LOCK STATE
+# CLOSED-LOOP LOCK
 
-def test_lock_state_on_a_settled_tail():
-    rng = np.random.default_rng(1)
-    errors = np.concatenate((np.linspace(30, 5, 20), 3 + rng.uniform(-0.5, 0.5, 10))) * PS
-    state = lock_state(errors)
-    assert isinstance(state, LockState)
-    assert state.locked
-    assert state.error == pytest.approx(np.mean(errors[-10:]))
-    assert state.spread == pytest.approx(np.ptp(errors[-10:]))
-    assert 0.5 * PS < state.spread <= 1 * PS
+def decay(start, g, cycles=40, final=0.0):
+    """Errors of a first-order sampled loop that removes g of the error each cycle."""
+    return final + (start - final) * (1 - g) ** np.arange(cycles)
 
 
-def test_lock_state_looks_only_at_the_tail():
-    settled = np.full(10, 1 * PS)
-    moving = np.linspace(30, 5, 10) * PS
-    assert lock_state(np.concatenate((moving, settled))).locked
-    assert not lock_state(np.concatenate((settled, moving))).locked
+def test_clean_decay_from_25_ps_reads_locked():
+    errors = decay(25 * PS, 0.25, final=0.8 * PS)
+    state = measure.loop_lock(errors, 0.25)
+    assert state.locked, state.reasons
+    assert state.start == pytest.approx(25 * PS)
+    assert state.error == pytest.approx(0.8 * PS, abs=0.01 * PS)
+    assert state.gain == pytest.approx(0.25, abs=0.005)
+    assert state.reasons == ()
 
 
-@pytest.mark.parametrize(
-    "mean, width, locked",
-    [
-        (15 * PS, 1 * PS, True),
-        (-15 * PS, 1 * PS, True),
-        (25 * PS, 1 * PS, False),
-        (-25 * PS, 1 * PS, False),
-        (0.0, 3 * PS, False),
-        (0.0, 1.9 * PS, True),
-    ],
-)
-def test_lock_state_limits(mean, width, locked):
-    errors = mean + width * np.tile([-0.5, 0.5], 6)
-    state = lock_state(errors)
-    assert state.locked is locked
-    assert state.error == pytest.approx(mean, abs=1e-18)
-    assert state.spread == pytest.approx(width)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_from_either_side_reads_locked(sign):
+    assert measure.loop_lock(decay(sign * 30 * PS, 0.3), 0.2).locked
 
 
-def test_lock_state_custom_hold():
-    errors = np.array([50, 50, 1, 1, 1]) * PS
-    assert lock_state(errors, hold=3).locked
-    assert not lock_state(errors, hold=4).locked
+def test_pump_at_a_tenth_of_its_strength_reads_unlocked():
+    # a weak pump from 7 ps ends near 0.2 ps and holds within 0.5 ps, but decays ten times too slowly
+    errors = decay(7 * PS, 0.025, cycles=200)[-40:]
+    state = measure.loop_lock(np.concatenate(([25 * PS], errors)), 0.25)
+    assert not state.locked
+    assert any("measured g" in reason for reason in state.reasons)
 
 
-def test_lock_state_needs_hold_errors():
-    with pytest.raises(ValueError, match="need 10"):
-        lock_state(np.zeros(9))
-    with pytest.raises(ValueError, match="hold"):
-        lock_state(np.zeros(9), hold=0)
+def test_correction_of_the_wrong_sign_reads_unlocked():
+    errors = 3 * PS * 1.2 ** np.arange(40)
+    state = measure.loop_lock(errors, 0.2)
+    assert not state.locked
+
+
+def test_dead_pump_reads_unlocked():
+    assert not measure.loop_lock(np.full(40, 25 * PS), 0.25).locked
+    # a dead pump that happens to start inside the limit shows no fall and no decay
+    state = measure.loop_lock(np.full(40, 3 * PS), 0.25)
+    assert not state.locked
+    assert any("starts inside" in reason for reason in state.reasons)
+
+
+def test_settle_at_twice_the_period_reads_unlocked():
+    period = 833.33 * PS
+    errors = decay(25 * PS, 0.25, final=period)
+    state = measure.loop_lock(errors, 0.25)
+    assert not state.locked
+    assert state.error == pytest.approx(period, rel=1e-3)
+
+
+def test_gain_twice_the_prediction_is_the_bound():
+    errors = decay(25 * PS, 0.3)
+    assert measure.loop_lock(errors, 0.151).locked
+    assert not measure.loop_lock(errors, 0.149).locked
+    assert measure.loop_lock(errors, 0.59).locked
+    assert not measure.loop_lock(errors, 0.61).locked
+
+
+def test_hold_spread_over_half_a_picosecond_reads_unlocked():
+    errors = decay(25 * PS, 0.4)
+    errors[-10:] += 0.3 * PS * np.tile([-1, 1], 5)
+    state = measure.loop_lock(errors, 0.4)
+    assert not state.locked
+    assert state.spread == pytest.approx(0.6 * PS, abs=0.05 * PS)
+
+
+def test_final_error_outside_the_limit_reads_unlocked():
+    for final in (5.5 * PS, -5.5 * PS):
+        assert not measure.loop_lock(decay(25 * PS, 0.3, final=final), 0.3).locked
+    assert measure.loop_lock(decay(25 * PS, 0.3, final=4.5 * PS), 0.3).locked
+
+
+def test_loop_lock_bad_input_fails():
+    with pytest.raises(ValueError, match="need 12"):
+        measure.loop_lock(np.zeros(11), 0.2)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.loop_lock(np.concatenate((decay(25 * PS, 0.3), [np.nan])), 0.2)
+    with pytest.raises(ValueError, match="positive"):
+        measure.loop_lock(decay(25 * PS, 0.3), 0.0)
+
+
+# CORRECTION RATIO
+
+def test_correction_ratio_of_a_known_step():
+    # 40 uA over 25 ps into 750 fF is 1.333 mV
+    assert measure.correction_ratio(1.3333e-3, 40e-6, 25 * PS, 750e-15) == pytest.approx(1.0, abs=1e-3)
+    assert measure.correction_ratio(2.6667e-3, 40e-6, 25 * PS, 750e-15) == pytest.approx(2.0, abs=1e-3)
+    # a step against the error's sign reads negative
+    assert measure.correction_ratio(-1.3333e-3, 40e-6, 25 * PS, 750e-15) == pytest.approx(-1.0, abs=1e-3)
+    assert measure.correction_ratio(-1.3333e-3, 40e-6, -25 * PS, 750e-15) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_correction_ratio_bad_input_fails():
+    with pytest.raises(ValueError):
+        measure.correction_ratio(1e-3, 40e-6, 0.0, 750e-15)
+    with pytest.raises(ValueError):
+        measure.correction_ratio(1e-3, 40e-6, 25 * PS, 0.0)
+
+
+# LINE DELAY
+
+def line_waves(delays, stage_count=8, period=833.33 * PS, cycles=6):
+    """Phases of a line whose edge k (launched at k periods) takes delays[k] through it."""
+    t = np.arange(0, (cycles + 3) * period, 0.5 * PS)
+    phases = []
+    for stage in range(stage_count + 1):
+        wave = np.zeros_like(t)
+        for k in range(cycles):
+            at = k * period + 50 * PS + delays[k] * stage / stage_count
+            wave += square(t, 1e3, at) * (t < at + period / 2)
+        phases.append(np.clip(wave, 0, 0.7))
+    return t, phases
+
+
+def test_line_delays_follow_each_edge():
+    delays = np.array([850, 840, 830, 835, 833, 833]) * PS
+    t, phases = line_waves(delays)
+    arrivals, found = measure.line_delays(t, phases, 0.35)
+    assert found == pytest.approx(delays, abs=0.05 * PS)
+    assert arrivals == pytest.approx(np.arange(6) * 833.33 * PS + 50 * PS + 10 * PS + delays, abs=0.05 * PS)
+
+
+def test_line_delay_of_twice_the_period_is_not_wrapped():
+    period = 833.33 * PS
+    delays = np.full(6, 2 * period)
+    t, phases = line_waves(delays, cycles=6)
+    _, found = measure.line_delays(t, phases, 0.35)
+    assert found == pytest.approx(2 * period, abs=0.05 * PS)
+
+
+def test_line_delays_need_edges_and_phases():
+    t, phases = line_waves(np.full(6, 833 * PS))
+    with pytest.raises(ValueError, match="2 phases"):
+        measure.line_delays(t, phases[:1], 0.35)
+    with pytest.raises(ValueError, match="no edge"):
+        measure.line_delays(t, [np.zeros_like(t)] + phases[1:], 0.35)
+
+
+def test_local_slope_of_a_line_and_a_curve():
+    levels = [0.32, 0.33, 0.34]
+    assert measure.local_slope(levels, [860e-12, 830e-12, 800e-12]) == pytest.approx(-3e-9)
+    assert measure.local_slope(levels[::-1], [800e-12, 830e-12, 860e-12]) == pytest.approx(-3e-9)
+    # a curve: the fit gives the slope at the middle, not a chord far away
+    curve = [1e-9 / (1 + 10 * (v - 0.33)) for v in levels]
+    assert measure.local_slope(levels, curve) == pytest.approx(-10e-9, rel=0.02)
+    with pytest.raises(ValueError):
+        measure.local_slope([0.33, 0.33], [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.local_slope([0.33], [1e-9])
 
 
 # SETTLING
@@ -351,10 +450,14 @@ class TestSpur:
         both = low + high - np.sin(2 * np.pi * 4 * self.FREF * t)
         assert measure.spur_dbc(t, both, self.FREF, 4, 8, t[-1]) == pytest.approx(-20.0, abs=0.3)
 
-    def test_a_spur_at_twice_fref_is_not_taken(self):
-        t = np.linspace(0, 40 / self.FREF, 200001)
-        v = np.sin(2 * np.pi * 4 * self.FREF * t) + 0.1 * np.sin(2 * np.pi * 6 * self.FREF * t)
-        assert measure.spur_dbc(t, v, self.FREF, 4, 8, t[-1]) < -100
+    @pytest.mark.parametrize("side", [-2, 2])
+    def test_a_spur_at_twice_fref_is_taken(self, side):
+        t, v = self.wave(0.1, side=side)
+        assert measure.spur_dbc(t, v, self.FREF, 4, 20, t[-1]) == pytest.approx(-20.0, abs=0.2)
+
+    def test_a_spur_at_three_times_fref_is_not_taken(self):
+        t, v = self.wave(0.1, side=3)
+        assert measure.spur_dbc(t, v, self.FREF, 4, 20, t[-1]) < -100
 
     def test_window_outside_the_run_fails(self):
         t, v = self.wave(0.01)

@@ -3,14 +3,13 @@
 
 import argparse
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rimec import measure, waves  # noqa: E402
+from rimec import waves  # noqa: E402
 
 
 def main():
@@ -26,11 +25,8 @@ def main():
     spec.loader.exec_module(bench)
 
     data = waves.read_wrdata(Path(arguments.run) / "loop.txt")
-    times, errors = measure.phase_errors(data["time"], data[f"v({bench.PHI0})"], data[f"v({bench.PHI8})"],
-                                         arguments.vdd / 2, bench.PERIOD)
-    armed = times > bench.ARM_AT
-    os.environ["SIGNOFF_CORNER"] = arguments.corner
-    bench.plot(arguments.png, data, times[armed], errors[armed], arguments.vdd)
+    arrivals, errors = bench.cycle_errors(data, arguments.vdd)
+    bench.plot(arguments.png, data, arrivals, errors, arguments.corner)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # The EDA tools and the kit come with the machine image, not from a registry.
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog vvp verilator yosys; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:?setup: PDK_ROOT is not set}"

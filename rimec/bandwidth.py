@@ -1,0 +1,138 @@
+import math
+
+import numpy as np
+
+HALF_POWER = 1 / math.sqrt(2)
+
+
+def step_response(errors, settled=10, tolerance=0.02):
+    """Normalised phase-step response of a loop from its per-cycle phase errors.
+
+    errors[0] is taken before the step, and the last `settled` errors after the loop has
+    settled; they must hold within tolerance of the whole change. Returns y with y[0] = 0
+    and y settling at 1, whatever the sign and size of the step and any static offset.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a list of finite numbers")
+    if not isinstance(settled, int) or settled < 2:
+        raise ValueError(f"settled must be an integer of at least 2, not {settled!r}")
+    if len(errors) < settled + 3:
+        raise ValueError(f"need at least {settled + 3} errors, have {len(errors)}")
+    final = errors[-settled:].mean()
+    change = errors[0] - final
+    if change == 0 or abs(change) <= 1e3 * np.finfo(float).eps * max(abs(errors[0]), abs(final)):
+        raise ValueError("the errors do not step")
+    tail = errors[-settled:]
+    if np.ptp(tail) > tolerance * abs(change):
+        raise ValueError(f"the last {settled} errors spread over {np.ptp(tail) / abs(change):.1%} of the step; "
+                         "the loop has not settled")
+    return (errors[0] - errors) / change
+
+
+def transfer_magnitude(response, frequencies, fref):
+    """|H| at each frequency from a step response sampled once a reference cycle, H(0) = 1.
+
+    The impulse response is the step response's first difference; the record is taken as
+    settled beyond its end. A delay of whole cycles does not change |H|.
+    """
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or len(response) < 2 or not np.all(np.isfinite(response)):
+        raise ValueError("the step response must be a list of at least 2 finite numbers")
+    if not fref > 0:
+        raise ValueError(f"fref must be positive, not {fref}")
+    impulse = np.diff(np.concatenate(([0.0], response)))
+    total = impulse.sum()
+    if not abs(total) > 0:
+        raise ValueError("the step response ends where it starts")
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    phase = -2j * math.pi * np.outer(frequencies / fref, np.arange(len(impulse)))
+    return np.abs(np.exp(phase) @ impulse) / abs(total)
+
+
+def bandwidth_3db_hz(errors, fref, settled=10, tolerance=0.02, points=4000):
+    """-3 dB frequency of a loop's phase transfer, from its per-cycle phase-step response.
+
+    errors are the phase errors of successive reference cycles, the first before the step
+    and the last `settled` after the loop has settled. The result is the lowest frequency
+    below fref/2 at which |H| falls to 1/sqrt(2) of its value at DC; a transfer that stays
+    above that up to fref/2 fails.
+    """
+    if not fref > 0:
+        raise ValueError(f"fref must be positive, not {fref}")
+    response = step_response(errors, settled, tolerance)
+    grid = np.linspace(0, fref / 2, points + 1)
+    magnitude = transfer_magnitude(response, grid, fref)
+    below = np.nonzero(magnitude <= HALF_POWER)[0]
+    if not len(below):
+        raise ValueError("the phase transfer stays within 3 dB up to fref/2")
+    high = below[0]
+    if high == 0:
+        raise ValueError("the phase transfer is 3 dB down at DC")
+    low_f, high_f = grid[high - 1], grid[high]
+    for _ in range(60):
+        middle = 0.5 * (low_f + high_f)
+        if transfer_magnitude(response, [middle], fref)[0] > HALF_POWER:
+            low_f = middle
+        else:
+            high_f = middle
+    return 0.5 * (low_f + high_f)
+
+
+# MODEL RUN
+def read_step_run(text):
+    """Figures and per-cycle errors that the model's step bench printed.
+
+    Returns (figures, errors): figures maps each `name = number` line, errors lists the
+    `error k value` records in order of k, which must run without a gap. A run that did
+    not reach its end, or printed no lock, fails.
+    """
+    figures, errors = {}, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) == 3 and words[0] == "error":
+            try:
+                index, value = int(words[1]), float(words[2])
+            except ValueError:
+                raise ValueError(f"line {number}: unparsed error record {line.strip()!r}") from None
+            if errors and index != errors[-1][0] + 1:
+                raise ValueError(f"line {number}: error record {index} follows {errors[-1][0]}")
+            if not math.isfinite(value):
+                raise ValueError(f"line {number}: error {value}")
+            errors.append((index, value))
+        elif len(words) == 3 and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
+            if words[0] in figures:
+                raise ValueError(f"line {number}: {words[0]} printed twice")
+            figures[words[0]] = value
+    if "model_step: done" not in text:
+        raise ValueError("the model run did not reach its end")
+    for name in ("lock_cycles", "trim", "band", "kd_s_per_v", "locked_drops", "range_errors"):
+        if name not in figures:
+            raise ValueError(f"the model run printed no {name}")
+    if not errors or errors[0][0] >= 0 or errors[-1][0] < 1:
+        raise ValueError("the model run recorded no errors around its step")
+    return figures, [value for _, value in errors]
+
+
+def pump_current_at(table, code):
+    """Mean of up and dn current at a trim code, linear between the codes of the table."""
+    codes = sorted(table)
+    if len(codes) < 2:
+        raise ValueError("the pump table needs two codes or more")
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"code {code} lies outside {codes[0]} to {codes[-1]}")
+    means = [0.5 * (table[c][0] + table[c][1]) for c in codes]
+    return float(np.interp(code, codes, means))
+
+
+def trimmed_gain(table, code, kd, cf):
+    """Fraction of a phase error that one reference cycle removes at a trim code: Icp |Kd| / C_f."""
+    if not cf > 0:
+        raise ValueError(f"cf must be positive, not {cf}")
+    if not (math.isfinite(kd) and kd != 0):
+        raise ValueError(f"kd {kd} is not a gain")
+    return pump_current_at(table, code) * abs(kd) / cf

@@ -1,0 +1,151 @@
+import numpy as np
+
+from rimec.edges import edge_near
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be a list of finite numbers")
+    return array
+
+
+# REFERENCE BUFFER
+def refbuf_skews(inp_rise, inp_fall, inn_rise, inn_fall, source_edges, within, settle=1):
+    """Skew of the two buffer outputs at every source edge after the first settle cycles.
+
+    source_edges holds (rise, fall) of each source cycle. After a source rise
+    inp rises and inn falls; after a source fall inp falls and inn rises. Each
+    skew is the inp edge less the inn edge, and each output must switch
+    exactly once within `within` of the source edge.
+    """
+    source_edges = list(source_edges)
+    if len(source_edges) <= settle:
+        raise ValueError(f"need more than {settle} source cycles, have {len(source_edges)}")
+    skews = []
+    for rise, fall in source_edges[settle:]:
+        for true, complement, at in ((inp_rise, inn_fall, rise), (inp_fall, inn_rise, fall)):
+            skews.append(edge_near(true, at, within, "inp") - edge_near(complement, at, within, "inn"))
+    return skews
+
+
+def largest_magnitude(values):
+    """The largest absolute value of a non-empty list."""
+    values = _vector(values, "values")
+    if len(values) == 0:
+        raise ValueError("no values")
+    return float(np.max(np.abs(values)))
+
+
+# PHASES
+def phase_rises(rises_per_phase):
+    """One rise time per phase, each phase rising exactly once and in order."""
+    times = []
+    for k, rises in enumerate(rises_per_phase):
+        rises = _vector(rises, f"phase {k}")
+        if len(rises) != 1:
+            raise ValueError(f"phase {k} rose {len(rises)} times, expected once")
+        times.append(rises[0])
+    if len(times) < 2:
+        raise ValueError("need at least two phases")
+    times = np.array(times)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("phases out of order")
+    return times
+
+
+def line_delay(times):
+    """Last phase less the first."""
+    return float(times[-1] - times[0])
+
+
+# BANDS
+def band_overlaps(slow, fast):
+    """Frequency overlap of each band with the next, in percent of their mean edge.
+
+    slow[b] and fast[b] are band b's line delay at the slow and the fast end of
+    the control window; band b + 1 is the slower band. The output runs at four
+    times 1/D, so the overlap is that of 4/fast[b + 1] over 4/slow[b].
+    """
+    slow, fast = _vector(slow, "slow"), _vector(fast, "fast")
+    if len(slow) != len(fast) or len(slow) < 2:
+        raise ValueError("need slow and fast delays of at least two bands, one each")
+    if np.any(slow <= 0) or np.any(fast <= 0):
+        raise ValueError("delays must be positive")
+    slow_edge = 4 / slow[:-1]
+    fast_edge = 4 / fast[1:]
+    return list(100 * (fast_edge - slow_edge) / ((fast_edge + slow_edge) / 2))
+
+
+def narrowest(values):
+    """(smallest value, its index), the first one on a tie."""
+    values = _vector(values, "values")
+    if len(values) == 0:
+        raise ValueError("no values")
+    index = int(np.argmin(values))
+    return float(values[index]), index
+
+
+def frequency_range(delays):
+    """Lowest and highest output frequency, 4/D, over every delay."""
+    delays = _vector(delays, "delays")
+    if len(delays) == 0 or np.any(delays <= 0):
+        raise ValueError("need positive delays")
+    return float(4 / delays.max()), float(4 / delays.min())
+
+
+# LOCK POINT
+def vctrl_for(levels, delays, target, window):
+    """Vctrl inside the window where the quadratic through one band's points gives target.
+
+    The root nearest the middle level is taken; None when no root lies inside.
+    """
+    levels, delays = _vector(levels, "levels"), _vector(delays, "delays")
+    if len(levels) != 3 or len(delays) != 3:
+        raise ValueError("need three levels with one delay each")
+    coefficients = np.polyfit(levels, delays, 2)
+    coefficients[-1] -= target
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if window[0] - 1e-9 <= r <= window[1] + 1e-9]
+    return min(inside, key=lambda r: abs(r - levels[1])) if inside else None
+
+
+def lock_band(levels, delays_by_band, target, vmid, window):
+    """(band, vctrl) of the band whose target point lies nearest vmid."""
+    candidates = []
+    for band, delays in enumerate(delays_by_band):
+        v = vctrl_for(levels, delays, target, window)
+        if v is not None:
+            candidates.append((abs(v - vmid), band, v))
+    if not candidates:
+        raise ValueError(f"no band reaches D = {target * 1e9:.4f} ns inside the window")
+    _, band, v = min(candidates)
+    return band, v
+
+
+def points_around(guess, window, step):
+    """Three levels step apart, centred on guess and kept inside the window."""
+    centre = min(max(guess, window[0] + step), window[1] - step)
+    return [centre - step, centre, centre + step]
+
+
+def lock_point(levels, delays, target, step):
+    """Kd from the outer two of three points step apart, and the Vctrl where D = target.
+
+    Kd is signed (the delay falls as Vctrl rises). The lock voltage comes from
+    the least-squares line through the three points and must lie within two
+    steps of the middle one.
+    """
+    levels, delays = _vector(levels, "levels"), _vector(delays, "delays")
+    if len(levels) != 3 or len(delays) != 3:
+        raise ValueError("need three levels with one delay each")
+    if not np.allclose(np.diff(levels), step, rtol=1e-6, atol=0):
+        raise ValueError(f"levels must rise by {step} V")
+    if np.ptp(delays) == 0:
+        raise ValueError("the delay does not move with Vctrl")
+    kd = (delays[2] - delays[0]) / (2 * step)
+    slope, offset = np.polyfit(levels, delays, 1)
+    vctrl = (target - offset) / slope
+    if abs(vctrl - levels[1]) > 2 * step:
+        raise ValueError(f"lock voltage {vctrl:.4f} V lies outside the points around {levels[1]:.4f} V")
+    return float(kd), float(vctrl)

@@ -1,0 +1,839 @@
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from rimec.measure import crossings, worst
+from rimec.waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+WINDOW = (0.22, 0.45)          # pump's Vctrl range (V)
+BANDS = range(8)
+ICP_CODES = (0, 8, 16, 24, 31)
+CAL_CODE = 16
+LINE_STEPS = ("4p", "2p", "1p")  # a line point that stalls runs again at the next step
+LINE_STOP = "8n"
+BIAS_STEP = 0.010              # Vctrl step for the replica-bias pole (V)
+WINDOW_RAMP = 400e-9           # 0.15 to 0.55 V each way, 1 mV/ns
+WINDOW_STEPS = ("20p", "10p")
+SAMPLER_RANGE = (3.0, 27.0)    # magnitudes of phase error searched for each window edge (ps)
+SAMPLER_TOLERANCE = 3.0        # bracket width at which the edge search stops (ps)
+
+KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
+        "preset_tau", "vmid", "window_lo", "window_hi", "sampler_dnl", "sampler_upl", "combiner_skew",
+        "refmon_trip")
+MARK = "@@"
+
+
+class ExtractionError(Exception):
+    pass
+
+
+# ENVIRONMENT
+def environment(variables=None):
+    """The signoff environment of one corner, every entry required."""
+    variables = os.environ if variables is None else variables
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE")
+    missing = [name for name in names if not variables.get(name)]
+    if missing:
+        raise ExtractionError(f"not set: {', '.join(missing)} (run the model bench through signoff)")
+    env = {name: variables[name] for name in names}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE"):
+        try:
+            value = float(env[name])
+        except ValueError:
+            raise ExtractionError(f"{name} = {env[name]!r} is not a number") from None
+        if not value > 0:
+            raise ExtractionError(f"{name} = {value} must be positive")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["cap_scale"] = float(env["SIGNOFF_CAP_SCALE"])
+    return env
+
+
+def bench_module(name):
+    """A bench script of benches/ loaded as a module, for its deck and helper functions."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"rimec_bench_{name}", path)
+    if spec is None or not path.exists():
+        raise ExtractionError(f"no bench {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# NGSPICE
+FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|simulation\(s\) failed"
+                     r"|measurement failed|\bmeas\w*\s+failed|^\s*doAnalyses:", re.I | re.M)
+STOPPED = re.compile(r"condition met: stop", re.I)
+
+
+def log_failure(text):
+    """The first line of an ngspice log that reports a failure, or None.
+
+    A `stop when` condition ends its transient with a doAnalyses line; that line is
+    expected right after the stop, and the caller checks that the waveform got there.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        if line.strip().lower().startswith("doanalyses:") and index and STOPPED.search(lines[index - 1]) \
+                and not re.search(r"timestep too small", line, re.I):
+            continue
+        return line.strip()
+    return None
+
+
+def run_deck(folder, name, lines, check=True):
+    """Runs one deck in batch mode in folder; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if check:
+        bad = log_failure(text)
+        if bad or done.returncode != 0:
+            raise ExtractionError(f"ngspice run {name} failed: {bad or f'exit {done.returncode}'}; see {log}")
+    return text
+
+
+def head(env, title, options="method=trap klu"):
+    return [title,
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            f".include {ROOT / 'core' / 'vcdl.sp'}",
+            f".options {options}"]
+
+
+def bits(prefix, code, width):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(width)]
+
+
+def printed(text, name):
+    """Every value printed as `name = number`, in order."""
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    values = []
+    for word in found:
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise ExtractionError(f"{name} = {word!r} is not a number") from None
+    return values
+
+
+def operating_point(text):
+    """Node voltages of a `print all` after an op, source currents left out."""
+    nodes = {}
+    for name, word in re.findall(r"(?m)^([\w.#]+) = (\S+)$", text):
+        if "#" in name:
+            continue
+        try:
+            nodes[name] = float(word)
+        except ValueError:
+            raise ExtractionError(f"node {name} = {word!r} is not a number") from None
+    return nodes
+
+
+# LINE
+def line_circuit(env, band, vctrl):
+    return bits("band", band, 3) + [
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        f"Vctrl vctrl 0 {vctrl:.6f}",
+        "Vref refsrc 0 pulse(0 {vdd} 50p 25p 25p 5n 10n)",
+        "Rref refsrc ref 1k",
+        "Xrefbuf ref inp inn vdd 0 refbuf",
+        "Xbias vctrl vbn vbp vmid en vdd 0 replica_bias",
+        "Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd 0 vcdl"]
+
+
+def line_start(env, folder):
+    """Operating point of refbuf, replica bias and line at band 3 and 0.335 V: Vmid and a nodeset."""
+    deck = head(env, "rimec line at rest") + line_circuit(env, 3, 0.335)
+    deck += [".control", "op", "print all", ".endc", ".end"]
+    nodes = operating_point(run_deck(folder, "line_op", deck))
+    if "vmid" not in nodes:
+        raise ExtractionError("the line's operating point printed no vmid")
+    return nodes
+
+
+def line_levels(vmid, count=5):
+    """Vctrl levels of every band: both ends of the pump's range, Vmid, and evenly between."""
+    if not WINDOW[0] < vmid < WINDOW[1]:
+        raise ExtractionError(f"Vmid = {vmid:.4f} V lies outside {WINDOW[0]} to {WINDOW[1]} V")
+    if count < 5 or count % 2 == 0:
+        raise ValueError("an odd count of at least 5 levels keeps Vmid among them")
+    half = count // 2
+    low = np.linspace(WINDOW[0], vmid, half + 1)
+    high = np.linspace(vmid, WINDOW[1], half + 1)[1:]
+    return [float(v) for v in np.concatenate((low, high))]
+
+
+def line_deck(env, points, tag, step, nodeset):
+    deck = head(env, "rimec line delay over bands and Vctrl") + line_circuit(env, 0, points[0][1])
+    deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())
+             if node.startswith(("xline.", "xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "inp", "inn")]
+    deck += [".save v(xline.p0) v(xline.p8)", ".control", "set wr_singlescale", "set wr_vecnames",
+             "set numdgt=15"]
+    for index, (band, vctrl) in enumerate(points):
+        deck += [f"echo {MARK} point {index}"]
+        deck += [f"alter Vband{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(3)]
+        deck += [f"alter Vctrl dc={vctrl:.6f}", "delete all", f"stop when v(xline.p8) > {0.8 * env['vdd']:.4f}",
+                 f"tran 1p {LINE_STOP} 0 {step}", f"wrdata {tag}{index}.txt v(xline.p0) v(xline.p8)",
+                 "destroy all"]
+    deck += [".endc", ".end"]
+    return deck
+
+
+def spice_number(text):
+    """A number with an ngspice scale suffix of time (f, p, n, u)."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    if text and text[-1].lower() in scales:
+        return float(text[:-1]) * scales[text[-1].lower()]
+    return float(text)
+
+
+def line_delay(t, p0, p8, level):
+    """φ0 to φ8 delay of the one edge sent through the line."""
+    first = crossings(t, p0, level, "rise")
+    last = crossings(t, p8, level, "rise")
+    if len(first) != 1:
+        raise ExtractionError(f"φ0 rose {len(first)} times, expected once")
+    later = last[last > first[0]]
+    if len(later) != 1:
+        raise ExtractionError(f"φ8 rose {len(later)} times after φ0, expected once")
+    return float(later[0] - first[0])
+
+
+def check_line(points, delays):
+    """Each band's delay must fall as Vctrl rises; returns {band: [(vctrl, D), ...]} in rising Vctrl."""
+    if len(points) != len(delays) or not points:
+        raise ExtractionError(f"{len(points)} line points but {len(delays)} delays")
+    table = {}
+    for (band, vctrl), delay in zip(points, delays):
+        if not (math.isfinite(delay) and delay > 0):
+            raise ExtractionError(f"band {band} at {vctrl:.3f} V: delay {delay} is not a positive number")
+        table.setdefault(band, []).append((vctrl, delay))
+    for band, rows in table.items():
+        rows.sort()
+        if len(rows) < 5:
+            raise ExtractionError(f"band {band} has {len(rows)} points, the model needs 5 or more")
+        for (v1, d1), (v2, d2) in zip(rows, rows[1:]):
+            if v2 == v1:
+                raise ExtractionError(f"band {band} has two points at {v1:.4f} V")
+            if not d2 < d1:
+                raise ExtractionError(f"band {band}: D rises from {d1 * 1e12:.1f} to {d2 * 1e12:.1f} ps "
+                                      f"between {v1:.3f} and {v2:.3f} V")
+    return table
+
+
+def line_sweep(env, folder, levels, nodeset):
+    points = [(band, v) for band in BANDS for v in levels]
+    results, todo, retried = {}, list(range(len(points))), 0
+    for attempt, step in enumerate(LINE_STEPS):
+        name = f"line_{step}"
+        deck = line_deck(env, [points[i] for i in todo], name, step, nodeset)
+        text = run_deck(folder, name, deck, check=False)
+        parts = re.split(rf"(?m)^{MARK} point (\d+)\s*$", text)
+        if len(parts) != 2 * len(todo) + 1:
+            raise ExtractionError(f"{name}: {(len(parts) - 1) // 2} of {len(todo)} points ran; see {name}.log")
+        bad = log_failure(parts[0])
+        if bad:
+            raise ExtractionError(f"{name}: {bad}; see {name}.log")
+        stalled = []
+        for position, index in enumerate(todo):
+            segment = parts[2 * position + 2]
+            bad = log_failure(segment)
+            if bad and re.search(r"timestep too small", bad, re.I) and attempt < len(LINE_STEPS) - 1:
+                stalled.append(index)
+                continue
+            if bad:
+                raise ExtractionError(f"{name}, band {points[index][0]} at {points[index][1]:.3f} V: {bad}")
+            data = read_wrdata(Path(folder) / f"{name}{position}.txt")
+            try:
+                results[index] = line_delay(data["time"], data["v(xline.p0)"], data["v(xline.p8)"],
+                                            env["vdd"] / 2)
+            except ExtractionError as error:
+                # At ff one point's transient once ended, with no message, before φ8 rose; such a
+                # point runs again at the next step like a stalled one.
+                if data["time"][-1] < 0.99 * spice_number(LINE_STOP) and attempt < len(LINE_STEPS) - 1:
+                    stalled.append(index)
+                    continue
+                raise ExtractionError(f"{name}, band {points[index][0]} at {points[index][1]:.3f} V: {error}") \
+                    from None
+        if not stalled:
+            break
+        retried += len(stalled)
+        todo = stalled
+    delays = [results[i] for i in range(len(points))]
+    return check_line(points, delays), retried
+
+
+# PUMP
+PUMP_SETTLE = 16e-9  # each pump case runs this long from its mode's settled state
+
+
+def pump_start(env, folder):
+    """Vmid, the replica bias's settled nets and one pump's settled nets in each mode, from
+    the PFD and pump bench's own settling runs.
+
+    The pump and bias have no reliable operating point at -40 C, so every deck that holds
+    them starts from these states with uic.
+    """
+    pfdcp = bench_module("pfdcp")
+    work = Path(folder) / "pfd"
+    work.mkdir(parents=True, exist_ok=True)
+    settings = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "work": work.resolve(),
+                "vdd": env["vdd"], "process": env.get("SIGNOFF_PROCESS", "")}
+    try:
+        vmid, bias_start = pfdcp.middle_voltage(settings)
+        states = pfdcp.pump_states(settings, vmid)
+    except SystemExit as stop:
+        raise ExtractionError(f"the pump settling runs failed ({stop}); see {work}") from None
+    except (TypeError, AttributeError, ValueError) as error:
+        raise ExtractionError(f"benches/pfdcp.py no longer offers the settling runs used here: {error}") from None
+    for mode in ("idle", "up", "dn", "cal"):
+        if mode not in states or not states[mode]:
+            raise ExtractionError(f"no settled pump state for mode {mode}")
+    return {"settings": settings, "vmid": vmid, "bias_start": bias_start, "states": states, "pfdcp": pfdcp}
+
+
+PUMP_MODES = {"up": ("{vdd}", "0", "0", "0"), "dn": ("0", "{vdd}", "0", "0"),
+              "cal": ("0", "0", "{vdd}", "{vdd}")}  # up, dn, cal, win
+
+
+def pump_cases():
+    return {"up": ICP_CODES, "dn": ICP_CODES, "cal": (CAL_CODE,)}
+
+
+def pump_deck(env, start, mode, codes, cf_cell):
+    vmid, vdd = start["vmid"], env["vdd"]
+    up, dn, cal, win = PUMP_MODES[mode]
+    state = start["states"][mode]
+    deck = head(env, f"rimec pump current, {mode}", "method=gear klu") + bits("trim", codes[0], 5) + [
+        "Vdd vdd 0 {vdd}", f"Vline vline 0 {vmid}", "Xbias vline vbn vbp vmid vdd vdd 0 replica_bias",
+        f"Vhold hold 0 {vmid}", f"Vup up 0 {up}", f"Vdn dn 0 {dn}", f"Vcal cal 0 {cal}", f"Vwin win 0 {win}",
+        "Ven en 0 {vdd}",
+        f"Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal 0 vmid hold vdd 0 charge_pump CF={cf_cell}",
+        f".ic v(vdd)={vdd}", start["bias_start"],
+        ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(state.items())),
+        ".save i(vhold)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    for code in codes:
+        deck += [f"alter Vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        deck += [f"tran 10p {PUMP_SETTLE:.4e} 0 50p uic", f"wrdata pump_{mode}_{code}.txt i(vhold)", "destroy all"]
+    deck += [".endc", ".end"]
+    return deck
+
+
+def held_current(t, i, stop, span=2e-9):
+    """Time average of a held source's current over the last span, checked against the span before."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or not np.all(np.isfinite(i)) or len(t) < 3:
+        raise ExtractionError("a held current needs matching finite samples")
+    if t[-1] < stop - 1e-6 * stop or t[0] > stop - 2 * span:
+        raise ExtractionError(f"the run ends at {t[-1]:.4g} s, not at {stop:.4g} s")
+
+    def average(a, b):
+        inside = (t > a) & (t < b)
+        tk = np.concatenate(([a], t[inside], [b]))
+        ik = np.concatenate(([np.interp(a, t, i)], i[inside], [np.interp(b, t, i)]))
+        return float(np.sum(0.5 * (ik[1:] + ik[:-1]) * np.diff(tk)) / (b - a))
+
+    last, before = average(stop - span, stop), average(stop - 2 * span, stop - span)
+    if abs(last - before) > 0.005 * abs(last) + 1e-9:
+        raise ExtractionError(f"the held current moves from {before * 1e6:.3f} to {last * 1e6:.3f} uA; "
+                              "the pump has not settled")
+    return last
+
+
+def pump_table(records):
+    """Pump currents from the held source's current in each case.
+
+    records maps (code, mode) to the current into the Vctrl holding source (A), positive
+    when the pump sources. Returns ({code: (up, dn)}, cal_fraction). An up current that
+    sinks or a dn current that sources (swapped or dead halves) fails.
+    """
+    table = {}
+    for code in ICP_CODES:
+        if (code, "up") not in records or (code, "dn") not in records:
+            raise ExtractionError(f"pump code {code}: up or dn current missing")
+        up, dn = records[(code, "up")], -records[(code, "dn")]
+        for name, value in (("up", up), ("dn", dn)):
+            if not (math.isfinite(value) and value > 1e-7):
+                raise ExtractionError(f"pump code {code}: {name} current {value * 1e6:.3f} uA has the wrong sign "
+                                      f"or is missing")
+        table[code] = (up, dn)
+    for low, high in zip(ICP_CODES, ICP_CODES[1:]):
+        if not (table[high][0] > table[low][0] and table[high][1] > table[low][1]):
+            raise ExtractionError(f"pump current does not rise from code {low} to code {high}")
+    if (CAL_CODE, "cal") not in records:
+        raise ExtractionError("calibration current missing")
+    cal = -records[(CAL_CODE, "cal")]
+    fraction = cal / table[CAL_CODE][1]
+    if not 0 < fraction < 1:
+        raise ExtractionError(f"calibration sink over dn current is {fraction:.4f}, outside (0, 1)")
+    return table, fraction
+
+
+def pump_currents(env, folder, start, cf_cell):
+    records = {}
+    for mode, codes in pump_cases().items():
+        run_deck(folder, f"pump_{mode}", pump_deck(env, start, mode, codes, cf_cell))
+        for code in codes:
+            data = read_wrdata(Path(folder) / f"pump_{mode}_{code}.txt")
+            try:
+                records[(code, mode)] = held_current(data["time"], data["i(vhold)"], PUMP_SETTLE)
+            except ExtractionError as error:
+                raise ExtractionError(f"pump code {code}, {mode}: {error}") from None
+    return pump_table(records)
+
+
+def filter_capacitor(cap_scale):
+    """C_f as the core sets it on the pump: (the cell's CF text, farads at the corner)."""
+    core = re.sub(r"\n\+", " ", (ROOT / "core" / "rimec_core.sp").read_text())
+    found = re.search(r"(?im)^xpump\s.*\bcharge_pump\b.*?\bcf\s*=\s*(\d+(?:\.\d+)?)f\b", core)
+    if not found:
+        raise ExtractionError("the core gives the pump no CF in femtofarads")
+    return f"{found[1]}f", float(found[1]) * 1e-15 * cap_scale
+
+
+# TIME CONSTANTS
+def time_constant(t, v, start, stop, settled=0.2):
+    """Time from start until v is within 1/e of its change over [start, stop].
+
+    The final value is the mean over the last `settled` fraction of the span, which must
+    hold within 2 % of the change, or the response has not settled.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise ExtractionError("a step response needs matching finite samples")
+    if stop > t[-1] and stop - t[-1] <= 1e-6 * (stop - start):
+        stop = t[-1]  # the run ends within rounding of its stop time
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ExtractionError(f"span {start:.4g} to {stop:.4g} s lies outside the samples")
+    inside = (t >= start) & (t <= stop)
+    tk, vk = t[inside], v[inside]
+    initial = float(np.interp(start, t, v))
+    tail = tk >= stop - settled * (stop - start)
+    if np.count_nonzero(tail) < 2:
+        raise ExtractionError("too few samples in the settled tail")
+    final = float(np.mean(vk[tail]))
+    change = final - initial
+    if not abs(change) > 1e-9 * (abs(initial) + abs(final)):
+        raise ExtractionError("the response does not move")
+    if np.ptp(vk[tail]) > 0.02 * abs(change):
+        raise ExtractionError(f"the response has not settled by {stop:.4g} s")
+    remaining = (final - vk) / change
+    below = np.nonzero(remaining <= math.exp(-1))[0]
+    if not len(below) or below[0] == 0:
+        raise ExtractionError("the response steps at once or never reaches 1/e of its change")
+    k = below[0]
+    fraction = (remaining[k - 1] - math.exp(-1)) / (remaining[k - 1] - remaining[k])
+    return float(tk[k - 1] + fraction * (tk[k] - tk[k - 1]) - start)
+
+
+def bias_tau(env, folder, vmid, nodeset):
+    """Replica-bias pole from a Vctrl step up and back, vbn and vbp with the line as their load."""
+    up, down, stop = 0.2e-9, 1.6e-9, 3.0e-9
+    high = vmid + BIAS_STEP
+    deck = head(env, "rimec replica bias step") + line_circuit(env, 3, vmid)
+    # the reference is held, so no edge runs through the line
+    deck = [line for line in deck if not line.startswith(("Vctrl ", "Vref "))] + ["Vref refsrc 0 0"]
+    deck += [f"Vctrl vctrl 0 pwl(0 {vmid:.6f} {up:.4e} {vmid:.6f} {up + 10e-12:.4e} {high:.6f} "
+             f"{down:.4e} {high:.6f} {down + 10e-12:.4e} {vmid:.6f})"]
+    deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())
+             if node.startswith(("xline.", "xbias.", "xrefbuf."))]
+    deck += [".save v(vbn) v(vbp)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran 1p {stop:.4e} 0 4p", "wrdata bias.txt v(vbn) v(vbp)", ".endc", ".end"]
+    run_deck(folder, "bias", deck)
+    data = read_wrdata(Path(folder) / "bias.txt")
+    taus = [time_constant(data["time"], data[node], start, end)
+            for node in ("v(vbn)", "v(vbp)") for start, end in ((up, down), (down, stop))]
+    return worst(taus)
+
+
+def preset_tau(env, folder, cf_cell, start):
+    """Vmid preset on C_f, pump off, from each end of the pump's range; the slower one.
+
+    The run starts from uic with the bias and pump at their settled idle state, Vctrl at
+    the end of the range.
+    """
+    stop = 150e-9
+    taus = []
+    idle = " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(start["states"]["idle"].items()))
+    for name, level in (("preset_low", WINDOW[0]), ("preset_high", WINDOW[1])):
+        deck = head(env, "rimec Vmid preset on the loop filter", "method=gear") + bits("trim", CAL_CODE, 5) + [
+            "Vdd vdd 0 {vdd}", "Vup up 0 0", "Vdn dn 0 0", "Vwin win 0 0", "Ven en 0 0", "Vcal cal 0 0",
+            "Vpreset preset 0 {vdd}", "Vrst rst_n 0 {vdd}",
+            "Xbias vctrl vbn vbp vmid rst_n vdd 0 replica_bias",
+            f"Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd 0 charge_pump CF={cf_cell}",
+            f".ic v(vdd)={env['vdd']}", start["bias_start"], f".ic {idle}", f".ic v(vctrl)={level}",
+            ".save v(vctrl)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            f"tran 0.1n {stop:.4e} 0 0.1n uic", f"wrdata {name}.txt v(vctrl)", ".endc", ".end"]
+        run_deck(folder, name, deck)
+        data = read_wrdata(Path(folder) / f"{name}.txt")
+        # a uic run writes its first point one step in
+        taus.append(time_constant(data["time"], data["v(vctrl)"], data["time"][0], stop))
+    return worst(taus)
+
+
+# WINDOW COMPARATORS
+def window_thresholds(t, vctrl, lo, hi, level, turn):
+    """Thresholds of the two comparators from a ramp up to turn and back down.
+
+    lo falls and hi rises on the way up, hi falls and lo rises on the way down; each
+    threshold is the mean of its two trips, which cancels the comparator's delay and
+    hysteresis. Each flag must switch exactly once each way.
+    """
+    t = np.asarray(t, dtype=float)
+
+    def once(v, edge, up):
+        times = crossings(t, v, level, edge)
+        times = times[times < turn] if up else times[times > turn]
+        if len(times) != 1:
+            raise ExtractionError(f"a window flag switched {len(times)} times on the {'rising' if up else 'falling'} "
+                                  "ramp, expected once")
+        return float(np.interp(times[0], t, vctrl))
+
+    lo_v = 0.5 * (once(lo, "fall", True) + once(lo, "rise", False))
+    hi_v = 0.5 * (once(hi, "rise", True) + once(hi, "fall", False))
+    if not lo_v < hi_v:
+        raise ExtractionError(f"window_lo {lo_v:.4f} V is not below window_hi {hi_v:.4f} V")
+    return lo_v, hi_v
+
+
+def window(env, folder):
+    rise, hold = WINDOW_RAMP, 20e-9
+    stop = 2 * rise + 2 * hold
+    deck = head(env, "rimec vctrl window trip points", "method=trap rshunt=1e12") + [
+        "Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl 0 pwl(0 0.15 {hold:.4e} 0.15 {hold + rise:.4e} 0.55 {hold * 2 + rise:.4e} 0.55 "
+        f"{stop:.4e} 0.15)",
+        "Xwindow vctrl lo hi vdd 0 vctrl_window",
+        "Xload_lo 0 vdd lo load_lo INVx1_ASAP7_75t_R",
+        "Xload_hi 0 vdd hi load_hi INVx1_ASAP7_75t_R",
+        ".save v(vctrl) v(lo) v(hi)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        "TRAN", "wrdata window.txt v(vctrl) v(lo) v(hi)", ".endc", ".end"]
+    # the comparators stall Newton at their edges with longer steps (50 ps stalled at 1 mV/ns)
+    for step in WINDOW_STEPS:
+        text = run_deck(folder, "window", [f"tran 0.5n {stop:.4e} 0 {step}" if line == "TRAN" else line
+                                           for line in deck], check=False)
+        bad = log_failure(text)
+        if not bad:
+            break
+        if not re.search(r"timestep too small", bad, re.I) or step == WINDOW_STEPS[-1]:
+            raise ExtractionError(f"ngspice run window failed: {bad}; see window.log")
+    data = read_wrdata(Path(folder) / "window.txt")
+    return window_thresholds(data["time"], data["v(vctrl)"], data["v(lo)"], data["v(hi)"], env["vdd"] / 2,
+                             hold * 1.5 + rise)
+
+
+# PFD
+PFD_PERIOD = 833.33e-12  # the PFD and pump bench's 1.2 GHz end
+
+
+def pfd_figures(env, start):
+    """Up/dn overlap and input offset at zero net charge, from the PFD and pump bench's own offset run."""
+    try:
+        offset, _, _ = start["pfdcp"].offset_search(start["settings"], start["vmid"], start["states"]["idle"],
+                                                    PFD_PERIOD, start["bias_start"])
+    except SystemExit as stop:
+        raise ExtractionError(f"the PFD and pump run failed ({stop}); see {start['settings']['work']}") from None
+    except (TypeError, AttributeError, ValueError) as error:
+        raise ExtractionError(f"benches/pfdcp.py no longer offers the offset search used here: {error}") from None
+    return pfd_pair(offset)
+
+
+def pfd_pair(figures):
+    """(overlap, offset) in seconds from the PFD bench's figures in ps."""
+    try:
+        overlap, offset = figures["pfd_overlap_ps"] * 1e-12, figures["pfd_offset_ps"] * 1e-12
+    except KeyError as missing:
+        raise ExtractionError(f"the PFD run gave no {missing}") from None
+    if not (math.isfinite(overlap) and overlap > 0):
+        raise ExtractionError(f"up/dn overlap {overlap} s is not positive")
+    if not math.isfinite(offset):
+        raise ExtractionError("the PFD offset is not a number")
+    return overlap, offset
+
+
+# PHASE SAMPLER
+def window_edges(decide_pair, inner, outer, tolerance):
+    """Both edges of the fine lock window by bisection, in ps.
+
+    decide_pair(negative, positive) runs one case of each error and returns (dnl at the
+    negative one, upl at the positive one). Returns (dnl edge, upl edge), the middle of
+    each last bracket, the dnl edge negative. An edge outside [inner, outer] leaves every
+    decision of its side alike and fails.
+    """
+    if not 0 <= inner < outer or not tolerance > 0:
+        raise ValueError("need 0 <= inner < outer and a positive tolerance")
+    brackets = [[inner, outer], [inner, outer]]
+    seen = [set(), set()]
+    while max(high - low for low, high in brackets) > tolerance:
+        middles = [0.5 * (low + high) for low, high in brackets]
+        hits = decide_pair(-middles[0], middles[1])
+        for side in range(2):
+            seen[side].add(bool(hits[side]))
+            brackets[side][1 if hits[side] else 0] = middles[side]
+    for side, name in enumerate(("dnl", "upl")):
+        if len(seen[side]) < 2:
+            raise ExtractionError(f"the {name} edge is not between {inner} and {outer} ps")
+    return -0.5 * sum(brackets[0]), 0.5 * sum(brackets[1])
+
+
+SAMPLER_PERIOD = 833.33e-12  # 1.2 GHz
+SAMPLER_START = 200e-12      # first t0 edge, after the flip-flops have settled from uic
+SAMPLER_READ = 0.25          # fraction of a period after a t0 edge at which the flags are read
+EDGE = 25e-12
+
+
+def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
+    """PFD, pump and phase sampler as in the core, t0 and t8 from sources through taps.
+
+    Cycle 0 arms the PFD, cycle 1 runs t8 early by negative ps and cycle 2 late by positive
+    ps. The taps t1 to t7 only feed the pattern flops, which the window does not read, so
+    they are held at the levels they have at a t0 edge in lock. Replica bias and pump start
+    from their settled idle state at Vmid (settled, from pump_start), since a uic start from zero stalls
+    at -40 C.
+    """
+    period, start = SAMPLER_PERIOD, SAMPLER_START
+    vdd = env["vdd"]
+    points = [(0.0, 0.0)]
+    for n, error in enumerate((0.0, negative, positive, 0.0)):
+        rise = start + n * period + error * 1e-12
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+    arm_at = start + period / 8
+    deck = head(env, "rimec fine lock window edges") + [
+        "Vdd vdd 0 {vdd}",
+        f"Vph0 ph0 0 pulse(0 {{vdd}} {start:.9e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.9e} {period:.9e})",
+        "Vph8 ph8 0 pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")",
+        "Rph0 ph0 phi0 {1k*res_scale}",
+        "Rph8 ph8 phi8 {1k*res_scale}",
+        "* main and second taps as in the line, with the core's stand-ins for the missing pins",
+        "Xtap0 phi0 t0 vdd 0 tap", "Xsec0 phi0 s0 vdd 0 tap",
+        "Xtap8 phi8 t8 vdd 0 tap", "Xsec8 phi8 s8 vdd 0 tap", "Cdummy8 s8 0 {6f*cap_scale}",
+        "Xcombiner0 t0 nc_comb vdd 0 tap", "Xdummy0 t0 nc0 vdd 0 tap", "Xdummy8 t8 nc8 vdd 0 tap",
+        "Xpfd t0 t8 arm up dn vdd 0 pfd",
+        f"Varm arm_src 0 pwl(0 0 {arm_at:.9e} 0 {arm_at + EDGE:.9e} {{vdd}})",
+        "Rarm arm_src arm_in {1k*res_scale}",
+        "Xarm1 0 vdd arm_in arm_b INVx1_ASAP7_75t_R", "Xarm2 0 vdd arm_b arm INVx1_ASAP7_75t_R",
+        "* the pump at its running levels, Vctrl held, as the load of up and dn",
+        "Ven en 0 {vdd}", "Vcal cal 0 0", "Vpreset preset 0 0", "Vwin win 0 0",
+        f"Vhold vctrl 0 {settled['vmid']:.5f}",
+        "Xbias vctrl vbn vbp vmid vdd vdd 0 replica_bias",
+        "Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd 0 charge_pump "
+        f"CF={filter_capacitor(env['cap_scale'])[0]}"]
+    deck += bits("trim", mid_code, 5)
+    deck += [f"Vt{k} t{k} 0 {'{vdd}' if k >= 5 else 0}" for k in range(1, 8)]
+    deck += ["Xsampler s0 t1 t2 t3 t4 t5 t6 t7 t8 up dn smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl vdd 0 "
+             "phase_sampler",
+             "Xload_upl 0 vdd upl in_upl INVx1_ASAP7_75t_R", "Xload_dnl 0 vdd dnl in_dnl INVx1_ASAP7_75t_R",
+             f".ic v(vdd)={vdd} v(up)=0 v(dn)=0",
+             settled["bias_start"],
+             ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(settled["states"]["idle"].items())),
+             ".save v(s0) v(upl) v(dnl)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran 1p {start + (3 + SAMPLER_READ + 0.1) * period:.9e} 0 1p uic",
+             "wrdata sampler.txt v(s0) v(upl) v(dnl)", ".endc", ".end"]
+    return deck
+
+
+def sampler_flags(t, s0, dnl, upl, vdd):
+    """(dnl after the case of cycle 1, upl after the case of cycle 2), each read a quarter
+    period after the t0 edge that re-times it."""
+    from rimec.edges import levels_at, read_times
+
+    clock = crossings(t, s0, vdd / 2, "rise")
+    at = read_times(clock, [SAMPLER_START + n * SAMPLER_PERIOD for n in (2, 3)], SAMPLER_PERIOD, SAMPLER_READ)
+    flags = levels_at(t, dnl, at[:1], vdd)[0], levels_at(t, upl, at[1:], vdd)[0]
+    if None in flags:
+        raise ExtractionError("dnl or upl is not at a clean level when read")
+    return flags[0] == 1, flags[1] == 1
+
+
+def sampler_edges(env, folder, start):
+    """Phase errors at which dnl and upl assert, on the real PFD, pump and sampler."""
+    runs = [0]
+
+    def decide_pair(negative, positive):
+        runs[0] += 1
+        run_deck(folder, f"sampler{runs[0]}", sampler_deck(env, negative, positive, start))
+        waves = read_wrdata(Path(folder) / "sampler.txt")
+        return sampler_flags(waves["time"], waves["v(s0)"], waves["v(dnl)"], waves["v(upl)"], env["vdd"])
+
+    dnl, upl = window_edges(decide_pair, SAMPLER_RANGE[0], SAMPLER_RANGE[1], SAMPLER_TOLERANCE)
+    return dnl * 1e-12, upl * 1e-12
+
+
+# COMBINER
+def combiner(env, folder):
+    """Set less reset delay of the combiner, worst of its products, on the combiner bench's deck."""
+    bench = bench_module("combiner")
+    from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products
+
+    first = bench.START + bench.SETTLED * bench.PERIOD
+    run_deck(folder, "combiner", bench.deck(env, first + 1.25 * bench.PERIOD).rstrip("\n").split("\n"))
+    waves = read_wrdata(Path(folder) / "combiner.txt")
+    t, half = waves["time"], env["vdd"] / 2
+    rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
+    falls = {net: crossings(t, waves[f"v({net})"], half, "fall") for net in COMBINER_NETS}
+    return combiner_figures(combiner_products(rises, falls, first, bench.PERIOD))["combiner_skew"]
+
+
+# REFERENCE MONITOR
+REFMON_PERIOD = 1.25e-9  # 0.8 GHz, the longest gap between edges in use
+REFMON_EDGES = 6         # t0 edges after reset release before the stop
+
+
+def refmon_trip_time(t, t0, lost, vdd, stop_at):
+    """Time from the last t0 rise before stop_at to the first ref_lost rise after it."""
+    rises = crossings(t, t0, vdd / 2, "rise")
+    rises = rises[rises < stop_at]
+    if not len(rises):
+        raise ExtractionError("t0 never rose before the reference stopped")
+    trips = crossings(t, lost, vdd / 2, "rise")
+    if len(trips[trips < stop_at]):
+        raise ExtractionError("ref_lost rose while the reference ran")
+    trips = trips[trips >= stop_at]
+    if not len(trips):
+        raise ExtractionError("ref_lost never rose after the reference stopped")
+    return float(trips[0] - rises[-1])
+
+
+def refmon_trip(env, folder):
+    """ref_monitor on φ0's second tap, the reference stopped high and stopped low; the slower trip."""
+    period, start, vdd = REFMON_PERIOD, 2.0e-9, env["vdd"]
+    stop_high = start + REFMON_EDGES * period + 0.25 * period  # while high
+    stop_low = start + REFMON_EDGES * period + 0.75 * period   # while low
+    deck = head(env, "rimec reference monitor trip") + ["Vdd vdd 0 {vdd}"]
+    for name, stop_at, level in (("high", stop_high, vdd), ("low", stop_low, 0.0)):
+        points = [(0.0, 0.0)]
+        for n in range(REFMON_EDGES + 1):
+            rise = start + n * period
+            for at, volts in ((rise, vdd), (rise + period / 2, 0.0)):
+                if at < stop_at:
+                    points += [(at, vdd - volts), (at + EDGE, volts)]
+        deck += [f"V{name} ph_{name} 0 pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")",
+                 f"R{name} ph_{name} phi_{name} {{1k*res_scale}}",
+                 f"Xsec_{name} phi_{name} t0_{name} vdd 0 tap",
+                 f"Xmon_{name} t0_{name} rst_n lost_{name} vdd 0 ref_monitor",
+                 f"Xload_{name} 0 vdd lost_{name} in_{name} INVx1_ASAP7_75t_R"]
+    end = stop_low + 12e-9
+    deck += ["Vrst rst_src 0 pwl(0 0 1n 0 1.025n {vdd})", "Rrst rst_src rst_n {1k*res_scale}",
+             # kit gates have no operating point at -40 C, so the run starts from uic
+             f".ic v(vdd)={vdd} v(rst_n)=0 v(lost_high)=0 v(lost_low)=0",
+             ".save v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran 1p {end:.9e} 0 5p uic", "wrdata refmon.txt v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
+             ".endc", ".end"]
+    run_deck(folder, "refmon", deck)
+    data = read_wrdata(Path(folder) / "refmon.txt")
+    return max(refmon_trip_time(data["time"], data["v(t0_high)"], data["v(lost_high)"], vdd, stop_high),
+               refmon_trip_time(data["time"], data["v(t0_low)"], data["v(lost_low)"], vdd, stop_low))
+
+
+# PARAMETER FILE
+def format_params(params):
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise ExtractionError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"vdd            {params['vdd']:.6g}"]
+    for band in sorted(params["line"]):
+        for vctrl, delay in params["line"][band]:
+            lines.append(f"line           {band} {vctrl:.6f} {delay:.6e}")
+    for code in sorted(params["icp"]):
+        up, dn = params["icp"][code]
+        lines.append(f"icp            {code} {up:.6e} {dn:.6e}")
+    for key in KEYS[3:]:
+        value = params[key]
+        if not math.isfinite(value):
+            raise ExtractionError(f"{key} is not a number")
+        lines.append(f"{key:<14} {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """The parameter file back as a dict like extract()'s; anything unparsed fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"{path}: cannot read ({error})") from None
+    params = {"line": {}, "icp": {}}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        key, words = line[0], line[1:]
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ExtractionError(f"{path}:{number}: unparsed line {raw.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ExtractionError(f"{path}:{number}: NaN or inf in {raw.strip()!r}")
+        if key == "line" and len(values) == 3 and values[0] == int(values[0]):
+            params["line"].setdefault(int(values[0]), []).append((values[1], values[2]))
+        elif key == "icp" and len(values) == 3 and values[0] == int(values[0]):
+            params["icp"][int(values[0])] = (values[1], values[2])
+        elif key in KEYS and key not in ("line", "icp") and len(values) == 1:
+            if key in params:
+                raise ExtractionError(f"{path}:{number}: {key} given twice")
+            params[key] = values[0]
+        else:
+            raise ExtractionError(f"{path}:{number}: unparsed line {raw.strip()!r}")
+    missing = [key for key in KEYS if key not in params or params[key] == {}]
+    if missing:
+        raise ExtractionError(f"{path}: missing {', '.join(missing)}")
+    check_line([(band, v) for band, rows in params["line"].items() for v, _ in rows],
+               [d for rows in params["line"].values() for _, d in rows])
+    return params
+
+
+# EXTRACTION
+def extract(env, folder, log=print):
+    """Runs the block simulations at the corner and writes model_params.txt in folder.
+
+    Returns (params, path, seconds per block).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    seconds = {}
+    params = {"vdd": env["vdd"]}
+
+    def timed(name, function, *arguments):
+        started = time.monotonic()
+        result = function(*arguments)
+        seconds[name] = time.monotonic() - started
+        log(f"block {name}: {seconds[name]:.1f} s")
+        return result
+
+    cf_cell, params["cf"] = filter_capacitor(env["cap_scale"])
+    nodes = timed("line_op", line_start, env, folder)
+    params["vmid"] = vmid = nodes["vmid"]
+    start = timed("pump_start", pump_start, env, folder)
+    params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
+    params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
+    params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
+    params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
+    params["combiner_skew"] = timed("combiner", combiner, env, folder)
+    params["pfd_overlap"], params["pfd_offset"] = timed("pfd", pfd_figures, env, start)
+    params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
+    params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
+    params["line"], retried = timed("line", line_sweep, env, folder, line_levels(vmid), nodes)
+    seconds["line_retried_points"] = retried
+    path = folder / "model_params.txt"
+    path.write_text(format_params(params))
+    read_params(path)
+    return params, path, seconds

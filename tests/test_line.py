@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from rimec.line import (
+    band_overlaps,
+    frequency_range,
+    largest_magnitude,
+    line_delay,
+    lock_band,
+    lock_point,
+    narrowest,
+    phase_rises,
+    points_around,
+    refbuf_skews,
+    vctrl_for,
+)
+
+PS = 1e-12
+NS = 1e-9
+WINDOW = (0.22, 0.45)
+
+
+# REFERENCE BUFFER
+
+def buffer_edges(rise_skews, fall_skews, delay=20 * PS, period=1 * NS):
+    """Source edges and the buffer's crossings for the given skews (inp less inn)."""
+    source, inp_rise, inp_fall, inn_rise, inn_fall = [], [], [], [], []
+    for n, (up, down) in enumerate(zip(rise_skews, fall_skews)):
+        rise = 0.1 * NS + n * period
+        fall = rise + 0.5 * period
+        source.append((rise, fall))
+        inp_rise.append(rise + delay + up)
+        inn_fall.append(rise + delay)
+        inp_fall.append(fall + delay + down)
+        inn_rise.append(fall + delay)
+    return inp_rise, inp_fall, inn_rise, inn_fall, source
+
+
+def test_refbuf_skews_known_signs_after_settling():
+    # the first cycle's 5 ps is the buffer settling and is left out
+    edges = buffer_edges([5 * PS, 0.3 * PS, -0.1 * PS], [5 * PS, -0.2 * PS, 0.4 * PS])
+    skews = refbuf_skews(*edges, within=0.25 * NS)
+    assert skews == pytest.approx([0.3 * PS, -0.2 * PS, -0.1 * PS, 0.4 * PS], abs=1e-6 * PS)
+    assert largest_magnitude(skews) == pytest.approx(0.4 * PS)
+
+
+def test_refbuf_swapped_outputs_flip_the_sign():
+    inp_rise, inp_fall, inn_rise, inn_fall, source = buffer_edges([0, 0.3 * PS], [0, 0.3 * PS])
+    skews = refbuf_skews(inn_fall, inn_rise, inp_fall, inp_rise, source, within=0.25 * NS)
+    # with the outputs swapped each edge pairs with the wrong one, so the signs turn over
+    assert skews == pytest.approx([-0.3 * PS, -0.3 * PS], abs=1e-6 * PS)
+
+
+def test_refbuf_missing_or_double_edge_fails():
+    inp_rise, inp_fall, inn_rise, inn_fall, source = buffer_edges([0, 0.3 * PS], [0, 0.3 * PS])
+    with pytest.raises(ValueError, match="inn"):
+        refbuf_skews(inp_rise, inp_fall, inn_rise[:1], inn_fall, source, within=0.25 * NS)
+    with pytest.raises(ValueError, match="2 edges"):
+        refbuf_skews(inp_rise + [inp_rise[1] + 5 * PS], inp_fall, inn_rise, inn_fall, source, within=0.25 * NS)
+    with pytest.raises(ValueError, match="source cycles"):
+        refbuf_skews(inp_rise, inp_fall, inn_rise, inn_fall, source[:1], within=0.25 * NS)
+
+
+def test_largest_magnitude_both_orders():
+    assert largest_magnitude([0.2 * PS, -0.5 * PS]) == pytest.approx(0.5 * PS)
+    assert largest_magnitude([-0.5 * PS, 0.2 * PS]) == pytest.approx(0.5 * PS)
+    assert largest_magnitude([0.5 * PS, -0.2 * PS]) == pytest.approx(0.5 * PS)
+    with pytest.raises(ValueError):
+        largest_magnitude([])
+    with pytest.raises(ValueError):
+        largest_magnitude([float("nan")])
+
+
+# PHASES
+
+def test_phase_rises_and_delay():
+    times = phase_rises([[0.1 * NS], [0.2 * NS], [0.35 * NS]])
+    assert line_delay(times) == pytest.approx(0.25 * NS)
+    assert np.diff(times) == pytest.approx([0.1 * NS, 0.15 * NS])
+
+
+def test_phase_rises_fail_on_a_second_rise_or_the_wrong_order():
+    with pytest.raises(ValueError, match="rose 2 times"):
+        phase_rises([[0.1 * NS], [0.2 * NS, 0.3 * NS]])
+    with pytest.raises(ValueError, match="rose 0 times"):
+        phase_rises([[0.1 * NS], []])
+    with pytest.raises(ValueError, match="order"):
+        phase_rises([[0.2 * NS], [0.1 * NS]])
+
+
+# BANDS
+
+def test_band_overlap_known_answer():
+    # band 0 ends at 4/1.2 ns, band 1 reaches 4/1.0 ns
+    overlaps = band_overlaps([1.2 * NS, 1.5 * NS], [0.8 * NS, 1.0 * NS])
+    assert overlaps == pytest.approx([100 * (4 - 4 / 1.2) / ((4 + 4 / 1.2) / 2)])
+    assert overlaps[0] == pytest.approx(18.18, abs=0.01)
+    # the slow and fast ends swapped leave a gap
+    assert band_overlaps([0.8 * NS, 1.0 * NS], [1.2 * NS, 1.5 * NS])[0] < 0
+
+
+def test_band_overlap_bad_input_fails():
+    with pytest.raises(ValueError):
+        band_overlaps([1 * NS], [0.8 * NS])
+    with pytest.raises(ValueError):
+        band_overlaps([1 * NS, 1.2 * NS], [0.8 * NS])
+    with pytest.raises(ValueError):
+        band_overlaps([1 * NS, 0], [0.8 * NS, 0.9 * NS])
+
+
+def test_narrowest_both_orders():
+    assert narrowest([88.0, 49.6, 111.5]) == (49.6, 1)
+    assert narrowest([111.5, 49.6, 88.0]) == (49.6, 1)
+    assert narrowest([49.6, 88.0]) == (49.6, 0)
+    assert narrowest([88.0, 49.6]) == (49.6, 1)
+    with pytest.raises(ValueError):
+        narrowest([])
+
+
+def test_frequency_range():
+    low, high = frequency_range([1.25 * NS, 0.8 * NS, 1.0 * NS])
+    assert low == pytest.approx(3.2e9)
+    assert high == pytest.approx(5.0e9)
+    with pytest.raises(ValueError):
+        frequency_range([1 * NS, -1 * NS])
+
+
+# LOCK POINT
+
+def quadratic(v, at=0.335, base=1.5 * NS, slope=-2e-9, curve=3e-9):
+    return base + slope * (v - at) + curve * (v - at) ** 2
+
+
+LEVELS = [0.22, 0.335, 0.45]
+
+
+def test_vctrl_for_finds_the_root_inside():
+    delays = [quadratic(v) for v in LEVELS]
+    v = vctrl_for(LEVELS, delays, 1.4 * NS, WINDOW)
+    assert quadratic(v) == pytest.approx(1.4 * NS, abs=1e-6 * PS)
+    assert 0.335 < v < 0.45
+    assert vctrl_for(LEVELS, delays, 3 * NS, WINDOW) is None
+
+
+def test_lock_band_nearest_vmid_both_orders():
+    # band a reaches the target at 0.300 V, band b at 0.360 V; vmid 0.335 is nearer b
+    band_a = [quadratic(v, at=0.300, base=1.2 * NS, curve=0) for v in LEVELS]
+    band_b = [quadratic(v, at=0.360, base=1.2 * NS, curve=0) for v in LEVELS]
+    band, v = lock_band(LEVELS, [band_a, band_b], 1.2 * NS, 0.335, WINDOW)
+    assert (band, v) == (1, pytest.approx(0.360))
+    band, v = lock_band(LEVELS, [band_b, band_a], 1.2 * NS, 0.335, WINDOW)
+    assert (band, v) == (0, pytest.approx(0.360))
+    with pytest.raises(ValueError, match="no band"):
+        lock_band(LEVELS, [band_a], 5 * NS, 0.335, WINDOW)
+
+
+def test_points_around_stay_inside():
+    assert points_around(0.30, WINDOW, 0.01) == pytest.approx([0.29, 0.30, 0.31])
+    assert points_around(0.225, WINDOW, 0.01) == pytest.approx([0.22, 0.23, 0.24])
+    assert points_around(0.449, WINDOW, 0.01) == pytest.approx([0.43, 0.44, 0.45])
+
+
+def test_lock_point_known_slope_and_voltage():
+    near = [0.32, 0.33, 0.34]
+    # D falls 3 ns per V and equals the target at 0.333 V
+    delays = [0.8333 * NS - 3e-9 * (v - 0.333) for v in near]
+    kd, vctrl = lock_point(near, delays, 0.8333 * NS, 0.01)
+    assert kd == pytest.approx(-3e-9, rel=1e-6)
+    assert vctrl == pytest.approx(0.333, abs=1e-6)
+
+
+def test_lock_point_curvature_uses_the_outer_points():
+    near = [0.32, 0.33, 0.34]
+    delays = [quadratic(v, at=0.33, base=0.8333 * NS, slope=-3e-9, curve=50e-9) for v in near]
+    kd, _ = lock_point(near, delays, 0.8333 * NS, 0.01)
+    assert kd == pytest.approx(-3e-9, rel=1e-6)
+
+
+def test_lock_point_bad_input_fails():
+    with pytest.raises(ValueError, match="rise by"):
+        lock_point([0.32, 0.33, 0.35], [1 * NS, 0.97 * NS, 0.94 * NS], 0.97 * NS, 0.01)
+    with pytest.raises(ValueError, match="outside"):
+        lock_point([0.32, 0.33, 0.34], [1 * NS, 0.97 * NS, 0.94 * NS], 0.5 * NS, 0.01)
+    with pytest.raises(ValueError):
+        lock_point([0.32, 0.33], [1 * NS, 0.97 * NS], 0.97 * NS, 0.01)
+    with pytest.raises(ValueError, match="does not move"):
+        lock_point([0.32, 0.33, 0.34], [1 * NS, 1 * NS, 1 * NS], 0.97 * NS, 0.01)

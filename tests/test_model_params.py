@@ -1,0 +1,430 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rimec import model_params as mp
+from rimec.model_params import ExtractionError
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+UA = 1e-6
+VDD = 0.7
+
+
+def ramp(t, at, vdd=VDD, edge=40 * PS):
+    """0 before at, rising to vdd over edge; its mid-crossing is at + edge / 2."""
+    return vdd * np.clip((t - at) / edge, 0, 1)
+
+
+# ENVIRONMENT
+
+def signoff_variables(**changes):
+    variables = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp/x",
+                 "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss", "SIGNOFF_CAP_SCALE": "1.2",
+                 "SIGNOFF_RES_SCALE": "1.2"}
+    variables.update(changes)
+    return {name: value for name, value in variables.items() if value is not None}
+
+
+def test_environment_reads_the_corner():
+    env = mp.environment(signoff_variables())
+    assert env["vdd"] == pytest.approx(0.665)
+    assert env["cap_scale"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_CAP_SCALE", "SIGNOFF_DIR"])
+def test_environment_without_a_variable_fails(name):
+    with pytest.raises(ExtractionError, match=name):
+        mp.environment(signoff_variables(**{name: None}))
+
+
+@pytest.mark.parametrize("value", ["0.7V", "", "-0.7", "0"])
+def test_environment_with_a_bad_supply_fails(value):
+    with pytest.raises(ExtractionError):
+        mp.environment(signoff_variables(SIGNOFF_VDD=value))
+
+
+# NGSPICE LOGS
+
+def test_clean_log_passes():
+    assert mp.log_failure("Circuit: x\nNote: Starting dynamic gmin stepping\nd = 1.2e-09\n") is None
+
+
+def test_stop_condition_ends_a_run_quietly():
+    text = "3 : condition met: stop  when v(xline.p8) > 0.56\ndoAnalyses: Too many iterations without convergence\n"
+    assert mp.log_failure(text) is None
+
+
+@pytest.mark.parametrize("text", [
+    "doAnalyses: Too many iterations without convergence\n",
+    "Error: no such vector v(x)\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 7.4e-07\n",
+    "3 : condition met: stop\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+    "simulation(s) aborted\n",
+    "measurement failed\n",
+])
+def test_failed_runs_are_caught(text):
+    assert mp.log_failure(text) is not None
+
+
+def test_printed_values_and_operating_point():
+    text = "vhold#branch = -3.96e-05\nvmid = 3.350749e-01\nxbias.vbn = 0.383\nv(x) = 1\n"
+    assert mp.printed(text, "vhold#branch") == [-3.96e-05]
+    nodes = mp.operating_point(text)
+    assert nodes == {"vmid": pytest.approx(0.3350749), "xbias.vbn": pytest.approx(0.383)}
+    with pytest.raises(ExtractionError):
+        mp.printed("vhold#branch = nan_x\n", "vhold#branch")
+
+
+# LINE
+
+def test_levels_span_the_window_through_vmid():
+    levels = mp.line_levels(0.335)
+    assert levels[0] == pytest.approx(0.22) and levels[-1] == pytest.approx(0.45)
+    assert 0.335 in levels
+    assert len(levels) == 5 and levels == sorted(levels)
+    assert len(mp.line_levels(0.335, 7)) == 7
+
+
+@pytest.mark.parametrize("vmid", [0.20, 0.45, 0.5])
+def test_vmid_outside_the_window_fails(vmid):
+    with pytest.raises(ExtractionError, match="Vmid"):
+        mp.line_levels(vmid)
+
+
+def test_line_delay_of_one_edge():
+    t = np.arange(0, 3 * NS, 1 * PS)
+    p0, p8 = ramp(t, 0.2 * NS), ramp(t, 1.4 * NS)
+    assert mp.line_delay(t, p0, p8, VDD / 2) == pytest.approx(1.2 * NS, abs=0.01 * PS)
+    # half the delay is not taken for it
+    assert mp.line_delay(t, p0, ramp(t, 0.8 * NS), VDD / 2) == pytest.approx(0.6 * NS, abs=0.01 * PS)
+
+
+def test_line_delay_with_phases_swapped_fails():
+    t = np.arange(0, 3 * NS, 1 * PS)
+    with pytest.raises(ExtractionError, match="φ8"):
+        mp.line_delay(t, ramp(t, 1.4 * NS), ramp(t, 0.2 * NS), VDD / 2)
+
+
+def test_line_delay_without_an_arrival_fails():
+    t = np.arange(0, 3 * NS, 1 * PS)
+    with pytest.raises(ExtractionError, match="φ8 rose 0"):
+        mp.line_delay(t, ramp(t, 0.2 * NS), np.zeros_like(t), VDD / 2)
+
+
+def test_line_delay_with_two_edges_fails():
+    t = np.arange(0, 3 * NS, 1 * PS)
+    twice = ramp(t, 0.2 * NS) - ramp(t, 0.5 * NS) + ramp(t, 0.8 * NS)
+    with pytest.raises(ExtractionError, match="φ0 rose 2"):
+        mp.line_delay(t, twice, ramp(t, 1.4 * NS), VDD / 2)
+
+
+def line_points(delays_by_band, levels=(0.22, 0.28, 0.335, 0.39, 0.45)):
+    points, delays = [], []
+    for band, delays_of_band in delays_by_band.items():
+        for v, d in zip(levels, delays_of_band):
+            points.append((band, v))
+            delays.append(d)
+    return points, delays
+
+
+def test_line_table_in_rising_vctrl():
+    points, delays = line_points({0: [1.4e-9, 0.86e-9, 0.62e-9, 0.49e-9, 0.42e-9]})
+    table = mp.check_line(points[::-1], delays[::-1])
+    assert [v for v, _ in table[0]] == [0.22, 0.28, 0.335, 0.39, 0.45]
+    assert table[0][0][1] == pytest.approx(1.4e-9)
+
+
+def test_delay_rising_with_vctrl_fails():
+    points, delays = line_points({3: [2.7e-9, 1.7e-9, 1.2e-9, 1.25e-9, 0.8e-9]})
+    with pytest.raises(ExtractionError, match="band 3: D rises"):
+        mp.check_line(points, delays)
+
+
+def test_too_few_points_fail():
+    points, delays = line_points({2: [2.2e-9, 1.4e-9, 1.0e-9, 0.8e-9]})
+    with pytest.raises(ExtractionError, match="5 or more"):
+        mp.check_line(points, delays)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1e-9, 0.0])
+def test_bad_delay_fails(bad):
+    points, delays = line_points({0: [1.4e-9, 0.86e-9, bad, 0.49e-9, 0.42e-9]})
+    with pytest.raises(ExtractionError):
+        mp.check_line(points, delays)
+
+
+# PUMP
+
+def pump_records(up=(19.1, 29.5, 39.6, 49.3, 57.6), dn=(19.1, 29.5, 39.7, 49.5, 57.8), cal=4.96):
+    records = {}
+    for code, source, sink in zip(mp.ICP_CODES, up, dn):
+        records[(code, "up")] = source * UA
+        records[(code, "dn")] = -sink * UA
+    records[(mp.CAL_CODE, "cal")] = -cal * UA
+    return records
+
+
+def test_pump_table_from_held_currents():
+    table, fraction = mp.pump_table(pump_records())
+    assert table[16] == (pytest.approx(39.6 * UA), pytest.approx(39.7 * UA))
+    assert table[0][0] < table[31][0]
+    assert fraction == pytest.approx(4.96 / 39.7)
+
+
+def test_swapped_up_and_dn_fail():
+    records = pump_records()
+    for code in mp.ICP_CODES:
+        records[(code, "up")], records[(code, "dn")] = records[(code, "dn")], records[(code, "up")]
+    with pytest.raises(ExtractionError, match="wrong sign"):
+        mp.pump_table(records)
+
+
+def test_dead_pump_half_fails():
+    records = pump_records()
+    records[(8, "dn")] = 0.0
+    with pytest.raises(ExtractionError, match="code 8: dn"):
+        mp.pump_table(records)
+
+
+def test_trim_that_does_not_rise_fails():
+    with pytest.raises(ExtractionError, match="code 16 to code 24"):
+        mp.pump_table(pump_records(up=(19.1, 29.5, 39.6, 38.0, 57.6)))
+
+
+def test_missing_case_and_bad_calibration_fail():
+    records = pump_records()
+    del records[(24, "up")]
+    with pytest.raises(ExtractionError, match="code 24"):
+        mp.pump_table(records)
+    with pytest.raises(ExtractionError, match="calibration"):
+        mp.pump_table(pump_records(cal=-4.96))
+
+
+def test_held_current_is_the_time_average_of_the_last_span():
+    t = np.concatenate((np.linspace(0, 12 * NS, 50), np.linspace(12.01 * NS, 16 * NS, 400)))
+    i = 39.6 * UA + 0.5 * UA * np.exp(-t / (1 * NS))
+    assert mp.held_current(t, i, 16 * NS) == pytest.approx(39.6 * UA, rel=1e-4)
+    assert mp.held_current(t, -i, 16 * NS) == pytest.approx(-39.6 * UA, rel=1e-4)
+
+
+def test_held_current_still_moving_fails():
+    t = np.linspace(0, 16 * NS, 800)
+    with pytest.raises(ExtractionError, match="not settled"):
+        mp.held_current(t, 40 * UA * (1 - np.exp(-t / (5 * NS))), 16 * NS)
+
+
+def test_held_current_of_a_short_run_fails():
+    t = np.linspace(0, 10 * NS, 500)
+    with pytest.raises(ExtractionError, match="ends at"):
+        mp.held_current(t, np.full_like(t, 40 * UA), 16 * NS)
+
+
+def test_filter_capacitor_takes_cap_scale():
+    text, nominal = mp.filter_capacitor(1.0)
+    _, scaled = mp.filter_capacitor(1.2)
+    assert text.endswith("f")
+    assert nominal == pytest.approx(float(text[:-1]) * 1e-15)
+    assert scaled == pytest.approx(1.2 * nominal)
+
+
+# TIME CONSTANTS
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_time_constant_of_an_exponential(sign):
+    t = np.linspace(0, 2 * NS, 4001)
+    start, tau = 0.2 * NS, 80 * PS
+    v = 0.38 + sign * 0.005 * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+    assert mp.time_constant(t, v, start, 2 * NS) == pytest.approx(tau, rel=0.01)
+    # twice the time constant reads twice
+    v2 = 0.38 + sign * 0.005 * (1 - np.exp(-np.clip(t - start, 0, None) / (2 * tau)))
+    assert mp.time_constant(t, v2, start, 2 * NS) == pytest.approx(2 * tau, rel=0.01)
+
+
+def test_unsettled_response_fails():
+    t = np.linspace(0, 2 * NS, 2001)
+    v = 0.3 + 0.01 * (1 - np.exp(-t / (1 * NS)))
+    with pytest.raises(ExtractionError, match="not settled"):
+        mp.time_constant(t, v, 0.0, 2 * NS)
+
+
+def test_flat_response_and_bad_span_fail():
+    t = np.linspace(0, 2 * NS, 2001)
+    with pytest.raises(ExtractionError, match="does not move"):
+        mp.time_constant(t, np.full_like(t, 0.3), 0.0, 2 * NS)
+    with pytest.raises(ExtractionError, match="outside"):
+        mp.time_constant(t, np.full_like(t, 0.3), 0.0, 3 * NS)
+    with pytest.raises(ExtractionError):
+        mp.time_constant(t, np.full_like(t, math.nan), 0.0, 2 * NS)
+
+
+# WINDOW COMPARATORS
+
+def window_waves(lo_v=0.25, hi_v=0.42, hysteresis=0.004, delay=3 * NS):
+    """A ramp 0.15 to 0.55 V and back at 1 mV/ns; flags switch a delay after each trip."""
+    t = np.arange(0, 840 * NS, 0.5 * NS)
+    turn = 440 * NS
+    vctrl = np.where(t < turn, 0.15 + 1e6 * np.clip(t - 20 * NS, 0, 400 * NS),
+                     0.55 - 1e6 * np.clip(t - 460 * NS, 0, 400 * NS))
+
+    def at(level):
+        rising = 20 * NS + (level - 0.15) / 1e6 + delay
+        falling = 460 * NS + (0.55 - level) / 1e6 + delay
+        return rising, falling
+
+    lo_fall, lo_rise = at(lo_v + hysteresis / 2)[0], at(lo_v - hysteresis / 2)[1]
+    hi_rise, hi_fall = at(hi_v + hysteresis / 2)[0], at(hi_v - hysteresis / 2)[1]
+    lo = VDD * ((t < lo_fall) | (t > lo_rise))
+    hi = VDD * ((t > hi_rise) & (t < hi_fall))
+    return t, vctrl, lo.astype(float), hi.astype(float), turn
+
+
+def test_window_thresholds_cancel_delay_and_hysteresis():
+    t, vctrl, lo, hi, turn = window_waves()
+    lo_v, hi_v = mp.window_thresholds(t, vctrl, lo, hi, VDD / 2, turn)
+    assert lo_v == pytest.approx(0.25, abs=0.5e-3)
+    assert hi_v == pytest.approx(0.42, abs=0.5e-3)
+
+
+def test_window_flags_swapped_fail():
+    t, vctrl, lo, hi, turn = window_waves()
+    with pytest.raises(ExtractionError):
+        mp.window_thresholds(t, vctrl, hi, lo, VDD / 2, turn)
+
+
+def test_window_flag_that_never_switches_fails():
+    t, vctrl, lo, hi, turn = window_waves()
+    with pytest.raises(ExtractionError, match="0 times"):
+        mp.window_thresholds(t, vctrl, lo, np.zeros_like(hi), VDD / 2, turn)
+
+
+# PFD
+
+def test_pfd_pair_in_seconds():
+    assert mp.pfd_pair({"pfd_overlap_ps": 104.0, "pfd_offset_ps": -1.9}) == \
+        (pytest.approx(104e-12), pytest.approx(-1.9e-12))
+
+
+@pytest.mark.parametrize("figures", [{"pfd_offset_ps": 0.1}, {"pfd_overlap_ps": 104.0},
+                                     {"pfd_overlap_ps": -5.0, "pfd_offset_ps": 0.1},
+                                     {"pfd_overlap_ps": 104.0, "pfd_offset_ps": math.nan}])
+def test_pfd_pair_missing_or_bad_fails(figures):
+    with pytest.raises(ExtractionError):
+        mp.pfd_pair(figures)
+
+
+# PHASE SAMPLER
+
+def fake_window(dnl_edge, upl_edge):
+    calls = []
+
+    def decide(negative, positive):
+        calls.append((negative, positive))
+        return negative <= dnl_edge, positive >= upl_edge
+    return decide, calls
+
+
+@pytest.mark.parametrize("dnl_edge,upl_edge", [(-10.4, 12.3), (-16.2, 8.7)])
+def test_window_edges_found_on_each_side(dnl_edge, upl_edge):
+    decide, calls = fake_window(dnl_edge, upl_edge)
+    dnl, upl = mp.window_edges(decide, 3.0, 27.0, 1.5)
+    assert dnl == pytest.approx(dnl_edge, abs=0.75)
+    assert upl == pytest.approx(upl_edge, abs=0.75)
+    assert len(calls) == 4
+    assert all(negative < 0 < positive for negative, positive in calls)
+
+
+def test_window_edge_outside_the_search_fails():
+    decide, _ = fake_window(-40.0, 12.0)
+    with pytest.raises(ExtractionError, match="dnl edge"):
+        mp.window_edges(decide, 3.0, 27.0, 1.5)
+    decide, _ = fake_window(-10.0, 1.0)
+    with pytest.raises(ExtractionError, match="upl edge"):
+        mp.window_edges(decide, 3.0, 27.0, 1.5)
+
+
+def test_sampler_flags_read_after_each_retiming_edge():
+    period, start = mp.SAMPLER_PERIOD, mp.SAMPLER_START
+    t = np.arange(0, start + 3.4 * period, 1 * PS)
+    s0 = sum(ramp(t, start + n * period - 20 * PS) - ramp(t, start + (n + 0.5) * period) for n in range(4))
+    # dnl high only after the edge of cycle 2, upl only after that of cycle 3
+    dnl = ramp(t, start + 2 * period + 60 * PS) - ramp(t, start + 3 * period + 60 * PS)
+    upl = ramp(t, start + 3 * period + 60 * PS)
+    assert mp.sampler_flags(t, s0, dnl, upl, VDD) == (True, True)
+    assert mp.sampler_flags(t, s0, upl, dnl, VDD) == (False, False)
+    with pytest.raises(ExtractionError, match="clean level"):
+        mp.sampler_flags(t, s0, dnl * 0.5, upl, VDD)
+
+
+# REFERENCE MONITOR
+
+def test_refmon_trip_from_the_last_edge():
+    t = np.arange(0, 20 * NS, 5 * PS)
+    t0 = ramp(t, 3 * NS) - ramp(t, 3.6 * NS) + ramp(t, 4.2 * NS)
+    lost = ramp(t, 8.5 * NS)
+    assert mp.refmon_trip_time(t, t0, lost, VDD, 4.5 * NS) == pytest.approx(4.3 * NS, abs=1 * PS)
+
+
+def test_refmon_trip_while_running_or_never_fails():
+    t = np.arange(0, 20 * NS, 5 * PS)
+    t0 = ramp(t, 3 * NS)
+    with pytest.raises(ExtractionError, match="while the reference ran"):
+        mp.refmon_trip_time(t, t0, ramp(t, 3.5 * NS), VDD, 4.5 * NS)
+    with pytest.raises(ExtractionError, match="never rose"):
+        mp.refmon_trip_time(t, t0, np.zeros_like(t), VDD, 4.5 * NS)
+
+
+# PARAMETER FILE
+
+def test_hand_written_file_reads():
+    params = mp.read_params(CASES / "model_params_tt.txt")
+    assert params["vdd"] == pytest.approx(0.7)
+    assert params["icp"][16] == (pytest.approx(3.9719e-05), pytest.approx(3.9481e-05))
+    assert len(params["line"]) == 8
+    assert params["sampler_dnl"] < 0 < params["sampler_upl"]
+
+
+def test_written_file_reads_back(tmp_path):
+    params = mp.read_params(CASES / "model_params_tt.txt")
+    path = tmp_path / "params.txt"
+    path.write_text(mp.format_params(params))
+    again = mp.read_params(path)
+    for key in mp.KEYS:
+        if key in ("line", "icp"):
+            continue
+        assert again[key] == pytest.approx(params[key], rel=1e-5)
+    assert again["line"][7][0] == (pytest.approx(0.22), pytest.approx(4.3956e-09, rel=1e-5))
+    assert again["icp"][31][1] == pytest.approx(5.7527e-05, rel=1e-5)
+
+
+def test_format_without_a_key_fails():
+    params = mp.read_params(CASES / "model_params_tt.txt")
+    del params["preset_tau"]
+    with pytest.raises(ExtractionError, match="preset_tau"):
+        mp.format_params(params)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("model_params_unparsed.txt", "unparsed"),
+    ("model_params_no_cf.txt", "missing cf"),
+    ("model_params_twice.txt", "given twice"),
+])
+def test_garbled_files_fail(case, message):
+    with pytest.raises(ExtractionError, match=message):
+        mp.read_params(CASES / case)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="cannot read"):
+        mp.read_params(tmp_path / "none.txt")
+
+
+def test_spice_numbers_with_scale():
+    assert mp.spice_number("8n") == pytest.approx(8e-9)
+    assert mp.spice_number("4p") == pytest.approx(4e-12)
+    assert mp.spice_number("2.5e-9") == pytest.approx(2.5e-9)
+    with pytest.raises(ValueError):
+        mp.spice_number("4ps")

@@ -102,6 +102,18 @@ The first bench took 411 s at tt, then 440 s once the inputs went through delay 
 
 PWL times were written with 6 significant digits. At 13 ns two corners of a source fell on the same time and the run stopped on a too-small step. They are written with 9 digits now.
 
+### Matching amplifier offset at the top of the window
+
+At ss the pump's mismatch reached 1.4 % at 0.42 V and 2.9 % at 0.45 V, with up below dn. With kit flip-flops up and dn overlap for 145 ps at ss, so 1.4 % alone left about 2 ps of static phase error against the 1.5 ps that the budget gives pump mismatch. The replica sat 8 mV below vctrl at 0.25 V and 20 mV below at 0.42 V, and near its knee the up source then gave the pump less current than the replica's. Doubling the amplifier's pairs, loads and tails moved the error by 3 mV, and halving the open-loop diode that sets vbp as well moved it by 1 mV more, so it was the amplifier's systematic offset and not its gain: each mirror load was a single device whose output sat about 0.1 V from its diode. With every mirror device stacked in two, the replica stays within 4 to 9 mV of vctrl at ss, and the worst mismatch over 0.25 to 0.42 V is 0.57 % at ss (at 0.25 V), 0.16 % at tt and 0.11 % or less at ff. Icp at codes 0, 16 and 31 did not move (19.07, 39.65 and 57.73 uA at tt).
+
+### Leakage figure in the PFD testbench
+
+The leakage came from a 3 us transient inside the PFD and pump testbench, so the planted calibration fault reran that whole testbench at three corners for one figure. It is now a deck of its own that takes the operating point of one idle pump held at Vmid, in about a second. The figures agree with the settled transient at tt and ss (66.6 against 66.5 pA, 7716 against 7716 pA). At ff the transient had not settled in 3 us (-45 pA against -10.6 pA from the operating point). A gated pump (en low) found no operating point at -40 C in two minutes, so the deck leaves it out; its figure was never judged. A 1 TOhm shunt on every node gave that point, but it moved the idle figure at tt by 8 pA, so the deck does without it.
+
+### Testbench run time with the arming cases through delay cells
+
+With the sixteen arming cases through delay cells, the real pump on up and dn, the sampler's window devices beside it and the arm through kit inverters, the bench took 551 s at tt, 380 s of it in the cases at a 2 ps step, against 391 s before. The offset search now runs at a 2 ps maximum step and the cases at 4 ps. Against 1 and 2 ps this moved the offset by 0.005 ps, the overlap by 0.1 ps and the largest net first pulse at D = T from 0.044 to 0.041 ps, with no sign changed. A 6 ps step stalled at tt. At ff the cases stop on a too-small step at the replica bias's enable node, 5 ps into the run at 4 ps and 13.6 ns into it at 3 ps, with or without a settled start for the bias, a 1 TOhm shunt or gear integration, so the bench reruns them at 2 ps there and prints the step it used. Run two at a time, the bench took 334 s at tt, 333 s at ss and 490 s at ff.
+
 ## Combiner, output buffer and phase sampler
 
 ### Combiner with a NAND-NAND structure
@@ -113,6 +125,11 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Symptom: with a single four-high stack the four products gave set delays of 16.8 and 19.2 ps for products 0 and 1 (2.4 ps apart), so the four high times differed.
 - Cause: a product whose transistor sits near the output charges fewer stack nodes than one near ground, and the stored charge of the internal nodes depends on which product switched last.
 - Fix: four stacks in parallel, each a rotation of the order, so every product sits once at each height. The four high times are now equal to 0.01 ps at every corner.
+
+### Pump in calibration gives no operating point at -40 C
+- Symptom: the combiner bench, with its `win` output on the pump's calibration gate, stopped at ff with "Timestep too small" at the initial time point, every node NaN. `rshunt` of 1 Tohm did not help. tt and ss ran.
+- Cause: with cal high the pump's `run` is low, and with up and dn low as well each NAND on up and dn holds its stack node between two off devices. At -40 C nothing sets that node. Driving up and dn high, which ties the nodes, gave the operating point.
+- Fix: the bench holds the pump as it runs in lock (en high, cal low), the state that the skew rows judge. `win` still drives the gate. Any bench that takes a DC operating point of the pump with cal high and the PFD idle needs `uic` or a path for those nodes.
 
 ### Lock window sampled on a delayed t0
 - Symptom: sampling `up` on t0 delayed by the PFD's reset delay plus 10 ps (45 to 50 ps) reads `up` and `dn` high at zero phase error, so the window never closes.
@@ -130,11 +147,13 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Symptom: one case of five reference cycles took 187 s at tt.
 - Cause: the 550 BSIM-CMG devices cost about 10 us each per iteration, and 1 ps steps are needed for the timing.
 - Fix: KLU (1.7 times faster) and one transient in which the t8 error changes every cycle. The PFD resets in every cycle, so each case needs only one. The bench takes 117 to 148 s a corner.
+- Later: the bench now runs the PFD cell, armed through a kit buffer, with the pump, combiner, ref_monitor and dummy taps of the core around it, and one more cycle for the arming. That is 832 transistors in place of 490 (counted by `rimec.netlist`), and 298, 328 and 319 s at tt, ss and ff on the shared machine.
 
 ### Corner supply replaced by the testbench defaults
 - Symptom: the first ss and ff runs of both testbenches were simulated at 0.7 V with unscaled resistors and capacitors.
 - Cause: the scripts wrote the default `.param vdd=0.7 ...` line after the included header, and ngspice keeps the last definition.
 - Fix: the defaults now come before the header. Every corner figure was measured again after the change.
+- Later: the sampler and combiner scripts write no defaults at all. They take the supply from the corner's header and stop when `SIGNOFF_VDD` or another sign-off variable is missing, so they cannot run on a default supply.
 
 ## Reference monitor, divider and window comparators
 
@@ -161,6 +180,7 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Symptom: "Timestep too small" at a lo or hi edge in the slow ramp, at steps of 0.2 to 0.5 ns, and at 80 ps into a `uic` start at ss. The node that ngspice named was always the first internal node of the cell, so it did not identify the cause.
 - Cause: the failure needs a gate load on lo or hi, and it went away with steps of 50 ps or less once the run started from an operating point. It is not the hysteresis loop (it stays with the switches held), not the PMOS switch (it stays with the switches replaced by resistors), not gate tunnelling (it stays with igcmod and igbmod off) and not trap ringing (gear and xmu fail as well). A step of 1 ps, as the loop deck uses, ran in the one test made (tt, `uic` start, Vctrl swept in 40 ns).
 - Fix: the window bench caps the step at 50 ps (100 s a run). The first design's PMOS switch at the top of the divider was replaced by NMOS switches at its foot, which is a better switch at 0.7 V but was not the cause. Any other bench that ramps Vctrl slowly through this cell must cap its step in the same way.
+- Later: the bench ramps the core's loop capacitor (750 fF) through 200 kOhm instead of holding Vctrl, so the comparators' kickback stays on it, with the same 50 ps cap. It ran at tt, ss and ff in 160, 167 and 115 s. The trips moved by less than 0.01 mV against the held Vctrl, and Vctrl steps by less than 0.01 mV across each flag edge.
 
 ### vctrl_window offset from vt_sigma
 
@@ -196,6 +216,32 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Symptom: with C_f at 750 fF the first error after arming was 7.4 ps at tt and 3.4 ps at ff, against the 20 ps or more that the bench must start with. ss started at 26 ps.
 - Cause: the start voltage was set from the slope between two of three window points, which overstates the line's gain near the lock point where D flattens.
 - Fix tried: the start point was run on the line alone and corrected by a secant through the lock point until D - T lay between 20 and 40 ps. That gave 39, 27 and 36 ps at tt, ss and ff, but at ff the operating point of replica bias and pump at the new start voltage (0.320 V) did not converge at -40 C ("timestep too small"), so the bench stopped before the loop. The change was withdrawn; the start error stays open until the bias point is made robust at -40 C.
+- Fix: the lock point and Kd now come from the line at Vctrl 10 mV either side of the chord's lock point, and the start point from one more line run, corrected by a secant until D - T lies between 22 and 40 ps. The bias point at -40 C is taken with the lock point's nodes as a nodeset, and where Newton still stalls it is retried without the direct iteration (`noopiter`) and then with gmin at 1e-10. At ff the plain operating point failed at 0.3270 V and passed with either retry, so which level fails is a matter of luck and the retries stay.
+
+### First correction eight times too large
+- Symptom: the first PFD pulse after arming moved Vctrl by about eight times Icp·e0/C_f, and the error went from +7.4 to -8 ps in one cycle.
+- Cause: the loop deck gave vdd no `.ic`. Under `uic` the capacitor from vbp to vdd then started with vdd at zero, so vbp began at 0.96 V in place of 0.27 V and the up current was far too strong for the first four pulses (the trap already met in the PFD testbench).
+- Fix: the deck gives vdd its `.ic`. The first correction at tt is now about 0.76 of Icp·e0/C_f, because the first pulse starts from the switch nodes' idle state, and the later ones about 1.2.
+
+### The loop slowed down as it settled
+- Symptom: with vdd started right, the error at ss fell by 0.88 a cycle at first and by 0.93 near the end, and was still moving 0.1 ps a cycle after 40 cycles, so the last ten cycles spread 1.3 ps. The tt run drifted the same way.
+- Cause: the pump's matching amplifier senses vctrl through 25 kOhm into 200 fF. That capacitor takes a share of each correction from C_f over the next few cycles, so the loop has a second, slow pole with a quarter of C_f behind it.
+- Fix: the sense filter keeps its 5 ns with 250 kOhm and 20 fF. The tail now settles within 0.05 ps over the last ten cycles at tt and ss.
+
+### C_f of 750 fF left the trim no room at tt
+- Symptom: with the start state fixed, the measured g at tt (0.156) agreed with Icp·Kd/C_f (0.161), and reaching the trim's target of 0.23 at 1.2 GHz needed 57 uA, the top of the trim.
+- Cause: 750 fF had been chosen from the decay of the runs with the wrong start state, which were about twice too fast.
+- Fix: C_f is 500 fF. The loop bench now picks the trim code whose Icp·Kd/C_f is closest to 0.23 from the pump's operating points at the lock point, as the trim would, and runs the loop at that code (code 14 at tt, 31 at ss where the top code gives about 0.2).
+
+### A 3 ps step moved the static error by 0.18 ps
+- Symptom: the tt loop deck at a 3 ps maximum step with KLU settled at -1.33 ps; the same deck at 1 ps settled at -1.15 ps. The early cycles agreed within 0.08 ps, but the static error moved by more than the 0.1 ps that a larger step may cost.
+- Cause: the static error is the balance of two overlapping pump pulses about 105 ps long, and the step's error on the flip-flops' edges enters that balance directly.
+- Fix: the loop runs at 2 ps (see the run-time section of the README for the comparison against 1 ps).
+
+### Closed loop stalls at ff with KLU
+- Symptom: at ff the closed loop with KLU and a 3 ps step stopped at 0.78 ns with "timestep too small". The same deck ran without KLU at 3 ps, and with KLU at 2 ps.
+- Cause: a convergence failure of the device models at -40 C at that step, as in the line sweep.
+- Fix: a run that stalls is rerun at the next step of 3, 2 and 1 ps, and the bench prints the step it used.
 
 ## Measurement code and behavioural loop
 
@@ -227,3 +273,81 @@ PWL times were written with 6 significant digits. At 13 ns two corners of a sour
 - Symptom: -ln(1 - g)·fref/2π gives 59.06 MHz for g = 0.31 at 1 GHz, while the review quotes 59.7 MHz. That is off by 0.7 MHz, outside the 0.1 MHz check.
 - Cause: the review's 59.7 MHz, and its 65 MHz for g = 0.393 at 0.8 GHz, are the exact -3 dB frequency of the sampled transfer g/(z - (1 - g)), arccos((1 + (1-g)² - 2g²)/(2(1-g)))·fref/2π. The same review's targets (g = 0.325, 0.270, 0.230) and its fref/10 limit at g = 0.466 use the logarithm.
 - Fix: `loop_bandwidth_hz` keeps the logarithm, and a test checks it at 59.06 MHz. `loop_bandwidth_3db_hz` gives the -3 dB point, and the review's case is tested on it (59.75 and 64.93 MHz). The model measures bandwidth from its phase transfer, so the -3 dB point is what it will report. The trim targets then read 50.7, 50.5 and 50.2 MHz, the trimmed cap of g = 0.40 at 1.2 GHz reads 0.083·fref, and fref/10 is reached at g = 0.456. Every limit still holds.
+
+## Control logic and real-number model
+
+### Band search read a slow line as fast at 1.2 GHz
+- Symptom: at tt and 1.2 GHz the search ended at band 4, the loop never locked, and the line left 0.5T to 1.7T.
+- Cause: the first trial band sits at 1.71T there. The search took the sign of D - T from smp[8] alone, which is high again once t8 has wrapped past 1.5T at 50 % duty, so band 4 read as too fast and every later step kept its bit.
+- Fix: the search reads the whole pattern. A line shorter than T shows a single run of high taps ending at t8; a longer one leaves t8 low or shows a second run lower down. The rule holds up to 2T.
+
+### Wrong-pattern count carried over from the trim
+- Symptom: right after the first trim the loop restarted from the bias step, although it was pulling in normally.
+- Cause: the pattern is wrong by design while the trim holds D at 8T/7, and the detector counted it. The clear was a registered pulse on entry to acquisition, so the full count was still seen in the first cycle there.
+- Fix: the detector's counters are held clear outside acquisition and tracking, and a clear inside them makes the sequencer ignore the counters for that cycle.
+
+### Trim missed its target at high loop gain
+- Symptom: with g at the middle code swept from 0.2 to 0.6 in the model at 0.9 GHz, the trimmed g missed its target by up to 7 % above 0.45 and by up to 10 % at the low end.
+- Cause: at code 16 a gain of 0.6 reaches 8T/7 in about 13 windows, so the count's rounding alone is worth ±4 %, and the lowest trim codes step the current by 6.5 %. The low end came from the sweep's own gain stimulus, which scaled the delay about Vmid and bent Kd more than the line does.
+- Fix: the count is taken at code 0, which about doubles it, and the curvature correction was fitted on the model with the hand-written tt parameters (148, 1.16). A second trim pass at the new code was tried first; it met the 5 % but took lock to 474 cycles. The gain stimulus now scales the stage frequency, so Kd keeps its D squared shape. The sweep then landed within -4.2 and +3.2 % on those parameters.
+
+### Re-acquisition failed on a comparator the trim had set
+- Symptom: with band 1 forced at 0.78 GHz the trim ended on the low comparator as it should, and the re-acquisition then set `cal_fail` at once.
+- Cause: Vctrl was still below the low threshold when the pump came back on, and an overridden band cannot step.
+- Fix: after the trim the loop goes straight to tracking, where a comparator must hold for 16 cycles before it acts.
+
+### Line delay frozen at launch gave a second-order loop
+- Symptom: after the trim the first model's phase error fell by a ratio of 0.63 a cycle at first and 0.44 five cycles later, where 1 - g was about 0.74.
+- Cause: each edge took the whole line delay from the bias at the moment it entered. A correction from the PFD lands just after the next edge has entered, so it reached the error a cycle late and the decay was no longer a single pole.
+- Fix: the line passes each edge stage by stage at the bias each stage sees, as the starved stages do. The same case at 1 GHz now falls by 0.66 to 0.72 a cycle with g from 0.29 to 0.26.
+
+### Reference monitor model never tripped
+- Symptom: in the first reference-stop runs `locked` never fell.
+- Cause: each t0 edge scheduled a toggle of a check flag one trip time later, computed at scheduling time. Edges less than a trip time apart scheduled the same value, so only the first toggle made an event.
+- Fix: each edge schedules its own time, and the monitor trips when the time that comes due is that of the last edge.
+
+### Icarus traps met in the model and benches
+- `$fgets` into a string variable stops at the string's current length, so every line was read as a few characters. Lines are read into a 512-byte vector.
+- `"\r"` and `"\t"` in string comparisons are not escapes in Icarus; the model compares byte values.
+- A `case` on a string variable fails at run time with an operand width mismatch; the bench uses `if` chains.
+- `inside` is not supported.
+- A reset net declared as `logic rst_n = 0` gives no negative edge, so the asynchronous resets never act before the divider holds `clk_logic` still. Every bench starts `rst_n` unknown and drives it low after 1 ps.
+
+## Model bench
+
+### Line points spent a third of their time in the operating point
+- Symptom: one line point of 1.2 ns took 11 s at tt, 3.4 s of it in an operating point that needed dynamic gmin stepping (592 Newton iterations).
+- Cause: from its default start Newton does not converge on the line with its band switches and starved stages, so every point stepped gmin again.
+- Fix: one operating point of refbuf, replica bias and line at band 3 and 0.335 V gives the sweep a `.nodeset` for every node. Each point's operating point then takes about 10 iterations, whatever its band and Vctrl.
+
+### Replica-bias step disturbed by an edge in the line
+- Symptom: vbn moved by 0.7 mV before the 10 mV Vctrl step and did not return to its start after the step back, so the time constant could not be read.
+- Cause: the deck kept the line bench's reference, which sends an edge through the line at 50 ps, and the edge couples into vbn and vbp while they settle.
+- Fix: the reference is held low in the step run. The slower of vbn and vbp then settles with a time constant of 115 ps at tt and 96 ps at ff.
+
+### Window comparators stalled at a 50 ps step on a faster ramp
+- Symptom: the comparator run of the model bench, ramped at 1 mV/ns to keep it short, stopped with "Timestep too small" at `xwindow.ref_hi` on the falling ramp at tt, at the 50 ps step that the window bench uses at 0.1 mV/ns.
+- Fix: a 20 ps step, with 10 ps as a fallback. Each threshold is the mean of its rising and falling trip, so the comparator's delay cancels; the thresholds agree with the window bench to 0.1 mV at tt and ff (0.2497 and 0.4197 V, 0.2628 and 0.4414 V).
+
+### Pump and replica bias have no operating point at -40 C
+- Symptom: at ff every `op` of the replica bias and one pump held at Vmid ended in "DC solution failed", with all nodes NaN. The same deck ran at tt in 6 s.
+- Cause: the trap that the loop bench met with kit flip-flops also hits the pump and bias at -40 C (the PFD bench found the same for a uic start from zero).
+- Fix: the pump currents come from 16 ns transients started with `uic` from the settled bias and pump states of the PFD bench's own settling runs, one transient for each trim code and mode, each averaged over its last 2 ns and checked against the 2 ns before. The preset and sampler runs start from the same states.
+
+### Window edges on the sampler bench's deck took too long
+- Symptom: one decision of the window-edge search (the arming cycle and one case of each sign) took 144 s at tt on the sampler bench's deck, which also holds the combiner, the output buffer, the monitor and a kit buffer; three decisions a corner would have taken a third of the bench's 15 minutes.
+- Fix: the search runs on the PFD cell, the pump and the phase sampler alone, with t0 and t8 through taps and the core's stand-in loads, and the taps t1 to t7 held at their levels at a t0 edge in lock (only the pattern flops read them). A decision takes 78 to 93 s on the shared machine. The search bisects both edges at once from 3 to 27 ps to within 3 ps.
+
+### Line step of 4 ps
+- A point at band 3 and Vmid at tt gave 1217.171 ps at a 1 ps maximum step, 1217.240 ps at 4 ps and 1217.285 ps at 5 ps. The sweep runs at 4 ps (0.07 ps from the 1 ps run, inside the 0.1 ps allowed) and reruns a stalled point at 2 ps and then 1 ps.
+
+### A stop condition reads like a failed run
+- Symptom: every line point, which ends its transient with `stop when` once φ8 has risen, printed "doAnalyses: Too many iterations without convergence" after "condition met: stop".
+- Cause: ngspice reports the interrupted analysis that way.
+- Fix: the runner accepts a doAnalyses line only directly after the stop message and never with "timestep too small", and every point must show exactly one φ0 edge and one φ8 edge after it, or the bench stops.
+
+### Trim ran out of headroom at low loop gain
+- Symptom: with C_f at the core's 500 fF the gain sweep at 0.9 GHz held g at the middle code of 0.20 to 0.22 by scaling Kd to 0.44 of the line's, and those three points ended with `trim_timeout` and the middle code, 26 to 33 % under the target.
+- Cause: the search took the slowest band whose D at Vmid is at most T, so the loop locked below Vmid, about 0.31 V. A line of low gain needs a long Vctrl excursion to reach 8T/7, and it ran into the low comparator at 0.25 V before the crossing.
+- Fix: the search takes the next band, the fastest whose D at Vmid is T or more, so the loop locks at or above Vmid and the trim has the lower half of the window. The curvature correction was fitted again on the tt block runs (150). The sweep now lands within -4.2 and +2.8 % with those parameters.
+

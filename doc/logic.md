@@ -1,0 +1,220 @@
+# Control logic
+
+The control logic `rimec_ctrl` brings the loop from reset release to lock, holds it there and starts
+again when lock is lost. It runs on `clk_logic`, the reference divided by four, apart from a small
+window counter that runs on `clk_ref` (the second tap of φ0). It sees the analog side only through the
+sampled tap pattern `smp[8:1]`, the fine lock window `upl` and `dnl`, the two Vctrl comparators and
+`ref_lost`, and it drives the band, the pump trim, the pump enable, the Vmid preset, the calibration
+gate and the PFD arm.
+
+| module | role |
+|---|---|
+| `rimec_ctrl` | top level, resets, synchronizers and output gating |
+| `rimec_seq` | sequencer, band search, trim control and false-lock guard |
+| `rimec_lock_detect` | lock, loss-of-lock, wrong-pattern and window-held counters |
+| `rimec_window_counter` | calibration window count on `clk_ref` |
+| `rimec_trim_calc` | trim code from the window count |
+| `rimec_regs` | register block |
+| `rimec_sync`, `rimec_reset_sync` | two-flop synchronizer and reset synchronizer |
+
+## Sequence
+
+The sequencer has eight states. Every count below is in logic cycles (four reference cycles).
+
+- `BIAS` holds Vctrl at Vmid with the preset, the pump off and the PFD in reset for 16 cycles. It then
+  goes to `SEARCH`, or straight to `ACQUIRE` when the band is overridden.
+- `SEARCH` makes a three-step binary search of the band, starting at band 4, with Vctrl still preset.
+  Each step waits 4 cycles and then takes 4 samples of the pattern. A majority reading the line as too
+  fast keeps the trial bit. The search so finds the slowest band that reads fast at Vmid and takes the
+  next one, the fastest band whose D at Vmid is T or more (band 0 if no trial reads fast). The loop
+  then locks at or above Vmid, and the trim's excursion toward 8T/7 has the lower half of the window.
+  After a false-lock restart, a search that lands on the band that failed moves one band further in
+  the direction the failing pattern showed.
+- `ACQUIRE` arms the PFD, opens the preset and runs the pump at the middle code (16). A window
+  comparator steps the band toward its side (low Vctrl to a slower band) and clears the counters,
+  with 8 cycles before the next step may follow. When the lock condition has held for 4 cycles, the
+  loop goes to `TRIM`, or to `TRACK` when the trim is overridden or already done.
+- `TRIM` gates the pump, keeps the PFD armed, sets the trim to code 0 and lets the window counter
+  run. It ends when the counter is done, or with `trim_timeout` when the counter reaches its limit or
+  the low comparator trips first (no headroom left in the band).
+- `CALC` computes the new code in five cycles and stores it. A count too short to use sets
+  `trim_timeout` and keeps the stored code.
+- `RELEASE` turns the pump back on at the stored code and goes to `TRACK`. The lock detector's own
+  16-cycle count covers the settling from 8T/7.
+- `TRACK` raises `locked` after 16 cycles of the lock condition and drops it after 4 cycles without.
+  A comparator held for 16 cycles sends the loop back to `BIAS` and a new search, and a wrong pattern
+  for 8 cycles is a false lock.
+- `FAIL` holds Vctrl at Vmid with the pump off and the PFD in reset, and sets `cal_fail`, until reset.
+
+A false lock (a wrong pattern for 8 cycles in `ACQUIRE` or `TRACK`, or an acquisition that has not
+settled in 64 cycles) restarts from `BIAS`. The pattern gives the direction: if t1 to t5 are all low
+at the t0 edge the line is short, otherwise it has wrapped past T. The fourth false lock goes to
+`FAIL`. So does a comparator that trips in an edge band toward its rail (band 0 and the high
+comparator, band 7 and the low one), or any comparator while the band is overridden.
+
+A lost reference acts without a clock, since `clk_logic` stops with it. `ref_lost` clears `locked`,
+gates the pump and the calibration gate, releases the PFD arm and asserts the preset through gates on
+the outputs, and it holds the sequencer and the window counter in reset. When the reference returns
+the sequence starts again from `BIAS`. The registers and the stored trim code are kept.
+
+## Lock detector
+
+The lock condition is smp[2:1] = 00, smp[7:6] = 11, `upl` = `dnl` = 0 and neither comparator set.
+`upl` and `dnl` count only after the PFD has been armed for 6 cycles, because they hold their last
+value while the PFD is in reset and pass two synchronizer flops. The counters run only in `ACQUIRE`
+and `TRACK`, and restart on every change of band.
+
+The band search reads the sign of D - T from the whole pattern, not from smp[8] alone. A line shorter
+than T leaves the taps high from some tap up to t8 and low below, a single run. A longer line either
+leaves t8 low or shows a second run lower down, which happens between 1.5T and 2T. The rule holds
+from about 0.6T to 2T at 40 to 60 % duty. At tt and 1.2 GHz the first trial band (band 4) sits at
+1.71T, where smp[8] alone reads the line as fast.
+
+## Trim
+
+With the pump gated, the calibration gate lets one t0 to t1 window a reference cycle through at one
+eighth of the pump current. The window counter counts windows from the first one until the pattern
+shows t7 after t0 (D = 8T/7), then freezes. `cal` changes on the falling edge of t0, after the window
+has closed, so no window is cut short. The count and its timeout are frozen before `done` rises, so
+`clk_logic` reads them once `done` has passed its synchronizer.
+
+The pump current is taken as proportional to 15 + code, which holds within 2 % over the trim. With n
+windows counted, less 2 for the sampler and counter latency and taken at the middle of the last
+window, the new code is
+
+    15 + code = (15 + measured) · target · curvature · (2n - 1) · 15 / 2^23
+
+with the target in units of 1/256 and the curvature in units of 1/128. This is 64/(7n) for the loop
+gain, less 15/14 for the window's growth on the way and less the curvature of Kd, scaled to the
+band's target. The count is taken at code 0, where the windows are smallest, so a loop gain of 0.6 at
+the middle code still gives about 26 windows and the count's rounding stays under 2 %. The limit is
+208 windows, twice the count at code 0 for a gain of 0.15 at the middle code.
+
+## Ports
+
+| port | direction | clock | function |
+|---|---|---|---|
+| `clk_logic` | in | | logic clock, reference divided by 4 |
+| `clk_ref` | in | | second tap of φ0, clocks the window counter |
+| `rst_n` | in | async | reset, released on each clock through two flops |
+| `smp[8:1]` | in | `clk_ref` | taps t1 to t8 sampled on t0 |
+| `upl`, `dnl` | in | `clk_ref` | fine lock window flags, t8 late and t8 early |
+| `vctrl_lo`, `vctrl_hi` | in | async | window comparators at 0.25 and 0.42 V |
+| `ref_lost` | in | async | reference monitor |
+| `band[2:0]` | out | `clk_logic` | delay line band |
+| `trim[4:0]` | out | `clk_logic` | pump trim code |
+| `cp_en` | out | `clk_logic` | pump enable, gated by `ref_lost` |
+| `preset` | out | `clk_logic` | Vmid preset, forced by `ref_lost` |
+| `cal` | out | `clk_ref` falling | calibration gate, gated by `ref_lost` |
+| `pfd_arm` | out | `clk_logic` | PFD arm, re-timed in the PFD, gated by `ref_lost` |
+| `locked` | out | `clk_logic` | lock flag, gated by `ref_lost` |
+| `cal_fail` | out | `clk_logic` | calibration failed, loop held at Vmid |
+| `trim_timeout` | out | `clk_logic` | last trim gave no usable count, stored code kept |
+| `addr[3:0]`, `wdata[7:0]`, `wr`, `rd` | in | `clk_logic` | register bus |
+| `rdata[7:0]` | out | `clk_logic` | read data, one cycle after `rd` |
+
+## Registers
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x0 | control | read/write | 0x00 | [0] band override enable, [1] trim override enable |
+| 0x1 | band override | read/write | 0 | [2:0] band used while the override is enabled |
+| 0x2 | trim override | read/write | 16 | [4:0] code used while the override is enabled |
+| 0x3 | curvature | read/write | 150 | trim correction for the curvature of Kd, 128 = 1.0 |
+| 0x4 | status | read | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] ref_lost, [5:4] false-lock restarts |
+| 0x5 | band | read | | band in use |
+| 0x6 | trim | read | | trim code in use |
+| 0x7 | count | read | 0 | window count of the last trim |
+| 0x8 to 0xF | target of band 0 to 7 | read/write | 59, 59, 64, 76, 83, 83, 83, 83 | loop gain target, 256 = 1.0 |
+
+The target reset values are 1 - exp(-2π·50 MHz/fref) at the reference each band serves at tt: 0.230
+for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz), 0.295 for band 3 (0.8 to 1.0 GHz) and 0.325 for
+the slower bands. The curvature of 150 was fitted on the model with parameters from the tt block runs.
+Both are meant to be written from the corner's fit.
+
+## Clock crossings
+
+- `smp`, `upl`, `dnl` and the comparators pass a two-flop synchronizer on `clk_logic`. They are levels
+  that hold for many cycles near lock, and every decision on them waits 4 to 16 cycles.
+- The trim request passes a two-flop synchronizer on `clk_ref`, and `done` one on `clk_logic`. The
+  count and the timeout are read without synchronizers once `done` is seen, because they are frozen
+  before it rises and stay frozen until the request falls.
+- `rst_n` and `ref_lost` assert the resets at once and are released by a reset synchronizer on each
+  clock.
+
+## Model
+
+Each analog block has a real-number model in `model/` (`refbuf`, `delay_line`, `replica_bias`, `pfd`,
+`charge_pump`, `vctrl_window`, `combiner`, `phase_sampler`, `ref_monitor`, `div4`), and `rimec_model`
+wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the file named by
+`+params=FILE`; a missing file, key or value stops the run. The model needs the key `refmon_trip`
+(the reference monitor's trip time) besides those of the parameter file's list.
+
+- The line passes each edge stage by stage, D/8 a stage at the bias that the stage sees when the
+  edge enters it. The bias follows Vctrl through the replica's pole. Between the measured points the
+  line is linear in 1/D, since the stage frequency is close to linear in Vctrl.
+- The pump integrates its currents on C_f exactly between events, with the preset as a time constant
+  toward Vmid and the calibration sink gated by t0·/t1.
+- The PFD re-times its arm to the falling edge of t0 and resets both outputs one overlap after the
+  later rising edge. The measured input offset includes the pump's mismatch times the overlap, which
+  the pump adds by itself, so the PFD carries only the rest.
+- The sampler decides `upl` and `dnl` from the PFD's output edges against its two window edges and
+  re-times them to t0. Like the cell, it holds them while the PFD is in reset.
+- Operating-range checks count the line leaving 0.5T to 1.7T while the PFD is armed, Vctrl leaving
+  the line's characterised range while the pump runs, and the pump running after `ref_lost`.
+
+The benches may set three stimuli hierarchically. `gain_scale` multiplies Kd at every D and keeps
+its curvature, `u_line.delay_scale` multiplies the whole line delay (a line that drifts, or one stuck
+short), and `extra_offset` moves the pump's zero-charge point, so the loop settles with φ8 late by
+that offset and the fine window sees it, as with a pump mismatch. An offset at the PFD input would
+be invisible to the window, which reads the same PFD outputs.
+
+## Logic bench
+
+`benches/logic.py` runs the block simulations at the corner through the model bench's extraction,
+writes the parameter file, and runs each case of `benches/logic_tb.sv` in its own Icarus process. A
+case prints a pass or fail line for every check. The reset test (`benches/logic_reset_tb.sv`) drives
+`rimec_ctrl` alone with both clocks running and counts the output bits that are ever unknown from
+1 ns after reset is applied to 100 logic cycles after its release.
+
+| case | what it checks |
+|---|---|
+| `lock_0p8`, `lock_1p0`, `lock_1p2` | lock within 500 cycles, the band the search should find, lock held 300 cycles, phase error and D - T within 5 ps, trimmed g within 5 % of the band's target, the sign of the first correction after each arming |
+| `arm_0p8_duty60`, `arm_1p2_duty40` | the same sequence at 60 and 40 % reference duty, through trim and re-acquisition |
+| `band_boundary` | lock 1 % either side of the reference at which the search changes band, then a 2 % sweep across it without losing lock |
+| `drift` | the line's delay halved slowly after lock, the low comparator moves the loop to a slower band, lock again |
+| `cal_fail_rail`, `stuck_short` | a reference beyond band 0, and a line stuck at 0.4 of its delay: `cal_fail`, never locked, Vctrl held at Vmid |
+| `offset_p_t8`, `offset_m_t8` | a static error of ±T/8: never locked, `cal_fail` after three restarts |
+| `false_lock_2t` | a line slowed during the search pulls to 2T, the guard restarts once, lock at T |
+| `ref_stop_high_0p8`, `ref_stop_low_0p8`, `ref_stop_high_1p2`, `ref_stop_low_1p2` | the reference stopped for 20 ns, `locked` low within 10 ns, pump gated and preset, lock again within 500 cycles |
+| `registers` | reset values, band and trim overrides through a whole sequence, read-back of band, trim, count, status and targets, a written target followed by the trim |
+| `trim_timeout` | band 1 forced at 0.78 GHz, where the trim runs into the low comparator: `trim_timeout`, code 16 kept, lock at that code |
+| `offset_0`, `offset_p2`, `offset_m2`, `offset_p5`, `offset_m5` | lock with a static error of 0, ±2 and ±5 ps, held at that error |
+| `gain_sweep` | Kd scaled so that g at the middle code runs from 0.20 to 0.60 in steps of 0.01 at 0.9 GHz, trimmed g within 5 % of the target at each |
+
+`make logic` lints the RTL, reads it through yosys, and runs the bench on the hand-written parameter
+file `tests/cases/model_params_tt.txt`, which no sign-off row is judged from.
+
+## Results
+
+The figures below come from `signoff sim signoff/rimec.toml logic --corner tt`, with every parameter
+from that run's block simulations (C_f of 500 fF on the pump). The bench ran 218 checks with no
+failure, and the reset test found no unknown output. It took 875 s, of which 849 s were block runs.
+The planted fault (the search keeping a bit on a slow reading) ran through the same command on a
+patched copy and failed 144 of 224 checks.
+
+| case | figure |
+|---|---|
+| lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 406 reference cycles from reset release |
+| trimmed g at 0.8, 1.0 and 1.2 GHz | +1.0, -4.3 and +1.0 % against the band's target |
+| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -4.2 to +2.8 % against the target, lock in 366 to 418 cycles |
+| static offsets of 0, +2, -2, +5 and -5 ps | held at +0.02, +2.02, -1.98, +5.02 and -4.98 ps |
+| static error of ±T/8 | no lock, `cal_fail` after three restarts |
+| reference stopped 20 ns, high and low, at 0.8 and 1.2 GHz | `locked` low 4.2 ns after the last edge, lock again 384 and 408 cycles after the return |
+| reference beyond band 0 (2.2 GHz) | `cal_fail` at cycle 554, never locked |
+| line stuck at 0.4 of its delay | `cal_fail` at cycle 190, never locked |
+| band 1 forced at 0.78 GHz | `trim_timeout` at cycle 146, code 16 kept, lock at that code |
+
+The lock cycles exceed the budget of 344 in "RIMEC architecture" (section "Budgets") by 38 to 74
+cycles, inside the specification's 500. The bias step and the search take 160 of them, the trim at
+code 0 takes 26 to 80 windows, and the lock detector 64.
