@@ -414,6 +414,8 @@ def main():
         "loop_gain_g": gain,
         "bw_predicted_mhz": measure.loop_bandwidth_hz(gain, FREF) / 1e6,
         "loop_gain_measured": state.gain,
+        # the first pulse starts from the pump's idle state, so the later cycles show the small-signal g
+        "loop_gain_after_first": 1 - measure.decay_ratio(errors[1:], 1e-12),
         "start_error_line_ps": start_error * 1e12,
         "initial_error_ps": errors[0] * 1e12,
         "first_correction_ratio": first_ratio,

@@ -19,10 +19,10 @@ CAL_CODE = 16
 LINE_STEPS = ("4p", "2p", "1p")  # a line point that stalls runs again at the next step
 LINE_STOP = "8n"
 BIAS_STEP = 0.010              # Vctrl step for the replica-bias pole (V)
-WINDOW_RAMP = 400e-9           # 0.15 to 0.55 V each way, 1 mV/ns
+WINDOW_RAMP = 200e-9           # 0.15 to 0.55 V each way, 2 mV/ns
 WINDOW_STEPS = ("20p", "10p")
-SAMPLER_RANGE = (3.0, 27.0)    # magnitudes of phase error searched for each window edge (ps)
-SAMPLER_TOLERANCE = 3.0        # bracket width at which the edge search stops (ps)
+SAMPLER_RANGE = (4.0, 22.0)    # magnitudes of phase error searched for each window edge (ps)
+SAMPLER_TOLERANCE = 2.5        # bracket width at which the edge search stops (ps)
 
 KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
         "preset_tau", "vmid", "window_lo", "window_hi", "sampler_dnl", "sampler_upl", "combiner_skew",
@@ -595,7 +595,8 @@ def window_edges(decide_pair, inner, outer, tolerance):
 
 
 SAMPLER_PERIOD = 833.33e-12  # 1.2 GHz
-SAMPLER_START = 200e-12      # first t0 edge, after the flip-flops have settled from uic
+SAMPLER_FALL = 200e-12       # first falling t0 edge, after the flip-flops have settled from uic
+SAMPLER_START = SAMPLER_FALL + SAMPLER_PERIOD / 2  # first rising t0 edge, the first case
 SAMPLER_READ = 0.25          # fraction of a period after a t0 edge at which the flags are read
 EDGE = 25e-12
 
@@ -603,23 +604,26 @@ EDGE = 25e-12
 def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
     """PFD, pump and phase sampler as in the core, t0 and t8 from sources through taps.
 
-    Cycle 0 arms the PFD, cycle 1 runs t8 early by negative ps and cycle 2 late by positive
-    ps. The taps t1 to t7 only feed the pattern flops, which the window does not read, so
-    they are held at the levels they have at a t0 edge in lock. Replica bias and pump start
-    from their settled idle state at Vmid (settled, from pump_start), since a uic start from zero stalls
-    at -40 C.
+    t0 and t8 start high and fall together at SAMPLER_FALL, which arms the PFD, so cycle 0
+    already runs t8 early by negative ps and cycle 1 late by positive ps. The taps t1 to t7
+    only feed the pattern flops, which the window does not read, so they are held at the
+    levels they have at a t0 edge in lock. Replica bias and pump start from their settled
+    idle state at Vmid (settled, from pump_start), since a uic start from zero stalls at -40 C.
     """
     period, start = SAMPLER_PERIOD, SAMPLER_START
     vdd = env["vdd"]
-    points = [(0.0, 0.0)]
-    for n, error in enumerate((0.0, negative, positive, 0.0)):
-        rise = start + n * period + error * 1e-12
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
-    arm_at = start + period / 8
+
+    def phase(errors):
+        points = [(0.0, vdd), (SAMPLER_FALL, vdd), (SAMPLER_FALL + EDGE, 0.0)]
+        for n, error in enumerate(errors):
+            rise = start + n * period + error * 1e-12
+            points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+        return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
+
     deck = head(env, "rimec fine lock window edges") + [
         "Vdd vdd 0 {vdd}",
-        f"Vph0 ph0 0 pulse(0 {{vdd}} {start:.9e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.9e} {period:.9e})",
-        "Vph8 ph8 0 pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")",
+        f"Vph0 ph0 0 {phase((0.0, 0.0, 0.0, 0.0))}",
+        f"Vph8 ph8 0 {phase((negative, positive, 0.0, 0.0))}",
         "Rph0 ph0 phi0 {1k*res_scale}",
         "Rph8 ph8 phi8 {1k*res_scale}",
         "* main and second taps as in the line, with the core's stand-ins for the missing pins",
@@ -627,7 +631,8 @@ def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
         "Xtap8 phi8 t8 vdd 0 tap", "Xsec8 phi8 s8 vdd 0 tap", "Cdummy8 s8 0 {6f*cap_scale}",
         "Xcombiner0 t0 nc_comb vdd 0 tap", "Xdummy0 t0 nc0 vdd 0 tap", "Xdummy8 t8 nc8 vdd 0 tap",
         "Xpfd t0 t8 arm up dn vdd 0 pfd",
-        f"Varm arm_src 0 pwl(0 0 {arm_at:.9e} 0 {arm_at + EDGE:.9e} {{vdd}})",
+        "* arm is high from the start; the PFD takes it on the first falling edge of t0",
+        "Varm arm_src 0 {vdd}",
         "Rarm arm_src arm_in {1k*res_scale}",
         "Xarm1 0 vdd arm_in arm_b INVx1_ASAP7_75t_R", "Xarm2 0 vdd arm_b arm INVx1_ASAP7_75t_R",
         "* the pump at its running levels, Vctrl held, as the load of up and dn",
@@ -645,18 +650,18 @@ def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
              settled["bias_start"],
              ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(settled["states"]["idle"].items())),
              ".save v(s0) v(upl) v(dnl)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran 1p {start + (3 + SAMPLER_READ + 0.1) * period:.9e} 0 1p uic",
+             f"tran 1p {start + (2 + SAMPLER_READ + 0.1) * period:.9e} 0 1p uic",
              "wrdata sampler.txt v(s0) v(upl) v(dnl)", ".endc", ".end"]
     return deck
 
 
 def sampler_flags(t, s0, dnl, upl, vdd):
-    """(dnl after the case of cycle 1, upl after the case of cycle 2), each read a quarter
+    """(dnl after the case of cycle 0, upl after the case of cycle 1), each read a quarter
     period after the t0 edge that re-times it."""
     from rimec.edges import levels_at, read_times
 
     clock = crossings(t, s0, vdd / 2, "rise")
-    at = read_times(clock, [SAMPLER_START + n * SAMPLER_PERIOD for n in (2, 3)], SAMPLER_PERIOD, SAMPLER_READ)
+    at = read_times(clock, [SAMPLER_START + n * SAMPLER_PERIOD for n in (1, 2)], SAMPLER_PERIOD, SAMPLER_READ)
     flags = levels_at(t, dnl, at[:1], vdd)[0], levels_at(t, upl, at[1:], vdd)[0]
     if None in flags:
         raise ExtractionError("dnl or upl is not at a clean level when read")

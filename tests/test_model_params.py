@@ -350,9 +350,9 @@ def test_sampler_flags_read_after_each_retiming_edge():
     period, start = mp.SAMPLER_PERIOD, mp.SAMPLER_START
     t = np.arange(0, start + 3.4 * period, 1 * PS)
     s0 = sum(ramp(t, start + n * period - 20 * PS) - ramp(t, start + (n + 0.5) * period) for n in range(4))
-    # dnl high only after the edge of cycle 2, upl only after that of cycle 3
-    dnl = ramp(t, start + 2 * period + 60 * PS) - ramp(t, start + 3 * period + 60 * PS)
-    upl = ramp(t, start + 3 * period + 60 * PS)
+    # dnl high only after the edge of cycle 1, upl only after that of cycle 2
+    dnl = ramp(t, start + 1 * period + 60 * PS) - ramp(t, start + 2 * period + 60 * PS)
+    upl = ramp(t, start + 2 * period + 60 * PS)
     assert mp.sampler_flags(t, s0, dnl, upl, VDD) == (True, True)
     assert mp.sampler_flags(t, s0, upl, dnl, VDD) == (False, False)
     with pytest.raises(ExtractionError, match="clean level"):

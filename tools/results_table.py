@@ -13,6 +13,7 @@ from pathlib import Path
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 CORNERS = ("tt", "ss", "ff")
+MODEL_BENCHES = ("model", "logic")
 
 
 def limit_text(row):
@@ -44,6 +45,9 @@ def table(limits, values, report, open_rows, name):
         found = {where: value for (row_name, where), value in values.items() if row_name == row["name"]}
         cells = [number(found[corner][0]) if corner in found else "" for corner in CORNERS]
         netlists = sorted({value[1] for value in found.values()})
+        # the model and logic benches simulate blocks only to fit the model that makes their figures
+        if netlists and (row["figure"].split(".")[0] in MODEL_BENCHES or "(model" in row.get("about", "")):
+            netlists = ["model"]
         reason = open_rows.get(f"{name}:spec:{row['name']}")
         status = verdicts.get(row["name"], "not run")
         if row.get("stretch"):
@@ -88,12 +92,15 @@ def main():
              "netlists (no layout is drawn); rows marked open are listed in `signoff/pending`.", ""]
     lines += table(rows, values, report, pending(Path("signoff/pending")), name)
     lines += ["", END]
+    replace_block(Path(arguments.readme), BEGIN, END, lines)
 
-    readme = Path(arguments.readme)
+
+def replace_block(readme, begin, end, lines):
+    """Puts lines in place of the block from begin to end in readme."""
     text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
     if not pattern.search(text):
-        sys.exit(f"{readme} has no {BEGIN} ... {END} block")
+        sys.exit(f"{readme} has no {begin} ... {end} block")
     readme.write_text(pattern.sub(lambda _: "\n".join(lines), text))
 
 

@@ -6,6 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from results_table import replace_block  # noqa: E402
+
 BEGIN = "<!-- run time: begin -->"
 END = "<!-- run time: end -->"
 BUDGET_MINUTES = 200
@@ -66,13 +70,7 @@ def main():
     if missing:
         lines += ["", "No wall time was found in: " + ", ".join(f"`{name}`" for name in missing) + "."]
     lines += ["", END]
-
-    readme = Path(arguments.readme)
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        sys.exit(f"{readme} has no {BEGIN} ... {END} block")
-    readme.write_text(pattern.sub(lambda _: "\n".join(lines), text))
+    replace_block(Path(arguments.readme), BEGIN, END, lines)
 
 
 if __name__ == "__main__":

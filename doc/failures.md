@@ -233,6 +233,11 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Cause: 750 fF had been chosen from the decay of the runs with the wrong start state, which were about twice too fast.
 - Fix: C_f is 500 fF. The loop bench now picks the trim code whose Icp·Kd/C_f is closest to 0.23 from the pump's operating points at the lock point, as the trim would, and runs the loop at that code (code 14 at tt, 31 at ss where the top code gives about 0.2).
 
+### The loop is faster than Icp·Kd/C_f after its first cycle
+- Symptom: at tt and code 15 the error decays by about 0.70 a cycle from the second cycle on, a g of 0.30, against 0.23 from the pump's DC current, Kd fitted over 20 mV and C_f. A least-squares fit over all cycles reads 0.23 only because the weak first pulse weighs most.
+- Cause: the pump delivers about a quarter more charge per picosecond of error in its 100 to 150 ps pulses than its DC current, from the charge that its switch and stack nodes carry (the same effect that a 330 fF C_f showed in the first loop).
+- Fix: none in the circuit yet. The loop bench prints the fit after the first cycle (`loop_gain_after_first`) beside the DC prediction, and the lock test's factor of 2 holds either way. The bench's trim code, chosen from the DC prediction, therefore gives about 67 MHz at tt and 1.2 GHz, not 50.
+
 ### A 3 ps step moved the static error by 0.18 ps
 - Symptom: the tt loop deck at a 3 ps maximum step with KLU settled at -1.33 ps; the same deck at 1 ps settled at -1.15 ps. The early cycles agreed within 0.08 ps, but the static error moved by more than the 0.1 ps that a larger step may cost.
 - Cause: the static error is the balance of two overlapping pump pulses about 105 ps long, and the step's error on the flip-flops' edges enters that balance directly.
@@ -313,6 +318,11 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - `inside` is not supported.
 - A reset net declared as `logic rst_n = 0` gives no negative edge, so the asynchronous resets never act before the divider holds `clk_logic` still. Every bench starts `rst_n` unknown and drives it low after 1 ps.
 
+### Trim ran out of headroom at low loop gain
+- Symptom: with C_f at the core's 500 fF the gain sweep at 0.9 GHz held g at the middle code of 0.20 to 0.22 by scaling Kd to 0.44 of the line's, and those three points ended with `trim_timeout` and the middle code, 26 to 33 % under the target.
+- Cause: the search took the slowest band whose D at Vmid is at most T, so the loop locked below Vmid, about 0.31 V. A line of low gain needs a long Vctrl excursion to reach 8T/7, and it ran into the low comparator at 0.25 V before the crossing.
+- Fix: the search takes the next band, the fastest whose D at Vmid is T or more, so the loop locks at or above Vmid and the trim has the lower half of the window. The curvature correction was fitted again on the tt block runs (150). The sweep now lands within -4.2 and +2.8 % with those parameters.
+
 ## Model bench
 
 ### Line points spent a third of their time in the operating point
@@ -327,7 +337,7 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 
 ### Window comparators stalled at a 50 ps step on a faster ramp
 - Symptom: the comparator run of the model bench, ramped at 1 mV/ns to keep it short, stopped with "Timestep too small" at `xwindow.ref_hi` on the falling ramp at tt, at the 50 ps step that the window bench uses at 0.1 mV/ns.
-- Fix: a 20 ps step, with 10 ps as a fallback. Each threshold is the mean of its rising and falling trip, so the comparator's delay cancels; the thresholds agree with the window bench to 0.1 mV at tt and ff (0.2497 and 0.4197 V, 0.2628 and 0.4414 V).
+- Fix: a 20 ps step, with 10 ps as a fallback. Each threshold is the mean of its rising and falling trip, so the comparator's delay cancels; at 1 mV/ns the thresholds agreed with the window bench to 0.1 mV at tt and ff (0.2497 and 0.4197 V, 0.2628 and 0.4414 V). The bench now ramps at 2 mV/ns, which moves them by 0.2 mV at most at tt, ss and ff and halves the run to about 18 s.
 
 ### Pump and replica bias have no operating point at -40 C
 - Symptom: at ff every `op` of the replica bias and one pump held at Vmid ended in "DC solution failed", with all nodes NaN. The same deck ran at tt in 6 s.
@@ -336,7 +346,7 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 
 ### Window edges on the sampler bench's deck took too long
 - Symptom: one decision of the window-edge search (the arming cycle and one case of each sign) took 144 s at tt on the sampler bench's deck, which also holds the combiner, the output buffer, the monitor and a kit buffer; three decisions a corner would have taken a third of the bench's 15 minutes.
-- Fix: the search runs on the PFD cell, the pump and the phase sampler alone, with t0 and t8 through taps and the core's stand-in loads, and the taps t1 to t7 held at their levels at a t0 edge in lock (only the pattern flops read them). A decision takes 78 to 93 s on the shared machine. The search bisects both edges at once from 3 to 27 ps to within 3 ps.
+- Fix: the search runs on the PFD cell, the pump and the phase sampler alone, with t0 and t8 through taps and the core's stand-in loads, and the taps t1 to t7 held at their levels at a t0 edge in lock (only the pattern flops read them). t0 and t8 start high and fall once before the first case, which arms the PFD without a cycle of its own. A decision takes 68 to 74 s at tt, and the search bisects both edges at once from 4 to 22 ps to within 2.5 ps in three decisions.
 
 ### Line step of 4 ps
 - A point at band 3 and Vmid at tt gave 1217.171 ps at a 1 ps maximum step, 1217.240 ps at 4 ps and 1217.285 ps at 5 ps. The sweep runs at 4 ps (0.07 ps from the 1 ps run, inside the 0.1 ps allowed) and reruns a stalled point at 2 ps and then 1 ps.
@@ -346,8 +356,12 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Cause: ngspice reports the interrupted analysis that way.
 - Fix: the runner accepts a doAnalyses line only directly after the stop message and never with "timestep too small", and every point must show exactly one φ0 edge and one φ8 edge after it, or the bench stops.
 
-### Trim ran out of headroom at low loop gain
-- Symptom: with C_f at the core's 500 fF the gain sweep at 0.9 GHz held g at the middle code of 0.20 to 0.22 by scaling Kd to 0.44 of the line's, and those three points ended with `trim_timeout` and the middle code, 26 to 33 % under the target.
-- Cause: the search took the slowest band whose D at Vmid is at most T, so the loop locked below Vmid, about 0.31 V. A line of low gain needs a long Vctrl excursion to reach 8T/7, and it ran into the low comparator at 0.25 V before the crossing.
-- Fix: the search takes the next band, the fastest whose D at Vmid is T or more, so the loop locks at or above Vmid and the trim has the lower half of the window. The curvature correction was fitted again on the tt block runs (150). The sweep now lands within -4.2 and +2.8 % with those parameters.
+### Trim timed out at ss and 1.0 GHz
+- Symptom: in the model bench at ss the band search ended in band 0 at 1.0 GHz, the trim set `trim_timeout` and kept code 16, and the bandwidth after lock read 67.9 MHz (0.068 of fref); the other four references locked with the trim in range.
+- Cause: at ss band 1 gives 1.012 ns at Vmid, 1.2 % above T, yet the search ended in band 0, whose 1.238 ns at 0.22 V reaches 8T/7 (1.143 ns) only below the low comparator's 0.235 V, so the trim never sees its crossing. This is the band-coverage case of the plan's band rule.
+- Fix: not made yet. bw_ratio holds at ss (0.068), and the bandwidth rows are judged at tt.
 
+### Trim at its lowest codes at ff
+- Symptom: in the model bench at ff the trim ended at codes 0 to 5 at every reference, and the bandwidth after the trim read 59.6 to 74.9 MHz (0.078 of fref at most), where its targets aim at 50 MHz. With the trim held at code 31 it read 257 to 294 MHz.
+- Cause: at ff the pump gives 24 uA at code 0 against C_f of 400 fF (500 fF scaled by 0.8), so Icp Kd/C_f is already 0.30 to 0.36 at the bottom code.
+- Fix: not made yet. bw_ratio holds at ff; the plan's cap of g at 0.40 holds (0.36).
