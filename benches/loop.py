@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rimec import measure, netlist, waves  # noqa: E402
+from rimec import line, measure, netlist, waves  # noqa: E402
 
 FREF = 1.2e9
 PERIOD = 1 / FREF
@@ -33,6 +33,7 @@ PHASES = [f"xcore.xline.p{k}" for k in range(9)]
 PFD_INPUTS = ("xcore.t0", "xcore.t8")
 ARMED = "xcore.xpfd.armed_n"
 SPUR_PERIODS = 20
+LAST_POINT = {}  # nodes of the last bias point that converged, the next one's first guess
 CORE_PORTS = ("ref clk_out band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en cal preset arm rst_n "
               "smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl lo hi ref_lost clk_logic clk_ref vctrl vdd 0")
 
@@ -154,16 +155,6 @@ def line_points(env, folder, name, band, levels, steps, dwell=3e-9):
     return found, seconds
 
 
-def lock_point(levels, delays):
-    """Vctrl where D = T, and the slope dD/dVctrl there, between the two points that bracket it."""
-    pairs = [(level, delay) for level, delay in zip(levels, delays) if math.isfinite(delay)]
-    for (v1, d1), (v2, d2) in zip(pairs, pairs[1:]):
-        if (d1 - PERIOD) * (d2 - PERIOD) <= 0 and d1 != d2:
-            slope = (d2 - d1) / (v2 - v1)
-            return v1 + (PERIOD - d1) / slope, slope
-    return None, None
-
-
 # PUMP AND BIAS OPERATING POINT
 def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
     """Operating point of replica bias and pump with Vctrl held: node voltages and the held current.
@@ -179,17 +170,21 @@ def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
              "Vpreset preset 0 0", "Vrst rst_n 0 {vdd}", f"Vhold vctrl 0 {vctrl:.5f}",
              "Xbias vctrl vbn vbp vmid rst_n vdd 0 replica_bias",
              "Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal preset vmid vctrl vdd 0 charge_pump"]
+    # At -40 C Newton fails at some Vctrl levels and codes and not at others. A nearby
+    # solution as a nodeset, skipping the direct iteration, or a slightly larger gmin gets
+    # through where the plain op stalls.
+    guess = guess or LAST_POINT
+    variants = [[], [".options noopiter"], [".options gmin=1e-10"]]
     if guess:
-        deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(guess.items())]
-    # At -40 C Newton fails at some Vctrl levels and not at others; skipping the direct
-    # iteration, or a slightly larger gmin, gets through where the plain op stalls.
-    for attempt, option in enumerate(("", ".options noopiter", ".options gmin=1e-10")):
+        nodeset = [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(guess.items())]
+        variants = [nodeset + variant for variant in variants] + variants
+    for attempt, variant in enumerate(variants):
         try:
-            text, _ = ngspice(folder, f"bias_{name}", "\n".join(deck + [option, ".control", "op", "print all",
-                                                                        ".endc", ".end", ""]))
+            text, _ = ngspice(folder, f"bias_{name}", "\n".join(deck + variant + [".control", "op", "print all",
+                                                                         ".endc", ".end", ""]))
             break
         except BenchError as error:
-            if attempt == 2 or "timestep too small" not in str(error).lower():
+            if attempt == len(variants) - 1 or "timestep too small" not in str(error).lower():
                 raise
     nodes = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^(x(?:bias|pump)\.[\w.]+|vbn|vbp|vmid) = (\S+)$", text)}
     current = re.search(r"(?m)^vhold#branch = (\S+)$", text)
@@ -197,6 +192,8 @@ def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
         raise BenchError(f"the bias point {name} printed no node voltages or current")
     if not all(math.isfinite(volts) for volts in nodes.values()) or not math.isfinite(float(current[1])):
         raise BenchError(f"the bias point {name} has NaN or inf nodes")
+    LAST_POINT.clear()
+    LAST_POINT.update(nodes)
     return nodes, float(current[1])
 
 
@@ -315,13 +312,15 @@ def main():
     started = time.monotonic()
 
     # BAND
-    levels = [0.27, 0.335, 0.40]
+    levels = [0.30, 0.36, 0.42]
     band = PRESET_BAND.get(env["SIGNOFF_CORNER"], 2)
     line_seconds = 0.0
     for attempt in range(4):
         delays, seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
         line_seconds += seconds
-        vlock, _ = lock_point(levels, delays)
+        vlock = None
+        if all(math.isfinite(delay) for delay in delays):
+            vlock = line.vctrl_for(levels, delays, PERIOD, WINDOW)
         if vlock is not None:
             break
         # too slow everywhere: fewer capacitors; too fast: more
@@ -332,15 +331,14 @@ def main():
         raise BenchError("no band found for the lock point after 4 tries")
 
     # LOCK POINT AND LOCAL GAIN, AT THE LOOP'S STEP
-    near = [vlock - KD_SPAN, vlock, vlock + KD_SPAN]
+    near = line.points_around(vlock, WINDOW, KD_SPAN)
     delays, seconds = line_points(env, folder, "gain", band, near, STEPS)
     line_seconds += seconds
     if not all(math.isfinite(delay) for delay in delays):
         raise BenchError(f"no edge through the line near the lock point: {delays}")
-    kd = measure.local_slope(near, delays)
+    kd, vlock = line.lock_point(near, delays, PERIOD, KD_SPAN)
     if not kd < 0:
         raise BenchError(f"the line's delay does not fall as Vctrl rises near lock (Kd = {kd:.3e} s/V)")
-    vlock = vlock + (PERIOD - delays[1]) / kd
 
     # START POINT
     target = sum(START_ERROR) / 2

@@ -225,17 +225,6 @@ def line_delays(t, phases, level):
     return np.array(arrivals), np.array(delays)
 
 
-def local_slope(levels, delays):
-    """dD/dV from a least-squares line through points taken close around one level."""
-    levels = _vector(levels, "levels")
-    delays = _vector(delays, "delays")
-    if len(levels) != len(delays) or len(levels) < 2:
-        raise ValueError("need at least 2 levels with one delay each")
-    if np.ptp(levels) <= 0:
-        raise ValueError("the levels must differ")
-    return float(np.polyfit(levels, delays, 1)[0])
-
-
 # CLOSED-LOOP LOCK
 @dataclass(frozen=True)
 class LoopLock:

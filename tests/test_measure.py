@@ -265,19 +265,6 @@ def test_line_delays_need_edges_and_phases():
         measure.line_delays(t, [np.zeros_like(t)] + phases[1:], 0.35)
 
 
-def test_local_slope_of_a_line_and_a_curve():
-    levels = [0.32, 0.33, 0.34]
-    assert measure.local_slope(levels, [860e-12, 830e-12, 800e-12]) == pytest.approx(-3e-9)
-    assert measure.local_slope(levels[::-1], [800e-12, 830e-12, 860e-12]) == pytest.approx(-3e-9)
-    # a curve: the fit gives the slope at the middle, not a chord far away
-    curve = [1e-9 / (1 + 10 * (v - 0.33)) for v in levels]
-    assert measure.local_slope(levels, curve) == pytest.approx(-10e-9, rel=0.02)
-    with pytest.raises(ValueError):
-        measure.local_slope([0.33, 0.33], [1e-9, 2e-9])
-    with pytest.raises(ValueError):
-        measure.local_slope([0.33], [1e-9])
-
-
 # SETTLING
 
 @pytest.mark.parametrize("sign", [1, -1])

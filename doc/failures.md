@@ -216,7 +216,7 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Symptom: with C_f at 750 fF the first error after arming was 7.4 ps at tt and 3.4 ps at ff, against the 20 ps or more that the bench must start with. ss started at 26 ps.
 - Cause: the start voltage was set from the slope between two of three window points, which overstates the line's gain near the lock point where D flattens.
 - Fix tried: the start point was run on the line alone and corrected by a secant through the lock point until D - T lay between 20 and 40 ps. That gave 39, 27 and 36 ps at tt, ss and ff, but at ff the operating point of replica bias and pump at the new start voltage (0.320 V) did not converge at -40 C ("timestep too small"), so the bench stopped before the loop. The change was withdrawn; the start error stays open until the bias point is made robust at -40 C.
-- Fix: the lock point and Kd now come from the line at Vctrl 10 mV either side of the chord's lock point, and the start point from one more line run, corrected by a secant until D - T lies between 22 and 40 ps. The bias point at -40 C is taken with the lock point's nodes as a nodeset, and where Newton still stalls it is retried without the direct iteration (`noopiter`) and then with gmin at 1e-10. At ff the plain operating point failed at 0.3270 V and passed with either retry, so which level fails is a matter of luck and the retries stay.
+- Fix: the lock point and Kd now come from the line at Vctrl 10 mV either side of the chord's lock point, and the start point from one more line run, corrected by a secant until D - T lies between 22 and 40 ps. The bias point at -40 C is taken with the lock point's nodes as a nodeset, and where Newton still stalls it is retried without the direct iteration (`noopiter`) and then with gmin at 1e-10. At ff the plain operating point failed at 0.3270 V and passed with either retry, and at code 0 the sink case failed every retry until the last converged point was given as a nodeset, so which level fails is a matter of luck and the retries stay. The first lock point comes from a quadratic through three band points at 0.30, 0.36 and 0.42 V, and Kd and the lock point from `rimec.line.lock_point`.
 
 ### First correction eight times too large
 - Symptom: the first PFD pulse after arming moved Vctrl by about eight times Icp·e0/C_f, and the error went from +7.4 to -8 ps in one cycle.
