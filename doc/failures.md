@@ -365,3 +365,8 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Symptom: in the model bench at ff the trim ended at codes 0 to 5 at every reference, and the bandwidth after the trim read 59.6 to 74.9 MHz (0.078 of fref at most), where its targets aim at 50 MHz. With the trim held at code 31 it read 257 to 294 MHz.
 - Cause: at ff the pump gives 24 uA at code 0 against C_f of 400 fF (500 fF scaled by 0.8), so Icp Kd/C_f is already 0.30 to 0.36 at the bottom code.
 - Fix: not made yet. bw_ratio holds at ff; the plan's cap of g at 0.40 holds (0.36).
+
+### The calibration-failure case locked on the high comparator's threshold
+- Symptom: in the CI run of commit 4ddb863 the logic bench's case `cal_fail_rail` (a 2.2 GHz reference, beyond band 0) failed all five checks: `cal_fail` never came, `locked` went high and Vctrl stayed at 0.4197 V. The same case passed with the hand-written parameters and in an earlier run of the block figures.
+- Cause: with this run's block figures, band 0 reaches D = T at 2.2 GHz with Vctrl at 0.4197 V, and the high comparator's threshold is 0.4197 V as well. The model's comparator sets only above its threshold, so the loop locked on the window's edge, where the plan wants `cal_fail`. Moving the threshold by 40 uV (0.41966 V) made the case pass again.
+- Fix: not made yet. The logic needs a rule for a lock that sits on a window limit, and the case needs a reference that band 0 cannot reach inside the window. The row and the logic fault are listed as open.
