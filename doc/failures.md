@@ -234,9 +234,9 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Fix: C_f is 500 fF. The loop bench now picks the trim code whose Icp·Kd/C_f is closest to 0.23 from the pump's operating points at the lock point, as the trim would, and runs the loop at that code (code 14 at tt, 31 at ss where the top code gives about 0.2).
 
 ### The loop is faster than Icp·Kd/C_f after its first cycle
-- Symptom: at tt and code 15 the error decays by about 0.70 a cycle from the second cycle on, a g of 0.30, against 0.23 from the pump's DC current, Kd fitted over 20 mV and C_f. A least-squares fit over all cycles reads 0.23 only because the weak first pulse weighs most.
+- Symptom: in a hand run at tt and code 15 the error decayed by about 0.70 a cycle from the second cycle on, a g of 0.30, against 0.23 from the pump's DC current, Kd fitted over 20 mV and C_f. A least-squares fit over all cycles read 0.23 only because the weak first pulse weighs most. The CI run of commit 4ddb863 gave 0.28, 0.25 and 0.32 after the first cycle against 0.23, 0.19 and 0.28 predicted at tt, ss and ff.
 - Cause: the pump delivers about a quarter more charge per picosecond of error in its 100 to 150 ps pulses than its DC current, from the charge that its switch and stack nodes carry (the same effect that a 330 fF C_f showed in the first loop).
-- Fix: none in the circuit yet. The loop bench prints the fit after the first cycle (`loop_gain_after_first`) beside the DC prediction, and the lock test's factor of 2 holds either way. The bench's trim code, chosen from the DC prediction, therefore gives about 67 MHz at tt and 1.2 GHz, not 50.
+- Fix: none in the circuit yet. The loop bench prints the fit after the first cycle (`loop_gain_after_first`) beside the DC prediction, and the lock test's factor of 2 holds either way. The bench's trim code, chosen from the DC prediction, therefore gives about 63 MHz at tt and 1.2 GHz (g of 0.28), not 50. The model, built from the same DC currents, gives 59.8 MHz at most at tt, so the model bench's bandwidth rows read low by about this much.
 
 ### A 3 ps step moved the static error by 0.18 ps
 - Symptom: the tt loop deck at a 3 ps maximum step with KLU settled at -1.33 ps; the same deck at 1 ps settled at -1.15 ps. The early cycles agreed within 0.08 ps, but the static error moved by more than the 0.1 ps that a larger step may cost.
