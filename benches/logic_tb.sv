@@ -135,8 +135,10 @@ module logic_tb;
     return found;
   endfunction
 
+  // The loop's pulses carry pulse_gain times the pump's DC charge per second
+  // of error, so the loop gain is that much above Icp Kd / C_f.
   function automatic real gain_at(input int code);
-    return dut.u_pump.current_mean(code) * dut.kd / dut.u_pump.cf;
+    return dut.u_pump.pulse_gain * dut.u_pump.current_mean(code) * dut.kd / dut.u_pump.cf;
   endfunction
 
   function automatic real target_of(input int b);
@@ -196,11 +198,33 @@ module logic_tb;
     end
   endtask
 
+  // CALIBRATION THAT CANNOT SUCCEED
+  // A reference that no band reaches inside the comparator window: every try
+  // ends on a comparator in the edge band, and the fourth holds the loop.
+  task automatic beyond_case(input real fref, input string where);
+    integer drops;
+    logic [7:0] value;
+    start(1.0 / fref, 0.5);
+    drops = 0;
+    while (!cal_fail && dut.cycle < 4000) begin
+      #(period);
+      if (locked) drops = drops + 1;
+    end
+    check(cal_fail, $sformatf("cal_fail at cycle %0d at %0.3f GHz, %s", dut.cycle, fref / 1e9, where));
+    run_cycles(400);
+    check(drops == 0 && !locked, $sformatf("locked never high (%0d cycles high)", drops));
+    check(dut.preset && !dut.cp_en && magnitude(dut.vctrl - dut.u_line.vmid) < 5e-3,
+          $sformatf("loop held at Vmid (%0.4f V)", dut.vctrl));
+    reg_read(4'h4, value);
+    check(value[1] && !value[0] && value[5:4] == 2'd3, $sformatf("status reads cal_fail after 3 restarts (0x%02h)", value));
+  endtask
+
   // CASES
   initial begin : cases
     integer at, drops, n;
     logic [7:0] value;
     real t_stop, t_drop, boundary, s, g_want, g_true, g, target, lo, hi, v_lock;
+    real v_peak, v_edge, threshold;
     string level_name;
 
     rst_n = 1'bx;
@@ -270,6 +294,55 @@ module logic_tb;
         check(magnitude(dut.vctrl - dut.u_line.vmid) < 5e-3, $sformatf("Vctrl %0.4f V", dut.vctrl));
         reg_read(4'h4, value);
         check(value[1] && !value[0], $sformatf("status reads cal_fail (0x%02h)", value));
+      end
+
+      // LOCK ON A WINDOW LIMIT
+      // After lock the high threshold moves into the ripple of Vctrl, above
+      // its value at every logic clock edge and below its peaks, as a
+      // comparator offset that drifted onto the lock point would be. The
+      // comparator then flickers once a reference cycle; the loop must leave
+      // the band for the next faster one and lock clear of the threshold.
+      else if (case_name == "window_flicker") begin
+        lock_case(1.0e9, 0.5, 0);
+        n      = band;
+        v_peak = 0.0;
+        v_edge = 0.0;
+        fork
+          begin
+            repeat (20) @(posedge dut.clk_logic);
+          end
+          forever @(dut.vctrl) if (dut.vctrl > v_peak) v_peak = dut.vctrl;
+          forever @(posedge dut.clk_logic) if (dut.vctrl > v_edge) v_edge = dut.vctrl;
+        join_any
+        disable fork;
+        check(v_peak - v_edge > 1e-7,
+              $sformatf("Vctrl peaks %0.1f uV above its value at the logic clock edges", (v_peak - v_edge) * 1e6));
+        threshold = 0.5 * (v_edge + v_peak);
+        dut.u_window.threshold_hi = threshold;
+
+        drops = -1;
+        at    = dut.cycle;
+        while (dut.cycle < at + 200 && drops < 0) begin
+          #(period);
+          if (!locked) drops = dut.cycle - at;
+        end
+        check(drops >= 0, $sformatf("locked dropped %0d cycles after the threshold moved to %0.6f V", drops, threshold));
+        at = dut.cycle;
+        wait_lock(at + 1500, drops);
+        check(drops > 0, $sformatf("locked again at cycle %0d, limit %0d", drops, at + 1500));
+        check(band == n - 1, $sformatf("band %0d, one faster than %0d", band, n));
+        run_cycles(100);
+        check(locked && dut.vctrl < threshold - 5e-3, $sformatf("Vctrl %0.4f V, clear of the threshold", dut.vctrl));
+        check(!cal_fail, "no cal_fail");
+      end
+
+      // A reference 3 % beyond the reach of band 0 at the high limit and of
+      // band 7 at the low one.
+      else if (case_name == "beyond_fast") begin
+        beyond_case(1.03 / dut.u_line.table_delay(0, dut.u_window.threshold_hi), "3 % faster than band 0 at the high limit");
+      end
+      else if (case_name == "beyond_slow") begin
+        beyond_case(0.97 / dut.u_line.table_delay(7, dut.u_window.threshold_lo), "3 % slower than band 7 at the low limit");
       end
 
       else if (case_name == "stuck_short") begin
@@ -353,7 +426,7 @@ module logic_tb;
         start(1.0 * NS, 0.5);
         reg_read(4'h0, value); check(value == 8'h00, $sformatf("control resets to 0x%02h", value));
         reg_read(4'h2, value); check(value == 8'd16, $sformatf("trim override value resets to %0d", value));
-        reg_read(4'h3, value); check(value == 8'd150, $sformatf("curvature resets to %0d", value));
+        reg_read(4'h3, value); check(value == 8'd134, $sformatf("curvature resets to %0d", value));
         reg_read(4'hB, value); check(value == 8'd76, $sformatf("band 3 target resets to %0d", value));
 
         // overrides written while the biases settle
@@ -421,8 +494,9 @@ module logic_tb;
       // CALIBRATION THAT CANNOT SUCCEED
       // A static error of T/8 passes the tap pattern but never the fine
       // window, so every acquisition runs out and the third restart fails.
-      else if (case_name == "offset_p_t8" || case_name == "offset_m_t8") begin
-        s = (case_name == "offset_p_t8" ? 1.0 : -1.0) * 1.0 * NS / 8.0;
+      // T/7 holds the line at 8T/7, where the trim leaves it.
+      else if (case_name == "offset_p_t8" || case_name == "offset_m_t8" || case_name == "offset_p_t7") begin
+        s = (case_name == "offset_m_t8" ? -1.0 : 1.0) * 1.0 * NS / (case_name == "offset_p_t7" ? 7.0 : 8.0);
         dut.extra_offset = s;
         start(1.0 * NS, 0.5);
         drops = 0;
@@ -456,7 +530,8 @@ module logic_tb;
               if (dut.u_line.line_delay(n, v_lock) > period) lo = v_lock;
               else                                              hi = v_lock;
             end
-            g_true = dut.u_pump.current_mean(16) * dut.u_line.line_gain(n, v_lock) / dut.u_pump.cf;
+            g_true = dut.u_pump.pulse_gain * dut.u_pump.current_mean(16) * dut.u_line.line_gain(n, v_lock)
+                     / dut.u_pump.cf;
             s = s * g_want / g_true;
           end
           dut.u_line.gain_scale = s;
@@ -475,7 +550,8 @@ module logic_tb;
 
     // The stress cases drive the blocks out of their range on purpose.
     if (!(case_name == "stuck_short" || case_name == "false_lock_2t" || case_name == "cal_fail_rail" ||
-          case_name == "trim_timeout" || case_name == "offset_p_t8" || case_name == "offset_m_t8"))
+          case_name == "beyond_slow" || case_name == "trim_timeout" || case_name == "offset_p_t8" ||
+          case_name == "offset_m_t8" || case_name == "offset_p_t7"))
       check(dut.range_errors == 0, $sformatf("%0d operating-range assertions", dut.range_errors));
     $display("case %s checks %0d failures %0d", case_name, checks, failures);
     $finish;

@@ -14,11 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rimec import line, measure, netlist, waves  # noqa: E402
+from rimec import line, measure, model_params, netlist, waves  # noqa: E402
+from rimec.settle import read_settle_run  # noqa: E402
 
 FREF = 1.2e9
 PERIOD = 1 / FREF
-CYCLES = 40
+CYCLES = 34  # 14 to settle within 1 ps and the spur's 20 settled cycles
 HOLD = 10
 WINDOW = (0.25, 0.42)
 TRIM_CODES = range(32)
@@ -27,12 +28,14 @@ PRESET_BAND = {"tt": 2, "ss": 1, "ff": 2}  # first band tried; the line runs bel
 START_ERROR = (22e-12, 40e-12)  # D - T that the run must start from
 KD_SPAN = 0.010  # Kd from Vctrl 10 mV either side of the lock point
 ARM_AT = 1.5e-9
-STEPS = ("2p", "1p")  # 2 ps moved the cycle errors of a 1 ps run by at most 0.05 ps; 1 ps reruns a stall
+STEPS = ("2.5p", "1p")  # 2.5 ps moved the cycle errors of a 1 ps run by at most 0.07 ps; 1 ps reruns a stall
 LINE_STEPS = ("5p", "2p", "1p")  # the line bench's step for the band search, then the reruns of a stall
 PHASES = [f"xcore.xline.p{k}" for k in range(9)]
 PFD_INPUTS = ("xcore.t0", "xcore.t8")
 ARMED = "xcore.xpfd.armed_n"
 SPUR_PERIODS = 20
+MODEL_FILES = ("refbuf", "replica_bias", "delay_line", "pfd", "charge_pump")
+MODEL_LIMIT = 300  # seconds for the model run
 LAST_POINT = {}  # nodes of the last bias point that converged, the next one's first guess
 CORE_PORTS = ("ref clk_out band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en cal preset arm rst_n "
               "smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl lo hi ref_lost clk_logic clk_ref vctrl vdd 0")
@@ -156,7 +159,7 @@ def line_points(env, folder, name, band, levels, steps, dwell=3e-9):
 
 
 # PUMP AND BIAS OPERATING POINT
-def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
+def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None, tries=None):
     """Operating point of replica bias and pump with Vctrl held: node voltages and the held current.
 
     These blocks hold no flip-flop, so their operating point converges; the closed loop,
@@ -178,6 +181,7 @@ def bias_point(env, folder, name, vctrl, trim, up="0", dn="0", guess=None):
     if guess:
         nodeset = [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(guess.items())]
         variants = [nodeset + variant for variant in variants] + variants
+    variants = variants[:tries]
     for attempt, variant in enumerate(variants):
         try:
             text, _ = ngspice(folder, f"bias_{name}", "\n".join(deck + variant + [".control", "op", "print all",
@@ -263,7 +267,8 @@ def closed_loop(env, folder, band, trim, vctrl_start, start_nodes):
         lines += [".ic v(vdd)={vdd}", f".ic v(vctrl)={vctrl_start:.5f}"]
         lines += [f".ic v(xcore.{node})={volts:.6g}" for node, volts in sorted(start_nodes.items())]
         lines += [".save " + " ".join(vectors)]
-        lines += [f".tran {step} {stop:.9e} 0 {step} uic"]
+        # a first step as long as the maximum stalls at the arm buffer's input under uic
+        lines += [f".tran 0.2p {stop:.9e} 0 {step} uic"]
         return "\n".join(lines + wrdata("loop", vectors) + [".end", ""])
 
     step, seconds = run_with_steps(folder, "loop", deck, STEPS)
@@ -305,6 +310,33 @@ def plot(path, data, arrivals, errors, corner):
     figure.savefig(path, dpi=90)
 
 
+# MODEL FROM THE SAME START
+def model_settle(folder, params, band, trim, start_error, cycles):
+    """The loop's blocks as models, armed as the deck arms them, from the same first error."""
+    sources = [ROOT / "model" / f"{name}.sv" for name in MODEL_FILES] + [ROOT / "benches" / "loop_model.sv"]
+    target = folder / "loop_model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "loop_model", "-o", str(target)]
+                          + [str(path) for path in sources], capture_output=True, text=True)
+    (folder / "loop_model_iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.exists():
+        raise BenchError(f"iverilog failed on the loop's model: {(done.stdout + done.stderr).strip()[:400]}")
+    arguments = [f"+params={params}", f"+fref={FREF:.6e}", f"+band={band}", f"+trim={trim}",
+                 f"+start_error={start_error:.6e}", f"+arm_at={ARM_AT:.6e}", f"+cycles={cycles}"]
+    try:
+        done = subprocess.run(["vvp", "-n", str(target)] + arguments, cwd=folder, capture_output=True, text=True,
+                              timeout=MODEL_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the loop's model ran past {MODEL_LIMIT} s") from None
+    text = done.stdout + done.stderr
+    (folder / "loop_model.log").write_text(text)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(ERROR|FATAL)\b", text):
+        raise BenchError(f"the loop's model stopped (exit {done.returncode}); see loop_model.log")
+    try:
+        return read_settle_run(text, cycles)
+    except ValueError as error:
+        raise BenchError(f"loop model: {error}") from None
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -318,6 +350,7 @@ def main():
     for attempt in range(4):
         delays, seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
         line_seconds += seconds
+        band_points = list(zip(levels, delays))
         vlock = None
         if all(math.isfinite(delay) for delay in delays):
             vlock = line.vctrl_for(levels, delays, PERIOD, WINDOW)
@@ -332,7 +365,7 @@ def main():
 
     # LOCK POINT AND LOCAL GAIN, AT THE LOOP'S STEP
     near = line.points_around(vlock, WINDOW, KD_SPAN)
-    delays, seconds = line_points(env, folder, "gain", band, near, STEPS)
+    delays, seconds = line_points(env, folder, "gain", band, near, STEPS, dwell=2.5e-9)
     line_seconds += seconds
     if not all(math.isfinite(delay) for delay in delays):
         raise BenchError(f"no edge through the line near the lock point: {delays}")
@@ -341,18 +374,33 @@ def main():
         raise BenchError(f"the line's delay does not fall as Vctrl rises near lock (Kd = {kd:.3e} s/V)")
 
     # START POINT
+    # from the curve through the three points where it reaches that far, else measured
     target = sum(START_ERROR) / 2
-    vstart, start_error = vlock - target / abs(kd), None
-    for attempt in range(3):
-        (delay,), seconds = line_points(env, folder, f"start{attempt}", band, [vstart], STEPS)
-        line_seconds += seconds
-        start_error = delay - PERIOD
-        if START_ERROR[0] <= start_error <= START_ERROR[1]:
-            break
-        # secant through the lock point
-        vstart = vlock + (vstart - vlock) * target / start_error
-    else:
-        raise BenchError(f"no start point with D - T in {START_ERROR} ps after 3 tries: {start_error * 1e12:.1f} ps")
+    vstart = line.start_point(near, delays, PERIOD + target, KD_SPAN / 2)
+    start_error = target
+    measured_start = vstart is None
+    if measured_start:
+        vstart = vlock - target / abs(kd)
+        for attempt in range(3):
+            (delay,), seconds = line_points(env, folder, f"start{attempt}", band, [vstart], STEPS)
+            line_seconds += seconds
+            start_error = delay - PERIOD
+            if START_ERROR[0] <= start_error <= START_ERROR[1]:
+                break
+            # secant through the lock point
+            vstart = vlock + (vstart - vlock) * target / start_error
+        else:
+            raise BenchError(f"no start point with D - T in {START_ERROR} ps after 3 tries: "
+                             f"{start_error * 1e12:.1f} ps")
+
+    # MODEL'S BLOCK RUNS
+    # The model's line in this band is the running line of the band and gain runs above;
+    # a line at rest, as the model bench times it, is slower (doc/failures.md).
+    model_started = time.monotonic()
+    table = line.merged_points(band_points, list(zip(near, delays)), KD_SPAN / 2)
+    _, params_path, _ = model_params.extract_loop(model_params.environment(), folder / "blocks", band, table,
+                                                  log=lambda text: print(text, flush=True))
+    model_block_seconds = time.monotonic() - model_started
 
     # PUMP TRIM
     cf = pump_capacitor(float(env["SIGNOFF_CAP_SCALE"]))
@@ -363,7 +411,8 @@ def main():
     # the lowest codes its switch nodes, held only by leakage at -40 C, find no operating
     # point; the pump with both switches on, as during the up/dn overlap, stands in there.
     try:
-        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim)
+        # each failed try of the idle pump costs about 40 s at -40 C, where none converges
+        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim, tries=3)
         start_nodes, _ = bias_point(env, folder, "start", vstart, trim, guess=lock_nodes)
         switches_on = 0
     except BenchError as error:
@@ -395,7 +444,23 @@ def main():
     pfd_error = float(np.mean(pfd_errors[-HOLD:]))
     settle = measure.settling_index(errors, 1e-12)
     power = measure.average_power(time_axis, data["i(Vdd)"], vdd, stop - HOLD * PERIOD, stop)
-    spur = measure.spur_dbc(time_axis, data["v(clk_out)"], FREF, 4, SPUR_PERIODS, stop)
+    # the spur needs its periods settled; without them it is not printed, and its row fails
+    spur = None
+    if settle is not None and len(errors) - settle >= SPUR_PERIODS:
+        spur = measure.spur_dbc(time_axis, data["v(clk_out)"], FREF, 4, SPUR_PERIODS, stop)
+    else:
+        print(f"loop bench: fewer than {SPUR_PERIODS} cycles settled within 1 ps (from cycle {settle} of "
+              f"{len(errors)}), so no spur", file=sys.stderr)
+    # MODEL
+    model_started = time.monotonic()
+    model_figures, model_errors = model_settle(folder, params_path, band, trim, errors[0], len(errors))
+    try:
+        loop_settle = measure.settling_time(errors)
+        model_settle_time = measure.settling_time(model_errors)
+    except ValueError as error:
+        raise BenchError(f"settling time: {error}") from None
+    model_seconds = time.monotonic() - model_started
+
     if os.environ.get("RIMEC_PLOT"):
         plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"])
 
@@ -415,6 +480,7 @@ def main():
         # the first pulse starts from the pump's idle state, so the later cycles show the small-signal g
         "loop_gain_after_first": 1 - measure.decay_ratio(errors[1:], 1e-12),
         "start_error_line_ps": start_error * 1e12,
+        "start_measured": int(measured_start),
         "initial_error_ps": errors[0] * 1e12,
         "first_correction_ratio": first_ratio,
         "settle_cycles": -1 if settle is None else settle,
@@ -425,17 +491,27 @@ def main():
         "error_spread_ps": state.spread * 1e12,
         "power_mw": power * 1e3,
         "spur_dbc": spur,
+        "settling_time_cycles": loop_settle,
+        "model_settling_time_cycles": model_settle_time,
+        "model_error_pct": measure.model_error_pct(loop_settle, model_settle_time),
+        "model_vctrl_start_v": model_figures["vctrl_start_v"],
+        "model_vctrl_end_v": model_figures["vctrl_end_v"],
         "devices": devices(env),
         "loop_steps": len(time_axis),
         "loop_step_ps": float(loop_step[:-1]),
         "loop_wall_s": loop_seconds,
         "line_wall_s": line_seconds,
         "block_wall_s": block_seconds,
+        "model_block_wall_s": model_block_seconds,
+        "model_wall_s": model_seconds,
         "wall_s": time.monotonic() - started,
     }
     for reason in state.reasons:
         print(f"loop bench: not locked: {reason}", file=sys.stderr)
     print("cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in errors))
+    print("model cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in model_errors))
+    if spur is None:
+        del figures["spur_dbc"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -443,6 +519,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, model_params.ExtractionError, ValueError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -85,7 +85,9 @@ def main():
             bandwidth = bandwidth_3db_hz(errors, fref)
         except ValueError as error:
             raise BenchError(f"{fref / 1e9:.1f} GHz: {error}") from None
-        gain = trimmed_gain(params["icp"], int(figures["trim"]), figures["kd_s_per_v"], params["cf"])
+        # the pump moves pump_pulse_gain times its DC charge per second of error in the loop's pulses
+        gain = params["pump_pulse_gain"] * trimmed_gain(params["icp"], int(figures["trim"]), figures["kd_s_per_v"],
+                                                        params["cf"])
         results[fref] = (figures, bandwidth, gain)
 
     # TRIM PINNED AT ITS LIMITS
@@ -127,6 +129,8 @@ def main():
     print(f"cal_fraction = {params['cal_fraction']:.4f}")
     print(f"pfd_overlap_ps = {params['pfd_overlap'] * 1e12:.2f}")
     print(f"pfd_offset_ps = {params['pfd_offset'] * 1e12:.3f}")
+    print(f"pump_pulse_gain = {params['pump_pulse_gain']:.4f}")
+    print(f"cal_window_gain = {params['cal_window_gain']:.4f}")
     print(f"bias_tau_ps = {params['bias_tau'] * 1e12:.1f}")
     print(f"preset_tau_ns = {params['preset_tau'] * 1e9:.2f}")
     print(f"window_lo_v = {params['window_lo']:.4f}")

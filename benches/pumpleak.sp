@@ -10,7 +10,7 @@ Xbias hold vbn vbp vmid vdd vdd 0 replica_bias
 * PUMP AT THE MID TRIM CODE
 * enabled, up, dn, cal and preset low
 Vhold hold 0 0.335
-Xpump 0 0 0 vdd 0 0 0 0 vdd 0 0 vmid hold vdd 0 charge_pump CF=750f
+Xpump 0 0 0 vdd 0 0 0 0 vdd 0 0 vmid hold vdd 0 charge_pump CF=500f
 
 .control
 * The switch nodes that float when idle settle on leakage over microseconds, so the figure

@@ -1,6 +1,6 @@
 ref_monitor trip, false trip and clear
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f
-.options method=trap
+.options method=trap klu chgtol=1e-17
 
 Vdd vdd 0 {vdd}
 
@@ -8,13 +8,15 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0.2n 25p 25p 600p 1.25n)
 Rclk clk_src clk 1k
 
-* Monitor a sees t0 stopped high from 14.9 to 34.9 ns (gate changes while clk is low).
-Venable enable_src 0 pwl(0 {vdd} 14.9n {vdd} 14.925n 0 34.9n 0 34.925n {vdd})
+* Each stop lasts 12.5 ns, longer than the 10 ns that the trip row allows, and the reference
+* runs 7 ns before it and 6 ns after it, longer than the slowest trip, so a false trip shows.
+* Monitor a sees t0 stopped high from 9.9 to 22.4 ns (gate changes while clk is low).
+Venable enable_src 0 pwl(0 {vdd} 9.9n {vdd} 9.925n 0 22.4n 0 22.425n {vdd})
 Renable enable_src enable 1k
 Xgate_a 0 vdd clk enable t0_a NAND2xp5_ASAP7_75t_R
 
-* Monitor b sees t0 stopped low from 14.0 to 34.0 ns (gate changes while clk is high).
-Vstop stop_src 0 pwl(0 0 14.0n 0 14.025n {vdd} 34.0n {vdd} 34.025n 0)
+* Monitor b sees t0 stopped low from 9.0 to 21.5 ns (gate changes while clk is high).
+Vstop stop_src 0 pwl(0 0 9.0n 0 9.025n {vdd} 21.5n {vdd} 21.525n 0)
 Rstop stop_src stop 1k
 Xgate_b 0 vdd clk stop t0_b NOR2xp33_ASAP7_75t_R
 
@@ -40,7 +42,9 @@ Xload_c 0 vdd lost_c load_c INVx1_ASAP7_75t_R
 .ic v(rst_n)=0 v(rst_n_c)=0 v(lost_a)=0 v(lost_b)=0 v(lost_c)=0
 
 .control
-tran 1p 46n uic
+* The default chgtol (10 fC) hides the gates' nodes from the step control, and a 5 ps cap
+* without it stalled at ff. With it the trip moves by less than 3 ps against a 1 ps step.
+tran 1p 28.5n 0 5p uic
 let half = v(vdd)[0]/2
 let ok = 1
 
@@ -49,10 +53,10 @@ let last_a = -1
 let last_b = -1
 let trip_a = -1
 let trip_b = -1
-meas tran last_a when v(t0_a)=$&half rise=last from=10n to=14.9n
-meas tran last_b when v(t0_b)=$&half rise=last from=10n to=14.0n
-meas tran trip_a when v(lost_a)=$&half rise=1 td=14.9n
-meas tran trip_b when v(lost_b)=$&half rise=1 td=14.0n
+meas tran last_a when v(t0_a)=$&half rise=last from=5n to=9.9n
+meas tran last_b when v(t0_b)=$&half rise=last from=5n to=9.0n
+meas tran trip_a when v(lost_a)=$&half rise=1 td=9.9n
+meas tran trip_b when v(lost_b)=$&half rise=1 td=9.0n
 if last_a lt 0 or trip_a lt 0 or last_b lt 0 or trip_b lt 0
   let ok = 0
 end
@@ -64,10 +68,10 @@ let back_a = -1
 let back_b = -1
 let clear_a = -1
 let clear_b = -1
-meas tran back_a when v(t0_a)=$&half rise=1 td=34.9n
-meas tran back_b when v(t0_b)=$&half rise=1 td=34.0n
-meas tran clear_a when v(lost_a)=$&half fall=1 td=34.9n
-meas tran clear_b when v(lost_b)=$&half fall=1 td=34.0n
+meas tran back_a when v(t0_a)=$&half rise=1 td=22.4n
+meas tran back_b when v(t0_b)=$&half rise=1 td=21.5n
+meas tran clear_a when v(lost_a)=$&half fall=1 td=22.4n
+meas tran clear_b when v(lost_b)=$&half fall=1 td=21.5n
 if back_a lt 0 or clear_a lt 0 or back_b lt 0 or clear_b lt 0
   let ok = 0
 end
@@ -83,8 +87,8 @@ let rises_b = above_b[1,n-1] gt above_b[0,n-2]
 let false_trips = mean(rises_a)*(n-1) - 1 + mean(rises_b)*(n-1) - 1
 let start_high = -1
 let start_low = -1
-meas tran start_high max v(lost_a) from=3n to=14.9n
-meas tran start_low max v(lost_b) from=3n to=14.0n
+meas tran start_high max v(lost_a) from=3n to=9.9n
+meas tran start_low max v(lost_b) from=3n to=9.0n
 if start_high lt 0 or start_low lt 0
   let ok = 0
 end

@@ -17,7 +17,8 @@ START = 200e-12  # first t0 edge, after the flip-flops have settled from uic
 ARM_AT = START + PERIOD / 8  # the PFD takes it on the next falling t0 edge
 READ = 0.25  # fraction of a period after a clock edge at which outputs are read
 TRIM = 16  # the loop's preset pump code
-LOOP_CAPACITANCE = "750f"  # C_f as the core sets it
+LOOP_CAPACITANCE = "500f"  # C_f as the core sets it
+STEPS = ("2p", "1p")  # a run that stalls runs again at the next step
 
 # Error of t8 against its t0 edge in ps, late positive. The PFD resets in every
 # cycle, so each case needs one reference cycle and the cases share one run. The
@@ -41,7 +42,7 @@ def phase8_source(errors_ps, vdd):
     return f"Vph8 ph8 0 pwl({text})"
 
 
-def deck(env, stop):
+def deck(env, stop, step):
     vdd = env["vdd"]
     lines = ["phase sampler on the PFD over t8 phase errors",
              f".include {env['SIGNOFF_HEADER']}",
@@ -102,11 +103,25 @@ def deck(env, stop):
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=15",
-              f"tran 1p {stop:.6e} 0 1p uic",
+              f"tran 1p {stop:.6e} 0 {step} uic",
               f"wrdata sampler.txt {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(work, env, stop):
+    """Runs the deck at each step in turn until a run does not stall; returns that step."""
+    for step in STEPS:
+        try:
+            run(work, "sampler", deck(env, stop, step))
+            return step
+        except RunError:
+            log = Path(work) / "sampler.log"
+            stalled = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if step == STEPS[-1] or not stalled:
+                raise
+            print(f"sampler: stalled at a {step} step, rerun at the next", file=sys.stderr)
 
 
 def main():
@@ -119,7 +134,8 @@ def main():
     # SIMULATION
     # case n sits in cycle n + 1; upl and dnl are re-timed once more
     stop = START + (cycles + 1 + READ + 0.1) * PERIOD
-    run(work, "sampler", deck(env, stop))
+    step = simulate(work, env, stop)
+    print(f"sampler_step_ps = {step[:-1]}")
     waves = read_wrdata(work / "sampler.txt")
     t = waves["time"]
     clock = crossings(t, waves["v(s0)"], vdd / 2, "rise")

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
+from rimec.waves import operating_point  # noqa: E402
 from rimec.line import (band_overlaps, frequency_range, largest_magnitude, line_delay,  # noqa: E402
                         lock_band, lock_point, narrowest, phase_rises, points_around, refbuf_skews)
 from rimec.netlist import count_transistors  # noqa: E402
@@ -25,7 +26,10 @@ REF_EDGE = 25e-12
 FINE_STEP = "1p"
 # The starved ramps take over 100 ps, so the sweep runs at a 5 ps maximum step. The
 # lock point is run again at 1 ps and the difference is printed as step_error_ps.
-SWEEP_STEPS = ("5p", "2p", "1p")  # a point that stalls is run again at the next one
+SWEEP_STEPS = ("5p", "4p", "2p", "1p")  # a point that stalls is run again at the next one
+# At -40 C half the points stalled at 5 ps on the replica bias's enable node, each after
+# part of its run, and 23 of 24 ran at 4 ps, so a sweep below 0 C starts there.
+COLD_STEPS = SWEEP_STEPS[1:]
 LINE_STOP = "8n"           # a point ends once phase 8 has risen, long before this
 
 
@@ -35,12 +39,13 @@ class BenchError(Exception):
 
 # ENVIRONMENT
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
     env = {name: os.environ[name] for name in names}
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["steps"] = COLD_STEPS if float(env["SIGNOFF_TEMP"]) < 0 else SWEEP_STEPS
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
     for cell in ("refbuf", "delay_cell", "replica_bias", "tap", LOAD_CELL.lower()):
@@ -56,7 +61,7 @@ def preamble(env, title):
             f".include {env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
             f".include {env['vcdl']}",
-            ".options method=trap",
+            ".options method=trap klu",
             "",
             "* SUPPLY AND BIAS",
             "Vdd vdd 0 {vdd}",
@@ -102,7 +107,8 @@ def refbuf_deck(env, vmid_guess=0.335):
     vdd = env["vdd"]
     points, start = [(0.0, 0.0)], 0.1e-9
     edges = []
-    for duty in (0.5, 0.5, 0.4, 0.4, 0.6, 0.6):
+    # the first cycle settles the buffer; each duty then counts once
+    for duty in (0.5, 0.5, 0.4, 0.6):
         fall = start + duty * REF_PERIOD
         points += [(start, 0.0), (start + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
         edges.append((start, fall, duty))
@@ -123,10 +129,10 @@ def refbuf_deck(env, vmid_guess=0.335):
     for k in range(2):
         deck += [f"Xtp{k}a p{k} tp{k}a vdd 0 tap", f"Xtp{k}b p{k} tp{k}b vdd 0 tap",
                  f"Xtn{k}a n{k} tn{k}a vdd 0 tap", f"Xtn{k}b n{k} tn{k}b vdd 0 tap"]
-    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-             "op", "print v(vmid)",
+    # the transient's operating point gives Vmid
+    deck += ["", ".save v(inp) v(inn) v(vmid)", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {FINE_STEP} {start + 0.2e-9:.6g}",
-             "wrdata refbuf.txt v(inp) v(inn)",
+             "wrdata refbuf.txt v(inp) v(inn) v(vmid)",
              ".endc", ".end"]
     return deck, edges
 
@@ -141,12 +147,13 @@ def refbuf_skew(env, edges):
     # the first cycle settles the buffer; every later edge counts
     skews = refbuf_skews(inp_rise, inp_fall, inn_rise, inn_fall, [(rise, fall) for rise, fall, _ in edges],
                          REF_PERIOD / 4, settle=1)
-    return skews, len(t)
+    if t[0] != 0:
+        raise BenchError("refbuf.txt does not start at the operating point")
+    return skews, len(t), float(waves["v(vmid)"][0])
 
 
 # LINE SWEEP
-def line_deck(env, title, points, tag, step):
-    vdd = env["vdd"]
+def line_circuit(env, title):
     deck = preamble(env, title)
     deck += ["",
              "* REFERENCE",
@@ -167,8 +174,42 @@ def line_deck(env, title, points, tag, step):
     # An inverter output with next to no capacitance stalls ff transients at a 5 ps step.
     for k in range(9):
         deck += [f"Cload{k}a load{k}a 0 {{wire_cap}}", f"Cload{k}b load{k}b 0 {{wire_cap}}"]
-    deck += ["Cs0 s0 0 {6f*cap_scale}", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    deck += ["Cs0 s0 0 {6f*cap_scale}"]
+    return deck
+
+
+# nets that a source sets, left out of the nodeset since each point moves some of them
+SOURCE_NETS = {"vdd", "en", "vctrl", "band0", "band1", "band2", "refsrc"}
+
+
+def line_start(env, vmid):
+    """Node voltages of the line at rest at band 3 and Vmid, the sweep's nodeset.
+
+    From its default start Newton does not converge on the line, so every point
+    would step gmin again; from these nodes a point's operating point takes a
+    few iterations, whatever its band and Vctrl.
+    """
+    deck = line_circuit(env, "line at rest")
+    deck[deck.index("Vctrl vctrl 0 0.335")] = f"Vctrl vctrl 0 {vmid:.6f}"
+    deck += [".control"] + band_sources(3, env["vdd"]) + ["op", "print all", ".endc", ".end"]
+    code, text, log = run_ngspice(env, "line_op", deck)
+    check_run(code, text, log)
+    try:
+        nodes = operating_point(text)
+    except ValueError as error:
+        raise BenchError(f"{log}: {error}") from None
+    if "xline.p8" not in nodes:
+        raise BenchError(f"{log}: the operating point printed no line node")
+    # kit cells' parasitic nets carry a '%' that a nodeset line does not take
+    return {node: volts for node, volts in nodes.items() if node not in SOURCE_NETS and "%" not in node}
+
+
+def line_deck(env, title, points, tag, step, nodeset):
+    vdd = env["vdd"]
+    deck = line_circuit(env, title)
+    deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())]
     phases = " ".join(f"v(xline.p{k})" for k in range(9))
+    deck += ["", f".save {phases}", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, vctrl) in enumerate(points):
         deck += [f"echo {MARK} {index}"]
         deck += band_sources(band, vdd)
@@ -192,31 +233,38 @@ def phase_times(env, tag, index):
         raise BenchError(f"{tag}{index}: {error}") from None
 
 
-def sweep(env, title, points, tag, steps=SWEEP_STEPS):
-    """Phase times of every point. A point whose transient stalls is run again alone at the next step."""
-    results, rows, retried = {}, 0, 0
-    todo = list(range(len(points)))
-    for attempt, step in enumerate(steps):
+def sweep(env, title, points, tag, nodeset, ladders):
+    """Phase times of every point, each run at the first step of its ladder that does not stall.
+
+    ladders gives each point its maximum steps in turn. The points that share a step run in
+    one deck; a point whose transient stalls runs again at the next step of its ladder.
+    """
+    results, rows, retried, names = {}, 0, 0, set()
+    rung = {index: 0 for index in range(len(points))}
+    while rung:
+        step = ladders[min(rung)][rung[min(rung)]]
+        todo = [index for index in sorted(rung) if ladders[index][rung[index]] == step]
         name = f"{tag}_{step}"
-        code, text, log = run_ngspice(env, name, line_deck(env, title, [points[i] for i in todo], name, step))
+        while name in names:
+            name += "r"
+        names.add(name)
+        code, text, log = run_ngspice(env, name, line_deck(env, title, [points[i] for i in todo], name, step,
+                                                            nodeset))
         parts = re.split(rf"^{MARK} (\d+)\s*$", text, flags=re.M)
         if len(parts) != 2 * len(todo) + 1:
             check_run(code, text, log)
             raise BenchError(f"{log}: {(len(parts) - 1) // 2} of {len(todo)} points ran")
         check_run(code if not STALL.search(text) else 0, parts[0], log)
-        stalled = []
         for position, index in enumerate(todo):
             segment = parts[2 * position + 2]
-            if STALL.search(segment) and attempt < len(steps) - 1:
-                stalled.append(index)
+            if STALL.search(segment) and rung[index] < len(ladders[index]) - 1:
+                rung[index] += 1
+                retried += 1
                 continue
             check_run(0, segment, log)
             results[index], more = phase_times(env, name, position)
             rows += more
-        if not stalled:
-            break
-        retried += len(stalled)
-        todo = stalled
+            del rung[index]
     return [results[i] for i in range(len(points))], rows, retried
 
 
@@ -229,18 +277,16 @@ def main():
     deck, edges = refbuf_deck(env)
     code, text, log = run_ngspice(env, "refbuf", deck)
     check_run(code, text, log)
-    match = re.search(r"v\(vmid\)\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        raise BenchError("vmid missing from the operating point")
-    vmid = float(match.group(1))
+    skews, steps, vmid = refbuf_skew(env, edges)
     if not WINDOW[0] < vmid < WINDOW[1]:
         raise BenchError(f"vmid = {vmid:.4f} V lies outside the control window")
-    skews, steps = refbuf_skew(env, edges)
 
     # BANDS OVER THE WINDOW
+    nodeset = line_start(env, vmid)
     levels = [WINDOW[0], vmid, WINDOW[1]]
     points = [(band, v) for band in BANDS for v in levels]
-    results, more, retried = sweep(env, "line delay over bands and vctrl", points, "sweep")
+    results, more, retried = sweep(env, "line delay over bands and vctrl", points, "sweep", nodeset,
+                                   [env["steps"]] * len(points))
     steps += more
     delay = {(band, v): line_delay(times) for (band, v), times in zip(points, results)}
 
@@ -253,14 +299,15 @@ def main():
                                  T_LOCK, vmid, WINDOW)
     near = points_around(guess, WINDOW, KD_STEP)
     lock_results, more, again = sweep(env, "line delay around the 1.2 GHz lock point",
-                                      [(band_lock, v) for v in near], "lock")
+                                      [(band_lock, v) for v in near], "lock", nodeset,
+                                      [env["steps"]] * len(near))
     steps += more
     retried += again
     near_delay = [line_delay(times) for times in lock_results]
     kd, vctrl_lock = lock_point(near, near_delay, T_LOCK, KD_STEP)
     stages = np.diff(lock_results[1])
     fine_results, more, _ = sweep(env, "line delay at the 1.2 GHz lock point, fine step",
-                                  [(band_lock, near[1])], "fine", steps=(FINE_STEP,))
+                                  [(band_lock, near[1])], "fine", nodeset, [(FINE_STEP,)])
     steps += more
     step_error = line_delay(fine_results[0]) - near_delay[1]
 

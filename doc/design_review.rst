@@ -24,7 +24,7 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        settled φ0 to φ8 error in the waveform, never from a logic flag.
      - ``loop`` (``locked`` from the waveform, rows ``lock_typical`` and ``lock_corners``).
        ``logic``: lock with static offsets of 0, ±2 and ±5 ps held at that error in the noiseless
-       model; no lock at ±T/8 (``cal_fail`` after three restarts). The case at D = 8T/7 is not run.
+       model; no lock at ±T/8 or at D = 8T/7 (``cal_fail`` after three restarts).
    * - R2
      - high
      - ``pfd_arm`` released from the clk_logic domain lets a φ8 edge launched two reference edges
@@ -60,8 +60,9 @@ bench or run that holds it. Where that bench belongs to later work, the row says
        trim timeout.
      - ``vcdl`` prints D at Vmid and the slow-side reach of every band at each corner. ``logic`` at
        tt: lock 1 % either side of a band boundary and a sweep across it, a line halved after lock
-       moving to a slower band, a band without trim headroom timing out and keeping its code, a
-       reference beyond band 0 giving ``cal_fail``. The same cases at ss and ff are not run.
+       moving to a slower band, a band without trim headroom timing out and keeping its code,
+       references 3 % beyond what band 0 and band 7 reach at the window's limits giving ``cal_fail``
+       after three restarts. The same cases at ss and ff are not run.
    * - R6
      - medium
      - Counting trim windows on clk_logic gave ±4 windows, ±17 % in g.
@@ -147,14 +148,17 @@ fix we carry and the bench or run that holds it.
      - high
      - The loop bench took 37 minutes a corner, and the whole run about 170 CPU-minutes on 8 cores
        and 320 on another machine.
-     - The loop saves only the vectors it reads and runs with KLU at a 2 ps step (1 ps only where a
-       run stalls). Against a 1 ps run of the same tt deck, 2 ps moved the cycle errors by at most
-       0.05 ps; 3 ps moved the static error by 0.18 ps and was not taken. The band search runs at the
-       line bench's 5 ps step. The pump leak moved to a deck of its own, so its fault reruns one
-       operating point. The loop still takes 20 to 29 minutes a corner on a loaded 8-core machine, so
-       the plan's give-back rule applies.
-     - The loop bench prints ``loop_wall_s``, ``block_wall_s`` and ``wall_s``; the README gives the
-       whole run's CPU-minutes.
+     - The loop saves only the vectors it reads and runs 34 reference cycles with KLU at a 2.5 ps
+       maximum step (1 ps only where a run stalls). Against a 1 ps run of the tt deck over its first
+       16 cycles, 2.5 ps moved the cycle errors by at most 0.073 ps; 3 ps moved them by 0.094 ps and,
+       in an earlier run to the end, the static error by 0.18 ps, so it was not taken. The start comes
+       from the curve through the lock-point runs, which removes the start's own line run. The band
+       search runs at the line bench's 5 ps step, and the pump leak is a deck of its own. The model's
+       block runs for the comparison cover the loop's blocks alone. A loop corner still takes about
+       25 minutes on a loaded 8-core machine, inside the plan's give-back band; the run as a whole is
+       over its 200 CPU-minutes (README, run time).
+     - The loop bench prints ``loop_wall_s``, ``block_wall_s``, ``model_block_wall_s`` and
+       ``wall_s``; the README gives the whole run's CPU-minutes.
    * - L3
      - high
      - The first PFD pulse after arming moved Vctrl about eight times Icp·e0/C_f, and the decay ran
@@ -227,7 +231,11 @@ Review of the revised plan
      - The run-time budget had no answer for a loop bench between 15 and 30 minutes a corner and left
        out the random-jitter bench.
      - The give-back rule of the plan applies between 15 and 30 minutes; rj is budgeted at 10
-       CPU-minutes.
+       CPU-minutes. The block benches gave back first: the line bench seeds every point from one
+       operating point, the sampler runs at 2 ps, the divider at 2 ps with a tight charge tolerance
+       over the row's eight periods, the monitor at 5 ps over shorter stops, the window ramps fast
+       between the thresholds' ranges, and the model's block runs use the largest steps that do not
+       stall. Every row figure of those benches moved by less than a tenth of its margin.
      - The README states the loop's minutes a corner and the run's CPU-minutes.
 
 Cases shown by the logic bench
@@ -256,3 +264,23 @@ Cases shown by the logic bench
      - The search takes the fastest band whose D at Vmid is T or more, so the loop locks at or above
        Vmid.
      - ``logic`` case ``gain_sweep``.
+   * - G3
+     - high
+     - With the tt block figures band 0 reaches T at 2.2 GHz with Vctrl a fraction of a millivolt
+       under the high comparator's threshold. No comparator sets there, or its ripple crosses the
+       threshold only between two logic clock edges, and the loop declared lock on the window's edge.
+     - Each comparator sets a catcher flop that holds until the next clock edge. Lock needs 16 cycles
+       with neither comparator caught, a comparator caught in two cycles running steps the band during
+       acquisition, one that flickers in tracking counts as held, and one toward the rail of an edge
+       band is a failed try. A trim count that asks for more current than
+       code 31 gives, which happens as the line flattens toward the top of a band, steps the band one
+       faster, or is a failed try in band 0. A guard of a fixed voltage on both sides needs inner
+       thresholds in ``vctrl_window``.
+     - ``logic`` cases ``cal_fail_rail``, ``window_flicker``, ``beyond_fast`` and ``beyond_slow``.
+   * - G4
+     - medium
+     - A reference slower than band 7 reaches at the low threshold leaves every tap low at the t0
+       edge in bands 0 to 5. The search read that as a slow line and ended in band 0, and the pump
+       drove Vctrl to 0.67 V.
+     - A pattern with every tap low reads as a short line.
+     - ``logic`` case ``beyond_slow``.

@@ -23,6 +23,8 @@ module charge_pump (
   real preset_tau;
   real vmid;
   real overlap;
+  real pulse_gain;     // charge per second of error in a pulse over the DC current
+  real cal_gain;       // charge per calibration window over the DC sink current times its width
   real v_min, v_max;   // the line's characterised range, where the pump stays in saturation
   real extra_offset;   // bench stimulus: shifts the zero-charge point, s
   int  range_errors;
@@ -43,8 +45,12 @@ module charge_pump (
     preset_tau   = params_scalar("preset_tau");
     vmid         = params_scalar("vmid");
     overlap      = params_scalar("pfd_overlap");
+    pulse_gain   = params_scalar("pump_pulse_gain");
+    cal_gain     = params_scalar("cal_window_gain");
     if (cf <= 0.0 || preset_tau <= 0.0 || cal_fraction <= 0.0)
       $fatal(1, "charge_pump: cf %g, preset_tau %g, cal_fraction %g", cf, preset_tau, cal_fraction);
+    if (pulse_gain < 0.5 || pulse_gain > 2.0) $fatal(1, "charge_pump: pump_pulse_gain %g", pulse_gain);
+    if (cal_gain < 0.5 || cal_gain > 2.0) $fatal(1, "charge_pump: cal_window_gain %g", cal_gain);
     fd = params_open();
     params_record(fd, "icp", found, code, current_up, current_dn);
     while (found) begin
@@ -87,7 +93,7 @@ module charge_pump (
     last_time       = 0.0;
     {was_up, was_dn, was_en, was_cal, was_win, was_preset} = 6'b000001;
     was_trim        = 5'd16;
-    mismatch_offset = overlap * (dn_point[16] - up_point[16]) / up_point[16];
+    mismatch_offset = overlap * (dn_point[16] - up_point[16]) / (pulse_gain * up_point[16]);
   end
 
   function automatic real current_mean(input int code);
@@ -97,14 +103,20 @@ module charge_pump (
   // INTEGRATION
   // C_f dV/dt = en (up Iup - dn Idn) - cal win f_cal Idn - preset C_f (V - Vmid)/tau
   // is solved exactly over each interval in which the switches held still.
+  // While only one switch is on, its current is scaled by pump_pulse_gain: the
+  // transistor pump moves that much more charge per second of phase error in
+  // pulses of the loop's width than its DC current does. The overlap, with both
+  // on, keeps the DC difference, so the zero-charge point stays where it was.
+  // The calibration sink's windows likewise carry cal_window_gain times the
+  // charge of its DC current over the window's width.
   function automatic void advance();
     real dt, current, settled;
     dt = $realtime - last_time;
     if (dt > 0.0) begin
       current = 0.0;
-      if (was_en && was_up) current = current + up_point[was_trim];
-      if (was_en && was_dn) current = current - dn_point[was_trim];
-      if (was_cal && was_win) current = current - cal_fraction * dn_point[was_trim];
+      if (was_en && was_up) current = current + up_point[was_trim] * (was_dn ? 1.0 : pulse_gain);
+      if (was_en && was_dn) current = current - dn_point[was_trim] * (was_up ? 1.0 : pulse_gain);
+      if (was_cal && was_win) current = current - cal_gain * cal_fraction * dn_point[was_trim];
       if (was_preset) begin
         settled = vmid + current * preset_tau / cf;
         vctrl   = settled + (vctrl - settled) * $exp(-dt / preset_tau);
@@ -125,13 +137,13 @@ module charge_pump (
   always @(up or dn or en or cal or win or preset or trim or tick) advance();
 
   // STATIC OFFSET STIMULUS
-  // A charge of -Iavg times the offset at the end of each pulse pair moves the
+  // A charge of -pump_pulse_gain Iavg times the offset at the end of each pulse pair moves the
   // zero-charge point, so the loop settles with t8 late by extra_offset and the
   // fine window sees it, as with a pump mismatch.
   always @(negedge up) begin
     if (en && extra_offset != 0.0) begin
       advance();
-      vctrl = vctrl - current_mean(trim) * extra_offset / cf;
+      vctrl = vctrl - pulse_gain * current_mean(trim) * extra_offset / cf;
     end
   end
 

@@ -17,6 +17,7 @@ module delay_line (
 
   real  vctrl_point [0:8*POINTS-1];
   real  delay_point [0:8*POINTS-1];
+  real  slope_point [0:8*POINTS-1];  // d(1/D)/dV at each point
   int   count       [0:7];
   real  vmid;
   real  v_min, v_max;
@@ -48,48 +49,98 @@ module delay_line (
       params_record(fd, "line", found, b, v, d);
     end
     $fclose(fd);
-    for (b = 0; b < 8; b++) if (count[b] < 5) $fatal(1, "delay_line: band %0d has %0d points, 5 needed", b, count[b]);
-    v_min = vctrl_point[0];
-    v_max = vctrl_point[count[0] - 1];
-    for (b = 1; b < 8; b++) begin
-      if (vctrl_point[b*POINTS] > v_min) v_min = vctrl_point[b*POINTS];
-      if (vctrl_point[b*POINTS + count[b] - 1] < v_max) v_max = vctrl_point[b*POINTS + count[b] - 1];
+    // a band left out of the file stops the run when it is selected
+    v_min = -1.0;
+    v_max = -1.0;
+    for (b = 0; b < 8; b++) begin
+      if (count[b] == 0) continue;
+      if (count[b] < 5) $fatal(1, "delay_line: band %0d has %0d points, 5 needed", b, count[b]);
+      if (v_min < 0.0 || vctrl_point[b*POINTS] > v_min) v_min = vctrl_point[b*POINTS];
+      if (v_max < 0.0 || vctrl_point[b*POINTS + count[b] - 1] < v_max) v_max = vctrl_point[b*POINTS + count[b] - 1];
+      monotone_slopes(b);
     end
+    if (v_min < 0.0) $fatal(1, "delay_line: no line records");
     delay = 0.0;
     kd    = 0.0;
   end
 
   // TUNING CURVE
-  // The stage frequency 1/D is close to linear in Vctrl, so the points are
-  // joined linearly in 1/D; past the ends the last segment is extended.
+  // The stage frequency 1/D is close to linear in Vctrl. The points are joined
+  // by a monotone cubic in 1/D, whose slope has no step at a point, since the
+  // trim reads Kd there; past the ends the curve goes on along its end slope.
+  function automatic void monotone_slopes(input int b);
+    int  i, n;
+    real h [0:POINTS-1];
+    real step [0:POINTS-1];
+    real w1, w2;
+    n = count[b];
+    for (i = 0; i < n - 1; i++) begin
+      h[i]    = vctrl_point[b*POINTS + i + 1] - vctrl_point[b*POINTS + i];
+      step[i] = (1.0 / delay_point[b*POINTS + i + 1] - 1.0 / delay_point[b*POINTS + i]) / h[i];
+    end
+    for (i = 1; i < n - 1; i++) begin
+      if (step[i-1] * step[i] <= 0.0) slope_point[b*POINTS + i] = 0.0;
+      else begin
+        w1 = 2.0 * h[i] + h[i-1];
+        w2 = h[i] + 2.0 * h[i-1];
+        slope_point[b*POINTS + i] = (w1 + w2) / (w1 / step[i-1] + w2 / step[i]);
+      end
+    end
+    slope_point[b*POINTS]         = end_slope(h[0], h[1], step[0], step[1]);
+    slope_point[b*POINTS + n - 1] = end_slope(h[n-2], h[n-3], step[n-2], step[n-3]);
+  endfunction
+
+  function automatic real end_slope(input real h0, input real h1, input real s0, input real s1);
+    real m;
+    m = ((2.0 * h0 + h1) * s0 - h0 * s1) / (h0 + h1);
+    if (m * s0 <= 0.0) return 0.0;
+    if (s0 * s1 <= 0.0 && (m < 0.0 ? -m : m) > 3.0 * (s0 < 0.0 ? -s0 : s0)) return 3.0 * s0;
+    return m;
+  endfunction
+
   function automatic int segment(input int b, input real v);
     int i;
+    if (count[b] == 0) $fatal(1, "delay_line: band %0d was selected but has no line records", b);
     i = 0;
     while (i < count[b] - 2 && v > vctrl_point[b*POINTS + i + 1]) i++;
     return i;
   endfunction
 
-  function automatic real table_delay(input int b, input real v);
-    int i;
-    real f0, f1, f;
+  // 1/D and its slope in Vctrl, Hermite form on the segment of v
+  function automatic real table_frequency(input int b, input real v, input bit slope);
+    int  i, k;
+    real x0, x1, f0, f1, m0, m1, h, t;
     i  = segment(b, v);
-    f0 = 1.0 / delay_point[b*POINTS + i];
-    f1 = 1.0 / delay_point[b*POINTS + i + 1];
-    f  = f0 + (v - vctrl_point[b*POINTS + i]) * (f1 - f0)
-              / (vctrl_point[b*POINTS + i + 1] - vctrl_point[b*POINTS + i]);
-    if (f <= 0.0) f = 0.01 * f0;
+    k  = b*POINTS + i;
+    x0 = vctrl_point[k];
+    x1 = vctrl_point[k + 1];
+    f0 = 1.0 / delay_point[k];
+    f1 = 1.0 / delay_point[k + 1];
+    m0 = slope_point[k];
+    m1 = slope_point[k + 1];
+    h  = x1 - x0;
+    if (v < x0 && i == 0) return slope ? m0 : f0 + m0 * (v - x0);
+    if (v > x1) return slope ? m1 : f1 + m1 * (v - x1);
+    t = (v - x0) / h;
+    if (slope)
+      return ((6.0*t*t - 6.0*t) * f0 + (3.0*t*t - 4.0*t + 1.0) * h * m0
+              + (6.0*t - 6.0*t*t) * f1 + (3.0*t*t - 2.0*t) * h * m1) / h;
+    return (2.0*t*t*t - 3.0*t*t + 1.0) * f0 + (t*t*t - 2.0*t*t + t) * h * m0
+           + (3.0*t*t - 2.0*t*t*t) * f1 + (t*t*t - t*t) * h * m1;
+  endfunction
+
+  function automatic real table_delay(input int b, input real v);
+    real f;
+    f = table_frequency(b, v, 1'b0);
+    if (f <= 0.0) f = 0.01 / delay_point[b*POINTS];
     return 1.0 / f;
   endfunction
 
   // dD/dV = -D^2 d(1/D)/dV
   function automatic real table_slope(input int b, input real v);
-    int i;
-    real f0, f1, d;
-    i  = segment(b, v);
-    f0 = 1.0 / delay_point[b*POINTS + i];
-    f1 = 1.0 / delay_point[b*POINTS + i + 1];
-    d  = table_delay(b, v);
-    return -d * d * (f1 - f0) / (vctrl_point[b*POINTS + i + 1] - vctrl_point[b*POINTS + i]);
+    real d;
+    d = table_delay(b, v);
+    return -d * d * table_frequency(b, v, 1'b1);
   endfunction
 
   // 1/D = 1/D(Vmid) + gain (1/D(V) - 1/D(Vmid)), times the delay scale, so

@@ -58,6 +58,15 @@ module pfd (
     fb_seen   = 1'b0;
   end
 
+  // A set scheduled by an edge in the same instant as the arm's fall can land
+  // after the clear; an output that rises while disarmed falls again at once.
+  always @(posedge up or posedge dn) begin
+    if (!arm) begin
+      up <= 1'b0;
+      dn <= 1'b0;
+    end
+  end
+
   // EDGES
   always @(posedge ref_in) begin
     ref_shift = own_offset() < 0.0 ? -own_offset() : 0.0;

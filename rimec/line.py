@@ -149,3 +149,35 @@ def lock_point(levels, delays, target, step):
     if abs(vctrl - levels[1]) > 2 * step:
         raise ValueError(f"lock voltage {vctrl:.4f} V lies outside the points around {levels[1]:.4f} V")
     return float(kd), float(vctrl)
+
+
+def start_point(levels, delays, delay, reach):
+    """Vctrl where the quadratic through three points gives delay, at most reach beyond them.
+
+    The line's delay falls as Vctrl rises, so the root taken is the one on the
+    falling side of the curve. Returns None when no such root lies within reach
+    of the points, so that the caller measures the start instead.
+    """
+    levels, delays = _vector(levels, "levels"), _vector(delays, "delays")
+    if len(levels) != 3 or len(delays) != 3:
+        raise ValueError("need three levels with one delay each")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must rise")
+    if not np.all(np.diff(delays) < 0):
+        raise ValueError("the delay must fall as Vctrl rises")
+    coefficients = np.polyfit(levels, delays, 2)
+    slope = np.polyder(coefficients)
+    coefficients[-1] -= delay
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12 and np.polyval(slope, r.real) < 0]
+    inside = [r for r in roots if levels[0] - reach <= r <= levels[-1] + reach]
+    return float(min(inside, key=lambda r: abs(r - levels[1]))) if inside else None
+
+
+def merged_points(coarse, fine, spacing):
+    """(vctrl, D) points of two runs of one band in rising Vctrl, a coarse point dropped within spacing of a fine one."""
+    for name, points in (("coarse", coarse), ("fine", fine)):
+        for vctrl, delay in points:
+            if not (np.isfinite(vctrl) and np.isfinite(delay) and delay > 0):
+                raise ValueError(f"{name} point ({vctrl}, {delay}) is not a finite positive delay")
+    kept = [(v, d) for v, d in coarse if all(abs(v - f) > spacing for f, _ in fine)]
+    return sorted(kept + list(fine))

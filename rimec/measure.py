@@ -104,6 +104,40 @@ def decay_ratio(errors, floor):
     return float(np.sum(then[used] * now[used]) / np.sum(now[used] ** 2))
 
 
+def settling_time(errors, fraction=0.1):
+    """Cycles until the error falls within fraction of its first distance from the final mean.
+
+    The final mean is taken over the last 10 errors. The crossing is placed
+    between the last cycle outside and the next one on a log scale, as a
+    first-order decay would cross it. Fails when the error never starts
+    outside, or ends outside.
+    """
+    errors = _vector(errors, "errors")
+    if len(errors) < 12:
+        raise ValueError(f"need 12 errors, have {len(errors)}")
+    if not 0 < fraction < 1:
+        raise ValueError(f"fraction must lie in (0, 1), not {fraction}")
+    distance = np.abs(errors - errors[-10:].mean())
+    bound = fraction * distance[0]
+    if not bound > 0:
+        raise ValueError("the first error lies on the final mean: no step to settle")
+    outside = np.nonzero(distance > bound)[0]
+    last = int(outside[-1])
+    if last >= len(errors) - 10:
+        raise ValueError("the error does not stay settled over the last 10 cycles")
+    before, after = distance[last], distance[last + 1]
+    if after <= 0:
+        return float(last + 1)
+    return float(last + math.log(before / bound) / math.log(before / after))
+
+
+def model_error_pct(measured, modelled):
+    """Difference of a model's figure from the measured one, in percent of the measured."""
+    if not (math.isfinite(measured) and math.isfinite(modelled)) or measured == 0:
+        raise ValueError(f"cannot compare {modelled} with {measured}")
+    return 100.0 * abs(modelled - measured) / abs(measured)
+
+
 def average_power(t, i_supply, vdd, start, stop):
     """Mean power (W) delivered by a supply over [start, stop].
 

@@ -16,17 +16,27 @@ WINDOW = (0.22, 0.45)          # pump's Vctrl range (V)
 BANDS = range(8)
 ICP_CODES = (0, 8, 16, 24, 31)
 CAL_CODE = 16
-LINE_STEPS = ("4p", "2p", "1p")  # a line point that stalls runs again at the next step
+LINE_STEPS = ("5p", "2p", "1p")  # a line point that stalls runs again at the next step
 LINE_STOP = "8n"
 BIAS_STEP = 0.010              # Vctrl step for the replica-bias pole (V)
-WINDOW_RAMP = 200e-9           # 0.15 to 0.55 V each way, 2 mV/ns
+BIAS_STEPS = ("10p", "4p")
+REFMON_STEPS = ("5p", "2p")  # 10 ps stalled at tt
+WINDOW_RAMP = 100e-9           # 0.15 to 0.55 V each way, 4 mV/ns
+WINDOW_HOLD = 5e-9
 WINDOW_STEPS = ("20p", "10p")
 SAMPLER_RANGE = (4.0, 22.0)    # magnitudes of phase error searched for each window edge (ps)
 SAMPLER_TOLERANCE = 2.5        # bracket width at which the edge search stops (ps)
+SAMPLER_STEPS = ("4p", "2p", "1p")  # 4 ps moved upl and dnl by 0.5 ps against a 1 ps run
+COMBINER_STEPS = ("2p", "1p")  # 2 ps moved the skew by 0.04 ps against the bench's 0.5 ps
+PFD_STEPS = ["4p", "2p"]       # 4 ps moved the offset by 0.09 ps and the overlap by 0.5 ps against 2 ps
+FIRST_STEP = "0.1p"            # a uic start stalled at a 4 ps step unless its first step is short
 
 KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
         "preset_tau", "vmid", "window_lo", "window_hi", "sampler_dnl", "sampler_upl", "combiner_skew",
-        "refmon_trip")
+        "refmon_trip", "pump_pulse_gain", "cal_window_gain")
+# what the loop bench's model reads: the line, pump, PFD and bias, not the monitors
+LOOP_KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
+             "preset_tau", "vmid", "pump_pulse_gain", "cal_window_gain")
 MARK = "@@"
 
 
@@ -105,6 +115,18 @@ def run_deck(folder, name, lines, check=True):
         if bad or done.returncode != 0:
             raise ExtractionError(f"ngspice run {name} failed: {bad or f'exit {done.returncode}'}; see {log}")
     return text
+
+
+def run_stepped(folder, name, deck_for_step, steps):
+    """Runs a deck at the first maximum step in steps that does not stall; returns the log text."""
+    for index, step in enumerate(steps):
+        try:
+            return run_deck(folder, name, deck_for_step(step))
+        except ExtractionError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}_{step}.log")
+    raise ExtractionError(f"ngspice run {name} has no step to run at")
 
 
 def head(env, title, options="method=trap klu"):
@@ -237,8 +259,8 @@ def check_line(points, delays):
     return table
 
 
-def line_sweep(env, folder, levels, nodeset):
-    points = [(band, v) for band in BANDS for v in levels]
+def line_sweep(env, folder, levels, nodeset, bands=BANDS):
+    points = [(band, v) for band in bands for v in levels]
     results, todo, retried = {}, list(range(len(points))), 0
     for attempt, step in enumerate(LINE_STEPS):
         name = f"line_{step}"
@@ -399,6 +421,102 @@ def pump_currents(env, folder, start, cf_cell):
     return pump_table(records)
 
 
+# CALIBRATION WINDOWS
+CAL_WIDTHS = (105e-12, 155e-12)  # t0 to t1 at lock, 1.2 and 0.8 GHz
+CAL_PERIOD = 1.0e-9
+CAL_START = 1.0e-9               # first window, after the drivers settle from uic
+CAL_REPEAT = 3                   # windows of each width, the last one measured
+CAL_STEPS = ("4p", "2p")
+CAL_WINDOW_CODE = 0              # the trim counts its windows at code 0
+
+
+def cal_schedule(widths, period, start, repeat):
+    """Window openings (rise, fall) and the measured cycles' starts.
+
+    Each width opens repeat windows a period apart, the last one measured; a last
+    cycle with no window measures the pump's idle charge. Returns (windows, starts of
+    the measured cycles, one per width and then the idle one, each a period long).
+    """
+    windows, measured = [], []
+    for index, width in enumerate(widths):
+        for k in range(repeat):
+            at = start + (index * repeat + k) * period
+            windows.append((at, at + width))
+        measured.append(windows[-1][0] - 0.2 * period)
+    measured.append(measured[-1] + period)
+    return windows, measured
+
+
+def window_charge_ratio(widths, charges, idle, current):
+    """Charge per calibration window over the DC sink current times the window's width.
+
+    charges are the net charges into Vctrl of the measured cycles (negative, the sink
+    pulls), idle that of a cycle with no window. Returns one ratio per width.
+    """
+    widths = np.asarray(widths, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if widths.ndim != 1 or widths.shape != charges.shape or len(widths) < 2 \
+            or not np.all(np.isfinite(charges)) or not math.isfinite(idle):
+        raise ExtractionError("calibration windows need one finite charge per width, two widths or more")
+    if not np.all(widths > 0) or not (math.isfinite(current) and current > 0):
+        raise ExtractionError("calibration widths and the sink current must be positive")
+    ratios = (idle - charges) / (current * widths)
+    if not np.all(ratios > 0):
+        raise ExtractionError("a calibration window did not pull charge from Vctrl")
+    return [float(r) for r in ratios]
+
+
+def cal_deck(env, start, cf_cell, step):
+    """Pump at the trim's counting code with Vctrl held, cal and en high, win opened by a logic driver."""
+    vmid, vdd = start["vmid"], env["vdd"]
+    windows, measured = cal_schedule(CAL_WIDTHS, CAL_PERIOD, CAL_START, CAL_REPEAT)
+    points = [(0.0, 0.0)]
+    for rise, fall in windows:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    stop = measured[-1] + CAL_PERIOD
+    deck = head(env, "rimec calibration window charge", "method=gear klu") + bits("trim", CAL_WINDOW_CODE, 5) + [
+        "Vdd vdd 0 {vdd}", f"Vline vline 0 {vmid}", "Xbias vline vbn vbp vmid vdd vdd 0 replica_bias",
+        f"Vhold hold 0 {vmid}", "Vup up 0 0", "Vdn dn 0 0", "Vcal cal 0 {vdd}", "Ven en 0 {vdd}",
+        "Vwin win_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")",
+        "Rwin win_src win_in {1k*res_scale}",
+        "Xwin1 0 vdd win_in win_b INVx1_ASAP7_75t_R", "Xwin2 0 vdd win_b win INVx1_ASAP7_75t_R",
+        f"Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal 0 vmid hold vdd 0 charge_pump CF={cf_cell}",
+        f".ic v(vdd)={vdd} v(win)=0 v(win_b)={vdd}", start["bias_start"],
+        ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(start["states"]["idle"].items())),
+        ".save i(vhold) v(win)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        f"tran {FIRST_STEP} {stop:.6e} 0 {step} uic", "wrdata cal_window.txt v(win) i(vhold)", ".endc", ".end"]
+    return deck, measured
+
+
+def cal_window_gain(env, folder, start, cf_cell, cal_current, log=print):
+    """Calibration sink's charge per window of the trim over its DC current times the width."""
+    from rimec import pump as charge_measures
+
+    measured = []
+
+    def deck(step):
+        lines, starts = cal_deck(env, start, cf_cell, step)
+        measured[:] = starts
+        return lines
+
+    run_stepped(folder, "cal_window", deck, CAL_STEPS)
+    data = read_wrdata(Path(folder) / "cal_window.txt")
+    t, i, win = data["time"], data["i(vhold)"], data["v(win)"]
+    opened = crossings(t, win, env["vdd"] / 2, "rise")
+    opened = opened[opened > 0.5 * CAL_START]
+    if len(opened) != len(CAL_WIDTHS) * CAL_REPEAT:
+        raise ExtractionError(f"win opened {len(opened)} times, {len(CAL_WIDTHS) * CAL_REPEAT} expected")
+    try:
+        charges = [charge_measures.charge(t, i, at, at + CAL_PERIOD) for at in measured]
+    except ValueError as error:
+        raise ExtractionError(f"calibration windows: {error}") from None
+    ratios = window_charge_ratio(CAL_WIDTHS, charges[:-1], charges[-1], cal_current)
+    log(f"calibration windows at code {CAL_WINDOW_CODE}: "
+        + ", ".join(f"{w * 1e12:.0f} ps {q * 1e15:+.4f} fC" for w, q in zip(CAL_WIDTHS, charges))
+        + f", idle {charges[-1] * 1e15:+.4f} fC; charge over DC " + ", ".join(f"{r:.4f}" for r in ratios))
+    return float(np.mean(ratios))
+
+
 def filter_capacitor(cap_scale):
     """C_f as the core sets it on the pump: (the cell's CF text, farads at the corner)."""
     core = re.sub(r"\n\+", " ", (ROOT / "core" / "rimec_core.sp").read_text())
@@ -456,8 +574,9 @@ def bias_tau(env, folder, vmid, nodeset):
     deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())
              if node.startswith(("xline.", "xbias.", "xrefbuf."))]
     deck += [".save v(vbn) v(vbp)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran 1p {stop:.4e} 0 4p", "wrdata bias.txt v(vbn) v(vbp)", ".endc", ".end"]
-    run_deck(folder, "bias", deck)
+             "TRAN", "wrdata bias.txt v(vbn) v(vbp)", ".endc", ".end"]
+    run_stepped(folder, "bias", lambda step: [f"tran 1p {stop:.4e} 0 {step}" if line == "TRAN" else line
+                                              for line in deck], BIAS_STEPS)
     data = read_wrdata(Path(folder) / "bias.txt")
     taus = [time_constant(data["time"], data[node], start, end)
             for node in ("v(vbn)", "v(vbp)") for start, end in ((up, down), (down, stop))]
@@ -515,7 +634,7 @@ def window_thresholds(t, vctrl, lo, hi, level, turn):
 
 
 def window(env, folder):
-    rise, hold = WINDOW_RAMP, 20e-9
+    rise, hold = WINDOW_RAMP, WINDOW_HOLD
     stop = 2 * rise + 2 * hold
     deck = head(env, "rimec vctrl window trip points", "method=trap rshunt=1e12") + [
         "Vdd vdd 0 {vdd}",
@@ -544,16 +663,101 @@ def window(env, folder):
 PFD_PERIOD = 833.33e-12  # the PFD and pump bench's 1.2 GHz end
 
 
-def pfd_figures(env, start):
-    """Up/dn overlap and input offset at zero net charge, from the PFD and pump bench's own offset run."""
+# PULSED CHARGE
+PULSE_ERRORS_PS = (-20.0, 20.0)  # added to the offset run's own errors for the pump's charge per error
+
+
+def pulse_gain_ratio(errors, charges, up, dn):
+    """Charge per second of phase error over the pump's DC current.
+
+    errors (s, fb late positive) and charges (C per cycle, into Vctrl) come from the
+    PFD and pump run; up and dn are the DC currents at the same code. Returns (ratio
+    from a straight line through every point, ratio from the inner pair, ratio from
+    the outer pair). The net charge must grow with the fb delay, and at least two
+    errors of each sign are needed.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or not np.all(np.isfinite(charges)) \
+            or not np.all(np.isfinite(errors)):
+        raise ExtractionError("pulsed charge needs one finite charge per error")
+    if np.count_nonzero(errors < 0) < 2 or np.count_nonzero(errors > 0) < 2:
+        raise ExtractionError("pulsed charge needs two or more errors either side of zero")
+    if not (math.isfinite(up) and math.isfinite(dn) and up > 0 and dn > 0):
+        raise ExtractionError(f"pump currents {up} and {dn} A are not both positive")
+    mean = 0.5 * (up + dn)
+    slope = float(np.polyfit(errors, charges, 1)[0])
+    if not slope > 0:
+        raise ExtractionError("net charge does not grow with the fb delay (swapped up and dn?)")
+    order = np.argsort(np.abs(errors))
+    negative = [k for k in order if errors[k] < 0]
+    positive = [k for k in order if errors[k] > 0]
+
+    def pair(a, b):
+        return (charges[b] - charges[a]) / (errors[b] - errors[a]) / mean
+
+    return slope / mean, float(pair(negative[0], positive[0])), float(pair(negative[-1], positive[-1]))
+
+
+class ChargeRecorder:
+    """Stands in for the charge measures of one copy of the PFD bench and keeps what
+    its zero-charge fit was given."""
+
+    def __init__(self, measures):
+        self.measures = measures
+        self.fits = []
+
+    def __getattr__(self, name):
+        return getattr(self.measures, name)
+
+    def zero_charge_offset(self, offsets, charges):
+        self.fits.append((list(offsets), list(charges)))
+        return self.measures.zero_charge_offset(offsets, charges)
+
+
+def pfd_figures(env, start, currents, log=print):
+    """Up/dn overlap, input offset at zero net charge and the pump's pulsed charge per
+    error, from the PFD and pump bench's own offset run.
+
+    The run is this extraction's own copy of the bench, with PULSE_ERRORS_PS added to
+    its errors: ref and fb through delay cells, the arm through a logic driver, the pump
+    at code 16 into a held Vctrl whose current is integrated over each cycle, and the
+    sampler's window stages on up and dn. The offset is fitted over the bench's own
+    errors alone, as in the bench; the pulsed gain over every error but zero.
+    """
+    from rimec import pump as charge_measures
+
+    pfdcp = start["pfdcp"]
     try:
-        offset, _, _ = start["pfdcp"].offset_search(start["settings"], start["vmid"], start["states"]["idle"],
-                                                    PFD_PERIOD, start["bias_start"])
+        own = [float(error) for error in pfdcp.OFFSETS_PS]
+        code = pfdcp.MID_CODE
+        pfdcp.OFFSET_STEPS = PFD_STEPS
+        pfdcp.OFFSETS_PS = own + list(PULSE_ERRORS_PS)
+        recorder = pfdcp.measure = ChargeRecorder(pfdcp.measure)
+        figures, _, _ = pfdcp.offset_search(start["settings"], start["vmid"], start["states"]["idle"], PFD_PERIOD,
+                                            start["bias_start"])
     except SystemExit as stop:
         raise ExtractionError(f"the PFD and pump run failed ({stop}); see {start['settings']['work']}") from None
     except (TypeError, AttributeError, ValueError) as error:
         raise ExtractionError(f"benches/pfdcp.py no longer offers the offset search used here: {error}") from None
-    return pfd_pair(offset)
+    if len(recorder.fits) != 1 or len(recorder.fits[0][0]) != len(own) + len(PULSE_ERRORS_PS):
+        raise ExtractionError("the offset run did not fit its charges once over every error")
+    errors, charges = recorder.fits[0]
+    if 0.0 not in own or code not in currents:
+        raise ExtractionError(f"the offset run has no zero error or no DC pump current at its code {code}")
+    try:
+        offset, _ = charge_measures.zero_charge_offset(errors[:len(own)], charges[:len(own)])
+    except ValueError as error:
+        raise ExtractionError(f"offset run: {error}") from None
+    pulsed = [(e, q) for e, q in zip(errors, charges) if e != 0.0]
+    gain, inner, outer = pulse_gain_ratio([e for e, _ in pulsed], [q for _, q in pulsed], *currents[code])
+    log(f"pulsed charge at code {code}: "
+        + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.4f} fC" for e, q in sorted(pulsed))
+        + f"; dQ/de over Icp {gain:.4f} (inner pair {inner:.4f}, outer pair {outer:.4f})")
+    overlap, _ = pfd_pair(figures)
+    if not math.isfinite(offset):
+        raise ExtractionError("the PFD offset is not a number")
+    return overlap, offset, gain
 
 
 def pfd_pair(figures):
@@ -601,7 +805,7 @@ SAMPLER_READ = 0.25          # fraction of a period after a t0 edge at which the
 EDGE = 25e-12
 
 
-def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
+def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE, step="1p"):
     """PFD, pump and phase sampler as in the core, t0 and t8 from sources through taps.
 
     t0 and t8 start high and fall together at SAMPLER_FALL, which arms the PFD, so cycle 0
@@ -650,7 +854,7 @@ def sampler_deck(env, negative, positive, settled, mid_code=CAL_CODE):
              settled["bias_start"],
              ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(settled["states"]["idle"].items())),
              ".save v(s0) v(upl) v(dnl)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran 1p {start + (2 + SAMPLER_READ + 0.1) * period:.9e} 0 1p uic",
+             f"tran {FIRST_STEP} {start + (2 + SAMPLER_READ + 0.1) * period:.9e} 0 {step} uic",
              "wrdata sampler.txt v(s0) v(upl) v(dnl)", ".endc", ".end"]
     return deck
 
@@ -674,7 +878,8 @@ def sampler_edges(env, folder, start):
 
     def decide_pair(negative, positive):
         runs[0] += 1
-        run_deck(folder, f"sampler{runs[0]}", sampler_deck(env, negative, positive, start))
+        run_stepped(folder, f"sampler{runs[0]}",
+                    lambda step: sampler_deck(env, negative, positive, start, step=step), SAMPLER_STEPS)
         waves = read_wrdata(Path(folder) / "sampler.txt")
         return sampler_flags(waves["time"], waves["v(s0)"], waves["v(dnl)"], waves["v(upl)"], env["vdd"])
 
@@ -683,13 +888,27 @@ def sampler_edges(env, folder, start):
 
 
 # COMBINER
+def combiner_deck(bench, env, stop):
+    """The combiner bench's deck as lines, the index of its one tran line, and that line's stop."""
+    deck = bench.deck(env, stop).rstrip("\n").split("\n")
+    found = [index for index, line in enumerate(deck) if re.match(rf"tran {bench.STEP} \S+ 0 {bench.STEP}$", line)]
+    if len(found) != 1:
+        raise ExtractionError(f"the combiner bench's deck no longer has its one tran line at its {bench.STEP} step")
+    return deck, found, deck[found[0]].split()[2]
+
+
 def combiner(env, folder):
     """Set less reset delay of the combiner, worst of its products, on the combiner bench's deck."""
     bench = bench_module("combiner")
     from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products
 
     first = bench.START + bench.SETTLED * bench.PERIOD
-    run_deck(folder, "combiner", bench.deck(env, first + 1.25 * bench.PERIOD).rstrip("\n").split("\n"))
+    deck, found, stop = combiner_deck(bench, env, first + 1.25 * bench.PERIOD)
+
+    def stepped(step):
+        return deck[:found[0]] + [f"tran 1p {stop} 0 {step}"] + deck[found[0] + 1:]
+
+    run_stepped(folder, "combiner", stepped, COMBINER_STEPS)
     waves = read_wrdata(Path(folder) / "combiner.txt")
     t, half = waves["time"], env["vdd"] / 2
     rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
@@ -741,17 +960,18 @@ def refmon_trip(env, folder):
              f".ic v(vdd)={vdd} v(rst_n)=0 v(lost_high)=0 v(lost_low)=0",
              ".save v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran 1p {end:.9e} 0 5p uic", "wrdata refmon.txt v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
+             "TRAN", "wrdata refmon.txt v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
              ".endc", ".end"]
-    run_deck(folder, "refmon", deck)
+    run_stepped(folder, "refmon", lambda step: [f"tran {FIRST_STEP} {end:.9e} 0 {step} uic" if line == "TRAN"
+                                                else line for line in deck], REFMON_STEPS)
     data = read_wrdata(Path(folder) / "refmon.txt")
     return max(refmon_trip_time(data["time"], data["v(t0_high)"], data["v(lost_high)"], vdd, stop_high),
                refmon_trip_time(data["time"], data["v(t0_low)"], data["v(lost_low)"], vdd, stop_low))
 
 
 # PARAMETER FILE
-def format_params(params):
-    missing = [key for key in KEYS if key not in params]
+def format_params(params, keys=KEYS):
+    missing = [key for key in keys if key not in params]
     if missing:
         raise ExtractionError(f"parameters missing: {', '.join(missing)}")
     lines = [f"vdd            {params['vdd']:.6g}"]
@@ -761,7 +981,7 @@ def format_params(params):
     for code in sorted(params["icp"]):
         up, dn = params["icp"][code]
         lines.append(f"icp            {code} {up:.6e} {dn:.6e}")
-    for key in KEYS[3:]:
+    for key in [key for key in keys if key not in ("vdd", "line", "icp")]:
         value = params[key]
         if not math.isfinite(value):
             raise ExtractionError(f"{key} is not a number")
@@ -769,8 +989,11 @@ def format_params(params):
     return "\n".join(lines) + "\n"
 
 
-def read_params(path):
-    """The parameter file back as a dict like extract()'s; anything unparsed fails."""
+def read_params(path, keys=KEYS):
+    """The parameter file back as a dict like extract()'s; anything unparsed fails.
+
+    With every key, as the model bench writes it, every band must be there too.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -792,15 +1015,17 @@ def read_params(path):
             params["line"].setdefault(int(values[0]), []).append((values[1], values[2]))
         elif key == "icp" and len(values) == 3 and values[0] == int(values[0]):
             params["icp"][int(values[0])] = (values[1], values[2])
-        elif key in KEYS and key not in ("line", "icp") and len(values) == 1:
+        elif key in keys and key not in ("line", "icp") and len(values) == 1:
             if key in params:
                 raise ExtractionError(f"{path}:{number}: {key} given twice")
             params[key] = values[0]
         else:
             raise ExtractionError(f"{path}:{number}: unparsed line {raw.strip()!r}")
-    missing = [key for key in KEYS if key not in params or params[key] == {}]
+    missing = [key for key in keys if key not in params or params[key] == {}]
     if missing:
         raise ExtractionError(f"{path}: missing {', '.join(missing)}")
+    if set(keys) == set(KEYS) and sorted(params["line"]) != list(BANDS):
+        raise ExtractionError(f"{path}: line records for bands {sorted(params['line'])}, all of {list(BANDS)} needed")
     check_line([(band, v) for band, rows in params["line"].items() for v, _ in rows],
                [d for rows in params["line"].values() for _, d in rows])
     return params
@@ -829,11 +1054,14 @@ def extract(env, folder, log=print):
     params["vmid"] = vmid = nodes["vmid"]
     start = timed("pump_start", pump_start, env, folder)
     params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
+    params["cal_window_gain"] = timed("cal_window", cal_window_gain, env, folder, start, cf_cell,
+                                      params["cal_fraction"] * params["icp"][CAL_WINDOW_CODE][1], log)
     params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
     params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
     params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
     params["combiner_skew"] = timed("combiner", combiner, env, folder)
-    params["pfd_overlap"], params["pfd_offset"] = timed("pfd", pfd_figures, env, start)
+    params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
+        "pfd", pfd_figures, env, start, params["icp"], log)
     params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
     params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
     params["line"], retried = timed("line", line_sweep, env, folder, line_levels(vmid), nodes)
@@ -841,4 +1069,40 @@ def extract(env, folder, log=print):
     path = folder / "model_params.txt"
     path.write_text(format_params(params))
     read_params(path)
+    return params, path, seconds
+
+
+def extract_loop(env, folder, band, line_points, log=print):
+    """The block runs of the loop's own blocks into loop_params.txt in folder.
+
+    The line comes from the caller as (vctrl, D) points of one band, measured on the
+    running line. Returns (params, path, seconds per block), as extract() does.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    seconds = {}
+    params = {"vdd": env["vdd"]}
+
+    def timed(name, function, *arguments):
+        started = time.monotonic()
+        result = function(*arguments)
+        seconds[name] = time.monotonic() - started
+        log(f"block {name}: {seconds[name]:.1f} s")
+        return result
+
+    cf_cell, params["cf"] = filter_capacitor(env["cap_scale"])
+    nodes = timed("line_op", line_start, env, folder)
+    params["vmid"] = vmid = nodes["vmid"]
+    start = timed("pump_start", pump_start, env, folder)
+    params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
+    params["cal_window_gain"] = timed("cal_window", cal_window_gain, env, folder, start, cf_cell,
+                                      params["cal_fraction"] * params["icp"][CAL_WINDOW_CODE][1], log)
+    params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
+    params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
+    params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
+        "pfd", pfd_figures, env, start, params["icp"], log)
+    params["line"] = check_line([(band, v) for v, _ in line_points], [d for _, d in line_points])
+    path = folder / "loop_params.txt"
+    path.write_text(format_params(params, LOOP_KEYS))
+    read_params(path, LOOP_KEYS)
     return params, path, seconds

@@ -74,3 +74,30 @@ def read_wrdata(path):
             " the printed precision, set numdgt higher before wrdata)"
         )
     return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def operating_point(text):
+    """Node voltages of an ngspice `print all` after an `op`.
+
+    Returns a dict from node name to volts. Branch currents and the models'
+    internal nodes (names with '#') are left out. A line of the form
+    'name = word' whose word is not a number fails, and so does a text
+    that holds no node at all.
+    """
+    nodes = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        name, word = words[0].lower(), words[2]
+        if "#" in name or not name.replace(".", "").replace("_", "").replace("%", "").isalnum():
+            continue
+        value = _number(word)
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} = {word!r} is not a number")
+        if name in nodes and nodes[name] != value:
+            raise ValueError(f"{name} is printed twice with different values")
+        nodes[name] = value
+    if not nodes:
+        raise ValueError("no node voltages in the operating point")
+    return nodes

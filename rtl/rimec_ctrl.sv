@@ -36,12 +36,15 @@ module rimec_ctrl (
   logic        lo_s;
   logic        hi_s;
   logic        ref_lost_s;
+  logic        lo_caught;
+  logic        hi_caught;
 
   logic        in_lock;
   logic        settled;
   logic        lost;
   logic        wrong;
   logic        window_held;
+  logic        window_low;
   logic        need_longer;
   logic        detect_clear;
   logic        fine_valid;
@@ -63,6 +66,7 @@ module rimec_ctrl (
   logic        calc_start;
   logic        calc_done;
   logic        calc_invalid;
+  logic        calc_low_gain;
   logic [4:0]  calc_code;
 
   logic [2:0]  band_q;
@@ -82,13 +86,21 @@ module rimec_ctrl (
   rimec_reset_sync u_seq_reset  (.clk(clk_logic), .arst_n(run_n), .rst_n(seq_rst_n));
   rimec_reset_sync u_ref_reset  (.clk(clk_ref),   .arst_n(run_n), .rst_n(ref_rst_n));
 
+  // COMPARATOR CATCHERS
+  // A comparator counts as set in every logic cycle in which it was set at
+  // all, so a loop that touches a window limit on its ripple never reads as
+  // clear of it.
+  rimec_catch u_lo_catch (.clk(clk_logic), .level(vctrl_lo), .caught(lo_caught));
+  rimec_catch u_hi_catch (.clk(clk_logic), .level(vctrl_hi), .caught(hi_caught));
+
   // SYNCHRONIZERS
-  // The pattern, the fine window and the comparators are levels that hold for
-  // many cycles in lock, and every decision on them waits several cycles.
+  // The pattern, the fine window and the caught comparators are levels that
+  // hold for many cycles in lock, and every decision on them waits several
+  // cycles.
   rimec_sync #(.WIDTH(12)) u_status_sync (
     .clk   (clk_logic),
     .rst_n (seq_rst_n),
-    .d     ({smp, upl, dnl, vctrl_lo, vctrl_hi}),
+    .d     ({smp, upl, dnl, lo_caught, hi_caught}),
     .q     ({smp_s, upl_s, dnl_s, lo_s, hi_s})
   );
 
@@ -124,6 +136,7 @@ module rimec_ctrl (
     .lost        (lost),
     .wrong       (wrong),
     .window_held (window_held),
+    .window_low  (window_low),
     .need_longer (need_longer)
   );
 
@@ -148,6 +161,7 @@ module rimec_ctrl (
     .curvature     (curvature),
     .code          (calc_code),
     .invalid       (calc_invalid),
+    .low_gain      (calc_low_gain),
     .done          (calc_done)
   );
 
@@ -163,6 +177,7 @@ module rimec_ctrl (
     .lost                 (lost),
     .wrong                (wrong),
     .window_held          (window_held),
+    .window_low           (window_low),
     .need_longer          (need_longer),
     .detect_clear         (detect_clear),
     .fine_valid           (fine_valid),
@@ -177,6 +192,7 @@ module rimec_ctrl (
     .calc_start           (calc_start),
     .calc_done            (calc_done),
     .calc_invalid         (calc_invalid),
+    .calc_low_gain        (calc_low_gain),
     .calc_code            (calc_code),
     .band                 (band_q),
     .trim                 (trim_q),

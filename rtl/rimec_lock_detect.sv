@@ -13,7 +13,8 @@ module rimec_lock_detect (
   output logic       settled,     // condition held 4 cycles
   output logic       lost,        // condition missing 4 cycles
   output logic       wrong,       // wrong pattern 8 cycles
-  output logic       window_held, // a comparator set 16 cycles
+  output logic       window_held, // a comparator set in 16 cycles without a lock between
+  output logic       window_low,  // the low comparator was the last one set
   output logic       need_longer  // the wrong pattern shows a short line
 );
 
@@ -41,6 +42,7 @@ module rimec_lock_detect (
       miss_count   <= '0;
       wrong_count  <= '0;
       window_count <= '0;
+      window_low   <= 1'b0;
     end else if (clear) begin
       hold_count   <= '0;
       miss_count   <= '0;
@@ -56,8 +58,14 @@ module rimec_lock_detect (
       if (pattern_ok)               wrong_count <= '0;
       else if (wrong_count != 4'd8) wrong_count <= wrong_count + 4'd1;
 
-      if (!vctrl_lo && !vctrl_hi)       window_count <= '0;
-      else if (window_count != 5'd16)   window_count <= window_count + 5'd1;
+      // A comparator that flickers on the ripple counts as held. Only a full
+      // lock hold clears the count.
+      if (vctrl_lo || vctrl_hi) begin
+        if (window_count != 5'd16) window_count <= window_count + 5'd1;
+        window_low <= vctrl_lo;
+      end else if (hold_count == 5'd16) begin
+        window_count <= '0;
+      end
     end
   end
 

@@ -15,6 +15,7 @@ module rimec_seq (
   input  logic       lost,
   input  logic       wrong,
   input  logic       window_held,
+  input  logic       window_low,
   input  logic       need_longer,
   output logic       detect_clear,
   output logic       fine_valid,
@@ -33,6 +34,7 @@ module rimec_seq (
   output logic       calc_start,
   input  logic       calc_done,
   input  logic       calc_invalid,
+  input  logic       calc_low_gain,
   input  logic [4:0] calc_code,
 
   // loop controls
@@ -74,6 +76,12 @@ module rimec_seq (
   logic       any_kept;   // a trial band of this search read fast
   logic       at_slow_edge;
   logic       at_fast_edge;
+  logic       lo_last;
+  logic       hi_last;
+  logic       lo_twice;
+  logic       hi_twice;
+  logic       at_rail;
+  logic       held_at_rail;
   logic [2:0] band_found;
   logic       clear_request;
   logic       watching;
@@ -81,11 +89,33 @@ module rimec_seq (
   // BAND SEARCH DECISION
   // D < T leaves the taps high from some k up to 8 and low below, a single
   // run. A longer line wraps, so t8 is low, or it shows a second run lower
-  // down (D between 1.5T and 2T). smp[8] alone would read early there.
-  assign early        = smp[8] && ((smp[7:1] & ~smp[8:2]) == 7'd0);
+  // down (D between 1.5T and 2T). smp[8] alone would read early there. A line
+  // shorter than the low phase of the reference leaves every tap low, which
+  // no line of T or more can do.
+  assign early        = (smp == 8'd0) || (smp[8] && ((smp[7:1] & ~smp[8:2]) == 7'd0));
   assign keep_bit     = (votes + {2'd0, early}) >= 3'd2;
   assign at_slow_edge = band_override || (band == 3'd7);
   assign at_fast_edge = band_override || (band == 3'd0);
+
+  // A comparator toward the rail of an edge band, or any comparator with the
+  // band overridden, leaves no band to step to. That is a failed try.
+  // During acquisition a comparator must be caught in two cycles running.
+  // A single cycle over a threshold is the transient of the first large
+  // corrections, not where the loop settles.
+  assign lo_twice     = vctrl_lo && lo_last;
+  assign hi_twice     = vctrl_hi && hi_last;
+  assign at_rail      = (lo_twice && at_slow_edge) || (hi_twice && at_fast_edge);
+  assign held_at_rail = window_low ? at_slow_edge : at_fast_edge;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lo_last <= 1'b0;
+      hi_last <= 1'b0;
+    end else begin
+      lo_last <= vctrl_lo;
+      hi_last <= vctrl_hi;
+    end
+  end
 
   // The search finds the slowest band that reads fast at Vmid and takes the
   // next one, the fastest band whose D at Vmid is T or more. The loop then
@@ -128,7 +158,7 @@ module rimec_seq (
   // last good code.
   always_ff @(posedge clk or negedge hard_rst_n) begin
     if (!hard_rst_n)                                   stored_code <= TRIM_MID;
-    else if (state == CALC && calc_done && !calc_invalid) stored_code <= calc_code;
+    else if (state == CALC && calc_done && !calc_invalid && !calc_low_gain) stored_code <= calc_code;
   end
 
   // SEQUENCE
@@ -215,22 +245,18 @@ module rimec_seq (
           trim    <= trimmed ? stored_code : TRIM_MID;
           if (clear_request) begin
             timer <= timer;
-          end else if ((vctrl_lo || vctrl_hi) && lockout == 4'd0) begin
-            if ((vctrl_lo && at_slow_edge) || (vctrl_hi && at_fast_edge)) begin
-              state <= FAIL;
-            end else begin
-              band         <= vctrl_lo ? band + 3'd1 : band - 3'd1;
-              lockout      <= STEP_LOCKOUT;
-              timer        <= '0;
-              clear_request <= 1'b1;
-            end
-          end else if (wrong || timer == ACQUIRE_LIMIT) begin
+          end else if ((lo_twice || hi_twice) && lockout == 4'd0 && !at_rail) begin
+            band         <= lo_twice ? band + 3'd1 : band - 3'd1;
+            lockout      <= STEP_LOCKOUT;
+            timer        <= '0;
+            clear_request <= 1'b1;
+          end else if ((at_rail && lockout == 4'd0) || wrong || timer == ACQUIRE_LIMIT) begin
             if (restarts == 2'd3) begin
               state <= FAIL;
             end else begin
               restarts     <= restarts + 2'd1;
               retry        <= 1'b1;
-              retry_longer <= need_longer;
+              retry_longer <= at_rail ? lo_twice : need_longer;
               retry_band   <= band;
               timer        <= '0;
               state        <= BIAS;
@@ -269,11 +295,33 @@ module rimec_seq (
           end
         end
 
+        // The line's gain falls toward the top of each band's Vctrl range. A
+        // count that asks for more current than code 31 gives means the loop
+        // sits too high in this band: the next faster band locks lower, and
+        // in band 0 it is a failed try.
         CALC: begin
           if (calc_done) begin
-            trim_timeout <= calc_invalid;
-            trim_start   <= 1'b0;
-            state        <= RELEASE;
+            trim_start <= 1'b0;
+            if (calc_low_gain && !calc_invalid) begin
+              timer <= '0;
+              if (!at_fast_edge) begin
+                band          <= band - 3'd1;
+                lockout       <= STEP_LOCKOUT;
+                clear_request <= 1'b1;
+                state         <= ACQUIRE;
+              end else if (restarts == 2'd3) begin
+                state <= FAIL;
+              end else begin
+                restarts     <= restarts + 2'd1;
+                retry        <= 1'b1;
+                retry_longer <= 1'b0;
+                retry_band   <= band;
+                state        <= BIAS;
+              end
+            end else begin
+              trim_timeout <= calc_invalid;
+              state        <= RELEASE;
+            end
           end
         end
 
@@ -293,12 +341,16 @@ module rimec_seq (
           if (!clear_request) begin
             if (!locked && in_lock) locked <= 1'b1;
             if (locked && lost)     locked <= 1'b0;
-            if (window_held) begin
-              locked <= 1'b0;
-              timer  <= '0;
-              if ((vctrl_lo && at_slow_edge) || (vctrl_hi && at_fast_edge)) state <= FAIL;
-              else                                                          state <= BIAS;
-            end else if (wrong) begin
+            // The search reads the band at Vmid and would find this one again,
+            // so it is told to move one band toward the comparator's side.
+            if (window_held && !held_at_rail) begin
+              locked       <= 1'b0;
+              timer        <= '0;
+              retry        <= 1'b1;
+              retry_longer <= window_low;
+              retry_band   <= band;
+              state        <= BIAS;
+            end else if (window_held || wrong) begin
               locked <= 1'b0;
               timer  <= '0;
               if (restarts == 2'd3) begin
@@ -306,7 +358,7 @@ module rimec_seq (
               end else begin
                 restarts     <= restarts + 2'd1;
                 retry        <= 1'b1;
-                retry_longer <= need_longer;
+                retry_longer <= window_held ? window_low : need_longer;
                 retry_band   <= band;
                 state        <= BIAS;
               end

@@ -11,6 +11,7 @@ module rimec_trim_calc #(
   input  logic [7:0] curvature,   // 128 = 1.0
   output logic [4:0] code,
   output logic       invalid,
+  output logic       low_gain,    // the target needs more current than code 31
   output logic       done
 );
 
@@ -46,6 +47,7 @@ module rimec_trim_calc #(
       scaled        <= '0;
       code          <= 5'd16;
       invalid       <= 1'b0;
+      low_gain      <= 1'b0;
       done          <= 1'b0;
     end else begin
       done <= 1'b0;
@@ -71,6 +73,7 @@ module rimec_trim_calc #(
           if (units < 12'd15)      code <= 5'd0;
           else if (units > 12'd46) code <= 5'd31;
           else                     code <= 5'(units - 12'd15);
+          low_gain <= (units > 12'd46);
           done <= 1'b1;
           step <= 3'd0;
         end

@@ -8,8 +8,10 @@ from rimec.line import (
     line_delay,
     lock_band,
     lock_point,
+    merged_points,
     narrowest,
     phase_rises,
+    start_point,
     points_around,
     refbuf_skews,
     vctrl_for,
@@ -185,3 +187,47 @@ def test_lock_point_bad_input_fails():
         lock_point([0.32, 0.33], [1 * NS, 0.97 * NS], 0.97 * NS, 0.01)
     with pytest.raises(ValueError, match="does not move"):
         lock_point([0.32, 0.33, 0.34], [1 * NS, 1 * NS, 1 * NS], 0.97 * NS, 0.01)
+
+
+# START POINT
+def test_start_point_on_a_known_curve():
+    curve = lambda v: 833e-12 - 3.2e-9 * (v - 0.369) + 20e-9 * (v - 0.369) ** 2  # noqa: E731
+    levels = [0.359, 0.369, 0.379]
+    found = start_point(levels, [curve(v) for v in levels], curve(0.3598), 0.005)
+    assert found == pytest.approx(0.3598, abs=1e-6)
+
+
+def test_start_point_past_reach_is_none():
+    levels = [0.359, 0.369, 0.379]
+    delays = [865e-12, 833e-12, 801e-12]
+    assert start_point(levels, delays, 960e-12, 0.005) is None
+    assert start_point(levels, delays, 870e-12, 0.005) == pytest.approx(0.3574, abs=2e-4)
+
+
+def test_start_point_bad_input_fails():
+    with pytest.raises(ValueError):
+        start_point([0.359, 0.369], [865e-12, 833e-12], 870e-12, 0.005)
+    with pytest.raises(ValueError):
+        start_point([0.359, 0.369, 0.379], [801e-12, 833e-12, 865e-12], 870e-12, 0.005)
+    with pytest.raises(ValueError):
+        start_point([0.379, 0.369, 0.359], [801e-12, 833e-12, 865e-12], 870e-12, 0.005)
+
+
+# MERGED POINTS
+def test_merged_points_drop_a_coarse_point_near_a_fine_one():
+    coarse = [(0.30, 1.1e-9), (0.36, 0.86e-9), (0.42, 0.70e-9)]
+    fine = [(0.3587, 0.869e-9), (0.3687, 0.835e-9), (0.3787, 0.805e-9)]
+    merged = merged_points(coarse, fine, 0.005)
+    assert [v for v, _ in merged] == [0.30, 0.3587, 0.3687, 0.3787, 0.42]
+
+
+def test_merged_points_keep_both_when_apart():
+    merged = merged_points([(0.42, 0.7e-9), (0.30, 1.1e-9)], [(0.36, 0.86e-9)], 0.005)
+    assert [v for v, _ in merged] == [0.30, 0.36, 0.42]
+
+
+def test_merged_points_bad_delay_fails():
+    with pytest.raises(ValueError):
+        merged_points([(0.30, float("inf"))], [(0.36, 0.86e-9)], 0.005)
+    with pytest.raises(ValueError):
+        merged_points([(0.30, 1e-9)], [(0.36, -1.0)], 0.005)

@@ -455,3 +455,46 @@ class TestSpur:
         t, v = self.wave(0.01)
         with pytest.raises(ValueError, match="multiple"):
             measure.spur_dbc(t, v, self.FREF, 4.0, 8, t[-1])
+
+
+# SETTLING TIME
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_a_geometric_decay(sign):
+    ratio = 0.7
+    errors = sign * 30 * PS * ratio ** np.arange(60) + 1.3 * PS
+    # 0.7 ** n = 0.1 at n = ln(0.1) / ln(0.7)
+    assert measure.settling_time(errors) == pytest.approx(math.log(0.1) / math.log(0.7), rel=1e-3)
+
+
+def test_slower_decay_settles_later_in_proportion():
+    fast = measure.settling_time(30 * PS * 0.5 ** np.arange(60))
+    slow = measure.settling_time(30 * PS * 0.5 ** (np.arange(60) / 2))
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_settling_time_counts_a_late_excursion():
+    errors = 30 * PS * 0.5 ** np.arange(40)
+    errors[20] = 10 * PS
+    assert measure.settling_time(errors) > 20
+
+
+def test_settling_time_bad_input_fails():
+    with pytest.raises(ValueError):
+        measure.settling_time(np.zeros(30))
+    with pytest.raises(ValueError):
+        measure.settling_time(30 * PS * 0.9 ** np.arange(5))
+    with pytest.raises(ValueError):
+        measure.settling_time(30 * PS * 0.99 ** np.arange(30))
+    with pytest.raises(ValueError):
+        measure.settling_time(30 * PS * 0.5 ** np.arange(30), fraction=1.5)
+    with pytest.raises(ValueError):
+        measure.settling_time([30 * PS, math.nan] + [0.0] * 20)
+
+
+def test_model_error_in_both_orders():
+    assert measure.model_error_pct(4.0, 5.0) == pytest.approx(25.0)
+    assert measure.model_error_pct(5.0, 4.0) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(0.0, 1.0)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(1.0, math.nan)

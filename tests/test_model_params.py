@@ -377,6 +377,164 @@ def test_refmon_trip_while_running_or_never_fails():
         mp.refmon_trip_time(t, t0, np.zeros_like(t), VDD, 4.5 * NS)
 
 
+# PULSED CHARGE
+
+def test_pulse_gain_known_answer():
+    errors = np.array([-20, -10, 10, 20]) * PS
+    up, dn = 40 * UA, 38 * UA
+    charges = 1.25 * 39 * UA * errors + 0.3e-15
+    ratio, inner, outer = mp.pulse_gain_ratio(errors, charges, up, dn)
+    assert ratio == pytest.approx(1.25)
+    assert inner == pytest.approx(1.25)
+    assert outer == pytest.approx(1.25)
+
+
+def test_pulse_gain_inner_and_outer_pairs_in_both_orders():
+    errors = np.array([-20, -10, 10, 20]) * PS
+    charges = np.array([-20 * 1.1, -10 * 1.3, 10 * 1.3, 20 * 1.1]) * PS * 40 * UA
+    ratio, inner, outer = mp.pulse_gain_ratio(errors, charges, 40 * UA, 40 * UA)
+    assert inner == pytest.approx(1.3)
+    assert outer == pytest.approx(1.1)
+    order = [3, 1, 0, 2]
+    again = mp.pulse_gain_ratio(errors[order], charges[order], 40 * UA, 40 * UA)
+    assert again == pytest.approx((ratio, inner, outer))
+
+
+def test_pulse_gain_half_strength_reads_half():
+    errors = np.array([-20, -10, 10, 20]) * PS
+    ratio, _, _ = mp.pulse_gain_ratio(errors, 0.5 * 40 * UA * errors, 40 * UA, 40 * UA)
+    assert ratio == pytest.approx(0.5)
+
+
+def test_pulse_gain_swapped_sign_fails():
+    errors = np.array([-20, -10, 10, 20]) * PS
+    with pytest.raises(ExtractionError, match="swapped"):
+        mp.pulse_gain_ratio(errors, -40 * UA * errors, 40 * UA, 40 * UA)
+
+
+@pytest.mark.parametrize("errors,charges,up,dn,message", [
+    ([-20 * PS, 10 * PS, 20 * PS], [-0.8e-15, 0.4e-15, 0.8e-15], 40 * UA, 40 * UA, "either side"),
+    ([-20 * PS, -10 * PS, 10 * PS, 20 * PS], [-0.8e-15, math.nan, 0.4e-15, 0.8e-15], 40 * UA, 40 * UA, "finite"),
+    ([-20 * PS, -10 * PS, 10 * PS], [-0.8e-15, -0.4e-15, 0.4e-15, 0.8e-15], 40 * UA, 40 * UA, "finite"),
+    ([-20 * PS, -10 * PS, 10 * PS, 20 * PS], [-0.8e-15, -0.4e-15, 0.4e-15, 0.8e-15], 40 * UA, -1 * UA, "positive"),
+])
+def test_pulse_gain_garbled_inputs_fail(errors, charges, up, dn, message):
+    with pytest.raises(ExtractionError, match=message):
+        mp.pulse_gain_ratio(errors, charges, up, dn)
+
+
+def test_cal_schedule_repeats_each_width_and_ends_idle():
+    windows, measured = mp.cal_schedule((100 * PS, 150 * PS), 1 * NS, 1 * NS, 3)
+    assert len(windows) == 6
+    assert windows[0] == (pytest.approx(1 * NS), pytest.approx(1.1 * NS))
+    assert windows[3] == (pytest.approx(4 * NS), pytest.approx(4.15 * NS))
+    assert measured == [pytest.approx(2.8 * NS), pytest.approx(5.8 * NS), pytest.approx(6.8 * NS)]
+
+
+def test_window_charge_known_answer_in_both_orders():
+    current, idle = 2.4 * UA, -0.01e-15
+    widths = [105 * PS, 155 * PS]
+    charges = [idle - 1.1 * current * widths[0], idle - 1.0 * current * widths[1]]
+    assert mp.window_charge_ratio(widths, charges, idle, current) == pytest.approx([1.1, 1.0])
+    assert mp.window_charge_ratio(widths[::-1], charges[::-1], idle, current) == pytest.approx([1.0, 1.1])
+
+
+def test_window_charge_of_a_sourcing_sink_fails():
+    with pytest.raises(ExtractionError, match="did not pull"):
+        mp.window_charge_ratio([105 * PS, 155 * PS], [0.25e-15, 0.37e-15], 0.0, 2.4 * UA)
+
+
+@pytest.mark.parametrize("widths,charges,idle,current,message", [
+    ([105 * PS], [-0.25e-15], 0.0, 2.4 * UA, "two widths"),
+    ([105 * PS, 155 * PS], [-0.25e-15, math.nan], 0.0, 2.4 * UA, "finite"),
+    ([105 * PS, 155 * PS], [-0.25e-15, -0.37e-15], math.inf, 2.4 * UA, "finite"),
+    ([105 * PS, 155 * PS], [-0.25e-15, -0.37e-15], 0.0, 0.0, "positive"),
+])
+def test_window_charge_garbled_inputs_fail(widths, charges, idle, current, message):
+    with pytest.raises(ExtractionError, match=message):
+        mp.window_charge_ratio(widths, charges, idle, current)
+
+
+class FakeBench:
+    """The parts of the PFD bench's module that the offset run uses, with a pump of
+    charge q0 + gain Icp e per cycle, kinked beyond 10 ps when asked."""
+
+    def __init__(self, gain, kink=1.0, q0=0.2e-15):
+        from rimec import pump
+        self.measure = pump
+        self.OFFSETS_PS = [0.0, -6.0, 6.0]
+        self.OFFSET_STEPS = ["2p", "1p"]
+        self.MID_CODE = 16
+        self.gain, self.kink, self.q0 = gain, kink, q0
+
+    def offset_search(self, settings, vmid, state, period, bias_start):
+        errors = [e * PS for e in self.OFFSETS_PS]
+        charges = [self.q0 + self.gain * 40 * UA * e * (self.kink if abs(e) > 10 * PS else 1.0) for e in errors]
+        zero, slope = self.measure.zero_charge_offset(errors, charges)
+        return {"pfd_offset_ps": zero / PS, "pfd_overlap_ps": 104.0}, 0.0, 0.0
+
+
+def pfd_start(bench):
+    return {"pfdcp": bench, "settings": {"work": "/tmp/none"}, "vmid": 0.335, "states": {"idle": {}},
+            "bias_start": ""}
+
+
+def test_pfd_figures_offset_from_own_errors_and_pulsed_gain():
+    bench = FakeBench(1.25, kink=1.2)
+    overlap, offset, gain = mp.pfd_figures({}, pfd_start(bench), {16: (41 * UA, 39 * UA)}, log=lambda text: None)
+    assert overlap == pytest.approx(104 * PS)
+    assert offset == pytest.approx(-0.2e-15 / (1.25 * 40 * UA))
+    assert bench.OFFSETS_PS == [0.0, -6.0, 6.0, -20.0, 20.0]
+    assert bench.OFFSET_STEPS == mp.PFD_STEPS
+    slope = np.polyfit([-20, -6, 6, 20], [-20 * 1.2, -6, 6, 20 * 1.2], 1)[0]
+    assert gain == pytest.approx(1.25 * slope)
+
+
+def test_pfd_figures_without_the_current_at_its_code_fails():
+    with pytest.raises(ExtractionError, match="code 16"):
+        mp.pfd_figures({}, pfd_start(FakeBench(1.25)), {8: (30 * UA, 30 * UA)}, log=lambda text: None)
+
+
+def test_pfd_figures_with_a_bench_lacking_the_run_fails():
+    bench = FakeBench(1.25)
+    del bench.MID_CODE
+    with pytest.raises(ExtractionError, match="no longer offers"):
+        mp.pfd_figures({}, pfd_start(bench), {16: (40 * UA, 40 * UA)}, log=lambda text: None)
+
+
+def test_stepped_run_reruns_a_stall_at_the_next_step(tmp_path, monkeypatch):
+    runs = []
+
+    def fake(folder, name, lines, check=True):
+        runs.append(lines[0])
+        (tmp_path / f"{name}.log").write_text("log")
+        if lines[0] == "2p":
+            raise ExtractionError("ngspice run x failed: doAnalyses: TRAN: Timestep too small")
+        return "done"
+
+    monkeypatch.setattr(mp, "run_deck", fake)
+    assert mp.run_stepped(tmp_path, "x", lambda step: [step], ("2p", "1p")) == "done"
+    assert runs == ["2p", "1p"]
+    assert (tmp_path / "x_2p.log").exists()
+
+
+def test_stepped_run_fails_on_a_stall_at_the_last_step_or_another_error(tmp_path, monkeypatch):
+    def stalled(folder, name, lines, check=True):
+        (tmp_path / f"{name}.log").write_text("log")
+        raise ExtractionError("ngspice run x failed: Timestep too small")
+
+    monkeypatch.setattr(mp, "run_deck", stalled)
+    with pytest.raises(ExtractionError, match="too small"):
+        mp.run_stepped(tmp_path, "x", lambda step: [step], ("2p", "1p"))
+
+    def broken(folder, name, lines, check=True):
+        raise ExtractionError("ngspice run x failed: error on line 3")
+
+    monkeypatch.setattr(mp, "run_deck", broken)
+    with pytest.raises(ExtractionError, match="line 3"):
+        mp.run_stepped(tmp_path, "x", lambda step: [step], ("2p", "1p"))
+
+
 # PARAMETER FILE
 
 def test_hand_written_file_reads():
@@ -398,6 +556,30 @@ def test_written_file_reads_back(tmp_path):
         assert again[key] == pytest.approx(params[key], rel=1e-5)
     assert again["line"][7][0] == (pytest.approx(0.22), pytest.approx(4.3956e-09, rel=1e-5))
     assert again["icp"][31][1] == pytest.approx(5.7527e-05, rel=1e-5)
+
+
+def test_loop_file_of_one_band_reads_back(tmp_path):
+    params = mp.read_params(CASES / "model_params_tt.txt")
+    params["line"] = {2: params["line"][2]}
+    for key in [key for key in mp.KEYS if key not in mp.LOOP_KEYS]:
+        del params[key]
+    path = tmp_path / "loop_params.txt"
+    path.write_text(mp.format_params(params, mp.LOOP_KEYS))
+    again = mp.read_params(path, mp.LOOP_KEYS)
+    assert sorted(again["line"]) == [2]
+    assert again["pump_pulse_gain"] == pytest.approx(params["pump_pulse_gain"], rel=1e-5)
+    # the full model needs every band and every key
+    with pytest.raises(ExtractionError, match="missing"):
+        mp.read_params(path)
+
+
+def test_full_file_without_a_band_fails(tmp_path):
+    params = mp.read_params(CASES / "model_params_tt.txt")
+    del params["line"][5]
+    path = tmp_path / "params.txt"
+    path.write_text(mp.format_params(params))
+    with pytest.raises(ExtractionError, match="bands"):
+        mp.read_params(path)
 
 
 def test_format_without_a_key_fails():
@@ -428,3 +610,22 @@ def test_spice_numbers_with_scale():
     assert mp.spice_number("2.5e-9") == pytest.approx(2.5e-9)
     with pytest.raises(ValueError):
         mp.spice_number("4ps")
+
+
+def test_combiner_bench_deck_has_one_tran_line():
+    bench = mp.bench_module("combiner")
+    deck, found, stop = mp.combiner_deck(bench, signoff_variables(), 5e-9)
+    assert len(found) == 1
+    assert mp.spice_number(stop) == pytest.approx(5e-9, rel=1e-3)
+
+
+def test_combiner_deck_without_its_tran_line_fails():
+    class Bench:
+        STEP = "1p"
+
+        @staticmethod
+        def deck(env, stop):
+            return "title\n.end\n"
+
+    with pytest.raises(ExtractionError, match="tran line"):
+        mp.combiner_deck(Bench, {}, 5e-9)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rimec.waves import read_wrdata
+from rimec.waves import operating_point, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,3 +74,32 @@ def test_underscore_number_raises(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-12 1_0\n")
     with pytest.raises(ValueError, match="not a number"):
         read_wrdata(path)
+
+
+# OPERATING POINT
+
+def test_operating_point_of_a_divider():
+    # 1k over 3k parallel to 2k + 2k from 0.7 V: mid = 0.7 * (12/7) / (1 + 12/7), low = mid / 2
+    nodes = operating_point((CASES / "divider_op.log").read_text())
+    mid = 0.7 * (12 / 7) / (1 + 12 / 7)
+    assert set(nodes) == {"in", "mid", "low"}
+    assert nodes["mid"] == pytest.approx(mid, rel=1e-6)
+    assert nodes["low"] == pytest.approx(mid / 2, rel=1e-6)
+    assert nodes["in"] == pytest.approx(0.7)
+
+
+def test_operating_point_drops_currents_and_model_nodes():
+    text = "vdd = 7.0e-01\nn.xline.xd0.nlpn2#t = 0.0\nvdd#branch = -1.2e-04\nxbias.enb = 1.1e-07\n"
+    assert operating_point(text) == {"vdd": 0.7, "xbias.enb": 1.1e-07}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no node"),
+    ("Note: Simulation executed from .control section\n", "no node"),
+    ("mid = 4.4e-01\nlow = nan\n", "not a number"),
+    ("mid = 4.4e-01\nlow = 2.2e-0x\n", "not a number"),
+    ("mid = 4.4e-01\nmid = 4.5e-01\n", "twice"),
+])
+def test_operating_point_bad_text_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        operating_point(text)

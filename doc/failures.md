@@ -38,11 +38,18 @@ Each failure met while building the first loop, with its symptom, cause and fix,
 - Symptom: at ff, some 5 ps transients stopped with "timestep too small", reported at a static node (the enable inverter output, or vbp, or vdd depending on options). itl4, gmin, trtol, abstol and xmu did not help; 4 ps and 3 ps steps ran.
 - Cause: a convergence failure of the device models at -40 C at that step, not a circuit fault (the same point runs at 2 ps and gives the same delay).
 - Fix: the bench reruns only the stalled points, at 2 ps and then 1 ps, and prints how many it reran.
+- Later: the stalls name the replica bias's enable node (`xbias.enb`) at tt as well, where the line sweep stopped at 10 ps and the PFD bench's cases at 5 ps. In a copy of the PFD bench's case deck cut at 3 ns, with that node held at 0 V by a source, the run that had stopped at 2.86 ns at tt ran to its end. With 2 fF on the node it ran to its end as well, but the line sweep still stalled at 10 ps. Gear integration, 1 MOhm to ground and chgtol at 1e-17 C did not help (the last let one fast point run at 10 and 20 ps, but not a slow one at 20 ps). The node sits within a few uV of ground, held by an on NMOS with only its wire load. We have found no change to the cell that removes the stalls, so the benches still rerun a stalled run at a smaller step.
 
 ### Tran stop too short for the slow end
 - Symptom: phase 8 never rose at band 6 and vctrl = 0.22 V (tt).
 - Cause: D reaches 4 ns there, over the 4 ns stop time.
 - Fix: 8 ns stop time. Each point ends on a breakpoint once phase 8 has risen, so the longer stop costs nothing.
+
+### Every line point stepped gmin
+- Symptom: in CI the line bench took 635, 630 and 1016 s at tt, ss and ff. Each of its 28 line transients began with dynamic gmin stepping, about 550 Newton iterations, and at ff 13 of the 24 sweep points stalled at 5 ps and ran again at 2 ps.
+- Cause: from its default start Newton does not converge on the line, as the model bench found. The stalls are those above.
+- Fix: one operating point of the line at band 3 and Vmid gives every later point a nodeset, so its operating point takes a few iterations. The decks save only the phases and use KLU. The reference buffer run takes Vmid from its own transient's operating point and runs one cycle at each duty after the settling one. Below 0 C the sweep starts at 4 ps, where 23 of the 24 points ran (the other ran at 2 ps).
+- At tt and ss every figure came out as in CI except the buffer skew at ss (0.514 against 0.517 ps). At ff the delays of the points that now run at 4 ps in place of 5 or 2 ps moved by up to 0.3 ps (fout_max by 7 MHz), and the step error at the lock point fell from -0.149 to -0.046 ps. Beside four to eight other simulations on the shared machine, the bench took 492, 492 and 488 s at tt, ss and ff, and the unchanged bench took 654 s at tt while the tt run went on beside it.
 
 ## PFD and charge pump
 
@@ -114,6 +121,8 @@ The leakage came from a 3 us transient inside the PFD and pump testbench, so the
 
 With the sixteen arming cases through delay cells, the real pump on up and dn, the sampler's window devices beside it and the arm through kit inverters, the bench took 551 s at tt, 380 s of it in the cases at a 2 ps step, against 391 s before. The offset search now runs at a 2 ps maximum step and the cases at 4 ps. Against 1 and 2 ps this moved the offset by 0.005 ps, the overlap by 0.1 ps and the largest net first pulse at D = T from 0.044 to 0.041 ps, with no sign changed. A 6 ps step stalled at tt. At ff the cases stop on a too-small step at the replica bias's enable node, 5 ps into the run at 4 ps and 13.6 ns into it at 3 ps, with or without a settled start for the bias, a 1 TOhm shunt or gear integration, so the bench reruns them at 2 ps there and prints the step it used. Run two at a time, the bench took 334 s at tt, 333 s at ss and 490 s at ff.
 
+In CI the bench took 377, 378 and 567 s, and we found no way to make it faster that leaves its figures and cases as they are. The cases already run at the largest step the stalls allow: 5 ps stopped at 2.86 ns at tt, and at ff 4 ps stops within the first 0.5 ns even with a first step of 0.1 ps, so ff runs them at 2 ps. Against 2 ps, a 3 ps step for the offset search moved the offset by -0.08 ps at tt and +0.12 ps at ff, and 4 ps moved it by +0.09 ps at tt, while the margin at ss (0.43 ps) leaves 0.1 ps, so the search stays at 2 ps. It cannot lose cycles either. At tt the charge at zero offset still went from 0.068 to 0.049 to 0.005 fC over the three cycles up to the measured one, and at ss the second cycle at +6 ps moved 0.03 fC from the first. The bench is unchanged.
+
 ## Combiner, output buffer and phase sampler
 
 ### Combiner with a NAND-NAND structure
@@ -130,6 +139,10 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Symptom: the combiner bench, with its `win` output on the pump's calibration gate, stopped at ff with "Timestep too small" at the initial time point, every node NaN. `rshunt` of 1 Tohm did not help. tt and ss ran.
 - Cause: with cal high the pump's `run` is low, and with up and dn low as well each NAND on up and dn holds its stack node between two off devices. At -40 C nothing sets that node. Driving up and dn high, which ties the nodes, gave the operating point.
 - Fix: the bench holds the pump as it runs in lock (en high, cal low), the state that the skew rows judge. `win` still drives the gate. Any bench that takes a DC operating point of the pump with cal high and the PFD idle needs `uic` or a path for those nodes.
+
+### Combiner testbench run time
+- Symptom: in CI the combiner bench took 60 to 63 s a corner, two settling cycles and the measured one at a 0.5 ps step, most of it in the pump that loads `win`.
+- Fix: one settling cycle and a 1 ps step. In the CI run's own waveforms the figures after one settling cycle equalled those after two to the printed digit at tt, ss and ff. Against the CI figures the skews moved by 0.009 ps at most, the delays by 0.03 ps and the high times by 0.013 ps, and a corner took 26 to 29 s beside seven other simulations.
 
 ### Lock window sampled on a delayed t0
 - Symptom: sampling `up` on t0 delayed by the PFD's reset delay plus 10 ps (45 to 50 ps) reads `up` and `dn` high at zero phase error, so the window never closes.
@@ -148,6 +161,7 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Cause: the 550 BSIM-CMG devices cost about 10 us each per iteration, and 1 ps steps are needed for the timing.
 - Fix: KLU (1.7 times faster) and one transient in which the t8 error changes every cycle. The PFD resets in every cycle, so each case needs only one. The bench takes 117 to 148 s a corner.
 - Later: the bench now runs the PFD cell, armed through a kit buffer, with the pump, combiner, ref_monitor and dummy taps of the core around it, and one more cycle for the arming. That is 832 transistors in place of 490 (counted by `rimec.netlist`), and 298, 328 and 319 s at tt, ss and ff on the shared machine.
+- Later: in CI the bench took 356 to 380 s a corner at a 1 ps step. It now runs at a 2 ps step, and a run that stalls runs again at 1 ps. At tt every case read the same flags and tap pattern as the 1 ps run, and every edge of s0, the pattern, upl and dnl moved by 0.11 ps at most. ss and ff read the same as well, with edges moved by 0.07 and 0.17 ps. At 3 ps the tt edges moved by up to 0.23 ps, a tenth of the room between the 5 ps case and the fine window's edge at tt and ff (about 7.4 ps in the model bench), and the ff run stalled at 2.3 ns, so the bench stays at 2 ps. The pump's C_f is now the core's 500 fF; the bench still had 750 fF. A corner takes 205 to 231 s on the shared machine.
 
 ### Corner supply replaced by the testbench defaults
 - Symptom: the first ss and ff runs of both testbenches were simulated at 0.7 V with unscaled resistors and capacitors.
@@ -181,12 +195,23 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Cause: the failure needs a gate load on lo or hi, and it went away with steps of 50 ps or less once the run started from an operating point. It is not the hysteresis loop (it stays with the switches held), not the PMOS switch (it stays with the switches replaced by resistors), not gate tunnelling (it stays with igcmod and igbmod off) and not trap ringing (gear and xmu fail as well). A step of 1 ps, as the loop deck uses, ran in the one test made (tt, `uic` start, Vctrl swept in 40 ns).
 - Fix: the window bench caps the step at 50 ps (100 s a run). The first design's PMOS switch at the top of the divider was replaced by NMOS switches at its foot, which is a better switch at 0.7 V but was not the cause. Any other bench that ramps Vctrl slowly through this cell must cap its step in the same way.
 - Later: the bench ramps the core's loop capacitor (750 fF) through 200 kOhm instead of holding Vctrl, so the comparators' kickback stays on it, with the same 50 ps cap. It ran at tt, ss and ff in 160, 167 and 115 s. The trips moved by less than 0.01 mV against the held Vctrl, and Vctrl steps by less than 0.01 mV across each flag edge.
+- Later: in CI the bench took 170 to 197 s a corner. Vctrl now moves at 0.1 mV/ns only across the rows' ranges of the two thresholds and half a hysteresis beyond them (0.21 to 0.29 V and 0.38 to 0.46 V) and through Vmid, and at 2 mV/ns between them, with the source leading Vctrl by its slope times RC so that Vctrl has no lag at the corners. With chgtol at 1e-17 C the step can be capped at 100 ps (200 ps stalled at tt). Every threshold and trip moved by 2 uV at most at tt, ss and ff, and the peak current by 1.2 %. The kickback grew by the ratio of the capacitors, since C_f is now the core's 500 fF in place of 750 fF. A 0.2 mV/ns ramp moved the thresholds by 0.02 mV but each trip by 0.4 mV and the hysteresis by 0.8 mV, so the ramp stays at 0.1 mV/ns. A ramp that started at 0.21 V had no operating point at ff, so it starts at 0.15 V as before. A corner takes 43 to 49 s on the shared machine.
 
 ### vctrl_window offset from vt_sigma
 
 - Symptom: a 10 mV threshold shift on each device in turn moved the trip points by 9 to 10 mV for each input transistor and each mirror load, so about 20 mV sigma a comparator. That is close to the 30 mV between each threshold and the edge of the Vctrl window.
 - Cause: in weak inversion the load has the same gm/Id as the pair, and the kit gives every device the same sigma whatever its fin count.
 - Fix: the pair and the loads are four one-fin instances each. The sensitivity sum now gives 11.4 mV (hi) and 11.5 mV (lo) sigma at tt. The offset moved the tt trip points 2.5 mV low, so the divider was trimmed to put the centres back at 0.250 and 0.420 V.
+
+### Divider periods scattered at longer steps
+- Symptom: in CI the div4 bench took 298 to 333 s a corner at a 1 ps step over 58 ns. At a 5 ps cap the output periods scattered by up to 0.75 ps from cycle to cycle, so `div4_ok` read 0 (worst 225 ppm against the 125 ppm, 0.0005 of an input period, that the bench allows), and a 2 ps cap stalled at 44.5 ns at tt at the reset inverter. A 5 ps cap with chgtol at 1e-17 C still read 165 ppm.
+- Cause: with the default chgtol of 10 fC the step control does not see the charge on the divider's femtofarad nodes, so an edge is resolved only as finely as the cap allows, and its crossing moves with where the steps fall.
+- Fix: chgtol 1e-18 C with a 2 ps cap and KLU, and eight output periods, the row's count, in place of nine, so the run is 48.2 ns. Against the 1 ps runs the worst period error reads 6 to 7 ppm in place of 3 to 6 ppm (0.04 ps at most) and the duty moved by 0.05 ps at most. A 3 ps cap read 27 ppm at ff and ran no faster there, and 1e-17 C with a 2 ps cap moved the duty at ff by 0.13 ps. A corner takes 164 to 218 s on the shared machine; the slow divider needs its eight periods of 5 ns, so the run cannot be much shorter.
+
+### Reference monitor bench stalled at longer steps
+- Symptom: in CI the refmon bench took 225 to 244 s a corner at a 1 ps step over 46 ns. With KLU and shorter stops, a 10 ps cap stalled at tt ("timestep too small" at the reference node) and a 5 ps cap stalled at ff (at the kit NAND2 of monitor a).
+- Cause: with the default chgtol of 10 fC the step control does not see the charge on the gates' femtofarad nodes, so only the cap sets the step at an edge.
+- Fix: chgtol 1e-17 C with a 5 ps cap and KLU. The stops last 12.5 ns in place of 20, still longer than the 10 ns that the trip row allows, with 7 ns of running reference before them and 6 ns after, more than the slowest trip (5.6 ns at ss), so the run is 28.5 ns in place of 46. Against the 1 ps runs the trip moved by 2.7 ps at most and the clear by 0.6 ps, no false trip appeared, and a corner takes 24 to 31 s on the shared machine.
 
 ## Loop bench
 
@@ -247,6 +272,16 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Symptom: at ff the closed loop with KLU and a 3 ps step stopped at 0.78 ns with "timestep too small". The same deck ran without KLU at 3 ps, and with KLU at 2 ps.
 - Cause: a convergence failure of the device models at -40 C at that step, as in the line sweep.
 - Fix: a run that stalls is rerun at the next step of 3, 2 and 1 ps, and the bench prints the step it used.
+
+### A maximum step above 2 ps stalled at the arm buffer
+- Symptom: the tt loop deck with a 5 or 10 ps maximum step and a 2 ps step argument stopped within 0.3 ns with "timestep too small" at `arm_in`, the kit buffer's input.
+- Cause: under `uic` the first time steps follow the step argument, and steps that long meet every node of the deck away from its operating point at once.
+- Fix: the transient's step argument is 0.2 ps and only the maximum step is raised. Against a 1 ps run of the same deck over its first 16 cycles, 2.5 ps moved the cycle errors by at most 0.073 ps, 3 ps by 0.094 ps, 4 ps by 0.24 ps and 5 ps by 0.26 ps. The loop runs at 2.5 ps. A 1 ps run of the whole deck settled at -1.35 ps, and the bench at 2.5 ps at -1.348 ps.
+
+### The model read the line 5 % slower than the running loop
+- Symptom: started from the transistor run's Vctrl at tt, the loop's model began with 86 ps of error where the transistors had 29 ps, and settled 15 mV higher (0.384 against 0.369 V).
+- Cause: the model bench times one edge through a line at rest, and that first edge is slower than the edges of a running line. In the loop bench's own line run at 1.2 GHz the first edge took 915 ps and the later ones at the same Vctrl 869 ps.
+- Fix: not made in the model bench, whose line sweep would take about twice as long with a running line. The loop bench starts its model from the transistor run's first error, found on the model's own curve, and compares the settling from there. The offset is an open finding.
 
 ## Measurement code and behavioural loop
 
@@ -323,6 +358,26 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 - Cause: the search took the slowest band whose D at Vmid is at most T, so the loop locked below Vmid, about 0.31 V. A line of low gain needs a long Vctrl excursion to reach 8T/7, and it ran into the low comparator at 0.25 V before the crossing.
 - Fix: the search takes the next band, the fastest whose D at Vmid is T or more, so the loop locks at or above Vmid and the trim has the lower half of the window. The curvature correction was fitted again on the tt block runs (150). The sweep now lands within -4.2 and +2.8 % with those parameters.
 
+### Band search read a line shorter than half a period as slow
+- Symptom: with a reference 3 % slower than band 7 reaches at the low threshold (0.287 GHz at tt), the search ended in band 0 and the pump drove Vctrl to 0.67 V before band 0's high comparator restarted the loop.
+- Cause: bands 0 to 5 give less than T/2 at Vmid there, so every tap was still low at the t0 edge. The search read only a run of high taps ending at t8 as a short line.
+- Fix: a pattern with every tap low also reads as short, since no line of T or more leaves it. The search now ends in band 7 and the low comparator restarts the loop.
+
+### A comparator held in tracking sent the loop round the same band
+- Symptom: with the high threshold moved into the Vctrl ripple after a lock at 1.0 GHz, the loop went from tracking back to the bias step, searched, trimmed and tracked in band 2 again, for 2000 cycles without lock and without `cal_fail`.
+- Cause: the search reads the band at Vmid, which the comparator does not change, so it found the band that had just failed.
+- Fix: a comparator that ends a lock tells the next search to move one band toward its side if it lands on the same band, as a false lock already did. The loop then locks in band 1, 42 mV below the threshold.
+
+### First pulse after a re-arm a period wide in the model
+- Symptom: with the block figures of a later tt run the cases `registers` and `window_flicker` stepped to a band one faster than the search had found. The first pulse after the PFD was armed again lasted 0.94 ns at 1.0 GHz, where D - T was 19 ps, and lifted Vctrl by 88 mV, over the high threshold, for one cycle. The comparator catcher saw it.
+- Cause: in the PFD model a t0 edge sets `up` through a delayed assignment, one input offset later (0.04 ps with these figures). The sequencer drops the arm on an edge of `clk_logic`, which the divider model makes at the same instant as a t0 edge, so the arm's clear came first and the delayed set landed after it. `up` then stayed high through the bias step and the search, and the pump met it when it was enabled. On silicon the arm holds both flip-flops in reset, so no edge can set them while it is low.
+- Fix: in the logic, a comparator must now be caught in two cycles running during acquisition before it steps the band, which a one-cycle transient never is. In the PFD model, an output that rises while the arm is low falls again at once, which removes the wide pulse.
+
+### Trim missed its target at 1.0 GHz once the pulse charge entered the model
+- Symptom: with the pump's pulse gain (1.18) and calibration-window gain (1.05) of the tt block runs in the model, the trimmed g came out 9 to 15 % above its target over most of the gain sweep with the curvature of 150. After a refit to 134 the sweep held -3.1 to +3.1 % and the lock cases at 0.8 and 1.2 GHz +0.7 %, but band 2 at 1.0 GHz read -3.7 % (target 64) and -6.9 % (written target 70, code 4 where 5.4 was needed).
+- Cause: the refit covers the ratio of the two charges. What remains comes from the model's line, which is linear in 1/D between the five block points of a band. The lock at 1.0 GHz sits at 0.339 V in band 2, 4 mV above the point at 0.335 V, and 1/D rises 7 % faster below that point, where the trim's excursion runs, than above it, where the loop locks. The count then over-reads g by about 5 %. The higher loop gain also moves the trim to codes 3 to 5, where one code step is 5 to 6 %. On the five-point line no curvature passes both the written target (134.9 or more) and the 0.8 GHz case (under 134.75).
+- Fix: the model's line joins its points by a monotone cubic in 1/D (Fritsch and Carlson), whose slope has no step at a point. With it and the arm fix of the PFD model below, the Icarus part passed all 243 checks by hand on the tt block figures of that run and on `tests/cases/model_params_tt.txt`. A quadratic fit of 1/D over Vctrl, 13 points a band, had passed them too.
+
 ## Model bench
 
 ### Line points spent a third of their time in the operating point
@@ -369,4 +424,19 @@ With the sixteen arming cases through delay cells, the real pump on up and dn, t
 ### The calibration-failure case locked on the high comparator's threshold
 - Symptom: in the CI run of commit 4ddb863 the logic bench's case `cal_fail_rail` (a 2.2 GHz reference, beyond band 0) failed all five checks: `cal_fail` never came, `locked` went high and Vctrl stayed at 0.4197 V. The same case passed with the hand-written parameters and in an earlier run of the block figures.
 - Cause: with this run's block figures, band 0 reaches D = T at 2.2 GHz with Vctrl at 0.4197 V, and the high comparator's threshold is 0.4197 V as well. The model's comparator sets only above its threshold, so the loop locked on the window's edge, where the plan wants `cal_fail`. Moving the threshold by 40 uV (0.41966 V) made the case pass again.
-- Fix: not made yet. The logic needs a rule for a lock that sits on a window limit, and the case needs a reference that band 0 cannot reach inside the window. The row and the logic fault are listed as open.
+- Fix: with those figures the ripple of Vctrl crossed the threshold by 12 uV once a reference cycle, between two edges of `clk_logic`, and the synchronizer sampled it at its low point every time. Each comparator now sets a catcher flop that holds until the next clock edge, a comparator caught in any cycle blocks the lock, and one toward the rail of an edge band is a failed try. That was not enough: the window block of a later run put the threshold at 0.41986 V, 0.12 mV above the lock point, where no comparator ever sets. The trim's count now guards the top of each band as well: a count that asks for more current than code 31 gives (1.28 times at 2.2 GHz) steps the band one faster, and in band 0 it is a failed try, so the case ends in `cal_fail` after three restarts. The cases `beyond_fast` and `beyond_slow` add references that no band reaches inside the window, and `window_flicker` moves the threshold into the ripple after a lock at 1.0 GHz.
+
+### Line points stall above a 5 ps step
+- Symptom: at tt single line points stopped with "Timestep too small" (trouble at `ref` or `xrefbuf.a`) 0.15 to 0.8 ns into the run: band 0 at 0.22, 0.28 and 0.45 V at 6, 8 or 10 ps, band 7 at 0.28 V at 10 ps, and band 7 at 0.22 V from 12 ps on. The points that ran at 10 ps agreed with the 4 ps sweep within 0.2 ps. Gear, 1 fF on `ref`, `rshunt`, no nodeset and a step argument equal to the maximum step all stalled at the same times.
+- Cause: not found. A run spends almost all its time loading the devices, about 7 ms a Newton iteration at three iterations a step, so the sweep costs the sum of its 40 delays, about 64 ns of line, at the maximum step.
+- Fix: the sweep runs at 5 ps, the line bench's step, which moved no delay by more than 0.03 % against the 4 ps sweep; a stalled point reruns at 2 ps. Leaving out the 0.28 V level would save a quarter of the sweep and moved no D = T point by more than 0.7 mV at tt, but 3.8 mV at ff, and the model's bandwidths by 11 % at tt, since Kd then comes from a chord over 0.22 to 0.335 V. All five levels stay.
+
+### Sampler runs stalled at their start at a 4 ps step
+- Symptom: with the calibration-sink fault planted, each of the three runs of the window-edge search stopped with "Timestep too small" 4.6 ps after its `uic` start (trouble at `phi0`) and reran at 2 ps, so the search took 168 s against 103 s on the clean copy.
+- Cause: the first steps after a `uic` start were too long; the PFD and pump bench met the same at ff.
+- Fix: the sampler, calibration-window and reference-monitor runs give the transient a step argument of 0.1 ps, which sets its first time step. The faulted copy then ran all three decisions at 4 ps.
+
+### The model's pump moved only its DC charge
+- Symptom: the transistor loop settles with g about 0.28 at tt, where Icp·Kd/C_f and the model gave 0.23 (see the loop bench's entry on its gain after the first cycle).
+- Cause: the model's pump and calibration sink integrated their DC currents. In the PFD and pump run of the model bench, at code 16 and 1.2 GHz, the net charge per cycle was -0.933, -0.304, +0.293 and +0.924 fC at -20, -6, +6 and +20 ps, 1.25 times the DC current near zero error and 1.17 times between 6 and 20 ps. At a 1 ps step the same run gave 1.22 and 1.18, and the straight-line fit over all four errors moved from 1.178 to 1.182. The calibration sink's windows of 105 and 155 ps at code 0 carried 1.066 and 1.035 times its DC current times the width.
+- Fix: the bench writes the straight-line fit over the four errors (1.18) as `pump_pulse_gain` and the mean of the two windows (1.05) as `cal_window_gain`. The model's pump scales its current by the first while only one of its switches is on, and its calibration sink by the second. With the logic of commit 9a9b67b the trim then lands one or two codes lower and the bandwidth reads 53.3 to 70.5 MHz at tt, over the 60 MHz limit; with the trim's curvature at 134 in place of 150 it reads 46.6 to 59.4 MHz.

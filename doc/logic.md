@@ -14,6 +14,7 @@ gate and the PFD arm.
 | `rimec_lock_detect` | lock, loss-of-lock, wrong-pattern and window-held counters |
 | `rimec_window_counter` | calibration window count on `clk_ref` |
 | `rimec_trim_calc` | trim code from the window count |
+| `rimec_catch` | comparator catcher, holds a short excursion until the next clock edge |
 | `rimec_regs` | register block |
 | `rimec_sync`, `rimec_reset_sync` | two-flop synchronizer and reset synchronizer |
 
@@ -29,37 +30,78 @@ The sequencer has eight states. Every count below is in logic cycles (four refer
   next one, the fastest band whose D at Vmid is T or more (band 0 if no trial reads fast). The loop
   then locks at or above Vmid, and the trim's excursion toward 8T/7 has the lower half of the window.
   After a false-lock restart, a search that lands on the band that failed moves one band further in
-  the direction the failing pattern showed.
+  the direction the failing pattern showed, or toward the side of the comparator that ended the last
+  lock.
 - `ACQUIRE` arms the PFD, opens the preset and runs the pump at the middle code (16). A window
-  comparator steps the band toward its side (low Vctrl to a slower band) and clears the counters,
-  with 8 cycles before the next step may follow. When the lock condition has held for 4 cycles, the
-  loop goes to `TRIM`, or to `TRACK` when the trim is overridden or already done.
+  comparator caught in two cycles running steps the band toward its side (low Vctrl to a slower
+  band) and clears the counters,
+  with 8 cycles before the next step may follow. A comparator toward the rail of an edge band, or any
+  comparator with the band overridden, has no band to step to and is a failed try. When the lock
+  condition has held for 4 cycles, the loop goes to `TRIM`, or to `TRACK` when the trim is overridden
+  or already done.
 - `TRIM` gates the pump, keeps the PFD armed, sets the trim to code 0 and lets the window counter
   run. It ends when the counter is done, or with `trim_timeout` when the counter reaches its limit or
   the low comparator trips first (no headroom left in the band).
 - `CALC` computes the new code in five cycles and stores it. A count too short to use sets
-  `trim_timeout` and keeps the stored code.
+  `trim_timeout` and keeps the stored code. A count that asks for more current than code 31 gives
+  steps the band one faster and goes back to `ACQUIRE`, or is a failed try in band 0 or with the
+  band overridden.
 - `RELEASE` turns the pump back on at the stored code and goes to `TRACK`. The lock detector's own
   16-cycle count covers the settling from 8T/7.
 - `TRACK` raises `locked` after 16 cycles of the lock condition and drops it after 4 cycles without.
-  A comparator held for 16 cycles sends the loop back to `BIAS` and a new search, and a wrong pattern
-  for 8 cycles is a false lock.
+  A comparator caught in 16 cycles, with no full lock hold between them, sends the loop back to
+  `BIAS` and a new search that moves one band toward the comparator's side if it lands on the same
+  band. In an edge band toward its rail that is a failed try. A wrong pattern for 8 cycles is a false
+  lock.
 - `FAIL` holds Vctrl at Vmid with the pump off and the PFD in reset, and sets `cal_fail`, until reset.
 
 A false lock (a wrong pattern for 8 cycles in `ACQUIRE` or `TRACK`, or an acquisition that has not
 settled in 64 cycles) restarts from `BIAS`. The pattern gives the direction: if t1 to t5 are all low
-at the t0 edge the line is short, otherwise it has wrapped past T. The fourth false lock goes to
-`FAIL`. So does a comparator that trips in an edge band toward its rail (band 0 and the high
-comparator, band 7 and the low one), or any comparator while the band is overridden.
+at the t0 edge the line is short, otherwise it has wrapped past T. A comparator toward the rail of an
+edge band (band 0 and the high comparator, band 7 and the low one), or any comparator while the band
+is overridden, restarts the same way, with the comparator giving the direction. Both count as tries,
+and the fourth goes to `FAIL`, so a calibration that cannot succeed ends with `cal_fail` after three
+restarts.
 
 A lost reference acts without a clock, since `clk_logic` stops with it. `ref_lost` clears `locked`,
 gates the pump and the calibration gate, releases the PFD arm and asserts the preset through gates on
 the outputs, and it holds the sequencer and the window counter in reset. When the reference returns
 the sequence starts again from `BIAS`. The registers and the stored trim code are kept.
 
+## Window limits
+
+We do not accept a lock with Vctrl on a limit of the comparator window. The loop would have no room
+left for drift there, and in band 0 or band 7 there is no band to step to. The logic sees Vctrl only
+through the two comparators, so the rule is written in what they show.
+
+- Each comparator sets a catcher flop at once, and the next edge of `clk_logic` loads the comparator
+  again. The synchronizer samples the catcher on that same edge, so a comparator that crosses only on
+  the peaks of the Vctrl ripple reads as set in every cycle in which it crossed. The ripple follows
+  the reference, and a plain synchronizer can sample it at its low point every time.
+- Lock needs 16 cycles in which neither comparator was caught.
+- In `ACQUIRE` a comparator caught in two cycles running steps the band, or is a failed try at an
+  edge band. A single cycle over a threshold is the transient of the first large corrections after
+  arming, not where the loop settles, and it only holds the lock count back.
+- In `TRACK` the window count runs on every caught cycle and clears only after a full 16-cycle lock
+  hold, so a comparator that flickers is treated as one that is held.
+- The trim's count is a measure of the line's gain at the lock point, and that gain falls toward the
+  top of each band's Vctrl range. A count that asks for more current than code 31 gives means the
+  loop sits too high in its band to reach its loop-gain target. The band steps one faster, whose
+  lock lies lower, and in band 0 that is a failed try.
+
+The comparators give a guard only as wide as the ripple of Vctrl at the lock point, a few microvolts
+in the model and more on silicon, where the comparator's own noise and kickback add to it. The trim
+count gives the wider one near the high limit. At tt, with the figures of the block runs, band 0 at
+2.2 GHz locks 0.12 mV under the high threshold and its count asks for 1.28 times the current of code
+31, while the true-g sweep at 0.20, the lowest gain the trim is built for, asks for 1.00 times. There
+is no such guard near the low limit, where the line's gain is highest. The trim's own excursion
+toward 8T/7 needs the room below the lock point and stops with `trim_timeout` on the low comparator.
+A guard of a fixed voltage on both sides would need a second pair of thresholds inside the window in
+`vctrl_window`, which the lock condition could then use.
+
 ## Lock detector
 
-The lock condition is smp[2:1] = 00, smp[7:6] = 11, `upl` = `dnl` = 0 and neither comparator set.
+The lock condition is smp[2:1] = 00, smp[7:6] = 11, `upl` = `dnl` = 0 and neither comparator caught.
 `upl` and `dnl` count only after the PFD has been armed for 6 cycles, because they hold their last
 value while the PFD is in reset and pass two synchronizer flops. The counters run only in `ACQUIRE`
 and `TRACK`, and restart on every change of band.
@@ -67,8 +109,9 @@ and `TRACK`, and restart on every change of band.
 The band search reads the sign of D - T from the whole pattern, not from smp[8] alone. A line shorter
 than T leaves the taps high from some tap up to t8 and low below, a single run. A longer line either
 leaves t8 low or shows a second run lower down, which happens between 1.5T and 2T. The rule holds
-from about 0.6T to 2T at 40 to 60 % duty. At tt and 1.2 GHz the first trial band (band 4) sits at
-1.71T, where smp[8] alone reads the line as fast.
+from about 0.6T to 2T at 40 to 60 % duty. A line shorter than the low phase of the reference leaves
+every tap low, which no line of T or more does, so that pattern reads as fast too. At tt and 1.2 GHz
+the first trial band (band 4) sits at 1.71T, where smp[8] alone reads the line as fast.
 
 ## Trim
 
@@ -86,7 +129,9 @@ window, the new code is
 
 with the target in units of 1/256 and the curvature in units of 1/128. This is 64/(7n) for the loop
 gain, less 15/14 for the window's growth on the way and less the curvature of Kd, scaled to the
-band's target. The count is taken at code 0, where the windows are smallest, so a loop gain of 0.6 at
+band's target. The loop's pulses carry more charge per second of error than the pump's DC current,
+and the calibration windows a little more than theirs, so the curvature also carries the ratio of
+the two. The count is taken at code 0, where the windows are smallest, so a loop gain of 0.6 at
 the middle code still gives about 26 windows and the count's rounding stays under 2 %. The limit is
 208 windows, twice the count at code 0 for a gain of 0.15 at the middle code.
 
@@ -120,8 +165,8 @@ the middle code still gives about 26 windows and the count's rounding stays unde
 | 0x0 | control | read/write | 0x00 | [0] band override enable, [1] trim override enable |
 | 0x1 | band override | read/write | 0 | [2:0] band used while the override is enabled |
 | 0x2 | trim override | read/write | 16 | [4:0] code used while the override is enabled |
-| 0x3 | curvature | read/write | 150 | trim correction for the curvature of Kd, 128 = 1.0 |
-| 0x4 | status | read | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] ref_lost, [5:4] false-lock restarts |
+| 0x3 | curvature | read/write | 134 | trim correction for the curvature of Kd and the pump's pulse charge, 128 = 1.0 |
+| 0x4 | status | read | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] ref_lost, [5:4] restarts |
 | 0x5 | band | read | | band in use |
 | 0x6 | trim | read | | trim code in use |
 | 0x7 | count | read | 0 | window count of the last trim |
@@ -129,13 +174,18 @@ the middle code still gives about 26 windows and the count's rounding stays unde
 
 The target reset values are 1 - exp(-2π·50 MHz/fref) at the reference each band serves at tt: 0.230
 for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz), 0.295 for band 3 (0.8 to 1.0 GHz) and 0.325 for
-the slower bands. The curvature of 150 was fitted on the model with parameters from the tt block runs.
-Both are meant to be written from the corner's fit.
+the slower bands. The curvature of 134 was fitted on the model with parameters from the tt block runs.
+It holds the curvature of Kd (1.17) and the ratio of the charge the pump moves per second of error in
+the loop's pulses to the charge of a calibration window, each over its DC figure (1.18 against 1.05
+at tt). Both are meant to be written from the corner's fit.
 
 ## Clock crossings
 
-- `smp`, `upl`, `dnl` and the comparators pass a two-flop synchronizer on `clk_logic`. They are levels
-  that hold for many cycles near lock, and every decision on them waits 4 to 16 cycles.
+- `smp`, `upl`, `dnl` and the caught comparators pass a two-flop synchronizer on `clk_logic`. They are
+  levels that hold for many cycles near lock, and every decision on them waits 4 to 16 cycles.
+- The comparator catchers are set asynchronously by the comparator and loaded on `clk_logic`. They
+  have no reset, since the synchronizer behind them leaves its reset only after two edges of
+  `clk_logic`, which have loaded them. Their set input is a timing exception.
 - The trim request passes a two-flop synchronizer on `clk_ref`, and `done` one on `clk_logic`. The
   count and the timeout are read without synchronizers once `done` is seen, because they are frozen
   before it rises and stay frozen until the request falls.
@@ -167,7 +217,8 @@ The benches may set three stimuli hierarchically. `gain_scale` multiplies Kd at 
 its curvature, `u_line.delay_scale` multiplies the whole line delay (a line that drifts, or one stuck
 short), and `extra_offset` moves the pump's zero-charge point, so the loop settles with φ8 late by
 that offset and the fine window sees it, as with a pump mismatch. An offset at the PFD input would
-be invisible to the window, which reads the same PFD outputs.
+be invisible to the window, which reads the same PFD outputs. One case also writes
+`u_window.threshold_hi`, as a comparator whose offset has drifted onto the lock point.
 
 ## Logic bench
 
@@ -183,8 +234,10 @@ case prints a pass or fail line for every check. The reset test (`benches/logic_
 | `arm_0p8_duty60`, `arm_1p2_duty40` | the same sequence at 60 and 40 % reference duty, through trim and re-acquisition |
 | `band_boundary` | lock 1 % either side of the reference at which the search changes band, then a 2 % sweep across it without losing lock |
 | `drift` | the line's delay halved slowly after lock, the low comparator moves the loop to a slower band, lock again |
-| `cal_fail_rail`, `stuck_short` | a reference beyond band 0, and a line stuck at 0.4 of its delay: `cal_fail`, never locked, Vctrl held at Vmid |
-| `offset_p_t8`, `offset_m_t8` | a static error of ±T/8: never locked, `cal_fail` after three restarts |
+| `cal_fail_rail`, `stuck_short` | a 2.2 GHz reference, which band 0 reaches only at the top of the window, and a line stuck at 0.4 of its delay: `cal_fail`, never locked, Vctrl held at Vmid |
+| `beyond_fast`, `beyond_slow` | a reference 3 % faster than band 0 reaches at the high threshold, and 3 % slower than band 7 reaches at the low one: `cal_fail` after three restarts, never locked, Vctrl held at Vmid |
+| `window_flicker` | lock at 1.0 GHz, then the high threshold moved between Vctrl at the logic clock edges and its ripple peak: `locked` falls, lock again one band faster, clear of the threshold |
+| `offset_p_t8`, `offset_m_t8`, `offset_p_t7` | a static error of ±T/8, and of T/7 (D = 8T/7): never locked, `cal_fail` after three restarts |
 | `false_lock_2t` | a line slowed during the search pulls to 2T, the guard restarts once, lock at T |
 | `ref_stop_high_0p8`, `ref_stop_low_0p8`, `ref_stop_high_1p2`, `ref_stop_low_1p2` | the reference stopped for 20 ns, `locked` low within 10 ns, pump gated and preset, lock again within 500 cycles |
 | `registers` | reset values, band and trim overrides through a whole sequence, read-back of band, trim, count, status and targets, a written target followed by the trim |
@@ -197,24 +250,34 @@ file `tests/cases/model_params_tt.txt`, which no sign-off row is judged from.
 
 ## Results
 
-The figures below come from `signoff sim signoff/rimec.toml logic --corner tt`, with every parameter
-from that run's block simulations (C_f of 500 fF on the pump). The bench ran 218 checks with no
-failure, and the reset test found no unknown output. It took 875 s, of which 849 s were block runs.
-The planted fault (the search keeping a bit on a slow reading) ran through the same command on a
-patched copy and failed 144 of 224 checks.
+The figures below come from the Icarus part of the bench, `benches/logic.py --params`, on the
+parameter file that `signoff sim signoff/rimec.toml model --corner tt` wrote from its tt block
+simulations, which run the same extraction as this bench. The bench's own `signoff sim` run was not
+completed with this logic. The bench ran 243 checks with one failure, listed below, and the reset test
+found no unknown output. The Icarus part took 37 s on two workers.
 
 | case | figure |
 |---|---|
-| lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 406 reference cycles from reset release |
-| trimmed g at 0.8, 1.0 and 1.2 GHz | +1.0, -4.3 and +1.0 % against the band's target |
-| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -4.2 to +2.8 % against the target, lock in 366 to 418 cycles |
-| static offsets of 0, +2, -2, +5 and -5 ps | held at +0.02, +2.02, -1.98, +5.02 and -4.98 ps |
-| static error of ±T/8 | no lock, `cal_fail` after three restarts |
-| reference stopped 20 ns, high and low, at 0.8 and 1.2 GHz | `locked` low 4.2 ns after the last edge, lock again 384 and 408 cycles after the return |
-| reference beyond band 0 (2.2 GHz) | `cal_fail` at cycle 554, never locked |
-| line stuck at 0.4 of its delay | `cal_fail` at cycle 190, never locked |
+| lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 402 reference cycles from reset release |
+| trimmed g at 0.8, 1.0 and 1.2 GHz | +0.7, -3.7 and +0.7 % against the band's target, codes 7, 3 and 12 |
+| written target of band 2 at 1.0 GHz | -6.9 % (code 4), the one failed check |
+| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -3.1 to +3.1 % against the target, lock in 370 to 426 cycles |
+| static offsets of 0, +2, -2, +5 and -5 ps | held at +0.10, +2.10, -1.90, +5.10 and -4.89 ps |
+| static error of ±T/8 and of T/7 | no lock, `cal_fail` after three restarts |
+| reference stopped 20 ns, high and low, at 0.8 and 1.2 GHz | `locked` low 4.2 ns after the last edge, lock again 384 and 404 cycles after the return |
+| 2.2 GHz, band 0 at the top of the window | `cal_fail` at cycle 1566 after three restarts, never locked |
+| 3 % beyond band 0 at the high threshold (2.265 GHz) | `cal_fail` at cycle 766 after three restarts, never locked |
+| 3 % beyond band 7 at the low threshold (0.287 GHz) | `cal_fail` at cycle 730 after three restarts, never locked |
+| high threshold moved into the ripple at 1.0 GHz | `locked` low 28 cycles later, lock again in band 1 at 0.297 V |
+| line stuck at 0.4 of its delay | `cal_fail` at cycle 746 after three restarts, never locked |
 | band 1 forced at 0.78 GHz | `trim_timeout` at cycle 146, code 16 kept, lock at that code |
 
-The lock cycles exceed the budget of 344 in "RIMEC architecture" (section "Budgets") by 38 to 74
+The written target of band 2 misses because the model's line is linear in 1/D between five points a
+band. At 1.0 GHz band 2 locks 4 mV above the point at 0.335 V, and the trim's excursion runs below it,
+where 1/D rises 7 % faster. With the same points fitted by a quadratic in Vctrl, 13 points a band,
+every check passes. The trim ends at codes 3 to 5 there, where a code step is 5 to 6 %, because the
+pump's pulses carry 1.18 times its DC charge per second of error.
+
+The lock cycles exceed the budget of 344 in "RIMEC architecture" (section "Budgets") by 38 to 58
 cycles, inside the specification's 500. The bias step and the search take 160 of them, the trim at
 code 0 takes 26 to 80 windows, and the lock detector 64.
