@@ -411,8 +411,8 @@ def main():
     # the lowest codes its switch nodes, held only by leakage at -40 C, find no operating
     # point; the pump with both switches on, as during the up/dn overlap, stands in there.
     try:
-        # each failed try of the idle pump costs about 40 s at -40 C, where none converges
-        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim, tries=3)
+        # one try: each costs about 40 s at -40 C, where none of its tries converged in CI runs 2 and 3
+        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim, tries=1)
         start_nodes, _ = bias_point(env, folder, "start", vstart, trim, guess=lock_nodes)
         switches_on = 0
     except BenchError as error:

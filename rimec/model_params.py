@@ -29,6 +29,9 @@ SAMPLER_TOLERANCE = 2.5        # bracket width at which the edge search stops (p
 SAMPLER_STEPS = ("4p", "2p", "1p")  # 4 ps moved upl and dnl by 0.5 ps against a 1 ps run
 COMBINER_STEPS = ("2p", "1p")  # 2 ps moved the skew by 0.04 ps against the bench's 0.5 ps
 PFD_STEPS = ["4p", "2p"]       # 4 ps moved the offset by 0.09 ps and the overlap by 0.5 ps against 2 ps
+# Below 0 C the line, sampler, monitor and PFD runs stalled at their first step (ff, CI run 3), so
+# there each starts one rung down and skips the stalled run.
+COLD_STEPS = {"line": ("4p", "2p", "1p"), "sampler": ("2p", "1p"), "refmon": ("2p",), "pfd": ["2p"]}
 FIRST_STEP = "0.1p"            # a uic start stalled at a 4 ps step unless its first step is short
 
 KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
@@ -49,21 +52,27 @@ def environment(variables=None):
     """The signoff environment of one corner, every entry required."""
     variables = os.environ if variables is None else variables
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
-             "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE")
+             "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE", "SIGNOFF_TEMP")
     missing = [name for name in names if not variables.get(name)]
     if missing:
         raise ExtractionError(f"not set: {', '.join(missing)} (run the model bench through signoff)")
     env = {name: variables[name] for name in names}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE"):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_CAP_SCALE", "SIGNOFF_RES_SCALE", "SIGNOFF_TEMP"):
         try:
             value = float(env[name])
         except ValueError:
             raise ExtractionError(f"{name} = {env[name]!r} is not a number") from None
-        if not value > 0:
-            raise ExtractionError(f"{name} = {value} must be positive")
+        if not math.isfinite(value) or (name != "SIGNOFF_TEMP" and not value > 0):
+            raise ExtractionError(f"{name} = {value} must be {'finite' if name == 'SIGNOFF_TEMP' else 'positive'}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["cap_scale"] = float(env["SIGNOFF_CAP_SCALE"])
+    env["temp"] = float(env["SIGNOFF_TEMP"])
     return env
+
+
+def steps_for(env, block, steps):
+    """The step ladder of a block's runs at this corner's temperature."""
+    return COLD_STEPS[block] if env.get("temp", 25.0) < 0 else steps
 
 
 def bench_module(name):
@@ -262,7 +271,8 @@ def check_line(points, delays):
 def line_sweep(env, folder, levels, nodeset, bands=BANDS):
     points = [(band, v) for band in bands for v in levels]
     results, todo, retried = {}, list(range(len(points))), 0
-    for attempt, step in enumerate(LINE_STEPS):
+    ladder = steps_for(env, "line", LINE_STEPS)
+    for attempt, step in enumerate(ladder):
         name = f"line_{step}"
         deck = line_deck(env, [points[i] for i in todo], name, step, nodeset)
         text = run_deck(folder, name, deck, check=False)
@@ -276,7 +286,7 @@ def line_sweep(env, folder, levels, nodeset, bands=BANDS):
         for position, index in enumerate(todo):
             segment = parts[2 * position + 2]
             bad = log_failure(segment)
-            if bad and re.search(r"timestep too small", bad, re.I) and attempt < len(LINE_STEPS) - 1:
+            if bad and re.search(r"timestep too small", bad, re.I) and attempt < len(ladder) - 1:
                 stalled.append(index)
                 continue
             if bad:
@@ -288,7 +298,7 @@ def line_sweep(env, folder, levels, nodeset, bands=BANDS):
             except ExtractionError as error:
                 # At ff one point's transient once ended, with no message, before φ8 rose; such a
                 # point runs again at the next step like a stalled one.
-                if data["time"][-1] < 0.99 * spice_number(LINE_STOP) and attempt < len(LINE_STEPS) - 1:
+                if data["time"][-1] < 0.99 * spice_number(LINE_STOP) and attempt < len(ladder) - 1:
                     stalled.append(index)
                     continue
                 raise ExtractionError(f"{name}, band {points[index][0]} at {points[index][1]:.3f} V: {error}") \
@@ -731,7 +741,7 @@ def pfd_figures(env, start, currents, log=print):
     try:
         own = [float(error) for error in pfdcp.OFFSETS_PS]
         code = pfdcp.MID_CODE
-        pfdcp.OFFSET_STEPS = PFD_STEPS
+        pfdcp.OFFSET_STEPS = steps_for(env, "pfd", PFD_STEPS)
         pfdcp.OFFSETS_PS = own + list(PULSE_ERRORS_PS)
         recorder = pfdcp.measure = ChargeRecorder(pfdcp.measure)
         figures, _, _ = pfdcp.offset_search(start["settings"], start["vmid"], start["states"]["idle"], PFD_PERIOD,
@@ -879,7 +889,8 @@ def sampler_edges(env, folder, start):
     def decide_pair(negative, positive):
         runs[0] += 1
         run_stepped(folder, f"sampler{runs[0]}",
-                    lambda step: sampler_deck(env, negative, positive, start, step=step), SAMPLER_STEPS)
+                    lambda step: sampler_deck(env, negative, positive, start, step=step),
+                    steps_for(env, "sampler", SAMPLER_STEPS))
         waves = read_wrdata(Path(folder) / "sampler.txt")
         return sampler_flags(waves["time"], waves["v(s0)"], waves["v(dnl)"], waves["v(upl)"], env["vdd"])
 
@@ -963,7 +974,7 @@ def refmon_trip(env, folder):
              "TRAN", "wrdata refmon.txt v(t0_high) v(t0_low) v(lost_high) v(lost_low)",
              ".endc", ".end"]
     run_stepped(folder, "refmon", lambda step: [f"tran {FIRST_STEP} {end:.9e} 0 {step} uic" if line == "TRAN"
-                                                else line for line in deck], REFMON_STEPS)
+                                                else line for line in deck], steps_for(env, "refmon", REFMON_STEPS))
     data = read_wrdata(Path(folder) / "refmon.txt")
     return max(refmon_trip_time(data["time"], data["v(t0_high)"], data["v(lost_high)"], vdd, stop_high),
                refmon_trip_time(data["time"], data["v(t0_low)"], data["v(lost_low)"], vdd, stop_low))

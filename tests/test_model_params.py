@@ -24,7 +24,7 @@ def ramp(t, at, vdd=VDD, edge=40 * PS):
 def signoff_variables(**changes):
     variables = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp/x",
                  "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss", "SIGNOFF_CAP_SCALE": "1.2",
-                 "SIGNOFF_RES_SCALE": "1.2"}
+                 "SIGNOFF_RES_SCALE": "1.2", "SIGNOFF_TEMP": "125"}
     variables.update(changes)
     return {name: value for name, value in variables.items() if value is not None}
 
@@ -629,3 +629,17 @@ def test_combiner_deck_without_its_tran_line_fails():
 
     with pytest.raises(ExtractionError, match="tran line"):
         mp.combiner_deck(Bench, {}, 5e-9)
+
+
+def test_cold_corner_starts_one_rung_down():
+    cold = mp.environment(signoff_variables(SIGNOFF_TEMP="-40"))
+    warm = mp.environment(signoff_variables(SIGNOFF_TEMP="25"))
+    assert cold["temp"] == -40.0
+    assert mp.steps_for(cold, "line", mp.LINE_STEPS) == ("4p", "2p", "1p")
+    assert mp.steps_for(warm, "line", mp.LINE_STEPS) == mp.LINE_STEPS
+    assert mp.steps_for(cold, "sampler", mp.SAMPLER_STEPS)[0] == "2p"
+
+
+def test_temperature_that_is_no_number_fails():
+    with pytest.raises(ExtractionError, match="SIGNOFF_TEMP"):
+        mp.environment(signoff_variables(SIGNOFF_TEMP="hot"))

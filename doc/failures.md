@@ -440,3 +440,8 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: the transistor loop settles with g about 0.28 at tt, where Icp·Kd/C_f and the model gave 0.23 (see the loop bench's entry on its gain after the first cycle).
 - Cause: the model's pump and calibration sink integrated their DC currents. In the PFD and pump run of the model bench, at code 16 and 1.2 GHz, the net charge per cycle was -0.933, -0.304, +0.293 and +0.924 fC at -20, -6, +6 and +20 ps, 1.25 times the DC current near zero error and 1.17 times between 6 and 20 ps. At a 1 ps step the same run gave 1.22 and 1.18, and the straight-line fit over all four errors moved from 1.178 to 1.182. The calibration sink's windows of 105 and 155 ps at code 0 carried 1.066 and 1.035 times its DC current times the width.
 - Fix: the bench writes the straight-line fit over the four errors (1.18) as `pump_pulse_gain` and the mean of the two windows (1.05) as `cal_window_gain`. The model's pump scales its current by the first while only one of its switches is on, and its calibration sink by the second. With the logic of commit 9a9b67b the trim then lands one or two codes lower and the bandwidth reads 53.3 to 70.5 MHz at tt, over the 60 MHz limit; with the trim's curvature at 134 in place of 150 it reads 46.6 to 59.4 MHz.
+
+### Cold runs stalled at their first step
+- Symptom: in CI run 3 the model bench took 1198 s at ff against 700 s at tt. At -40 C 20 of the 40 line points stalled at 5 ps and ran again at 2 ps, all three sampler runs stalled at 4 ps, the reference monitor at 5 ps and the PFD offset run at 4 ps, each before running again one rung down.
+- Cause: the device models' convergence at -40 C, as in the line bench and the loop.
+- Fix: below 0 C each of those runs starts one rung down (line 4 ps, sampler and monitor 2 ps, PFD 2 ps), so no run is made twice. The loop bench also tries the idle pump's operating point once, not three times, before it starts from the pump with both switches on.
