@@ -291,7 +291,7 @@ def devices(env):
     return netlist.count_transistors(text, "rimec_core")
 
 
-def plot(path, data, arrivals, errors, corner):
+def plot(path, data, arrivals, errors, corner, model_errors=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -300,7 +300,11 @@ def plot(path, data, arrivals, errors, corner):
     upper.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3)
     upper.set_ylabel("Vctrl (mV)")
     upper.grid(True, alpha=0.3)
-    lower.plot(arrivals * 1e9, errors * 1e12, "o-", markersize=3)
+    lower.plot(arrivals * 1e9, errors * 1e12, "o-", markersize=3, label="transistors")
+    if model_errors is not None:
+        lower.plot(arrivals * 1e9, np.asarray(model_errors) * 1e12, "s--", markersize=3,
+                   label="model from the same first error")
+        lower.legend()
     lower.axhline(0, color="gray", linewidth=0.8)
     lower.set_ylabel("D - T, φ0 to φ8 (ps)")
     lower.set_xlabel("time (ns)")
@@ -462,7 +466,7 @@ def main():
     model_seconds = time.monotonic() - model_started
 
     if os.environ.get("RIMEC_PLOT"):
-        plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"])
+        plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"], model_errors)
 
     figures = {
         "band_lock": band,

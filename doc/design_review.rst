@@ -154,9 +154,9 @@ fix we carry and the bench or run that holds it.
        in an earlier run to the end, the static error by 0.18 ps, so it was not taken. The start comes
        from the curve through the lock-point runs, which removes the start's own line run. The band
        search runs at the line bench's 5 ps step, and the pump leak is a deck of its own. The model's
-       block runs for the comparison cover the loop's blocks alone. A loop corner still takes about
-       25 minutes on a loaded 8-core machine, inside the plan's give-back band; the run as a whole is
-       over its 200 CPU-minutes (README, run time).
+       block runs for the comparison cover the loop's blocks alone. A loop corner still takes 22 to 25
+       minutes in CI on 8 cores, inside the plan's give-back band, and the run as a whole took 204
+       CPU-minutes against its 200 (README, run time).
      - The loop bench prints ``loop_wall_s``, ``block_wall_s``, ``model_block_wall_s`` and
        ``wall_s``; the README gives the whole run's CPU-minutes.
    * - L3

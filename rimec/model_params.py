@@ -1048,39 +1048,7 @@ def extract(env, folder, log=print):
 
     Returns (params, path, seconds per block).
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    seconds = {}
-    params = {"vdd": env["vdd"]}
-
-    def timed(name, function, *arguments):
-        started = time.monotonic()
-        result = function(*arguments)
-        seconds[name] = time.monotonic() - started
-        log(f"block {name}: {seconds[name]:.1f} s")
-        return result
-
-    cf_cell, params["cf"] = filter_capacitor(env["cap_scale"])
-    nodes = timed("line_op", line_start, env, folder)
-    params["vmid"] = vmid = nodes["vmid"]
-    start = timed("pump_start", pump_start, env, folder)
-    params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
-    params["cal_window_gain"] = timed("cal_window", cal_window_gain, env, folder, start, cf_cell,
-                                      params["cal_fraction"] * params["icp"][CAL_WINDOW_CODE][1], log)
-    params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
-    params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
-    params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
-    params["combiner_skew"] = timed("combiner", combiner, env, folder)
-    params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
-        "pfd", pfd_figures, env, start, params["icp"], log)
-    params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
-    params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
-    params["line"], retried = timed("line", line_sweep, env, folder, line_levels(vmid), nodes)
-    seconds["line_retried_points"] = retried
-    path = folder / "model_params.txt"
-    path.write_text(format_params(params))
-    read_params(path)
-    return params, path, seconds
+    return block_runs(env, folder, log)
 
 
 def extract_loop(env, folder, band, line_points, log=print):
@@ -1089,8 +1057,14 @@ def extract_loop(env, folder, band, line_points, log=print):
     The line comes from the caller as (vctrl, D) points of one band, measured on the
     running line. Returns (params, path, seconds per block), as extract() does.
     """
+    return block_runs(env, folder, log, (band, line_points))
+
+
+def block_runs(env, folder, log, loop_line=None):
+    """Every block run, or with loop_line = (band, points) only those of the loop's blocks."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    whole = loop_line is None
     seconds = {}
     params = {"vdd": env["vdd"]}
 
@@ -1108,12 +1082,25 @@ def extract_loop(env, folder, band, line_points, log=print):
     params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
     params["cal_window_gain"] = timed("cal_window", cal_window_gain, env, folder, start, cf_cell,
                                       params["cal_fraction"] * params["icp"][CAL_WINDOW_CODE][1], log)
+    if whole:
+        params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
     params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
     params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
+    if whole:
+        params["combiner_skew"] = timed("combiner", combiner, env, folder)
     params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
         "pfd", pfd_figures, env, start, params["icp"], log)
-    params["line"] = check_line([(band, v) for v, _ in line_points], [d for _, d in line_points])
-    path = folder / "loop_params.txt"
-    path.write_text(format_params(params, LOOP_KEYS))
-    read_params(path, LOOP_KEYS)
+
+    if whole:
+        params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
+        params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
+        params["line"], retried = timed("line", line_sweep, env, folder, line_levels(vmid), nodes)
+        seconds["line_retried_points"] = retried
+        keys, path = KEYS, folder / "model_params.txt"
+    else:
+        band, points = loop_line
+        params["line"] = check_line([(band, v) for v, _ in points], [d for _, d in points])
+        keys, path = LOOP_KEYS, folder / "loop_params.txt"
+    path.write_text(format_params(params, keys))
+    read_params(path, keys)
     return params, path, seconds

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the lock transient of a finished loop bench run, with the loop bench's own plot."""
+"""Draws the lock transient of a finished loop bench run, and its model run where there is one, with the loop bench's own plot."""
 
 import argparse
 import importlib.util
@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rimec import waves  # noqa: E402
+from rimec.settle import read_settle_run  # noqa: E402
 
 
 def main():
@@ -26,7 +27,9 @@ def main():
 
     data = waves.read_wrdata(Path(arguments.run) / "loop.txt")
     arrivals, errors = bench.cycle_errors(data, arguments.vdd)
-    bench.plot(arguments.png, data, arrivals, errors, arguments.corner)
+    model_log = Path(arguments.run) / "loop_model.log"
+    model_errors = read_settle_run(model_log.read_text(), len(errors))[1] if model_log.exists() else None
+    bench.plot(arguments.png, data, arrivals, errors, arguments.corner, model_errors)
 
 
 if __name__ == "__main__":
