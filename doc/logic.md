@@ -197,17 +197,23 @@ at tt). Both are meant to be written from the corner's fit.
 Each analog block has a real-number model in `model/` (`refbuf`, `delay_line`, `replica_bias`, `pfd`,
 `charge_pump`, `vctrl_window`, `combiner`, `phase_sampler`, `ref_monitor`, `div4`), and `rimec_model`
 wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the file named by
-`+params=FILE`; a missing file, key or value stops the run. The model needs the key `refmon_trip`
-(the reference monitor's trip time) besides those of the parameter file's list.
+`+params=FILE`; a missing file, key or value stops the run. The model needs the keys `refmon_trip`
+(the reference monitor's trip time), `pump_pulse_gain` (the pump's charge per second of error in a
+loop-width pulse over its DC current) and `cal_window_gain` (the same for the calibration sink's
+windows) besides those of the parameter file's list.
 
 - The line passes each edge stage by stage, D/8 a stage at the bias that the stage sees when the
   edge enters it. The bias follows Vctrl through the replica's pole. Between the measured points the
-  line is linear in 1/D, since the stage frequency is close to linear in Vctrl.
+  line follows a monotone cubic in 1/D, since the stage frequency is close to linear in Vctrl and the
+  trim reads Kd, which must have no step at a point. A band left out of the file stops the run when
+  it is selected.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
-  toward Vmid and the calibration sink gated by t0·/t1.
+  toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
+  scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
 - The PFD re-times its arm to the falling edge of t0 and resets both outputs one overlap after the
   later rising edge. The measured input offset includes the pump's mismatch times the overlap, which
-  the pump adds by itself, so the PFD carries only the rest.
+  the pump adds by itself, so the PFD carries only the rest. An output that rises while the arm is
+  low falls again at once.
 - The sampler decides `upl` and `dnl` from the PFD's output edges against its two window edges and
   re-times them to t0. Like the cell, it holds them while the PFD is in reset.
 - Operating-range checks count the line leaving 0.5T to 1.7T while the PFD is armed, Vctrl leaving
