@@ -284,3 +284,35 @@ Cases shown by the logic bench
        drove Vctrl to 0.67 V.
      - A pattern with every tap low reads as a short line.
      - ``logic`` case ``beyond_slow``.
+
+Open findings
+-------------
+
+These came out of the runs and fail no row today. Each stays here until a change to the circuit, the
+model or the plan answers it.
+
+- ``pump_pulse_gain``: The pump delivers about a fifth more charge per picosecond of error in its
+  100 to 150 ps pulses than its DC current (1.22 near zero error, 1.18 between 6 and 20 ps at tt),
+  and the calibration sink only about 5 % more in its windows, so the transistor loop at tt settles
+  with g about 0.28 where Icp Kd/C_f gives 0.23; the model's pump now takes both from the block runs
+  (pump_pulse_gain, cal_window_gain), so the trim's target must allow for the difference, or the
+  pump must steer its current.
+- ``model_line_first_edge``: The model's line table times one edge through a line at rest, which at
+  tt is about 5 % slower than the edges of the running line (915 against 869 ps at band 2 and 0.358
+  V), so the model locks about 15 mV above the transistors; a sweep on the running line would cost
+  about twice the line's 9 minutes a corner.
+- ``trim_ff``: At ff the trim ends at codes 0 to 2, because 24 uA on 400 fF already gives g of 0.30
+  to 0.42 at code 0 with the pump's pulsed charge, so the model's bandwidth is 72.5 to 76.5 MHz
+  there and bw_ratio reads 0.0957 against 0.1 (CI run 3, commit 95db349).
+- ``band_search_ss``: At ss and 1.0 GHz the search ends in band 0, whose 8T/7 lies below the low
+  comparator, so the trim times out and keeps code 16 (g 0.376, 83.3 MHz), and at 0.8 GHz the trim
+  gives 37.9 MHz (CI run 3, commit 95db349); the bandwidth rows hold at tt alone, so neither fails a
+  row.
+- ``plan_sampler_window``: The plan's fine lock window (up and dn sampled on a delayed t0) fails
+  with kit flip-flops, whose outputs stay high 195 ps after the edge; the sampler takes each PFD
+  output on the other's delayed edge, and the plan's control section must follow.
+- ``vmid_source``: The Vmid divider of the replica bias has about 17 kOhm of source resistance, so
+  the preset settles C_f in 32 to 39 ns against the 20 ns the pump was sized for.
+- ``line_gain``: The line tunes 0.9 to 12 GHz over the Vctrl window, so Kd is 2 to 7 ns per V and
+  bands overlap by 50 to 111 percent; a narrower span per band would ease ripple sensitivity and the
+  loop gain spread.

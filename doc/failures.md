@@ -445,3 +445,8 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: in CI run 3 the model bench took 1198 s at ff against 700 s at tt. At -40 C 20 of the 40 line points stalled at 5 ps and ran again at 2 ps, all three sampler runs stalled at 4 ps, the reference monitor at 5 ps and the PFD offset run at 4 ps, each before running again one rung down.
 - Cause: the device models' convergence at -40 C, as in the line bench and the loop.
 - Fix: below 0 C each of those runs starts one rung down (line 4 ps, sampler and monitor 2 ps, PFD 2 ps), so no run is made twice. The loop bench also tries the idle pump's operating point once, not three times, before it starts from the pump with both switches on.
+
+### The model's combiner run lost its deck
+- Symptom: the model and logic benches stopped in their block runs with "the combiner bench's deck no longer has its one tran line at a 0.5 ps step".
+- Cause: the extraction finds the combiner bench's tran line by its step, written into the pattern, and the bench had moved from 0.5 to 1 ps.
+- Fix: the pattern takes the bench's own `STEP` (`combiner_deck`), and a unit test builds the bench's deck and finds the line.
