@@ -268,8 +268,50 @@ def check_line(points, delays):
     return table
 
 
-def line_sweep(env, folder, levels, nodeset, bands=BANDS):
-    points = [(band, v) for band in bands for v in levels]
+# Bands whose delay is run at every level; the others run at Vmid only. In CI run 5 (476d60d) the
+# full sweeps of 40 points gave D(b, V)/D(b, Vmid) smooth in the band's own 1/D(b, Vmid), as a
+# fixed delay plus a load over the starved current makes it: a quadratic through bands 0, 3 and 7
+# met the other 20 points within 0.11, 0.16 and 0.15 % at tt, ss and ff (0.43 % in D itself). The
+# run then costs 30 of the 64 ns of edges at tt.
+SHAPE_BANDS = (0, 3, 7)
+
+
+def line_plan(levels, vmid, bands=BANDS):
+    """The (band, Vctrl) points that the sweep runs: shape bands at every level, the rest at Vmid."""
+    if vmid not in levels:
+        raise ExtractionError(f"Vmid = {vmid:.4f} V is not among the sweep's levels")
+    return [(band, v) for band in bands for v in levels if band in SHAPE_BANDS or v == vmid]
+
+
+def line_from_shape(measured, levels, vmid, bands=BANDS):
+    """Fills each band's D over the levels from its own D at Vmid and the shape bands' ratios.
+
+    measured is {(band, vctrl): D}. At each level the ratio D(b, V)/D(b, Vmid) of the shape
+    bands is fitted as a quadratic in 1/D(b, Vmid) and read at the band's own D(b, Vmid).
+    Returns ({(band, vctrl): D} for every band and level, the set of derived points).
+    """
+    for point in [(band, v) for band in SHAPE_BANDS for v in levels] + [(band, vmid) for band in bands]:
+        if point not in measured:
+            raise ExtractionError(f"line point band {point[0]} at {point[1]:.3f} V was not run")
+    shape_load = np.array([measured[(band, vmid)] for band in SHAPE_BANDS])
+    full, derived = dict(measured), set()
+    for v in levels:
+        ratios = np.array([measured[(band, v)] for band in SHAPE_BANDS]) / shape_load
+        fit = np.polyfit(1 / shape_load, ratios, len(SHAPE_BANDS) - 1)
+        for band in bands:
+            if (band, v) not in measured:
+                load = measured[(band, vmid)]
+                full[(band, v)] = float(np.polyval(fit, 1 / load) * load)
+                derived.add((band, v))
+    return full, derived
+
+
+def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS):
+    """The line table of every band, shape bands at every level and the rest from their shape.
+
+    Returns (table as check_line gives it, the derived points, the count of points run again).
+    """
+    points = line_plan(levels, vmid, bands)
     results, todo, retried = {}, list(range(len(points))), 0
     ladder = steps_for(env, "line", LINE_STEPS)
     for attempt, step in enumerate(ladder):
@@ -307,8 +349,9 @@ def line_sweep(env, folder, levels, nodeset, bands=BANDS):
             break
         retried += len(stalled)
         todo = stalled
-    delays = [results[i] for i in range(len(points))]
-    return check_line(points, delays), retried
+    full, derived = line_from_shape({points[i]: results[i] for i in range(len(points))}, levels, vmid, bands)
+    ordered = sorted(full)
+    return check_line(ordered, [full[point] for point in ordered]), derived, retried
 
 
 # PUMP
@@ -986,9 +1029,11 @@ def format_params(params, keys=KEYS):
     if missing:
         raise ExtractionError(f"parameters missing: {', '.join(missing)}")
     lines = [f"vdd            {params['vdd']:.6g}"]
+    derived = params.get("line_derived", set())
     for band in sorted(params["line"]):
         for vctrl, delay in params["line"][band]:
-            lines.append(f"line           {band} {vctrl:.6f} {delay:.6e}")
+            shape = f"  # from its D at Vmid and the shape of bands {SHAPE_BANDS}" if (band, vctrl) in derived else ""
+            lines.append(f"line           {band} {vctrl:.6f} {delay:.6e}{shape}")
     for code in sorted(params["icp"]):
         up, dn = params["icp"][code]
         lines.append(f"icp            {code} {up:.6e} {dn:.6e}")
@@ -1094,7 +1139,8 @@ def block_runs(env, folder, log, loop_line=None):
     if whole:
         params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
         params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
-        params["line"], retried = timed("line", line_sweep, env, folder, line_levels(vmid), nodes)
+        params["line"], params["line_derived"], retried = timed("line", line_sweep, env, folder,
+                                                                line_levels(vmid), nodes, vmid)
         seconds["line_retried_points"] = retried
         keys, path = KEYS, folder / "model_params.txt"
     else:

@@ -150,6 +150,50 @@ def test_too_few_points_fail():
         mp.check_line(points, delays)
 
 
+LEVELS = (0.22, 0.2775, 0.335, 0.3925, 0.45)
+
+
+def made_up_line(band, v):
+    """A starved line: load over a square-law current, plus a fixed part that the band does not scale."""
+    return (0.6e-9 + 0.2e-9 * band) * (0.335 - 0.12) ** 2 / (v - 0.12) ** 2 + 0.05e-9
+
+
+def test_line_plan_runs_shape_bands_at_every_level_and_the_rest_at_vmid():
+    plan = mp.line_plan(LEVELS, 0.335)
+    assert len(plan) == 3 * 5 + 5
+    assert {band for band, v in plan if v != 0.335} == set(mp.SHAPE_BANDS)
+    assert sorted(band for band, v in plan if v == 0.335) == list(mp.BANDS)
+    with pytest.raises(ExtractionError, match="Vmid"):
+        mp.line_plan(LEVELS, 0.34)
+
+
+def test_line_from_shape_keeps_run_points_and_fills_the_rest():
+    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
+    full, derived = mp.line_from_shape(measured, LEVELS, 0.335)
+    assert len(full) == 40 and len(derived) == 20
+    assert all(full[point] == measured[point] for point in measured)
+    for band, v in derived:
+        assert band not in mp.SHAPE_BANDS and v != 0.335
+        assert full[(band, v)] == pytest.approx(made_up_line(band, v), rel=2e-3)
+
+
+def test_line_from_shape_without_a_shape_point_fails():
+    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
+    del measured[(7, 0.22)]
+    with pytest.raises(ExtractionError, match="band 7 at 0.220 V was not run"):
+        mp.line_from_shape(measured, LEVELS, 0.335)
+
+
+def test_derived_line_points_are_marked_in_the_file(tmp_path):
+    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
+    full, derived = mp.line_from_shape(measured, LEVELS, 0.335)
+    table = mp.check_line(sorted(full), [full[point] for point in sorted(full)])
+    text = mp.format_params({"vdd": 0.7, "line": table, "line_derived": derived, "icp": {0: (1e-5, 1e-5)}},
+                            keys=("vdd", "line", "icp"))
+    marked = [line for line in text.splitlines() if "shape of bands" in line]
+    assert len(marked) == 20 and all(line.split()[1] not in "037" for line in marked)
+
+
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -1e-9, 0.0])
 def test_bad_delay_fails(bad):
     points, delays = line_points({0: [1.4e-9, 0.86e-9, bad, 0.49e-9, 0.42e-9]})

@@ -404,7 +404,13 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Fix: the search runs on the PFD cell, the pump and the phase sampler alone, with t0 and t8 through taps and the core's stand-in loads, and the taps t1 to t7 held at their levels at a t0 edge in lock (only the pattern flops read them). t0 and t8 start high and fall once before the first case, which arms the PFD without a cycle of its own. A decision takes 68 to 74 s at tt, and the search bisects both edges at once from 4 to 22 ps to within 2.5 ps in three decisions.
 
 ### Line step of 4 ps
-- A point at band 3 and Vmid at tt gave 1217.171 ps at a 1 ps maximum step, 1217.240 ps at 4 ps and 1217.285 ps at 5 ps. The sweep runs at 4 ps (0.07 ps from the 1 ps run, inside the 0.1 ps allowed) and reruns a stalled point at 2 ps and then 1 ps.
+- A point at band 3 and Vmid at tt gave 1217.171 ps at a 1 ps maximum step, 1217.240 ps at 4 ps and 1217.285 ps at 5 ps. The sweep ran at 4 ps (0.07 ps from the 1 ps run, inside the 0.1 ps allowed) and reruns a stalled point at 2 ps and then 1 ps. It now runs at 5 ps (0.11 ps) from 0 C up and at 4 ps below.
+
+### Line sweep the larger part of every block-run set
+- Symptom: in CI run 5 the line sweep took 473 of the model bench's 735 s at tt, and the same sweep ran six times in a CI run (the model bench at three corners, the logic bench, and the two faults that rerun them).
+- Cause: every band ran at all five control voltages, and a point costs about its own delay in 5 ps steps at some 8 ms a Newton iteration; the slow bands at 0.22 V (up to 4.4 ns) cost the most.
+- Tried: a 10 ps maximum step stalls ("timestep too small") on four of five points at tt; chgtol 1e-17 lets it run but takes more steps than 5 ps does.
+- Fix: bands 0, 3 and 7 run at all five voltages and the rest at Vmid; the others come from the shape of those three (`doc/logic.md`, section Model). 20 edges instead of 40.
 
 ### A stop condition reads like a failed run
 - Symptom: every line point, which ends its transient with `stop when` once φ8 has risen, printed "doAnalyses: Too many iterations without convergence" after "condition met: stop".

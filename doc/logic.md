@@ -207,6 +207,16 @@ windows) besides those of the parameter file's list.
   line follows a monotone cubic in 1/D, since the stage frequency is close to linear in Vctrl and the
   trim reads Kd, which must have no step at a point. A band left out of the file stops the run when
   it is selected.
+- The block runs time one edge through refbuf, replica bias and line at rest, at five control
+  voltages from 0.22 V through Vmid to 0.45 V. Bands 0, 3 and 7 run at all five, the other bands at
+  Vmid only (`rimec.model_params.line_plan`). At each other voltage a band's D is its own D at Vmid
+  times the ratio D(V)/D(Vmid) of bands 0, 3 and 7, fitted as a quadratic in 1/D(Vmid)
+  (`line_from_shape`); a fixed delay plus a load over the starved current gives that form. On the
+  full sweeps of 40 points of CI run 5 (commit 476d60d) this met the other 20 points within 0.11,
+  0.16 and 0.15 % at tt, ss and ff. The parameter file marks each point so made. The sweep then times
+  20 edges instead of 40 and about half the edge time (30 of 64 ns at tt); the model bench at tt
+  took 364 s instead of about 700 s, alone on the machine, with lock_cycles, bw_min, bw_max and
+  bw_ratio unchanged to the printed digit.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
   toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
   scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
