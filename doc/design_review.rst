@@ -154,9 +154,10 @@ fix we carry and the bench or run that holds it.
        in an earlier run to the end, the static error by 0.18 ps, so it was not taken. The start comes
        from the curve through the lock-point runs, which removes the start's own line run. The band
        search runs at the line bench's 5 ps step, and the pump leak is a deck of its own. The model's
-       block runs for the comparison cover the loop's blocks alone. A loop corner still takes 22 to 25
-       minutes in CI on 8 cores, inside the plan's give-back band, and the run as a whole took 204
-       CPU-minutes against its 200 (README, run time).
+       block runs for the comparison cover the loop's blocks alone. A loop corner still takes 21 to 24
+       minutes in CI on 8 cores, inside the plan's give-back band. The model's block runs time the
+       line's shape on three bands and the other bands at Vmid alone, and the run as a whole took 179
+       CPU-minutes against its 200 in CI run 6 (README, run time).
      - The loop bench prints ``loop_wall_s``, ``block_wall_s``, ``model_block_wall_s`` and
        ``wall_s``; the README gives the whole run's CPU-minutes.
    * - L3
@@ -235,7 +236,8 @@ Review of the revised plan
        operating point, the sampler runs at 2 ps, the divider at 2 ps with a tight charge tolerance
        over the row's eight periods, the monitor at 5 ps over shorter stops, the window ramps fast
        between the thresholds' ranges, and the model's block runs use the largest steps that do not
-       stall. Every row figure of those benches moved by less than a tenth of its margin.
+       stall. Every row figure of those benches moved by less than a tenth of its margin. The model's
+       line sweep runs 20 of its 40 points and takes the rest from the shape of bands 0, 3 and 7.
      - The README states the loop's minutes a corner and the run's CPU-minutes.
 
 Cases shown by the logic bench
