@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/rimec.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest lock signoff loop bench pending clean logic
+.PHONY: all setup test pytest lock signoff loop bench pending clean logic wire2x
 
 all: test
 
@@ -40,6 +40,13 @@ logic:
 	verilator --lint-only -Wall --top-module rimec_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top rimec_ctrl; synth -top rimec_ctrl"
 	$(PYTHON) -B benches/logic.py --params tests/cases/model_params_tt.txt
+
+# Every row's bench at each of its corners with the wire loads doubled, beside the
+# figures of the last `make signoff`, into doc/wire_loads.md (make wire2x JOBS=8
+# LABEL="the run named"). It costs about as much as the whole sign-off run.
+JOBS ?= 1
+wire2x: setup
+	$(PYTHON) -B tools/wire_loads.py --nominal build/signoff/rimec --label "$(LABEL)" --jobs $(JOBS)
 
 clean:
 	rm -rf build

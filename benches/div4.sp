@@ -31,6 +31,13 @@ Xflop_slow 0 vdd clk_slow qn_slow qn_slow DFFHQNx1_ASAP7_75t_R
 Xinv1_slow 0 vdd clk_slow inv1_slow INVx1_ASAP7_75t_R
 Xinv2_slow 0 vdd clk_slow inv2_slow INVx1_ASAP7_75t_R
 
+* WIRE LOAD
+Cwreff ref_fast 0 {wire_cap}
+Cwrefs ref_slow 0 {wire_cap}
+Cwrst rst_n 0 {wire_cap}
+Cwclkf clk_fast 0 {wire_cap}
+Cwclks clk_slow 0 {wire_cap}
+
 * The kit flip-flops have no DC operating point at 25 C and below, so the run starts from uic.
 .ic v(rst_n)=0 v(ref_fast)=0 v(ref_slow)=0
 

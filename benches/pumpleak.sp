@@ -12,6 +12,9 @@ Xbias hold vbn vbp vmid vdd vdd 0 replica_bias
 Vhold hold 0 0.335
 Xpump 0 0 0 vdd 0 0 0 0 vdd 0 0 vmid hold vdd 0 charge_pump CF=500f
 
+* WIRE LOAD
+Cwvmid vmid 0 {wire_cap}
+
 .control
 * The switch nodes that float when idle settle on leakage over microseconds, so the figure
 * comes from the operating point, not a transient. The first point gives Vmid and the second

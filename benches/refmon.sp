@@ -38,6 +38,15 @@ Xload_a 0 vdd lost_a load_a INVx1_ASAP7_75t_R
 Xload_b 0 vdd lost_b load_b INVx1_ASAP7_75t_R
 Xload_c 0 vdd lost_c load_c INVx1_ASAP7_75t_R
 
+* WIRE LOAD
+Cwt0a t0_a 0 {wire_cap}
+Cwt0b t0_b 0 {wire_cap}
+Cwrst rst_n 0 {wire_cap}
+Cwrstc rst_n_c 0 {wire_cap}
+Cwlosta lost_a 0 {wire_cap}
+Cwlostb lost_b 0 {wire_cap}
+Cwlostc lost_c 0 {wire_cap}
+
 * The kit gates have no DC operating point at -40 C, so the run starts from uic.
 .ic v(rst_n)=0 v(rst_n_c)=0 v(lost_a)=0 v(lost_b)=0 v(lost_c)=0
 

@@ -36,6 +36,10 @@ Xwindow vctrl lo hi vdd_window 0 vctrl_window
 Xload_lo 0 vdd lo load_lo INVx1_ASAP7_75t_R
 Xload_hi 0 vdd hi load_hi INVx1_ASAP7_75t_R
 
+* WIRE LOAD
+Cwlo lo 0 {wire_cap}
+Cwhi hi 0 {wire_cap}
+
 .control
 * The step is capped because Newton stalls at the comparator edges with longer steps. With
 * chgtol at 1e-17 C the step control sees the comparators' nodes, and 100 ps runs (200 ps

@@ -1,0 +1,81 @@
+import math
+
+import pytest
+
+from rimec import margins
+from rimec.margins import MarginError
+
+LOW = {"name": "window_lo", "min": 0.22, "max": 0.28, "unit": "V", "stretch": False}
+CEILING = {"name": "phase_error", "min": None, "max": 5.0, "unit": "ps", "stretch": False}
+FLOOR = {"name": "locked", "min": 1.0, "max": None, "unit": "", "stretch": False}
+
+
+def test_margin_takes_the_nearer_limit_in_either_order():
+    assert margins.margin(LOW, 0.25) == pytest.approx(0.03)
+    assert margins.margin(LOW, 0.27) == pytest.approx(0.01)
+    assert margins.margin(LOW, 0.23) == pytest.approx(0.01)
+    assert margins.margin(CEILING, 1.35) == pytest.approx(3.65)
+    assert margins.margin(FLOOR, 1.0) == 0.0
+
+
+def test_margin_outside_the_limit_is_negative():
+    assert margins.margin(CEILING, 6.0) == pytest.approx(-1.0)
+    assert margins.margin(LOW, 0.30) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_margin_of_a_bad_figure_fails(bad):
+    with pytest.raises(MarginError):
+        margins.margin(CEILING, bad)
+
+
+def test_margin_lost_as_a_share_of_the_nominal_margin():
+    assert margins.margin_lost(2.0, 1.5) == pytest.approx(0.25)
+    assert margins.margin_lost(2.0, -1.0) == pytest.approx(1.5)
+    assert margins.margin_lost(2.0, 3.0) == pytest.approx(-0.5)
+    assert margins.margin_lost(0.0, 0.0) == 0.0
+    assert margins.margin_lost(0.0, -1e-3) == math.inf
+    with pytest.raises(MarginError, match="already outside"):
+        margins.margin_lost(-1.0, 0.5)
+
+
+def test_rows_need_a_limit():
+    with pytest.raises(MarginError, match="neither"):
+        margins.rows_of({"spec": [{"name": "x", "figure": "b.x"}]}, {})
+    rows = margins.rows_of({"spec": [{"name": "x", "figure": "loop.x_ps", "max": 5, "corners": ["tt"]}]},
+                           {"spec": [{"name": "y", "figure": "vcdl.y", "min": 1}]})
+    assert [(row["name"], row["bench"], row["corners"]) for row in rows] == [("x", "loop", ["tt"]), ("y", "vcdl", None)]
+
+
+def test_values_read_and_garbled_lines_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nphase_error,tt,1.35,ps,schematic\nphase_error,ss,0.76,ps,schematic\n")
+    assert margins.read_values(path) == {("phase_error", "tt"): 1.35, ("phase_error", "ss"): 0.76}
+    path.write_text("row,where,value,unit,netlist\nphase_error,tt,n/a,ps,schematic\n")
+    with pytest.raises(MarginError, match="not a number"):
+        margins.read_values(path)
+    path.write_text("row,where,value,unit,netlist\nphase_error,tt,1,ps,schematic\nphase_error,tt,2,ps,schematic\n")
+    with pytest.raises(MarginError, match="twice"):
+        margins.read_values(path)
+    path.write_text("name,value\nphase_error,1\n")
+    with pytest.raises(MarginError, match="columns"):
+        margins.read_values(path)
+    with pytest.raises(MarginError, match="cannot read"):
+        margins.read_values(tmp_path / "missing.csv")
+
+
+def test_compare_keeps_a_missing_doubled_figure_and_ranks_the_largest_fall():
+    nominal = {("phase_error", "tt"): 1.0, ("phase_error", "ss"): 2.0, ("window_lo", "tt"): 0.25}
+    changed = {("phase_error", "tt"): 3.0, ("window_lo", "tt"): 0.252}
+    records = margins.compare([CEILING, LOW], nominal, changed)
+    by_key = {(r["row"], r["corner"]): r for r in records}
+    assert by_key[("phase_error", "ss")]["changed"] is None and by_key[("phase_error", "ss")]["move"] is None
+    assert by_key[("phase_error", "tt")]["move"] == pytest.approx(-2.0)
+    assert by_key[("window_lo", "tt")]["move"] == pytest.approx(-0.002)
+    # phase_error at tt lost 2 of its 4 ps, window_lo 0.002 of its 0.03 V
+    worst = margins.largest_moves(records)
+    assert [(r["row"], r["corner"]) for r in worst] == [("phase_error", "tt"), ("window_lo", "tt")]
+    assert [(r["row"], r["corner"]) for r in margins.largest_moves(records[::-1])] == \
+        [("phase_error", "tt"), ("window_lo", "tt")]
+    gained = margins.compare([CEILING], {("phase_error", "tt"): 3.0}, {("phase_error", "tt"): 1.0})
+    assert margins.largest_moves(gained) == []
