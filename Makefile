@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/rimec.toml
 CORNER ?= tt
 
-.PHONY: all setup test pytest lock signoff loop bench pending clean logic wire2x
+.PHONY: all setup test pytest lock signoff loop bench pending clean logic wire2x crossings
 
 all: test
 
@@ -47,6 +47,10 @@ logic:
 JOBS ?= 1
 wire2x: setup
 	$(PYTHON) -B tools/wire_loads.py --nominal build/signoff/rimec --label "$(LABEL)" --jobs $(JOBS)
+
+# Each block's shortest bench once at the crossings of the ranges, into doc/crossings.md.
+crossings: setup
+	$(PYTHON) -B tools/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -79,3 +79,28 @@ def test_compare_keeps_a_missing_doubled_figure_and_ranks_the_largest_fall():
         [("phase_error", "tt"), ("window_lo", "tt")]
     gained = margins.compare([CEILING], {("phase_error", "tt"): 3.0}, {("phase_error", "tt"): 1.0})
     assert margins.largest_moves(gained) == []
+
+
+def test_splice_replaces_only_the_marked_section(tmp_path):
+    from rimec import simruns
+    doc = tmp_path / "report.md"
+    simruns.splice(doc, "<!-- a -->", "<!-- b -->", "Report", "<!-- a -->\nfirst\n<!-- b -->\n")
+    doc.write_text(doc.read_text() + "\nNotes kept.\n")
+    simruns.splice(doc, "<!-- a -->", "<!-- b -->", "Report", "<!-- a -->\nsecond\n<!-- b -->\n")
+    text = doc.read_text()
+    assert text.startswith("# Report") and "second" in text and "first" not in text and "Notes kept." in text
+    doc.write_text("no markers\n")
+    with pytest.raises(MarginError, match="no <!-- a -->"):
+        simruns.splice(doc, "<!-- a -->", "<!-- b -->", "Report", "x")
+
+
+def test_failure_reason_names_the_first_cause(tmp_path):
+    from rimec import simruns
+    log = tmp_path / "run.log"
+    log.write_text("window ss: started\nrow window_lo, not measured: op failed\nSIGNOFF ERROR: deck never uses {res_scale}\n")
+    assert simruns.failure_reason(log).startswith("SIGNOFF ERROR")
+    log.write_text("row window_lo, not measured: " + "x" * 400 + "\n")
+    assert simruns.failure_reason(log, width=50).endswith("...") and len(simruns.failure_reason(log, width=50)) == 50
+    log.write_text("all quiet\n")
+    assert simruns.failure_reason(log) == "the log names no reason"
+    assert simruns.failure_reason(tmp_path / "none.log").startswith("no log")

@@ -4,24 +4,15 @@ the margins beside a nominal signoff run into doc/wire_loads.md."""
 
 import argparse
 import concurrent.futures
-import subprocess
 import sys
-import time
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rimec import margins  # noqa: E402
+from rimec import margins, simruns  # noqa: E402
 
 BEGIN = "<!-- wire loads: begin -->"
 END = "<!-- wire loads: end -->"
 CORNERS = ("tt", "ss", "ff")
-
-
-def load(config_path):
-    config = tomllib.loads(Path(config_path).read_text())
-    limits = tomllib.loads((Path(config_path).parent.parent / config["include"]).read_text())
-    return config, limits
 
 
 def nominal_wire_cap(limits):
@@ -45,22 +36,9 @@ def runs(rows, benches, corners):
 
 
 def simulate(config, bench, corner, wire_cap, out, reuse=False):
-    folder = out / f"{bench}_{corner}"
-    record = out / f"{bench}_{corner}.exit"
-    if reuse:
-        try:
-            code, wall = record.read_text().split()
-            return bench, corner, int(code), float(wall), folder / "spec" / "values.csv"
-        except (OSError, ValueError):
-            raise margins.MarginError(f"{record}: no exit code and wall time of an earlier run") from None
-    started = time.monotonic()
-    with open(out / f"{bench}_{corner}.log", "w") as log:
-        code = subprocess.call(["signoff", "sim", config, bench, "--corner", corner,
-                                "--at", f"wire_cap={wire_cap:g}", "--out", str(folder)],
-                               stdout=log, stderr=subprocess.STDOUT)
-    wall = time.monotonic() - started
-    record.write_text(f"{code} {wall:.1f}\n")
-    return bench, corner, code, wall, folder / "spec" / "values.csv"
+    code, wall, values = simruns.simulate(config, bench, corner, [f"wire_cap={wire_cap:g}"],
+                                          out / f"{bench}_{corner}", reuse)
+    return bench, corner, code, wall, values
 
 
 def number(value):
@@ -114,7 +92,7 @@ def main():
     parser.add_argument("--benches", nargs="*", help="only these benches (the report then lists only their rows)")
     args = parser.parse_args()
 
-    config, limits = load(args.config)
+    config, limits = simruns.load(args.config)
     rows = margins.rows_of(limits, config)
     if args.benches:
         unknown = sorted(set(args.benches) - {row["bench"] for row in rows})
@@ -140,21 +118,16 @@ def main():
                 # signoff names the place "tt wire_cap=3e-16"
                 found = {(row, where.split()[0]): value for (row, where), value in margins.read_values(values).items()
                          if where.split()[0] == corner}
-            except margins.MarginError as error:
-                failed.append((bench, corner, f"exit {code}; {error}"))
-                continue
+            except margins.MarginError:
+                found = {}
+            # a run that misses a row exits 1 with its figures, which the table shows
             if not found:
-                failed.append((bench, corner, f"exit {code}; no figures in {values}"))
+                failed.append((bench, corner, f"exit {code}: {simruns.failure_reason(out / f'{bench}_{corner}.log')}"))
             changed.update(found)
 
     records = margins.compare(rows, nominal, changed)
     doc = Path(args.doc)
-    old = doc.read_text() if doc.exists() else f"# Wire loads\n\n{BEGIN}\n{END}\n"
-    if BEGIN not in old or END not in old:
-        raise SystemExit(f"{doc} has no {BEGIN} ... {END} section")
-    head, rest = old.split(BEGIN, 1)
-    doc.write_text(head + report(records, failed, args.label, wire_cap, args.factor, seconds)
-                   + rest.split(END, 1)[1].lstrip("\n"))
+    simruns.splice(doc, BEGIN, END, "Wire loads", report(records, failed, args.label, wire_cap, args.factor, seconds))
     print(f"wrote {doc}: {len(records)} row figures, {len(failed)} runs failed")
     return 1 if failed else 0
 
