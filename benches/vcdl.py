@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
 from rimec.waves import operating_point  # noqa: E402
 from rimec.line import (band_overlaps, frequency_range, largest_magnitude, line_delay,  # noqa: E402
-                        lock_band, lock_point, narrowest, phase_rises, points_around, refbuf_skews)
+                        lock_band, lock_point, narrowest, phase_rises, points_around, refbuf_skews,
+                        stage_spread, supply_sensitivity)
 from rimec.netlist import count_transistors  # noqa: E402
 
 LOAD_CELL = "INVx1_ASAP7_75t_R"
@@ -31,6 +32,7 @@ SWEEP_STEPS = ("5p", "4p", "2p", "1p")  # a point that stalls is run again at th
 # part of its run, and 23 of 24 ran at 4 ps, so a sweep below 0 C starts there.
 COLD_STEPS = SWEEP_STEPS[1:]
 LINE_STOP = "8n"           # a point ends once phase 8 has risen, long before this
+SUPPLY_STEP = 0.010        # supply moved each way for the line's supply sensitivity (V)
 
 
 class BenchError(Exception):
@@ -100,6 +102,11 @@ def check_run(code, text, log):
 
 def band_sources(band, vdd):
     return [f"alter Vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in (2, 1, 0)]
+
+
+def supply_sources(supply):
+    return [f"alter Vdd dc={supply:.6f}", f"alter Ven dc={supply:.6f}",
+            f"alter @Vref[pulse] = [ 0 {supply:.6f} 50p {REF_EDGE:.3g} {REF_EDGE:.3g} 5n 10n ]"]
 
 
 # REFBUF SKEW
@@ -210,9 +217,12 @@ def line_deck(env, title, points, tag, step, nodeset):
     deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())]
     phases = " ".join(f"v(xline.p{k})" for k in range(9))
     deck += ["", f".save {phases}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, vctrl) in enumerate(points):
+    # a point of three values runs at its own supply, the reference's swing with it
+    for index, (band, vctrl, *supply) in enumerate(points):
         deck += [f"echo {MARK} {index}"]
-        deck += band_sources(band, vdd)
+        if supply:
+            deck += supply_sources(supply[0])
+        deck += band_sources(band, supply[0] if supply else vdd)
         deck += [f"alter Vctrl dc={vctrl:.6f}",
                  "delete all",
                  f"stop when v(xline.p8) > {0.8 * vdd:.4f}",
@@ -223,9 +233,9 @@ def line_deck(env, title, points, tag, step, nodeset):
     return deck
 
 
-def phase_times(env, tag, index):
+def phase_times(env, tag, index, supply):
     waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{tag}{index}.txt")
-    t, half = waves["time"], env["vdd"] / 2
+    t, half = waves["time"], supply / 2
     rises = [crossings(t, waves[f"v(xline.p{k})"], half, "rise") for k in range(9)]
     try:
         return phase_rises(rises), len(t)
@@ -262,7 +272,8 @@ def sweep(env, title, points, tag, nodeset, ladders):
                 retried += 1
                 continue
             check_run(0, segment, log)
-            results[index], more = phase_times(env, name, position)
+            supply = points[index][2] if len(points[index]) > 2 else env["vdd"]
+            results[index], more = phase_times(env, name, position, supply)
             rows += more
             del rung[index]
     return [results[i] for i in range(len(points))], rows, retried
@@ -311,6 +322,17 @@ def main():
     steps += more
     step_error = line_delay(fine_results[0]) - near_delay[1]
 
+    # SUPPLY SENSITIVITY AT THE LOCK POINT
+    # Vctrl stays put against ground while the supply moves, as under ripple with the
+    # loop too slow to follow.
+    supplies = [vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP]
+    supply_results, more, again = sweep(env, "line delay at the 1.2 GHz lock point over the supply",
+                                        [(band_lock, vctrl_lock, v) for v in supplies], "supply", nodeset,
+                                        [env["steps"]] * len(supplies))
+    steps += more
+    retried += again
+    sensitivity = supply_sensitivity(supplies, [line_delay(times) for times in supply_results], vdd)
+
     # COST
     wall = time.monotonic() - start
     devices_line = count_transistors(env["netlist_text"] + "\n" + env["vcdl"].read_text(), "vcdl")
@@ -330,6 +352,8 @@ def main():
         print(f"d_fast_b{band}_ns = {delay[(band, WINDOW[1])] * 1e9:.4f}")
     for k, stage in enumerate(stages, start=1):
         print(f"stage{k}_ps = {stage * 1e12:.3f}")
+    print(f"stage_spread_ps = {stage_spread(stages) * 1e12:.3f}")
+    print(f"supply_sens_pct_per_pct = {sensitivity:.4f}")
     print(f"kd_ns_per_v = {kd * 1e9:.4f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"band_lock = {band_lock}")

@@ -181,6 +181,38 @@ fix we carry and the bench or run that holds it.
        drives the pump's calibration gate. The loop bench arms the PFD through a kit buffer.
      - Rows ``pfd_sign``, ``pfd_offset``, ``sampler_window``, ``window_lo``, ``window_hi``,
        ``combiner_skew`` and ``buffer_skew`` at tt, ss and ff.
+   * - L5
+     - medium
+     - Range and overlap were taken over 0.22 to 0.45 V, but the comparators hold Vctrl inside 0.25
+       to 0.42 V, and at ff, 125 C, 0.665 V with passives at 0.8 band 7 reaches 8T/7 at 0.8 GHz with
+       5 to 6 % of T to spare against the plan's 10 %.
+     - Not made. The supply part of the replica's current tried for L6 made the line 2.1 % faster at
+       0.22 V at tt and 3.2 % at ss, which would take a little more of the slow-side reach.
+     - The crossings run (``make crossings``, ``doc/crossings.md``) runs the line bench at that case;
+       the reach row of ``vcdl`` over the comparators' window is not built (``signoff/pending``).
+   * - L6
+     - medium
+     - The line moved 0.29 %/% at ss (band 1, Vctrl held) against 0.2 budgeted. Our own runs of the
+       same case gave 0.59 %/%, and over the whole line at the 1.2 GHz lock point 1.03, 0.97 and 0.88
+       %/% at tt, ss and ff, because the replica holds the starving current while the swing follows
+       the supply.
+     - Not landed. A divider across the replica's P diode, tapped at vbp's level, with ``Rdeg`` at
+       4.15k, brought the line to 0.66, 0.66 and 0.52 %/% with the dummy cells of L7, against the 0.1
+       asked for; a larger supply part loads vbp and moves Kd by up to 13 % over corners. Three
+       attempts are recorded in ``doc/failures.md``. A supply-set current with its own diode is the
+       next step.
+     - ``vcdl`` prints ``supply_sens_pct_per_pct`` from the corner's supply and 10 mV each side. The
+       row ``supply_sens`` comes with the fix; the ripple run of ``outpath`` is not built.
+   * - L7
+     - medium
+     - d0's input had no rail skew while the settled line carries 11 to 13 ps of it, so the stage
+       delays alternate (stage 2 is 2.55 ps shorter than the longest at ss).
+     - Found, not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each loaded by the two
+       taps of a phase, bring the stage spread at the 1.2 GHz lock point to 0.10, 0.44 and 0.04 ps at
+       tt, ss and ff; one dummy only moved the short stage onto stage 1. The 140 transistors they add
+       would cost a CI run about 15 CPU-minutes, which with the spacing bench passes the budget of 200.
+     - ``vcdl`` prints each stage and ``stage_spread_ps``. The row ``stage_spread`` comes with the
+       dummies; the four high times of ``outpath`` are not built.
    * - L8
      - medium
      - With kit flip-flops up and dn overlap for about 105 ps at tt and 145 ps at ss, so 2.9 % of
@@ -221,6 +253,13 @@ Review of the revised plan
        than the window's delay, the kit flip-flop's hold time and 10 ps.
      - ``pfdcp`` rows ``mismatch_overlap`` (at most 1.5 ps) and ``pfd_overlap`` (margin at least 0);
        ``sampler_window`` on the real PFD at every corner.
+   * - P2
+     - medium
+     - The duty budget summed to 6.3 ps against ±6.25 ps at 4.8 GHz, and the alternating stage
+       delays (L7) took 2 to 3 ps more from the first high time.
+     - The two dummy cells of L7, not landed. With them every odd stage, which sets a high time, lay
+       within 0.18 ps of the stage mean at ss and within 0.02 ps at tt and ff.
+     - ``vcdl`` prints ``stage_spread_ps``; the high times of ``outpath`` are not built.
    * - P3
      - medium
      - The strict lock test would have landed before the fix of the first kick and failed the met

@@ -181,3 +181,36 @@ def merged_points(coarse, fine, spacing):
                 raise ValueError(f"{name} point ({vctrl}, {delay}) is not a finite positive delay")
     kept = [(v, d) for v, d in coarse if all(abs(v - f) > spacing for f, _ in fine)]
     return sorted(kept + list(fine))
+
+
+# STAGES
+def stage_spread(stages):
+    """Largest stage delay less the smallest, over at least two positive delays."""
+    stages = _vector(stages, "stages")
+    if len(stages) < 2:
+        raise ValueError(f"need at least two stage delays, have {len(stages)}")
+    if np.any(stages <= 0):
+        raise ValueError("stage delays must be positive")
+    return float(stages.max() - stages.min())
+
+
+# SUPPLY SENSITIVITY
+def supply_sensitivity(supplies, delays, nominal):
+    """Relative change of the line delay over the relative change of the supply (%/%).
+
+    The slope comes from the least-squares line through the (supply, delay)
+    points and is scaled by the nominal supply over the delay measured there.
+    A delay that grows with the supply gives a positive figure.
+    """
+    supplies, delays = _vector(supplies, "supplies"), _vector(delays, "delays")
+    if len(supplies) != len(delays) or len(supplies) < 3:
+        raise ValueError("need at least three supplies with one delay each")
+    if np.any(delays <= 0) or np.any(supplies <= 0):
+        raise ValueError("supplies and delays must be positive")
+    if len(np.unique(supplies)) != len(supplies):
+        raise ValueError("supplies must differ")
+    at = np.flatnonzero(np.isclose(supplies, nominal, rtol=0, atol=1e-9))
+    if len(at) != 1:
+        raise ValueError(f"no delay at the nominal supply {nominal} V")
+    slope = np.polyfit(supplies, delays, 1)[0]
+    return float(slope * nominal / delays[at[0]])

@@ -14,6 +14,8 @@ from rimec.line import (
     start_point,
     points_around,
     refbuf_skews,
+    stage_spread,
+    supply_sensitivity,
     vctrl_for,
 )
 
@@ -231,3 +233,57 @@ def test_merged_points_bad_delay_fails():
         merged_points([(0.30, float("inf"))], [(0.36, 0.86e-9)], 0.005)
     with pytest.raises(ValueError):
         merged_points([(0.30, 1e-9)], [(0.36, -1.0)], 0.005)
+
+
+# STAGES
+def test_stage_spread_known_answer():
+    stages = [102.9 * PS, 100.4 * PS, 102.5 * PS, 102.1 * PS]
+    assert stage_spread(stages) == pytest.approx(2.5 * PS, abs=1e-6 * PS)
+
+
+def test_stage_spread_both_orders():
+    assert stage_spread([100.4 * PS, 102.9 * PS]) == pytest.approx(2.5 * PS, abs=1e-6 * PS)
+    assert stage_spread([102.9 * PS, 100.4 * PS]) == pytest.approx(2.5 * PS, abs=1e-6 * PS)
+
+
+def test_stage_spread_bad_input_fails():
+    with pytest.raises(ValueError, match="two"):
+        stage_spread([102 * PS])
+    with pytest.raises(ValueError):
+        stage_spread([102 * PS, float("nan")])
+    with pytest.raises(ValueError, match="positive"):
+        stage_spread([102 * PS, -102 * PS])
+
+
+# SUPPLY SENSITIVITY
+SUPPLIES = [0.655, 0.665, 0.675]
+
+
+def test_supply_sensitivity_known_answer():
+    # 0.29 %/%: 20 mV at 0.665 V is 3.01 %, so D moves 0.872 % of 833 ps, 7.27 ps
+    delays = [833 * PS * (1 + 0.29 * (v - 0.665) / 0.665) for v in SUPPLIES]
+    assert delays[2] - delays[0] == pytest.approx(7.27 * PS, abs=0.01 * PS)
+    assert supply_sensitivity(SUPPLIES, delays, 0.665) == pytest.approx(0.29, rel=1e-6)
+
+
+def test_supply_sensitivity_both_orders_and_sign():
+    delays = [836 * PS, 833 * PS, 830 * PS]
+    falling = supply_sensitivity(SUPPLIES, delays, 0.665)
+    assert falling == pytest.approx(-6 * PS / 0.02 * 0.665 / (833 * PS), rel=1e-6)
+    assert supply_sensitivity(SUPPLIES[::-1], delays[::-1], 0.665) == pytest.approx(falling, rel=1e-9)
+    assert supply_sensitivity(SUPPLIES, delays[::-1], 0.665) == pytest.approx(-falling, rel=1e-9)
+
+
+def test_supply_sensitivity_bad_input_fails():
+    with pytest.raises(ValueError, match="three"):
+        supply_sensitivity(SUPPLIES[:2], [833 * PS, 830 * PS], 0.665)
+    with pytest.raises(ValueError, match="three"):
+        supply_sensitivity(SUPPLIES, [833 * PS, 830 * PS], 0.665)
+    with pytest.raises(ValueError, match="nominal"):
+        supply_sensitivity(SUPPLIES, [836 * PS, 833 * PS, 830 * PS], 0.7)
+    with pytest.raises(ValueError, match="differ"):
+        supply_sensitivity([0.655, 0.665, 0.665], [836 * PS, 833 * PS, 830 * PS], 0.665)
+    with pytest.raises(ValueError):
+        supply_sensitivity(SUPPLIES, [836 * PS, float("nan"), 830 * PS], 0.665)
+    with pytest.raises(ValueError, match="positive"):
+        supply_sensitivity(SUPPLIES, [836 * PS, 0, 830 * PS], 0.665)

@@ -73,7 +73,7 @@ def report(records, failed, label, wire_cap, factor, seconds):
     lines += ["Margins that fell most, as a share of the nominal margin:", ""]
     for record in margins.largest_moves(records):
         lines.append(f"- {record['row']} at {record['corner']}: margin {number(record['margin_nominal'])} to "
-                     f"{number(record['margin_changed'])} {record['unit']}, {share(record['lost'])} of it".rstrip())
+                     f"{number(record['margin_changed'])} {record['unit']}, {share(record['lost'])}{'' if record['lost'] == float('inf') else ' of it'}".rstrip())
     lines += ["", END]
     return "\n".join(lines) + "\n"
 

@@ -12,7 +12,7 @@ schematic netlists.
 
 ```
  ref ──► refbuf ──► d0 ─φ0─► d1 ─φ1─► … ─► d8 ─φ8─► d9 (dummy)
-                     ▲ band[2:0], vbn, vbp                 
+                     ▲ band[2:0], vbn, vbp
                      └──────────── replica_bias ◄── vctrl ◄─────────────┐
  each φk ──► two taps ──► tk (main) and a matched second tap            │
    t0, t8 ──► pfd ──► up, dn ──► charge_pump + C_f ─────────────────────┤
@@ -113,6 +113,13 @@ constants and the PFD with the pump's pulsed charge, and the line in the locked 
 own runs of the running line. `model_error_pct` compares the settling time of the two runs, the cycles
 until the error falls within 10 % of its first distance from its final mean
 (`rimec.measure.settling_time`), as a percentage of the transistors' figure.
+
+The spacing bench (`benches/spacing.py` around the plain deck `benches/spacing.sp`) holds the line
+at ss with Vctrl where D = T at 3.2 GHz, the worse of the two ends, and gives every device of
+refbuf, replica bias, line and taps its own threshold offset at 10 mV sigma, drawn for 20 fixed seeds
+(`rimec.mismatch`). Each seed starts from the nominal running line and is measured on its second edge.
+The figure is the peak-to-peak error of the eight tap intervals against the seed's own D/8, worst of
+the seeds. It misses its row: the taps' single inverters and the delay cells take about equal parts.
 
 The lock transient at tt (`doc/lock_transient.png`) was drawn by `tools/plot_lock.py` from the tt loop
 run of the signoff run named above the table. The tuning curves of every band (`doc/tuning.png`) were

@@ -51,6 +51,21 @@ Each failure met while building the first loop, with its symptom, cause and fix,
 - Fix: one operating point of the line at band 3 and Vmid gives every later point a nodeset, so its operating point takes a few iterations. The decks save only the phases and use KLU. The reference buffer run takes Vmid from its own transient's operating point and runs one cycle at each duty after the settling one. Below 0 C the sweep starts at 4 ps, where 23 of the 24 points ran (the other ran at 2 ps).
 - At tt and ss every figure came out as in CI except the buffer skew at ss (0.514 against 0.517 ps). At ff the delays of the points that now run at 4 ps in place of 5 or 2 ps moved by up to 0.3 ps (fout_max by 7 MHz), and the step error at the lock point fell from -0.149 to -0.046 ps. Beside four to eight other simulations on the shared machine, the bench took 492, 492 and 488 s at tt, ss and ff, and the unchanged bench took 654 s at tt while the tt run went on beside it.
 
+### One dummy stage moves the short stage onto stage 1
+- Symptom: with one dummy cell ahead of d0, the stage delays at the 1.2 GHz lock point at ss (band 0) read 102.3, 104.3, 103.9 and 104.2 ps on to stage 8, a spread of 2.1 ps against 2.5 ps without the dummy, and the short stage became stage 1, the first output high time. At tt the spread stayed at 0.86 ps. These were short runs of the lock point at a 5 ps step.
+- Cause: from the buffer's aligned edges the rail skew settles with a ringing over about three stages, so each stage's delay follows its count of cells from the buffer. One dummy shifts that sequence by a cell. Without it the short stage had been stage 2, a low time.
+- Fix found, held: two dummy cells, `dpa` and `dpb`, each output with the two taps of every phase. The line bench gave a spread of 0.10, 0.44 and 0.04 ps at tt, ss and ff. The line grew by 140 devices to 840, and the line bench did about 40 % more work (devices times time steps), of which the supply points below take 4 %.
+- Why it waits: the extra devices would cost a CI run about 15 CPU-minutes (the line bench about 7, the loop about 6, the line sweeps of the model's block runs about 2), and with the spacing bench the run would pass its budget of 200. The line stays without dummies until the run has that room; the bench prints the spread (2.55 ps at ss today) and no row holds it yet.
+- The dummies alone raised D at Vmid by 0.7 to 2.0 %, most in band 0 at ff, since the early stages no longer run short. With the retuned replica bias below it ends within 0.31 % of its earlier value.
+
+### Line slows 1 %/% of supply with Vctrl held
+- Symptom: with Vctrl held against ground at the 1.2 GHz lock point, the delay from phase 0 to phase 8 moved 1.03 %/% at tt, 0.97 at ss (band 0, 0.291 V) and 0.88 at ff, from the corner's supply and 10 mV each side. At band 1 and 0.335 V at ss it moved 0.59 %/%, from phase 0 to 4 as to 8, against the 0.29 of the first estimate.
+- Cause: the replica holds the starving current nearly fixed (it rises 0.13 to 0.16 %/% of the supply) while the swing follows the supply. For the line to stand still the current must rise 1.2 to 1.3 %/%, since the line's delay moves 0.84 (ss) to 0.97 (tt) of the current's relative change.
+- Attempt 1: a resistor divider from vdd to the bias tail with its tap on vbp, at the tap's own level so that it adds no current at the operating point, sized for the whole 1.2 %/%, with Rdeg lowered to restore the gain. The divider loads the P diode and takes 26 to 32 % of the control gain, most at ss, where the diode's current over its gm is largest. After the best retune of Rdeg and the divider in DC runs of the bias, Kd at the lock point still moved -13 % at ss and +9 % at ff, against the 5 % that the loop and the model were tuned to.
+- Attempt 2: the input device at 32 and at 128 fins, to change how the gain moves over corners. It did not narrow the spread and moved the current at Vmid by 2 to 3 %.
+- Attempt 3, measured with the two dummy cells above and held with them: the divider at about 0.5 %/% of current (Rsupv 29.5k, Rsupg 56k), the most that keeps Kd within 5 %, and Rdeg from 5k to 4.15k. The line moved 0.66, 0.66 and 0.52 %/% at tt, ss and ff. With the dummies, D at Vmid stayed within 0.31 % of its earlier value in every band, and Kd at the lock point moves +1.1, -2.4 and +3.3 %. At 0.22 V the line runs 2.1 % faster at tt and 3.2 % at ss (0.2 % at ff), and the band overlap at ss fell from 49.6 to 46.8 %.
+- Open: 0.1 %/% needs a supply part that does not load vbp, such as a current set by the supply through a diode of its own and mirrored into the bias, or a delay cell whose delay follows less of the swing. Attempt 3 lowers Rdeg to cancel the dummies' slower stages, so it lands with them; the bias stays as it was, the line bench prints the sensitivity (1.03, 0.97 and 0.88 %/% at tt, ss and ff) and no row holds it yet.
+
 ## PFD and charge pump
 
 ### Plain stacked mirrors could not match up and down
@@ -143,6 +158,19 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 ### Combiner testbench run time
 - Symptom: in CI the combiner bench took 60 to 63 s a corner, two settling cycles and the measured one at a 0.5 ps step, most of it in the pump that loads `win`.
 - Fix: one settling cycle and a 1 ps step. In the CI run's own waveforms the figures after one settling cycle equalled those after two to the printed digit at tt, ss and ff. Against the CI figures the skews moved by 0.009 ps at most, the delays by 0.03 ps and the high times by 0.013 ps, and a corner took 26 to 29 s beside seven other simulations.
+
+### Combiner skew with doubled wire loads
+- Symptom: with every wire load doubled (`wire_cap` of 0.3 fF) the skew read 2.65 ps at ss against 0.92 ps at the nominal load, past the 2 ps limit. At tt it went from -0.40 to +0.08 ps and at ff from -0.92 to -0.88 ps.
+- Cause: at ss the doubled loads slowed the set edge by 7.7 ps (1.3 ps in the complement, 6.4 ps in the pull-up) and the reset edge by 5.9 ps. The pull-up of 3 and 4 fins charges out and the stack nodes above the opened pair, each with its wire load. From tt to ss the pull-up's added delay grew 1.4 times and the stack's 1.2 times. In the sizings we ran, a skew that spread over the corners also moved with the wire loads, since both follow the ratio of the set path to the reset path.
+- Attempts that did not hold, from about 35 sizings run in a copy of the bench with a fixed load in place of the pump (its figures equalled the bench's to the printed digit):
+  - Two fins in every stack device. The reset got 7 ps faster but the set 6 ps slower from the added gate and drain load, and the skew read +12.7 ps at tt and +26.4 ps at ss with doubled loads.
+  - A pull-up head (gate on the odd tap) of 2 fins with a tail of 5 to 7. The skew read 3.9 to 6.9 ps at ss and 8.6 to 12.7 ps with doubled loads.
+  - A stronger pull-up alone (a head of 4 or 5 fins or a tail of 6, with 4 or 5 N fins in the complement). The skew moved less with the loads but sat 2.5 to 7.1 ps negative, and the buffer skew went to -1.1 to -2.3 ps, because the faster rise of out shortens the buffer's rising delay. A weaker complement of 2 or 3 fins brought the skew back to within about 2 ps but left the buffer skew there, and with 2 fins behind a head and tail of 4 the skew read 3.9 ps at ss with doubled loads.
+  - The buffer's first stage at 4 N and 5 P fins in place of 5 and 4 to bring the buffer skew back. It overshot to +1.0 to +4.2 ps.
+  - A complement of 3 N and 11 P fins against an odd-tap load of 14 fins. The even taps rose 0.5 to 0.7 ps later than the odd ones, because the inverter's Miller charge loads a tap more than its fin count says. A 2-fin dummy gate on each odd tap balanced the taps, but its load slowed t1's edge and with it the reset, which gave back the 0.2 to 0.3 ps of skew that the larger complement had bought.
+- Fix found but not landed: a pull-up head and tail of 6 fins each, stacks tapered from 1 fin at out through 1 and 2 to 4 at ground, and a complement of 3 N and 10 P fins. The fifth fin on the tap side at ground trims the odd-tap load and moved the skew by 0.05 ps at most. The skew now reads -0.18, +0.74 and -0.63 ps at tt, ss and ff, and -0.83, +0.54 and -1.26 ps with doubled loads, and the buffer skew stays within -0.17 to +0.33 ps. The cost is tap load. An even tap carries 13 fins and an odd one 17, against 8 and 9 before, so an even tap rises 1.2 to 1.9 ps later than it did, and the odd taps fall 1.0 to 1.25 ps later than the even ones (within 0.05 ps before). The combiner times only the rising tap edges, which stay within 0.12 ps of each other between even and odd taps.
+- The slower complement also narrowed `win`, whose high time is the pump trim's unit window, by 2.0 to 3.5 ps. Output P devices of 3 fins in place of 2 in the four window products bring it back to within 0.7 to 1.1 ps of its former width at tt, ss and ff with both loads (95.6, 92.7 and 97.7 ps at the nominal load, against 96.6, 93.7 and 98.7). With 4 fins it came within 0.7 ps at tt and ss, but the bench found no operating point at ff ("Timestep too small" at the initial time point), and a 2-fin N device in the first inverter overshot by 1.2 to 2.0 ps at tt and ss and found no operating point at ff either.
+- Why it waits: with that sizing t0 lags the core's stand-in load on t8 (one tap input) by 2.3, 2.9 and 1.8 ps at tt, ss and ff, against 0.8, 1.1 and 0.6 ps today, which adds to the loop's static phase error. The stand-in must become a copy of the complement's input first, and the loop must run again with both. The cell stays as it was, and the doubled-load case is open in `signoff/pending`.
 
 ### Lock window sampled on a delayed t0
 - Symptom: sampling `up` on t0 delayed by the PFD's reset delay plus 10 ps (45 to 50 ps) reads `up` and `dn` high at zero phase error, so the window never closes.
@@ -456,3 +484,30 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: the model and logic benches stopped in their block runs with "the combiner bench's deck no longer has its one tran line at a 0.5 ps step".
 - Cause: the extraction finds the combiner bench's tran line by its step, written into the pattern, and the bench had moved from 0.5 to 1 ps.
 - Fix: the pattern takes the bench's own `STEP` (`combiner_deck`), and a unit test builds the bench's deck and finds the line.
+
+## Spacing bench
+
+### Phase spacing misses its row at ss
+- Symptom: 35.6 ps peak to peak (seed 101) against the row's 20 ps, at 3.2 GHz, ss, 20 seeds at 10 mV per device, with a pooled stage sigma of 4.4 % of D/8 against the 2 % that the plan's budget assumed. Ten of the 20 seeds met the row. With the two dummy stages and the supply divider of the line bench's section (not landed) it read 32.3 ps and 4.5 %.
+- Cause: the delay cells and the main taps take about equal parts. With the draws of the 540 devices of d0 to d9 alone, seeds 101 and 108 gave 18.9 and 19.4 ps; with the 36 devices of the main taps alone, 16.6 and 11.8 ps; with everything else (bias, refbuf, the dummy stages then in the line, second and complement taps, loads), 2.9 and 5.7 ps. These splits were made on that line. A tap's first inverter reads a slow starved edge, so its threshold error turns straight into time, and each tap device is a single draw where the delay cell splits its starvers into four slices. Mismatch in the bias moves D by up to 15 % of T but hardly the spacing, and the loop would trim that part out.
+- Fix: not made yet. Both parts must come down to meet the row. Slicing the taps' inverters as the starvers are would cut the tap part, and the delay cell's own spread must fall by about half.
+
+### Operating point of a mismatched line
+- Symptom: seed 102 stopped with "Transient op failed, timestep too small" after gmin and source stepping, every node NaN, and seed 101 needed source stepping, which made its run slow.
+- Cause: from its default start Newton does not find the cross-coupled line's state once every device has its own threshold.
+- Fix: the nominal line's operating point at rest gave every seed a nodeset, and every seed then converged by dynamic gmin stepping alone. Since the seeds start from the nominal running line (below), the nodeset now serves the nominal runs.
+
+### First edges of a line at rest
+- Symptom: on the nominal line without dummy stages (ss, band 3, 0.363 V, 1 ps step) D was 1321.8 ps on the first edge, 1252.5 on the second and 1251.9 on the third. The spacing error of the second edge differed from the third's by up to 1.5 ps peak to peak. On seed 101, whose D is about 15 % above T, the third edge still differed from the fourth by 0.4 to 0.7 ps.
+- Cause: the first edge runs through a line at rest and is 5.5 % slower than on a running line, and the next edges leave d0 while it is still in the last stages. vbn and vbp held within 1 mV from the first edge to the third, so the difference lies in the stages, and we have not traced it further.
+- Fix: each seed starts from the node voltages of the nominal running line, a quarter period before the source's fourth rise, and the bench measures its second edge. Its third edge gave the same figure within 0.11 ps on seed 101 and 0.01 ps on seed 102. The line bench takes its delays from the first edge of a line at rest, so its D at ss is about 5.5 % above the running line's, enough to move the band that the search picks at 3.2 GHz from 2 to 3.
+
+### Hand measures in the included deck
+- Symptom: the bench stopped on its nominal runs with "Error: measure t0_at when(WHEN) : out of interval".
+- Cause: the plain deck carried `.meas` lines for the fourth edge of a run by hand, and ngspice evaluates them after every transient of a deck that includes it, also the bench's shorter ones.
+- Fix: the plain deck keeps its `.tran` for a run by hand and no measures. The bench's control blocks end with `quit`, so that transient never runs inside the bench.
+
+### Run time
+- Symptom: 467 s for the 20 seeds on the line of 766 devices, measuring the third edge from rest, and 575 s once the two dummy stages brought it to 906 devices, against the 8 minutes allowed beside seven other benches.
+- Cause: each seed ran more than three reference periods from rest at a 7 ps step, and the hold point's search ran three periods twice more.
+- Fix: the warm start above, which ends each seed about two periods earlier, a stop as soon as t8 has risen on the measured edge, and a search that ends at the state time and hands its state to the seeds. The bench then took 431 s at ss on 906 devices, on a machine with five to six other simulations running, and 294 s on the line as it is (766 devices) beside four others.
