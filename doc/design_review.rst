@@ -157,7 +157,8 @@ fix we carry and the bench or run that holds it.
        block runs for the comparison cover the loop's blocks alone. A loop corner still takes 21 to 24
        minutes in CI on 8 cores, inside the plan's give-back band. The model's block runs time the
        line's shape on three bands and the other bands at Vmid alone, and the run as a whole took 179
-       CPU-minutes against its 200 in CI run 6 (README, run time).
+       CPU-minutes against its 200 in CI run 6, and 177 with the spacing bench in CI run 7 (README, run
+       time).
      - The loop bench prints ``loop_wall_s``, ``block_wall_s``, ``model_block_wall_s`` and
        ``wall_s``; the README gives the whole run's CPU-minutes.
    * - L3
@@ -210,7 +211,8 @@ fix we carry and the bench or run that holds it.
      - Found, not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each loaded by the two
        taps of a phase, bring the stage spread at the 1.2 GHz lock point to 0.10, 0.44 and 0.04 ps at
        tt, ss and ff; one dummy only moved the short stage onto stage 1. The 140 transistors they add
-       would cost a CI run about 15 CPU-minutes, which with the spacing bench passes the budget of 200.
+       would cost a CI run about 15 CPU-minutes of the 23 that CI run 7 left under the budget of 200,
+       where runs of the same benches have differed by 16.
      - ``vcdl`` prints each stage and ``stage_spread_ps``. The row ``stage_spread`` comes with the
        dummies; the four high times of ``outpath`` are not built.
    * - L8

@@ -55,7 +55,7 @@ Each failure met while building the first loop, with its symptom, cause and fix,
 - Symptom: with one dummy cell ahead of d0, the stage delays at the 1.2 GHz lock point at ss (band 0) read 102.3, 104.3, 103.9 and 104.2 ps on to stage 8, a spread of 2.1 ps against 2.5 ps without the dummy, and the short stage became stage 1, the first output high time. At tt the spread stayed at 0.86 ps. These were short runs of the lock point at a 5 ps step.
 - Cause: from the buffer's aligned edges the rail skew settles with a ringing over about three stages, so each stage's delay follows its count of cells from the buffer. One dummy shifts that sequence by a cell. Without it the short stage had been stage 2, a low time.
 - Fix found, held: two dummy cells, `dpa` and `dpb`, each output with the two taps of every phase. The line bench gave a spread of 0.10, 0.44 and 0.04 ps at tt, ss and ff. The line grew by 140 devices to 840, and the line bench did about 40 % more work (devices times time steps), of which the supply points below take 4 %.
-- Why it waits: the extra devices would cost a CI run about 15 CPU-minutes (the line bench about 7, the loop about 6, the line sweeps of the model's block runs about 2), and with the spacing bench the run would pass its budget of 200. The line stays without dummies until the run has that room; the bench prints the spread (2.55 ps at ss today) and no row holds it yet.
+- Why it waits: the extra devices would cost a CI run about 15 CPU-minutes (the line bench about 7, the loop about 6, the line sweeps of the model's block runs about 2), and the run with the spacing bench took 177 CPU-minutes in CI run 7 (commit 7a9ef20), while two CI runs of the same benches have differed by 16 (204 and 220 in CI runs 4 and 5). The line stays without dummies until the run has that room with margin; the bench prints the spread (2.55 ps at ss today) and no row holds it yet.
 - The dummies alone raised D at Vmid by 0.7 to 2.0 %, most in band 0 at ff, since the early stages no longer run short. With the retuned replica bias below it ends within 0.31 % of its earlier value.
 
 ### Line slows 1 %/% of supply with Vctrl held
