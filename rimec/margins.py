@@ -83,6 +83,9 @@ def compare(rows, nominal, changed):
     for row in rows:
         corners = sorted({where for name, where in nominal if name == row["name"]} |
                          {where for name, where in changed if name == row["name"]})
+        # a bench run at more corners than a row's prints figures that the row does not judge
+        if row.get("corners"):
+            corners = [corner for corner in corners if corner in row["corners"]]
         for corner in corners:
             before, after = nominal.get((row["name"], corner)), changed.get((row["name"], corner))
             record = {"row": row["name"], "corner": corner, "unit": row["unit"], "nominal": before,
@@ -94,7 +97,9 @@ def compare(rows, nominal, changed):
             record["margin_changed"] = margin(row, after) if after is not None else None
             if before is not None and after is not None:
                 record["move"] = record["margin_changed"] - record["margin_nominal"]
-                record["lost"] = margin_lost(record["margin_nominal"], record["margin_changed"])
+                # a row already missed at the nominal load has no margin to lose
+                record["lost"] = (margin_lost(record["margin_nominal"], record["margin_changed"])
+                                  if record["margin_nominal"] >= 0 else None)
             else:
                 record["move"] = record["lost"] = None
             records.append(record)

@@ -17,11 +17,14 @@ def simulate(config, bench, corner, settings, folder, reuse=False):
     """One `signoff sim` of a bench at a corner with --at settings, into folder.
 
     Returns (exit code, wall seconds, the run's values.csv). With reuse, the exit code and
-    wall time of an earlier run in folder are read back instead; their absence fails.
+    wall time of an earlier run in folder are read back instead. A run that has not finished
+    (no record) reads as exit code None; a garbled record fails.
     """
     folder = Path(folder)
     record = folder.with_suffix(".exit")
     if reuse:
+        if not record.exists():
+            return None, 0.0, folder / "spec" / "values.csv"
         try:
             code, wall = record.read_text().split()
             return int(code), float(wall), folder / "spec" / "values.csv"

@@ -104,3 +104,26 @@ def test_failure_reason_names_the_first_cause(tmp_path):
     log.write_text("all quiet\n")
     assert simruns.failure_reason(log) == "the log names no reason"
     assert simruns.failure_reason(tmp_path / "none.log").startswith("no log")
+
+
+def test_compare_keeps_only_the_rows_own_corners():
+    row = dict(CEILING, corners=["tt"])
+    records = margins.compare([row], {("phase_error", "tt"): 1.0}, {("phase_error", "tt"): 2.0, ("phase_error", "ff"): 9.0})
+    assert [(r["row"], r["corner"]) for r in records] == [("phase_error", "tt")]
+
+
+def test_reuse_reads_an_earlier_run_and_an_unfinished_one_as_none(tmp_path):
+    from rimec import simruns
+    folder = tmp_path / "loop_ff"
+    assert simruns.simulate("cfg", "loop", "ff", [], folder, reuse=True)[0] is None
+    folder.with_suffix(".exit").write_text("1 1252.0\n")
+    assert simruns.simulate("cfg", "loop", "ff", [], folder, reuse=True)[:2] == (1, 1252.0)
+    folder.with_suffix(".exit").write_text("garbled\n")
+    with pytest.raises(MarginError, match="no exit code"):
+        simruns.simulate("cfg", "loop", "ff", [], folder, reuse=True)
+
+
+def test_compare_of_a_row_missed_at_the_nominal_load_loses_nothing():
+    records = margins.compare([CEILING], {("phase_error", "ss"): 6.0}, {("phase_error", "ss"): 7.0})
+    assert records[0]["lost"] is None and records[0]["move"] == pytest.approx(-1.0)
+    assert margins.largest_moves(records) == []

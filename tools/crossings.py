@@ -103,7 +103,9 @@ def main():
             except margins.MarginError:
                 found = {}
             # a run that misses a row exits 1 with its figures, which the table shows
-            if not found:
+            if code is None:
+                failed.append((name, bench, "the run had not finished when this report was written"))
+            elif not found:
                 failed.append((name, bench, f"exit {code}: {simruns.failure_reason(out / f'{name}_{bench}.log')}"))
             figures.update({(name, row): value for row, value in found.items()})
 

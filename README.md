@@ -194,6 +194,15 @@ One bench at one corner runs with `make bench BENCH=vcdl CORNER=ss`, and `make l
 control logic and runs its bench on the hand-written parameters in `tests/cases/`. After a full
 `signoff run`, `tools/results_table.py` rewrites the table above from that run.
 
+Two longer runs are not part of CI. `make crossings JOBS=8` runs each block's shortest bench at four
+crossings of the ranges (slow models cold, fast models hot at the low supply, and each with the
+passives of the other corner) into `doc/crossings.md`. `make wire2x JOBS=8 LABEL="..."` runs every
+bench at every corner with every wire load doubled, in place of a layout extraction, and writes each
+row's margin beside the last `make signoff` run into `doc/wire_loads.md`. What they found is open in
+the last section of `signoff/pending`: with the loads doubled the combiner's skew, the PFD's offset,
+the fine lock window and the trim miss their rows at ss or tt, and at the crossings the pump leaks
+past its row when hot and fast, and several benches find no operating point at ss and -40 C.
+
 ## Repository
 
 | folder | contents |
@@ -203,7 +212,8 @@ control logic and runs its bench on the hand-written parameters in `tests/cases/
 | `rtl/` | the control logic, one SystemVerilog module a file |
 | `model/` | real-number SystemVerilog models of the analog blocks and `rimec_model` |
 | `benches/` | ngspice decks, the Icarus benches, and the command benches that drive them |
-| `rimec/` | measurement code (crossings, line delay, lock, pump, edges, bandwidth) and the model's block runs |
+| `rimec/` | measurement code (crossings, line delay, lock, pump, edges, bandwidth, mismatch, margins) and the model's block runs |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, failures, the logic, plots |
+| `doc/` | design review, failures, the logic, the crossings and wire-load reports, plots |
+| `tools/` | the generators of the README's tables and plots and of the two reports |
