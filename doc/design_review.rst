@@ -157,8 +157,8 @@ fix we carry and the bench or run that holds it.
        block runs for the comparison cover the loop's blocks alone. A loop corner still takes 21 to 24
        minutes in CI on 8 cores, inside the plan's give-back band. The model's block runs time the
        line's shape on three bands and the other bands at Vmid alone, and the run as a whole took 179
-       CPU-minutes against its 200 in CI run 6, and 177 with the spacing bench in CI run 7 (README, run
-       time).
+       CPU-minutes against its 200 in CI run 6, and 177 with the spacing bench in CI run 7, but 224 in
+       CI run 8 of the same benches on a slower pass of the machine (README, run time).
      - The loop bench prints ``loop_wall_s``, ``block_wall_s``, ``model_block_wall_s`` and
        ``wall_s``; the README gives the whole run's CPU-minutes.
    * - L3

@@ -163,7 +163,11 @@ step the loop deck holds 1,526 transistors and takes 12,930 time steps over 34 r
 CI run named above, a loop corner took 21 to 24 minutes with its block runs (the transient about 16),
 which is past the plan's 15 minutes and inside its give-back band of 15 to 30.
 
-The whole run took 177 CPU-minutes, inside the plan's 200. The loop took 65 of them, the model bench
+The whole run took 177 CPU-minutes, inside the plan's 200. CI run 8 of the same benches (commit
+8e6db1e, whose later changes touch only documents and the report tools) took 224 CPU-minutes and 38
+minutes of wall time: every bench ran 9 to 44 % slower, and for its first 20 minutes one loop run
+of the wire-load report ran beside it. The budget is therefore met in CI runs 6 and 7 but not with
+margin against this machine's spread, and it stays open in `signoff/pending`. The loop took 65 of them, the model bench
 25, the logic bench and the two faults that rerun the logic and model benches 21, the line and PFD
 benches 38 and the spacing bench 6. The model's block runs time 20 edges through the line instead of
 40 (see `doc/logic.md`, section Model), which took about 23 CPU-minutes off the six block-run sets of

@@ -214,9 +214,9 @@ windows) besides those of the parameter file's list.
   (`line_from_shape`); a fixed delay plus a load over the starved current gives that form. On the
   full sweeps of 40 points of CI run 5 (commit 476d60d) this met the other 20 points within 0.11,
   0.16 and 0.15 % at tt, ss and ff. The parameter file marks each point so made. The sweep then times
-  20 edges instead of 40 and about half the edge time (30 of 64 ns at tt); the model bench at tt
-  took 364 s instead of about 700 s, alone on the machine, with lock_cycles, bw_min, bw_max and
-  bw_ratio unchanged to the printed digit.
+  20 edges instead of 40 and about half the edge time (30 of 64 ns at tt). In a `signoff sim` run
+  of commit be1ccba alone on the machine, the model bench at tt took 364 s instead of about 700 s,
+  with lock_cycles, bw_min, bw_max and bw_ratio unchanged to the printed digit.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
   toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
   scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
