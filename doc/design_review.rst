@@ -195,7 +195,7 @@ fix we carry and the bench or run that holds it.
      - medium
      - The line moved 0.29 %/% at ss (band 1, Vctrl held) against 0.2 budgeted. Our own runs of the
        same case gave 0.59 %/%, and over the whole line at the 1.2 GHz lock point 1.03, 0.97 and 0.88
-       %/% at tt, ss and ff, because the replica holds the starving current while the swing follows
+       %/% at tt, ss and ff in CI run 7, because the replica holds the starving current while the swing follows
        the supply.
      - Not landed. A divider across the replica's P diode, tapped at vbp's level, with ``Rdeg`` at
        4.15k, brought the line to 0.66, 0.66 and 0.52 %/% with the dummy cells of L7, against the 0.1
@@ -207,7 +207,7 @@ fix we carry and the bench or run that holds it.
    * - L7
      - medium
      - d0's input had no rail skew while the settled line carries 11 to 13 ps of it, so the stage
-       delays alternate (stage 2 is 2.55 ps shorter than the longest at ss).
+       delays alternate (stage 2 is 2.55 ps shorter than the longest at ss in CI run 7).
      - Found, not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each loaded by the two
        taps of a phase, bring the stage spread at the 1.2 GHz lock point to 0.10, 0.44 and 0.04 ps at
        tt, ss and ff; one dummy only moved the short stage onto stage 1. The 140 transistors they add

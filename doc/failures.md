@@ -511,3 +511,21 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: 467 s for the 20 seeds on the line of 766 devices, measuring the third edge from rest, and 575 s once the two dummy stages brought it to 906 devices, against the 8 minutes allowed beside seven other benches.
 - Cause: each seed ran more than three reference periods from rest at a 7 ps step, and the hold point's search ran three periods twice more.
 - Fix: the warm start above, which ends each seed about two periods earlier, a stop as soon as t8 has risen on the measured edge, and a search that ends at the state time and hands its state to the seeds. The bench then took 431 s at ss on 906 devices, on a machine with five to six other simulations running, and 294 s on the line as it is (766 devices) beside four others.
+
+## Reports outside CI
+
+### Plain decks refused a doubled wire load
+- Symptom: `signoff sim ... window --at wire_cap=3e-16` stopped with "the deck of bench window never uses {wire_cap}", and so did the other plain decks.
+- Cause: signoff reads the deck's own text for the parameter, and the decks left every wire load to their cells.
+- Fix: each plain deck loads its own block-to-block nets (comparator outputs, monitor inputs and outputs, divider clocks, Vmid) with `{wire_cap}`, as every local net of the IP is loaded. The window bench at ff still gave the same thresholds at the nominal load.
+- The same check refuses `res_scale` and `cap_scale` on those decks, whose own text has no passive that should scale, so the passives crossings of those benches are not run. That stays a `tool:` row in `signoff/pending`.
+
+### Benches that stop at the crossings or with doubled loads
+- Symptom: at ss models and -40 C the window, pump-leak and PFD benches end with "Transient op failed" or a failed settling run. The line bench stops because an edge at 0.22 V in band 5 does not reach phase 8 within 8 ns, and at ff models with passives at 1.2 it stops the same way in band 7. With the wire loads doubled, the window bench at ff stops with "timestep too small" at 3.18 us on its falling ramp, and the loop at ff stalled at 2.5 ps and needed its 1 ps rerun (51 minutes in all).
+- Cause: the first group is the same operating-point trap that the kit's devices show at -40 C at ff, which the benches work around only at their own corners. The line's starved stages nearly stop at 0.22 V when cold, and the line bench's stop time assumes they do not. The last two are step stalls of the kind recorded for the window and loop benches above.
+- Fix: none yet. Each case is a row of the last section of `signoff/pending`, and `doc/crossings.md` and `doc/wire_loads.md` give the logs.
+
+### Run time past the budget in one CI run
+- Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
+- Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
+- Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
