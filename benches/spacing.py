@@ -14,6 +14,7 @@ from rimec import read_wrdata  # noqa: E402
 from rimec.mismatch import (corner_vt_sigma, edge_through, flat_nets, flatten, hold_vctrl,  # noqa: E402
                             peak_to_peak, pooled_stage_sigma, read_state, rising_crossings, spacing_errors,
                             subcircuit_table, transistor_count, with_mismatch, worst_seed)
+from rimec.fold import sliced_subcircuit  # noqa: E402
 from rimec.model_params import log_failure, spice_number  # noqa: E402
 from rimec.waves import operating_point  # noqa: E402
 
@@ -21,6 +22,7 @@ DECK = ROOT / "benches" / "spacing.sp"
 LINE = ROOT / "core" / "vcdl.sp"
 CELLS = ("refbuf", "delay_cell", "tap", "replica_bias", "INVx1_ASAP7_75t_R")
 TAPS = [f"v(t{k})" for k in range(9)]
+SLICED = "delay_cell"       # every slice of the line's stages draws its own offset
 
 # FREQUENCY
 # 3.2 GHz is the worse end. Both ends lock near 0.35 V (band 3 at 3.2 GHz, band 1 at 4.8 GHz
@@ -69,7 +71,12 @@ def environment():
     env["folder"] = Path(env["SIGNOFF_DIR"])
     env["sigma"] = corner_vt_sigma(os.environ.get("SIGNOFF_VT_SIGMA"), Path(env["SIGNOFF_HEADER"]).read_text())
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    table, _ = subcircuit_table(netlist + "\n" + LINE.read_text())
+    sliced = sliced_subcircuit((ROOT / "cells" / f"{SLICED}.sp").read_text(), SLICED)
+    table, _ = subcircuit_table("\n".join([netlist, LINE.read_text()] + sliced))
+    ports, body = table.pop(f"{SLICED}_sliced")
+    if SLICED not in table or table[SLICED][0] != ports:
+        raise BenchError(f"{SLICED}_sliced must have the ports of {SLICED}")
+    table[SLICED] = (ports, body)
     for cell in CELLS:
         if cell.lower() not in table:
             raise BenchError(f"{cell} is not in {env['SIGNOFF_NETLIST']}; list it in the bench's cells")
@@ -117,12 +124,11 @@ def edge_times(env, name, edge=EDGE):
 
 
 # NOMINAL LINE
-def nominal_deck(env, points, tag, nodeset):
-    deck = [f"nominal line at Vctrl {' and '.join(f'{v:.4f}' for v in points)} V",
-            f".include {DECK}",
-            f".include {env['SIGNOFF_NETLIST']}",
-            f".include {LINE}",
-            f".include {env['SIGNOFF_HEADER']}"]
+# The nominal runs take the seeds' flat circuit without draws, so that their end state holds
+# every net of the sliced cells.
+def nominal_deck(env, lines, points, tag, nodeset):
+    deck = [f"nominal line at Vctrl {' and '.join(f'{v:.4f}' for v in points)} V"] + lines
+    deck += [f".include {env['SIGNOFF_HEADER']}"]
     deck += [f".nodeset v({net})={volts:.6g}" for net, volts in sorted(nodeset.items())]
     deck += [".control"]
     for index, vctrl in enumerate(points):
@@ -133,14 +139,14 @@ def nominal_deck(env, points, tag, nodeset):
     return deck + ["quit", ".endc", ".end"]
 
 
-def hold_point(env, nodeset):
+def hold_point(env, lines, nodeset):
     """Vctrl (V) where the nominal line's D equals T, the D of its points (s), the time
     from a source edge to its rise at t0 there (s), and the state file of the nearer point."""
     centre, tried = VHOLD_GUESS, []
     for attempt in range(2):
         points = (centre - SEARCH_SPAN, centre + SEARCH_SPAN)
         tag = f"nominal{attempt}_"
-        run_ngspice(env, f"nominal{attempt}", nominal_deck(env, points, tag, nodeset))
+        run_ngspice(env, f"nominal{attempt}", nominal_deck(env, lines, points, tag, nodeset))
         times = [edge_times(env, f"{tag}{index}", SEARCH_EDGE) for index in range(len(points))]
         delays = [spacing_errors(edge)[1] for edge in times]
         tried += list(zip(points, delays))
@@ -161,9 +167,8 @@ SOURCE_NETS = {"0", "vdd", "en", "vctrl", "band0", "band1", "band2", "refsrc"}
 
 def line_start(env, lines):
     """Node voltages of the nominal line at rest, the nodeset of the nominal runs."""
-    deck = ["nominal line at rest", f".include {DECK}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {LINE}", f".include {env['SIGNOFF_HEADER']}",
-            ".control", "save all", "op", "print all", "quit", ".endc", ".end"]
+    deck = ["nominal line at rest"] + lines + [f".include {env['SIGNOFF_HEADER']}",
+                                               ".control", "save all", "op", "print all", "quit", ".endc", ".end"]
     run_ngspice(env, "line_op", deck)
     try:
         nodes = operating_point((env["folder"] / "line_op.log").read_text())
@@ -233,7 +238,7 @@ def main():
     # HOLD POINT
     lines = circuit_lines(env)
     nodeset = line_start(env, lines)
-    vhold, tried, latency, state_file = hold_point(env, nodeset)
+    vhold, tried, latency, state_file = hold_point(env, lines, nodeset)
     state = start_state(env, state_file, lines)
 
     # SEEDS

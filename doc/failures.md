@@ -529,3 +529,10 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
 - Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
 - Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
+
+## Folded cells
+
+### A conditional form inside the delay cell
+- Symptom: the fold bench's first run stopped with "device already exists, bail out" on the delay cell's wire loads, when the cell file held its sliced and folded devices as the two branches of `.if (sliced == 1)` / `.else` / `.endif`, chosen by a global `.param`.
+- Cause: the sign-off netlist moves a subcircuit's dot lines ahead of its elements, so both branches land in the netlist outside the block. A form in which the whole `.subckt` sits inside the branches is refused as a cell defined twice, and a second subcircuit of another name in the file is left out of the netlist. A plain ngspice run of the same file chose either branch correctly (a four-stage line at tt, edges equal to 1 fs).
+- Fix: `cells/delay_cell.sp` holds the folded `delay_cell`, which every sign-off netlist carries, and after it `delay_cell_sliced`, which the decks that draw mismatch read from the file itself (`rimec.fold.sliced_subcircuit`). The fold bench runs the same deck with each and the spacing bench flattens the sliced one. On a line deck at tt (12 ns, 2 ps step, beside other simulations) the folded line ran in 43 to 62 s against 108 to 125 s, with the same edges to 1 fs.
