@@ -49,6 +49,7 @@ Cwlostc lost_c 0 {wire_cap}
 
 * The kit gates have no DC operating point at -40 C, so the run starts from uic.
 .ic v(rst_n)=0 v(rst_n_c)=0 v(lost_a)=0 v(lost_b)=0 v(lost_c)=0
+.save v(vdd) v(t0_a) v(t0_b) v(lost_a) v(lost_b) v(lost_c)
 
 .control
 * The default chgtol (10 fC) hides the gates' nodes from the step control, and a 5 ps cap
@@ -91,9 +92,17 @@ let clear_low_ns = (clear_b - back_b)*1e9
 let above_a = v(lost_a) gt half
 let above_b = v(lost_b) gt half
 let n = length(above_a)
-let rises_a = above_a[1,n-1] gt above_a[0,n-2]
-let rises_b = above_b[1,n-1] gt above_b[0,n-2]
-let false_trips = mean(rises_a)*(n-1) - 1 + mean(rises_b)*(n-1) - 1
+let false_trips = -2
+let k = 1
+while k lt n
+  if above_a[k] gt above_a[k-1]
+    let false_trips = false_trips + 1
+  end
+  if above_b[k] gt above_b[k-1]
+    let false_trips = false_trips + 1
+  end
+  let k = k + 1
+end
 let start_high = -1
 let start_low = -1
 meas tran start_high max v(lost_a) from=3n to=9.9n
