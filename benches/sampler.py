@@ -18,7 +18,9 @@ ARM_AT = START + PERIOD / 8  # the PFD takes it on the next falling t0 edge
 READ = 0.25  # fraction of a period after a clock edge at which outputs are read
 TRIM = 16  # the loop's preset pump code
 LOOP_CAPACITANCE = "500f"  # C_f as the core sets it
-STEPS = ("2p", "1p")  # a run that stalls runs again at the next step
+# A run that stalls runs again at the next step. Against 2 ps, 4 ps moved no saved edge by more
+# than 0.2 ps at tt and ss and read the same flags; at ff 4 and 3 ps stall, so ff runs at 2 ps.
+STEPS = ("4p", "2p", "1p")
 
 # Error of t8 against its t0 edge in ps, late positive. The PFD resets in every
 # cycle, so each case needs one reference cycle and the cases share one run. The

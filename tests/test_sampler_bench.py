@@ -34,15 +34,15 @@ def fake_run(module, logs):
 def test_stalled_run_reruns_at_the_next_step(tmp_path):
     module = bench()
     steps = fake_run(module, [STALL, ""])
-    assert module.simulate(tmp_path, ENV, 7e-9) == "1p"
-    assert steps == ["2p", "1p"]
+    assert module.simulate(tmp_path, ENV, 7e-9) == "2p"
+    assert steps == ["4p", "2p"]
 
 
 def test_clean_run_keeps_the_first_step(tmp_path):
     module = bench()
     steps = fake_run(module, [""])
-    assert module.simulate(tmp_path, ENV, 7e-9) == "2p"
-    assert steps == ["2p"]
+    assert module.simulate(tmp_path, ENV, 7e-9) == "4p"
+    assert steps == ["4p"]
 
 
 def test_other_failure_is_not_rerun(tmp_path):
@@ -50,12 +50,12 @@ def test_other_failure_is_not_rerun(tmp_path):
     steps = fake_run(module, ["Error: no such vector v(s0)\n", ""])
     with pytest.raises(module.RunError):
         module.simulate(tmp_path, ENV, 7e-9)
-    assert steps == ["2p"]
+    assert steps == ["4p"]
 
 
 def test_stall_at_the_last_step_fails(tmp_path):
     module = bench()
-    steps = fake_run(module, [STALL, STALL])
+    steps = fake_run(module, [STALL, STALL, STALL])
     with pytest.raises(module.RunError):
         module.simulate(tmp_path, ENV, 7e-9)
-    assert steps == ["2p", "1p"]
+    assert steps == ["4p", "2p", "1p"]
