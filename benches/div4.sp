@@ -11,7 +11,9 @@ Rrst rst_src rst 1k
 Xrst 0 vdd rst rst_n INVx1_ASAP7_75t_R
 
 * REFERENCES
-Vref_fast src_fast 0 pulse({vdd} 0 0.1n 25p 25p {416.7p-25p} 833.3p)
+* The 1.2 GHz reference stops after 44 cycles, four past the edge of the last checked output
+* rise, so the fast divider idles while the slow one finishes.
+Vref_fast src_fast 0 pulse({vdd} 0 0.1n 25p 25p {416.7p-25p} 833.3p 44)
 Rref_fast src_fast gate_fast 1k
 Xgate_fast 0 vdd gate_fast ref_fast INVx2_ASAP7_75t_R
 Vref_slow src_slow 0 pulse({vdd} 0 0.1n 25p 25p {625p-25p} 1.25n)
@@ -40,12 +42,14 @@ Cwclks clk_slow 0 {wire_cap}
 
 * The kit flip-flops have no DC operating point at 25 C and below, so the run starts from uic.
 .ic v(rst_n)=0 v(ref_fast)=0 v(ref_slow)=0
+.save v(vdd) v(ref_fast) v(ref_slow) v(clk_fast) v(clk_slow)
 
 .control
 * The default chgtol (10 fC) hides the divider's nodes from the step control, and a 2 ps cap
 * without it stalled at tt. At 1e-18 C the periods and the duty agree with a 1 ps run to
-* 0.05 ps.
-tran 1p 48.2n 0 2p uic
+* 0.05 ps. Against a 2 ps cap, 4 ps moved the worst period error by at most 3.3 ppm (the check
+* allows 125) and the duty by 0.001 %.
+tran 1p 48.2n 0 4p uic
 let half = v(vdd)[0]/2
 let ok = 1
 

@@ -529,3 +529,10 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
 - Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
 - Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
+
+## Run time of the block benches
+
+### Larger steps that stalled or moved figures
+- Symptom: in single-bench runs outside CI made to cut run time (on top of commit ef63f33, runs `new_refmon_ff`, `new_sampler_ff`, `exp3_sampler_ff`, `new_pfdcp_tt`, `new_pfdcp_ss`, `new_pfdcp_ff`, `exp6_pfdcp_tt`, `new_combiner_ff` and hand runs of their decks), several larger steps failed. The monitor deck at 10 ps stopped on a too-small step at ff, 11.0 ns into the run, at the reference input `clk`. The sampler run at 4 ps stopped at ff on `phi0`, at its start with a 0.1 ps first step and 1.12 ns in with a 0.01 ps one, and 3 ps stopped as well; at tt 6 ps stopped 0.34 ns in. With a 0.1 ps first step the PFD bench's 4 ps runs still stopped at ff at the replica bias's enable node (offset search 1.15 ns in, cases 0.47 ns in), and its cases at 6 ps stopped at tt 6 ps in. Other steps ran but moved figures: a 4 ps offset search moved the PFD offset by +0.086 ps at tt and -0.081 ps at ss, where the margin to the row is 0.43 ps, and a 2 ps combiner run moved the buffer skew at ff by 0.099 ps against a margin of 0.55 ps.
+- Cause: the device models' convergence, mostly when cold, as in the entries on cold runs above; not traced further.
+- Fix: the monitor, PFD and combiner benches keep their steps. The sampler runs at 4 ps and falls back to 2 ps where that stalls, which is ff. The divider deck runs at 4 ps and stops its 1.2 GHz reference after the last checked cycle.
