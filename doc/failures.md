@@ -563,3 +563,10 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: moving one of four weak-inversion input slices by +10 mV moved the threshold by 2.8 mV, where the same slices moved together by 2.5 mV each gave 2.5 mV per 10 mV of their mean.
 - Cause: a whole sigma on one slice is not small next to n·kT/q, so its share comes out about 10 % high.
 - Fix: each device group moves by vt_sigma over the root of its slice count, one sigma of its mean.
+
+## Run time of the block benches
+
+### Larger steps that stalled or moved figures
+- Symptom: in single-bench runs outside CI made to cut run time (on top of commit ef63f33, runs `new_refmon_ff`, `new_sampler_ff`, `exp3_sampler_ff`, `new_pfdcp_tt`, `new_pfdcp_ss`, `new_pfdcp_ff`, `exp6_pfdcp_tt`, `new_combiner_ff` and hand runs of their decks), several larger steps failed. The monitor deck at 10 ps stopped on a too-small step at ff, 11.0 ns into the run, at the reference input `clk`. The sampler run at 4 ps stopped at ff on `phi0`, at its start with a 0.1 ps first step and 1.12 ns in with a 0.01 ps one, and 3 ps stopped as well; at tt 6 ps stopped 0.34 ns in. With a 0.1 ps first step the PFD bench's 4 ps runs still stopped at ff at the replica bias's enable node (offset search 1.15 ns in, cases 0.47 ns in), and its cases at 6 ps stopped at tt 6 ps in. Other steps ran but moved figures: a 4 ps offset search moved the PFD offset by +0.086 ps at tt and -0.081 ps at ss, where the margin to the row is 0.43 ps, and a 2 ps combiner run moved the buffer skew at ff by 0.099 ps against a margin of 0.55 ps.
+- Cause: the device models' convergence, mostly when cold, as in the entries on cold runs above; not traced further.
+- Fix: the monitor, PFD and combiner benches keep their steps. The sampler runs at 4 ps and falls back to 2 ps where that stalls, which is ff. The divider deck runs at 4 ps and stops its 1.2 GHz reference after the last checked cycle.
