@@ -7,11 +7,11 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from rimec.fold import largest_difference, read_edges, sliced_subcircuit, use_sliced  # noqa: E402
+from rimec.fold import form_difference, largest_difference, read_edges, sliced_subcircuit, use_sliced  # noqa: E402
 from rimec.model_params import log_failure  # noqa: E402
 
 DECK = ROOT / "benches" / "fold.sp"
-CELL = "delay_cell"
+WINDOW_DECK = ROOT / "benches" / "fold_window.sp"
 
 
 class BenchError(Exception):
@@ -26,39 +26,45 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run(env, form):
-    """The deck with the corner's cells, in the sliced form read from the cell file if asked."""
-    lines = DECK.read_text().splitlines()
-    extra = []
-    if form == "sliced":
-        lines = use_sliced(lines, CELL)
-        extra = sliced_subcircuit((ROOT / "cells" / f"{CELL}.sp").read_text(), CELL)
+def sliced(cell):
+    return sliced_subcircuit((ROOT / "cells" / f"{cell}.sp").read_text(), cell)
+
+
+def run(env, name, lines, extra):
+    """A deck with the corner's cells and the extra subcircuit lines; its log's text."""
     deck = [lines[0], f".include {env['SIGNOFF_NETLIST']}"] + lines[1:]
     # the corner's parameters come after the deck's own defaults
     at = deck.index(".control")
     deck[at:at] = extra + [f".include {env['SIGNOFF_HEADER']}"]
     folder = Path(env["SIGNOFF_DIR"])
-    path = folder / f"fold_{form}.sp"
+    path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    log = folder / f"fold_{form}.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
     bad = log_failure(text)
     if bad or result.returncode != 0:
-        raise BenchError(f"ngspice run {form} failed: {bad or f'exit {result.returncode}'}; see {log}")
-    return read_edges(text)
+        raise BenchError(f"ngspice run {name} failed: {bad or f'exit {result.returncode}'}; see {log}")
+    return text
 
 
 def main():
     start = time.monotonic()
     env = environment()
-    edges = {form: run(env, form) for form in ("folded", "sliced")}
-    for name, value in edges["folded"].items():
-        print(f"folded_{name} = {value:.4f}")
-    for name, value in edges["sliced"].items():
-        print(f"sliced_{name} = {value:.4f}")
+
+    # DELAY CELL
+    lines = DECK.read_text().splitlines()
+    edges = {"folded": read_edges(run(env, "fold_folded", lines, [])),
+             "sliced": read_edges(run(env, "fold_sliced", use_sliced(lines, "delay_cell"), sliced("delay_cell")))}
+    for form, figures in edges.items():
+        for name, value in figures.items():
+            print(f"{form}_{name} = {value:.4f}")
     print(f"fold_error_ps = {largest_difference(edges['folded'], edges['sliced']):.5f}")
+
+    # WINDOW COMPARATORS
+    text = run(env, "fold_window", WINDOW_DECK.read_text().splitlines(), sliced("vctrl_window"))
+    print(f"fold_window_error_mv = {form_difference(text):.5f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
 
 

@@ -1,14 +1,19 @@
 import math
 import re
 
-EDGE = re.compile(r"^((?:edge|fall)_t\d+_ps) = (\S+)\s*$", re.M)
-NAMES = ("edge_t0_ps", "edge_t1_ps", "edge_t2_ps", "edge_t3_ps", "fall_t3_ps")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+EDGES = ("edge_t0_ps", "edge_t1_ps", "edge_t2_ps", "edge_t3_ps", "fall_t3_ps")
+WINDOW_NODES = ("amp_hi_mv", "stage_hi_mv", "amp_lo_mv", "lo_b_mv")
+MERGED = tuple(f"merged_{name}" for name in WINDOW_NODES)
+SLICED = tuple(f"sliced_{name}" for name in WINDOW_NODES)
 
 
-def read_edges(text):
-    """The fold deck's edge times (ps) by name; each must be printed once, as a finite positive number."""
+def read_edges(text, names=EDGES):
+    """The fold deck's figures of the given names; each must be printed once, as a finite positive number."""
     found = {}
-    for name, value in EDGE.findall(text):
+    for name, value in FIGURE.findall(text):
+        if name not in names:
+            continue
         if name in found:
             raise ValueError(f"{name} is printed twice")
         try:
@@ -16,18 +21,18 @@ def read_edges(text):
         except ValueError:
             raise ValueError(f"{name} = {value!r} is not a number") from None
         if not math.isfinite(number) or number <= 0:
-            raise ValueError(f"{name} = {value} is not a time")
+            raise ValueError(f"{name} = {value} is not a positive number")
         found[name] = number
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"not printed: {', '.join(missing)}")
-    return {name: found[name] for name in NAMES}
+    return {name: found[name] for name in names}
 
 
 def largest_difference(first, second):
-    """Largest magnitude of the difference of two runs' edges, taken over the same names."""
+    """Largest magnitude of the difference of two runs' figures, taken over the same names."""
     if set(first) != set(second) or not first:
-        raise ValueError("the two runs must print the same edges")
+        raise ValueError("the two runs must print the same figures")
     return max(abs(first[name] - second[name]) for name in first)
 
 
@@ -65,3 +70,11 @@ def use_sliced(lines, cell):
     if not changed:
         raise ValueError(f"no instance of {cell} to slice")
     return out
+
+
+def form_difference(text):
+    """Largest difference (mV) between the merged and sliced comparators' nodes of the window deck."""
+    merged = read_edges(text, MERGED)
+    sliced = read_edges(text, SLICED)
+    return largest_difference({name[len("merged_"):]: value for name, value in merged.items()},
+                              {name[len("sliced_"):]: value for name, value in sliced.items()})

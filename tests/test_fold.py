@@ -1,6 +1,6 @@
 import pytest
 
-from rimec.fold import largest_difference, read_edges, sliced_subcircuit, use_sliced
+from rimec.fold import EDGES, form_difference, largest_difference, read_edges, sliced_subcircuit, use_sliced
 
 TEXT = """edge_t0_ps = 2360.1
 edge_t1_ps = 2490.25
@@ -24,7 +24,7 @@ def test_missing_edge_fails():
 def test_garbled_edge_fails():
     with pytest.raises(ValueError, match="not a number"):
         read_edges(TEXT.replace("2620.5", "2620.5.1"))
-    with pytest.raises(ValueError, match="not a time"):
+    with pytest.raises(ValueError, match="not a positive number"):
         read_edges(TEXT.replace("2620.5", "0"))
 
 
@@ -80,3 +80,15 @@ def test_use_sliced_renames_only_the_cell():
                                          "Rcell a b 1k"]
     with pytest.raises(ValueError, match="no instance"):
         use_sliced(["Xt0 a t tap"], "cell")
+
+
+def test_window_forms_difference_in_both_orders():
+    text = ("merged_amp_hi_mv = 149.1745\nmerged_stage_hi_mv = 623.0242\nmerged_amp_lo_mv = 6.4610\n"
+            "merged_lo_b_mv = 699.7589\nsliced_amp_hi_mv = 149.1735\nsliced_stage_hi_mv = 623.0242\n"
+            "sliced_amp_lo_mv = 6.4613\nsliced_lo_b_mv = 699.7589\n")
+    assert form_difference(text) == pytest.approx(0.0010)
+    swapped = text.replace("merged_", "other_").replace("sliced_", "merged_").replace("other_", "sliced_")
+    assert form_difference(swapped) == pytest.approx(0.0010)
+    with pytest.raises(ValueError, match="sliced_lo_b_mv"):
+        form_difference(text.replace("sliced_lo_b_mv = 699.7589\n", ""))
+    assert set(read_edges(TEXT + text)) == set(EDGES)
