@@ -14,11 +14,13 @@ sys.path.insert(0, str(ROOT))
 from rimec import model_params  # noqa: E402
 
 # longest first, so that the two workers end together
-CASES = ["gain_sweep", "drift", "band_boundary", "window_flicker", "stuck_short", "lock_0p8", "lock_1p0",
-         "lock_1p2", "arm_0p8_duty60", "arm_1p2_duty40", "cal_fail_rail", "beyond_fast", "beyond_slow",
-         "false_lock_2t", "ref_stop_high_0p8", "ref_stop_low_0p8", "ref_stop_high_1p2", "ref_stop_low_1p2",
-         "registers", "trim_timeout", "offset_0", "offset_p2", "offset_m2", "offset_p5", "offset_m5",
-         "offset_p_t8", "offset_m_t8", "offset_p_t7"]
+CASES = ["gain_sweep", "status_restarts", "drift", "band_boundary", "three_losses", "window_flicker",
+         "stuck_short", "override_band", "override_trim", "window_count", "search_0", "search_1", "search_2",
+         "search_3", "search_4", "search_5", "search_6", "status_ref_lost", "lock_0p8", "lock_1p0", "lock_1p2",
+         "arm_0p8_duty60", "arm_1p2_duty40", "clamp_low_gain", "clamp_high_gain", "cal_fail_rail",
+         "cal_fail_opposite", "beyond_fast", "beyond_slow", "false_lock_2t", "ref_stop_high_0p8",
+         "ref_stop_low_0p8", "ref_stop_high_1p2", "ref_stop_low_1p2", "registers", "trim_timeout", "offset_0",
+         "offset_p2", "offset_m2", "offset_p5", "offset_m5", "offset_p_t8", "offset_m_t8", "offset_p_t7"]
 WORKERS = 2
 SUMMARY = re.compile(r"^case (\S+) checks (\d+) failures (\d+)$", re.M)
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)

@@ -145,6 +145,131 @@ module logic_tb;
     return dut.u_ctrl.u_regs.target[b*8 +: 8] / 256.0;
   endfunction
 
+  // BAND AT THE END OF THE SEARCH
+  // The band the sequencer holds when it first enters acquisition after
+  // the start, before any step of acquisition can move it.
+  task automatic search_band(output int found);
+    while (dut.u_ctrl.u_seq.state != 3'd2 && dut.cycle < 400) #(0.25 * period);
+    found = dut.u_ctrl.u_seq.state == 3'd2 ? dut.u_ctrl.u_seq.band : -1;
+  endtask
+
+  // REFERENCE STOP
+  // Holds the reference low for 20 ns after a falling edge, then lets the
+  // generator through again on its next falling edge.
+  task automatic stop_reference();
+    @(negedge ref_gen);
+    hold_level = 1'b0;
+    hold       = 1'b1;
+    #(20.0 * NS);
+    @(negedge ref_gen);
+    hold = 1'b0;
+  endtask
+
+  // LOOP GAIN AT THE LOCK POINT
+  // Scales the line's gain so that g at the mid code, where the loop will
+  // lock in band b, is g_want.
+  task automatic set_gain(input int b, input real g_want, output real g_true);
+    real s, lo, hi, v_lock;
+    s = 1.0;
+    repeat (6) begin
+      dut.u_line.gain_scale = s;
+      lo = 0.0;
+      hi = 1.0;
+      repeat (40) begin
+        v_lock = 0.5 * (lo + hi);
+        if (dut.u_line.line_delay(b, v_lock) > period) lo = v_lock;
+        else                                              hi = v_lock;
+      end
+      g_true = dut.u_pump.pulse_gain * dut.u_pump.current_mean(16) * dut.u_line.line_gain(b, v_lock)
+               / dut.u_pump.cf;
+      s = s * g_want / g_true;
+    end
+    dut.u_line.gain_scale = s;
+    dut.gain_scale        = s;
+  endtask
+
+  // OVERRIDES WRITTEN DURING LOCK
+  // From the write on, locked must be low at every logic clock edge until
+  // the loop locks again, the band and trim may change only while the pump
+  // is off, and while locked is high D - T must stay within 5 ps.
+  integer override_faults;
+  integer locked_off;
+  bit     watch_override;
+  logic [2:0] band_seen;
+  logic [4:0] trim_seen;
+
+  initial begin
+    watch_override  = 1'b0;
+    override_faults = 0;
+    locked_off      = 0;
+  end
+
+  always @(posedge dut.clk_logic) if (watch_override) begin
+    #(1.0 * PS);
+    if ((band !== band_seen || trim !== trim_seen) && dut.cp_en) override_faults = override_faults + 1;
+    if (locked && magnitude(dut.delay - period) > 5.0 * PS) override_faults = override_faults + 1;
+    band_seen = band;
+    trim_seen = trim;
+  end
+
+  task automatic override_case(input logic [3:0] where, input logic [7:0] value, input logic [7:0] control);
+    integer at, high_after;
+    logic [7:0] status;
+    lock_case(1.0e9, 0.5, 0);
+    band_seen       = band;
+    trim_seen       = trim;
+    override_faults = 0;
+    watch_override  = 1'b1;
+    reg_write(where, value);
+    reg_write(4'h0, control);
+    high_after = 0;
+    repeat (8) begin
+      @(posedge dut.clk_logic);
+      #(1.0 * PS);
+      if (locked) high_after = high_after + 1;
+    end
+    check(high_after == 0 && dut.u_ctrl.u_seq.state == 3'd0 || dut.u_ctrl.u_seq.state == 3'd2,
+          $sformatf("locked low at once and the sequence restarted (%0d logic cycles high, state %0d)",
+                    high_after, dut.u_ctrl.u_seq.state));
+    at = dut.cycle;
+    wait_lock(at + 800, at);
+    check(at > 0, $sformatf("locked again at cycle %0d with the override", at));
+    watch_override = 1'b0;
+    check(override_faults == 0,
+          $sformatf("band and trim changed only with the pump off, D - T within 5 ps while locked (%0d faults)",
+                    override_faults));
+    check(magnitude(dut.delay - period) < 5.0 * PS, $sformatf("D - T %0.2f ps", (dut.delay - period) / PS));
+    reg_read(4'h4, status);
+    check(!status[1], $sformatf("no cal_fail (status 0x%02h)", status));
+  endtask
+
+  // OLD WINDOW COUNT
+  // The window counter as it was, with the count reading the falling-edge
+  // cal flop, run beside the real one on the same clock and inputs.
+  logic [6:0] old_count;
+  logic       old_running;
+  logic       old_done;
+
+  always @(posedge dut.tap[0] or negedge dut.u_ctrl.u_window_counter.rst_n) begin
+    if (!dut.u_ctrl.u_window_counter.rst_n || !dut.u_ctrl.u_window_counter.start_ref) begin
+      old_running <= 1'b0;
+      old_count   <= '0;
+      old_done    <= 1'b0;
+    end else if (!old_running && !old_done) begin
+      old_running <= 1'b1;
+    end else if (old_running) begin
+      if (dut.u_ctrl.u_window_counter.cal && !dut.u_ctrl.u_window_counter.t7_early) begin
+        old_running <= 1'b0;
+        old_done    <= 1'b1;
+      end else if (old_count == 7'd114) begin
+        old_running <= 1'b0;
+        old_done    <= 1'b1;
+      end else if (dut.u_ctrl.u_window_counter.cal) begin
+        old_count <= old_count + 7'd1;
+      end
+    end
+  end
+
   // FIRST CORRECTION AFTER ARMING
   // Each time the pump is enabled, the first move of Vctrl must have the sign
   // of D - T (a long line needs a higher Vctrl), whatever reference edge the
@@ -216,7 +341,7 @@ module logic_tb;
     check(dut.preset && !dut.cp_en && magnitude(dut.vctrl - dut.u_line.vmid) < 5e-3,
           $sformatf("loop held at Vmid (%0.4f V)", dut.vctrl));
     reg_read(4'h4, value);
-    check(value[1] && !value[0] && value[5:4] == 2'd3, $sformatf("status reads cal_fail after 3 restarts (0x%02h)", value));
+    check(value[1] && !value[0] && value[7:5] == 3'd3, $sformatf("status reads cal_fail after 3 restarts (0x%02h)", value));
   endtask
 
   // CASES
@@ -360,7 +485,7 @@ module logic_tb;
         check(dut.preset && !dut.cp_en && magnitude(dut.vctrl - dut.u_line.vmid) < 5e-3,
               $sformatf("loop held at Vmid (%0.4f V)", dut.vctrl));
         reg_read(4'h4, value);
-        check(value[1] && !value[0], $sformatf("status reads cal_fail after %0d restarts (0x%02h)", value[5:4], value));
+        check(value[1] && !value[0], $sformatf("status reads cal_fail after %0d tries (0x%02h)", value[7:5], value));
       end
 
       // FALSE LOCK NEAR 2T
@@ -373,18 +498,18 @@ module logic_tb;
         dut.u_line.delay_scale = 1.96;
         drops = 0;
         at = dut.cycle;
-        while (dut.u_ctrl.restarts == 2'd0 && dut.cycle < at + 400) begin
+        while (dut.u_ctrl.u_regs.history == 3'd0 && dut.cycle < at + 400) begin
           #(period);
           if (locked) drops = drops + 1;
         end
-        check(dut.u_ctrl.restarts == 2'd1 && drops == 0,
+        check(dut.u_ctrl.u_regs.history == 3'd1 && drops == 0,
               $sformatf("false-lock guard restarted %0d cycles after the loop closed at D - T = %0.0f ps, locked never high",
                         dut.cycle - at, (dut.delay - period) / PS));
         wait_lock(1200, at);
         check(at > 0, $sformatf("locked at cycle %0d after the restart", at));
         check(magnitude(dut.delay - period) < 5.0 * PS, $sformatf("D - T %0.2f ps, not at 2T", (dut.delay - period) / PS));
         reg_read(4'h4, value);
-        check(value[5:4] == 2'd1 && !value[1], $sformatf("status reads one restart and no cal_fail (0x%02h)", value));
+        check(value[7:5] == 3'd1 && !value[1], $sformatf("status reads one restart and no cal_fail (0x%02h)", value));
       end
 
       // REFERENCE STOPPED
@@ -426,13 +551,14 @@ module logic_tb;
         start(1.0 * NS, 0.5);
         reg_read(4'h0, value); check(value == 8'h00, $sformatf("control resets to 0x%02h", value));
         reg_read(4'h2, value); check(value == 8'd16, $sformatf("trim override value resets to %0d", value));
-        reg_read(4'h3, value); check(value == 8'd134, $sformatf("curvature resets to %0d", value));
+        reg_read(4'h3, value); check(value == 8'd137, $sformatf("curvature resets to %0d", value));
         reg_read(4'hB, value); check(value == 8'd76, $sformatf("band 3 target resets to %0d", value));
 
         // overrides written while the biases settle
         reg_write(4'h1, 8'd2);
         reg_write(4'h2, 8'd20);
         reg_write(4'h0, 8'h03);
+        run_cycles(8);  // the overrides apply from the bias step's next cycle
         check(band == 3'd2 && trim == 5'd20, $sformatf("outputs follow the overrides (band %0d, trim %0d)", band, trim));
         wait_lock(500, at);
         check(at > 0, $sformatf("locked with band and trim overridden at cycle %0d", at));
@@ -506,7 +632,7 @@ module logic_tb;
         end
         check(drops == 0, $sformatf("no lock in 2000 cycles with %0.0f ps of static error (%0d cycles high)", s / PS, drops));
         reg_read(4'h4, value);
-        check(value[1] && value[5:4] == 2'd3, $sformatf("cal_fail after 3 restarts (status 0x%02h)", value));
+        check(value[1] && value[7:5] == 3'd3, $sformatf("cal_fail after 3 restarts (status 0x%02h)", value));
         check(dut.preset && !dut.cp_en && magnitude(dut.vctrl - dut.u_line.vmid) < 5e-3,
               $sformatf("loop held at Vmid (%0.4f V)", dut.vctrl));
       end
@@ -543,6 +669,196 @@ module logic_tb;
           check(drops > 0 && magnitude(g / target - 1.0) <= 0.05,
                 $sformatf("g %0.2f at code 16 trimmed to %0.4f against %0.4f (%+0.1f %%), code %0d, band %0d, lock at %0d",
                           g_true, g, target, (g / target - 1.0) * 100.0, trim, band, drops));
+        end
+      end
+
+      // BAND SEARCH AT EVERY BOUNDARY
+      // T 0.5 % under D(b, Vmid) must end the search in band b, and 0.5 %
+      // over it in band b + 1; the loop then locks there.
+      else if (case_name.len() == 8 && case_name.substr(0, 6) == "search_") begin
+        level_name = case_name.substr(7, 7);
+        n = level_name.atoi();
+        boundary = dut.u_line.table_delay(n, dut.u_line.vmid);
+        for (at = 0; at < 2; at++) begin
+          s = at == 0 ? 0.995 : 1.005;
+          start(s * boundary, 0.5);
+          search_band(drops);
+          check(drops == n + at && drops == expected_band(period),
+                $sformatf("T = %0.3f D(%0d, Vmid): search ends in band %0d, expected %0d", s, n, drops, n + at));
+          wait_lock(700, drops);
+          check(drops > 0 && band == n + at && !cal_fail,
+                $sformatf("locked at cycle %0d in band %0d at %0.3f GHz", drops, band, 1.0 / period / 1e9));
+        end
+      end
+
+      // TRIM BEYOND ITS REACH
+      // g at the mid code set above and below what codes 0 to 31 can bring
+      // to the band's target: the band and the end code are kept, trim_clamp
+      // is set, and the loop locks with g off its target on the right side.
+      else if (case_name == "clamp_low_gain" || case_name == "clamp_high_gain") begin
+        period = 1.0 / 0.9e9;
+        n      = expected_band(period);
+        g_want = case_name == "clamp_low_gain" ? 0.14 : 0.75;
+        set_gain(n, g_want, g_true);
+        start(period, 0.5);
+        wait_lock(800, at);
+        g      = gain_at(trim);
+        target = target_of(band);
+        check(at > 0 && band == n, $sformatf("locked at cycle %0d in band %0d, the search's band %0d", at, band, n));
+        check(dut.u_ctrl.trim_clamp && !trim_timeout && !cal_fail,
+              $sformatf("trim_clamp %0b, trim_timeout %0b, cal_fail %0b", dut.u_ctrl.trim_clamp, trim_timeout, cal_fail));
+        check(trim == (g_want < 0.3 ? 5'd31 : 5'd0) && (g_want < 0.3 ? g < target : g > target),
+              $sformatf("g %0.2f at code 16 ends at code %0d, g %0.4f against %0.4f", g_true, trim, g, target));
+        reg_read(4'h4, value);
+        check(value[4] && value[0] && !value[2], $sformatf("status reads trim_clamp and locked (0x%02h)", value));
+      end
+
+      // OVERRIDES WRITTEN DURING LOCK
+      else if (case_name == "override_band") begin
+        override_case(4'h1, 8'(expected_band(1.0 * NS)), 8'h01);
+        check(band == dut.u_ctrl.band_value, $sformatf("band %0d is the override", band));
+        n = band + 1;
+        band_seen      = band;
+        trim_seen      = trim;
+        watch_override = 1'b1;
+        reg_write(4'h1, 8'(n));
+        at = dut.cycle;
+        wait_lock(at + 800, at);
+        watch_override = 1'b0;
+        check(at > 0 && band == n && override_faults == 0,
+              $sformatf("band %0d written during lock: locked again at cycle %0d in band %0d (%0d faults)",
+                        n, at, band, override_faults));
+      end
+      else if (case_name == "override_trim") begin
+        override_case(4'h2, 8'd24, 8'h02);
+        check(trim == 5'd24, $sformatf("trim %0d is the override", trim));
+        reg_read(4'h6, value);
+        check(value == 8'd24, $sformatf("trim reads back %0d", value));
+      end
+
+      // STATUS AFTER A LOST REFERENCE
+      else if (case_name == "status_ref_lost") begin
+        lock_case(1.0e9, 0.5, 0);
+        reg_read(4'h4, value);
+        check(value == 8'h01, $sformatf("status before the loss 0x%02h", value));
+        stop_reference();
+        n = 0;
+        while (!locked && n < 600) begin
+          #(period);
+          n = n + 1;
+        end
+        check(locked, $sformatf("locked again %0d cycles after the reference returned", n));
+        reg_read(4'h4, value);
+        check(value[3] && value[0] && !value[1], $sformatf("status reads the lost reference and locked (0x%02h)", value));
+        reg_write(4'h4, 8'h00);
+        reg_read(4'h4, value);
+        check(value == 8'h01, $sformatf("a write clears the lost reference (0x%02h)", value));
+      end
+
+      // STATUS AFTER REPEATED RESTARTS
+      // A static error of T/8 passes the pattern but never the fine window,
+      // so each acquisition runs out. Removed after two restarts, the loop
+      // locks; put back, tracking times out three times and fails. A lost
+      // reference then starts again from the bias step and locks.
+      else if (case_name == "status_restarts") begin
+        dut.extra_offset = 1.0 * NS / 8.0;
+        start(1.0 * NS, 0.5);
+        while (dut.u_ctrl.u_regs.history < 3'd2 && dut.cycle < 3000) #(period);
+        dut.extra_offset = 0.0;
+        wait_lock(4000, at);
+        check(at > 0, $sformatf("locked at cycle %0d after two restarts", at));
+        reg_read(4'h4, value);
+        check(value[7:5] == 3'd2 && value[0] && !value[1], $sformatf("status reads two tries and locked (0x%02h)", value));
+        dut.extra_offset = 1.0 * NS / 8.0;
+        at = dut.cycle;
+        while (!cal_fail && dut.cycle < at + 3000) #(period);
+        check(cal_fail, $sformatf("cal_fail %0d cycles after the error returned", dut.cycle - at));
+        reg_read(4'h4, value);
+        check(value[7:5] == 3'd5 && value[1] && !value[0], $sformatf("status reads five tries and cal_fail (0x%02h)", value));
+        dut.extra_offset = 0.0;
+        stop_reference();
+        n = 0;
+        while (!locked && n < 600) begin
+          #(period);
+          n = n + 1;
+        end
+        check(locked, $sformatf("locked again %0d cycles after the reference returned", n));
+        reg_read(4'h4, value);
+        check(value[1] && value[3] && value[0], $sformatf("cal_fail and the lost reference stay set (0x%02h)", value));
+        reg_write(4'h4, 8'h00);
+        reg_read(4'h4, value);
+        check(value == 8'h01, $sformatf("a write clears them (0x%02h)", value));
+      end
+
+      // THREE LOST REFERENCES AND A BAND STEP
+      // Each relocks; the band step comes from a line made faster than the
+      // band reaches at the low comparator.
+      else if (case_name == "three_losses") begin
+        lock_case(1.0e9, 0.5, 0);
+        for (n = 1; n <= 3; n++) begin
+          stop_reference();
+          at = 0;
+          while (!locked && at < 600) begin
+            #(period);
+            at = at + 1;
+          end
+          check(locked && !cal_fail, $sformatf("loss %0d: locked again %0d cycles after the reference returned", n, at));
+        end
+        n = band;
+        dut.u_line.delay_scale = 0.98 * period / dut.u_line.line_delay(n, dut.u_window.threshold_lo);
+        at = dut.cycle;
+        while (locked && dut.cycle < at + 400) #(period);
+        wait_lock(at + 2000, drops);
+        check(drops > 0 && band > n && !cal_fail,
+              $sformatf("line at %0.3f of its delay: locked again at cycle %0d in band %0d, from %0d",
+                        dut.u_line.delay_scale, drops, band, n));
+        reg_read(4'h4, value);
+        check(value[3] && value[7:5] >= 3'd1 && !value[1], $sformatf("status reads the losses and the step (0x%02h)", value));
+      end
+
+      // BANDS WHOSE LOCK POINTS SIT ON OPPOSITE COMPARATORS
+      // With the line's gain cut, band 2 cannot reach T even at the low
+      // comparator and band 3 not even at the high one. Each band step
+      // counts as a try, so the loop fails in place of stepping for ever.
+      else if (case_name == "cal_fail_opposite") begin
+        period = $sqrt(dut.u_line.table_delay(2, dut.u_line.vmid) * dut.u_line.table_delay(3, dut.u_line.vmid));
+        s = 1.0;
+        while (s > 0.01 && !(dut.u_line.line_delay(2, dut.u_window.threshold_lo) < 0.99 * period &&
+                             dut.u_line.line_delay(3, dut.u_window.threshold_hi) > 1.01 * period)) begin
+          s = 0.8 * s;
+          dut.u_line.gain_scale = s;
+        end
+        dut.gain_scale = s;
+        check(s > 0.01, $sformatf("gain at %0.3f: band 2 reaches %0.4f T, band 3 %0.4f T", s,
+              dut.u_line.line_delay(2, dut.u_window.threshold_lo) / period,
+              dut.u_line.line_delay(3, dut.u_window.threshold_hi) / period));
+        start(period, 0.5);
+        drops = 0;
+        while (!cal_fail && dut.cycle < 4000) begin
+          #(period);
+          if (locked) drops = drops + 1;
+        end
+        check(cal_fail && drops == 0, $sformatf("cal_fail at cycle %0d, locked %0d cycles", dut.cycle, drops));
+        reg_read(4'h4, value);
+        check(value[1] && value[7:5] == 3'd3, $sformatf("status reads cal_fail after three tries (0x%02h)", value));
+      end
+
+      // WINDOW COUNT
+      // The count reads running at the rising edge of t0 in place of the
+      // falling-edge cal flop; beside the old counter it must give the same
+      // count at each trim.
+      else if (case_name == "window_count") begin
+        for (n = 0; n < 3; n++) begin
+          start(1.0 / (0.8e9 + 0.2e9 * n), 0.5);
+          while (!dut.u_ctrl.u_window_counter.done && dut.cycle < 700) #(0.25 * period);
+          #(0.1 * period);
+          drops = old_count;
+          check(old_done && dut.u_ctrl.u_window_counter.count == old_count,
+                $sformatf("%0.1f GHz: count %0d, the old counter %0d", 1.0 / period / 1e9,
+                          dut.u_ctrl.u_window_counter.count, old_count));
+          wait_lock(600, at);
+          reg_read(4'h7, value);
+          check(at > 0 && value == drops, $sformatf("locked at cycle %0d, count reads %0d", at, value));
         end
       end
 

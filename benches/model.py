@@ -77,6 +77,9 @@ def main():
     results = {}
     for fref in FREFS:
         figures, errors = run_model(folder, target, path, fref)
+        for name in ("trim_clamp", "trim_timeout"):
+            if name not in figures:
+                raise BenchError(f"{fref / 1e9:.1f} GHz: the model run printed no {name}")
         if figures["range_errors"] != 0:
             raise BenchError(f"{fref / 1e9:.1f} GHz: {figures['range_errors']:.0f} operating-range assertions fired")
         if figures["locked_drops"] != 0:
@@ -102,13 +105,21 @@ def main():
                 print(f"pinned trim {pin} at {fref / 1e9:.1f} GHz not measured: {error}")
 
     # FIGURES
+    failures = 0
     for fref, (figures, bandwidth, gain) in results.items():
         tag = f"{fref / 1e9:.1f}".replace(".", "p")
+        clamp, timeout = int(figures["trim_clamp"]), int(figures["trim_timeout"])
+        failures += clamp or timeout
+        print(f"trim at {fref / 1e9:.1f} GHz: band {figures['band']:.0f}, code {figures['trim']:.0f}, "
+              f"{'clamped' if clamp else 'no clamp'}, {'timed out' if timeout else 'no timeout'}")
         print(f"lock_cycles_{tag} = {figures['lock_cycles']:.0f}")
         print(f"band_{tag} = {figures['band']:.0f}")
         print(f"trim_{tag} = {figures['trim']:.0f}")
+        print(f"trim_clamp_{tag} = {clamp}")
+        print(f"trim_timeout_{tag} = {timeout}")
         print(f"g_{tag} = {gain:.4f}")
         print(f"bw_{tag}_mhz = {bandwidth / 1e6:.3f}")
+    print(f"trim_failures = {failures}")
     bandwidths = [bandwidth for _, bandwidth, _ in results.values()]
     print(f"lock_cycles = {max(figures['lock_cycles'] for figures, _, _ in results.values()):.0f}")
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")

@@ -67,14 +67,30 @@ module model_step;
 
     repeat (SETTLE) @(posedge ref_clk);
 
+    // TRIM OUTCOME
+    $display("trim_timeout = %0d", trim_timeout);
+    $display("trim_clamp = %0d", dut.u_ctrl.trim_clamp);
+
     // TRIM PINNED BY REGISTER
+    // The write restarts the sequence from the bias step, which then runs
+    // with the code pinned and no trim.
     if ($value$plusargs("trim_pin=%d", pin)) begin
       @(negedge dut.clk_logic) {addr, wdata, wr} = {4'h2, pin[7:0], 1'b1};
       @(negedge dut.clk_logic) {addr, wdata, wr} = {4'h0, 8'h02, 1'b1};
       @(negedge dut.clk_logic) wr = 1'b0;
+      fork
+        @(posedge locked);
+        repeat (LOCK_LIMIT) @(posedge ref_clk);
+      join_any
+      disable fork;
+      if (!locked) begin
+        $display("model_step: no lock within %0d reference cycles with the trim pinned at %0d", LOCK_LIMIT, pin);
+        $display("lock_cycles = none");
+        $finish;
+      end
+      drops = 0;
       repeat (SETTLE) @(posedge ref_clk);
     end
-    $display("trim_timeout = %0d", trim_timeout);
     $display("band = %0d", band);
     $display("trim = %0d", trim);
     $display("vctrl_v = %.6e", dut.vctrl);

@@ -480,7 +480,7 @@ CAL_PERIOD = 1.0e-9
 CAL_START = 1.0e-9               # first window, after the drivers settle from uic
 CAL_REPEAT = 3                   # windows of each width, the last one measured
 CAL_STEPS = ("4p", "2p")
-CAL_WINDOW_CODE = 0              # the trim counts its windows at code 0
+CAL_WINDOW_CODE = 16             # the trim counts its windows at the mid code
 
 
 def cal_schedule(widths, period, start, repeat):

@@ -18,6 +18,7 @@ module rimec_ctrl (
   output logic       locked,
   output logic       cal_fail,
   output logic       trim_timeout,
+  output logic       trim_clamp,
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       wr,
@@ -35,7 +36,6 @@ module rimec_ctrl (
   logic        dnl_s;
   logic        lo_s;
   logic        hi_s;
-  logic        ref_lost_s;
   logic        lo_caught;
   logic        hi_caught;
 
@@ -49,6 +49,7 @@ module rimec_ctrl (
   logic        detect_clear;
   logic        fine_valid;
 
+  logic        restart;
   logic        band_override;
   logic [2:0]  band_value;
   logic        trim_override;
@@ -58,24 +59,22 @@ module rimec_ctrl (
 
   logic        trim_start;
   logic        counter_cal;
-  logic [7:0]  count;
-  logic [7:0]  count_held;
+  logic [6:0]  count;
+  logic [6:0]  count_held;
   logic        counter_timeout;
   logic        counter_done;
   logic        trim_done;
   logic        calc_start;
   logic        calc_done;
   logic        calc_invalid;
-  logic        calc_low_gain;
+  logic        calc_clamp;
   logic [4:0]  calc_code;
 
-  logic [2:0]  band_q;
-  logic [4:0]  trim_q;
   logic        cp_en_q;
   logic        preset_q;
   logic        pfd_arm_q;
   logic        locked_q;
-  logic [1:0]  restarts;
+  logic        retried;
 
   // RESETS
   // A lost reference stops clk_logic, so it resets the sequence and the
@@ -102,13 +101,6 @@ module rimec_ctrl (
     .rst_n (seq_rst_n),
     .d     ({smp, upl, dnl, lo_caught, hi_caught}),
     .q     ({smp_s, upl_s, dnl_s, lo_s, hi_s})
-  );
-
-  rimec_sync #(.WIDTH(1)) u_lost_sync (
-    .clk   (clk_logic),
-    .rst_n (hard_rst_n),
-    .d     (ref_lost),
-    .q     (ref_lost_s)
   );
 
   // The count and its timeout are frozen before done rises, so they are read
@@ -156,12 +148,11 @@ module rimec_ctrl (
     .rst_n         (seq_rst_n),
     .start         (calc_start),
     .count         (count),
-    .code_measured (trim_q),
-    .target        (target[{band_q, 3'd0} +: 8]),
+    .target        (target[{band, 3'd0} +: 8]),
     .curvature     (curvature),
     .code          (calc_code),
     .invalid       (calc_invalid),
-    .low_gain      (calc_low_gain),
+    .clamp         (calc_clamp),
     .done          (calc_done)
   );
 
@@ -184,6 +175,8 @@ module rimec_ctrl (
     .band_override        (band_override),
     .band_value           (band_value),
     .trim_override        (trim_override),
+    .trim_value           (trim_value),
+    .restart              (restart),
     .trim_start           (trim_start),
     .trim_done            (trim_done),
     .trim_counter_timeout (counter_timeout),
@@ -192,17 +185,18 @@ module rimec_ctrl (
     .calc_start           (calc_start),
     .calc_done            (calc_done),
     .calc_invalid         (calc_invalid),
-    .calc_low_gain        (calc_low_gain),
+    .calc_clamp           (calc_clamp),
     .calc_code            (calc_code),
-    .band                 (band_q),
-    .trim                 (trim_q),
+    .band                 (band),
+    .trim                 (trim),
     .cp_en                (cp_en_q),
     .preset               (preset_q),
     .pfd_arm              (pfd_arm_q),
     .locked               (locked_q),
     .cal_fail             (cal_fail),
     .trim_timeout         (trim_timeout),
-    .restarts             (restarts)
+    .trim_clamp           (trim_clamp),
+    .retried              (retried)
   );
 
   rimec_regs u_regs (
@@ -216,11 +210,13 @@ module rimec_ctrl (
     .locked        (locked),
     .cal_fail      (cal_fail),
     .trim_timeout  (trim_timeout),
-    .ref_lost      (ref_lost_s),
-    .restarts      (restarts),
+    .trim_clamp    (trim_clamp),
+    .held          (~seq_rst_n),
+    .retried       (retried),
     .band          (band),
     .trim          (trim),
     .count         (count_held),
+    .restart       (restart),
     .band_override (band_override),
     .band_value    (band_value),
     .trim_override (trim_override),
@@ -231,9 +227,9 @@ module rimec_ctrl (
 
   // OUTPUTS
   // A lost reference gates the pump, presets Vctrl and clears locked without
-  // waiting for a clock edge.
-  assign band    = band_override ? band_value : band_q;
-  assign trim    = trim_override ? trim_value : trim_q;
+  // waiting for a clock edge. The sequence holds in reset until clk_logic
+  // returns and two of its edges have passed, so the status register sees
+  // the hold on those edges and keeps it.
   assign cp_en   = cp_en_q & ~ref_lost;
   assign preset  = preset_q | ref_lost;
   assign pfd_arm = pfd_arm_q & ~ref_lost;

@@ -12,13 +12,15 @@ module rimec_regs (
   input  logic       locked,
   input  logic       cal_fail,
   input  logic       trim_timeout,
-  input  logic       ref_lost,
-  input  logic [1:0] restarts,
+  input  logic       trim_clamp,
+  input  logic       held,          // the sequence is held in reset by a lost reference
+  input  logic       retried,
   input  logic [2:0] band,
   input  logic [4:0] trim,
-  input  logic [7:0] count,
+  input  logic [6:0] count,
 
   // settings out
+  output logic       restart,       // an override register written
   output logic       band_override,
   output logic [2:0] band_value,
   output logic       trim_override,
@@ -49,9 +51,21 @@ module rimec_regs (
   // are meant to be rewritten from the corner's fit.
   localparam logic [63:0] TARGET_RESET = {8'd83, 8'd83, 8'd83, 8'd83,
                                           8'd76, 8'd64, 8'd59, 8'd59};
-  localparam logic [7:0] CURVATURE_RESET = 8'd134;
+  localparam logic [7:0] CURVATURE_RESET = 8'd137;
+
+  logic       status_clear;
+  logic       seen_cal_fail;
+  logic       seen_timeout;
+  logic       seen_clamp;
+  logic       seen_lost;
+  logic [2:0] history;
 
   // WRITES
+  // A write of the control, band or trim register restarts the sequence, so
+  // an override never acts on a closed loop.
+  assign restart      = wr && (addr == ADDR_CONTROL || addr == ADDR_BAND || addr == ADDR_TRIM);
+  assign status_clear = wr && (addr == ADDR_STATUS);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band_override <= 1'b0;
@@ -71,6 +85,27 @@ module rimec_regs (
     end
   end
 
+  // STICKY STATUS
+  // Held through a lost reference and cleared by a write of the status
+  // register; an event in the same cycle as the write is kept. The history
+  // counts every band step and restart and stops at 7.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      seen_cal_fail <= 1'b0;
+      seen_timeout  <= 1'b0;
+      seen_clamp    <= 1'b0;
+      seen_lost     <= 1'b0;
+      history       <= '0;
+    end else begin
+      seen_cal_fail <= cal_fail     || (seen_cal_fail && !status_clear);
+      seen_timeout  <= trim_timeout || (seen_timeout && !status_clear);
+      seen_clamp    <= trim_clamp   || (seen_clamp && !status_clear);
+      seen_lost     <= held         || (seen_lost && !status_clear);
+      if (status_clear)          history <= {2'd0, retried};
+      else if (retried && history != 3'd7) history <= history + 3'd1;
+    end
+  end
+
   // READS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -81,10 +116,11 @@ module rimec_regs (
         ADDR_BAND:      rdata <= {5'd0, band_value};
         ADDR_TRIM:      rdata <= {3'd0, trim_value};
         ADDR_CURVATURE: rdata <= curvature;
-        ADDR_STATUS:    rdata <= {2'd0, restarts, ref_lost, trim_timeout, cal_fail, locked};
+        ADDR_STATUS:    rdata <= {history, seen_clamp || trim_clamp, seen_lost || held,
+                                  seen_timeout || trim_timeout, seen_cal_fail || cal_fail, locked};
         ADDR_BAND_NOW:  rdata <= {5'd0, band};
         ADDR_TRIM_NOW:  rdata <= {3'd0, trim};
-        ADDR_COUNT:     rdata <= count;
+        ADDR_COUNT:     rdata <= {1'b0, count};
         default:        rdata <= addr[3] ? target[{addr[2:0], 3'd0} +: 8] : 8'd0;
       endcase
     end

@@ -24,17 +24,19 @@ module rimec_seq (
   input  logic       band_override,
   input  logic [2:0] band_value,
   input  logic       trim_override,
+  input  logic [4:0] trim_value,
+  input  logic       restart,        // an override written: start again from the bias step
 
   // window counter and trim arithmetic
   output logic       trim_start,
   input  logic       trim_done,      // synchronized
   input  logic       trim_counter_timeout,
-  input  logic [7:0] trim_count,     // frozen once trim_done is seen
-  output logic [7:0] count_held,
+  input  logic [6:0] trim_count,     // frozen once trim_done is seen
+  output logic [6:0] count_held,
   output logic       calc_start,
   input  logic       calc_done,
   input  logic       calc_invalid,
-  input  logic       calc_low_gain,
+  input  logic       calc_clamp,
   input  logic [4:0] calc_code,
 
   // loop controls
@@ -46,15 +48,17 @@ module rimec_seq (
   output logic       locked,
   output logic       cal_fail,
   output logic       trim_timeout,
-  output logic [1:0] restarts
+  output logic       trim_clamp,
+  output logic       retried         // one cycle for each band step or restart
 );
 
-  localparam logic [4:0] TRIM_MID      = 5'd16;
-  localparam logic [4:0] TRIM_MEASURE  = 5'd0;   // lowest current, longest count
+  localparam logic [4:0] TRIM_MID      = 5'd16;  // the count is taken here
   localparam logic [7:0] BIAS_CYCLES   = 8'd16;
   localparam logic [7:0] ACQUIRE_LIMIT = 8'd64;
+  localparam logic [7:0] TRACK_LIMIT   = 8'd64;
   localparam logic [2:0] ARM_SETTLE    = 3'd6;  // re-timing of upl and dnl plus the synchronizer
   localparam logic [3:0] STEP_LOCKOUT  = 4'd8;
+  localparam logic [1:0] TRY_LIMIT     = 2'd3;
 
   typedef enum logic [2:0] {
     BIAS, SEARCH, ACQUIRE, TRIM, CALC, RELEASE, TRACK, FAIL
@@ -63,17 +67,21 @@ module rimec_seq (
   state_t     state;
   logic [7:0] timer;
   logic [1:0] search_bit;
+  logic [2:0] search_mask;
+  logic [2:0] passed;
   logic [2:0] votes;
   logic [2:0] arm_age;
   logic [3:0] lockout;
-  logic       trimmed;
+  logic [1:0] tries;
   logic [4:0] stored_code;
+  logic [2:0] stored_band;
+  logic       stored_valid;
+  logic [4:0] fallback_code;
   logic       retry;
   logic       retry_longer;
   logic [2:0] retry_band;
   logic       early;
   logic       keep_bit;
-  logic       any_kept;   // a trial band of this search read fast
   logic       at_slow_edge;
   logic       at_fast_edge;
   logic       lo_last;
@@ -81,7 +89,7 @@ module rimec_seq (
   logic       lo_twice;
   logic       hi_twice;
   logic       at_rail;
-  logic       held_at_rail;
+  logic       out_of_tries;
   logic [2:0] band_found;
   logic       clear_request;
   logic       watching;
@@ -105,7 +113,7 @@ module rimec_seq (
   assign lo_twice     = vctrl_lo && lo_last;
   assign hi_twice     = vctrl_hi && hi_last;
   assign at_rail      = (lo_twice && at_slow_edge) || (hi_twice && at_fast_edge);
-  assign held_at_rail = window_low ? at_slow_edge : at_fast_edge;
+  assign out_of_tries = (tries == TRY_LIMIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,14 +125,16 @@ module rimec_seq (
     end
   end
 
-  // The search finds the slowest band that reads fast at Vmid and takes the
-  // next one, the fastest band whose D at Vmid is T or more. The loop then
-  // locks at or above Vmid, which leaves the trim its excursion toward 8T/7
-  // below. If no trial reads fast, band 0 is taken.
+  // The search looks for the number of bands whose D at Vmid is under T,
+  // which is the fastest band whose D is T or more. Each step tries the band
+  // below the candidate: 3, then 1 or 5, then 0, 2, 4 or 6. A trial that
+  // reads fast keeps the candidate's bit. Band 0 is a trial like the others,
+  // so a T between D(0) and D(1) ends in band 1.
+  assign search_mask = 3'd1 << search_bit;
+  assign passed      = keep_bit ? band + 3'd1 : (band + 3'd1) & ~search_mask;
+
   always_comb begin
-    band_found = band;
-    if (!keep_bit) band_found[search_bit] = 1'b0;
-    if ((any_kept || keep_bit) && band_found != 3'd7) band_found = band_found + 3'd1;
+    band_found = passed;
     if (retry && band_found == retry_band) begin
       if (retry_longer && band_found != 3'd7)      band_found = band_found + 3'd1;
       else if (!retry_longer && band_found != 3'd0) band_found = band_found - 3'd1;
@@ -154,28 +164,39 @@ module rimec_seq (
   end
 
   // STORED TRIM CODE
-  // Kept through a lost reference, so that a failed trim falls back on the
-  // last good code.
+  // Kept through a lost reference with the band it was trimmed in. A trim
+  // that gives no usable count applies it in that band, and the mid code in
+  // any other.
   always_ff @(posedge clk or negedge hard_rst_n) begin
-    if (!hard_rst_n)                                   stored_code <= TRIM_MID;
-    else if (state == CALC && calc_done && !calc_invalid && !calc_low_gain) stored_code <= calc_code;
+    if (!hard_rst_n) begin
+      stored_code  <= TRIM_MID;
+      stored_band  <= '0;
+      stored_valid <= 1'b0;
+    end else if (state == CALC && calc_done && !calc_invalid) begin
+      stored_code  <= calc_code;
+      stored_band  <= band;
+      stored_valid <= 1'b1;
+    end
   end
 
+  assign fallback_code = (stored_valid && stored_band == band) ? stored_code : TRIM_MID;
+
   // SEQUENCE
+  // Every band step and restart is a try. The fourth after a start from the
+  // bias step, or after a lock, holds the loop with cal_fail.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= BIAS;
       timer        <= '0;
       search_bit   <= 2'd2;
       votes        <= '0;
-      any_kept     <= 1'b0;
       lockout      <= '0;
-      trimmed      <= 1'b0;
+      tries        <= '0;
       retry        <= 1'b0;
       retry_longer <= 1'b0;
       retry_band   <= '0;
-      restarts     <= '0;
-      band         <= 3'd4;
+      retried      <= 1'b0;
+      band         <= 3'd3;
       trim         <= TRIM_MID;
       cp_en        <= 1'b0;
       preset       <= 1'b1;
@@ -183,35 +204,51 @@ module rimec_seq (
       locked       <= 1'b0;
       cal_fail     <= 1'b0;
       trim_timeout <= 1'b0;
+      trim_clamp   <= 1'b0;
+      trim_start   <= 1'b0;
+      calc_start   <= 1'b0;
+      clear_request <= 1'b0;
+    end else if (restart) begin
+      state        <= BIAS;
+      timer        <= '0;
+      lockout      <= '0;
+      tries        <= '0;
+      retry        <= 1'b0;
+      retried      <= 1'b0;
+      cp_en        <= 1'b0;
+      preset       <= 1'b1;
+      pfd_arm      <= 1'b0;
+      locked       <= 1'b0;
+      cal_fail     <= 1'b0;
       trim_start   <= 1'b0;
       calc_start   <= 1'b0;
       clear_request <= 1'b0;
     end else begin
       clear_request <= 1'b0;
       calc_start   <= 1'b0;
+      retried      <= 1'b0;
       if (timer != 8'hff) timer <= timer + 8'd1;
       if (lockout != 4'd0) lockout <= lockout - 4'd1;
 
       case (state)
-        // Vctrl preset to Vmid, pump off, PFD in reset
+        // Vctrl preset to Vmid, pump off, PFD in reset; the overrides apply
+        // from here on
         BIAS: begin
           cp_en   <= 1'b0;
           preset  <= 1'b1;
           pfd_arm <= 1'b0;
           locked  <= 1'b0;
-          trimmed <= 1'b0;
-          trim    <= TRIM_MID;
+          trim    <= trim_override ? trim_value : TRIM_MID;
+          if (band_override) band <= band_value;
           if (timer == BIAS_CYCLES - 8'd1) begin
             timer <= '0;
             if (band_override) begin
-              band  <= band_value;
               state <= ACQUIRE;
               clear_request <= 1'b1;
             end else begin
-              band       <= 3'd4;
+              band       <= 3'd3;
               search_bit <= 2'd2;
               votes      <= '0;
-              any_kept   <= 1'b0;
               state      <= SEARCH;
             end
           end
@@ -222,10 +259,8 @@ module rimec_seq (
           if (timer[2]) votes <= votes + {2'd0, early};
           if (timer[2:0] == 3'd7) begin
             votes <= '0;
-            if (keep_bit)  any_kept <= 1'b1;
-            if (!keep_bit) band[search_bit] <= 1'b0;
             if (search_bit != 2'd0) begin
-              band[search_bit - 2'd1] <= 1'b1;
+              band       <= (passed | (search_mask >> 1)) - 3'd1;
               search_bit <= search_bit - 2'd1;
             end else begin
               band         <= band_found;
@@ -237,24 +272,31 @@ module rimec_seq (
           end
         end
 
-        // loop closed at the mid code, or at the trimmed code after the trim
+        // loop closed at the mid code, or at the override
         ACQUIRE: begin
           preset  <= 1'b0;
           pfd_arm <= 1'b1;
           cp_en   <= 1'b1;
-          trim    <= trimmed ? stored_code : TRIM_MID;
+          trim    <= trim_override ? trim_value : TRIM_MID;
           if (clear_request) begin
             timer <= timer;
           end else if ((lo_twice || hi_twice) && lockout == 4'd0 && !at_rail) begin
-            band         <= lo_twice ? band + 3'd1 : band - 3'd1;
-            lockout      <= STEP_LOCKOUT;
-            timer        <= '0;
-            clear_request <= 1'b1;
-          end else if ((at_rail && lockout == 4'd0) || wrong || timer == ACQUIRE_LIMIT) begin
-            if (restarts == 2'd3) begin
+            if (out_of_tries) begin
               state <= FAIL;
             end else begin
-              restarts     <= restarts + 2'd1;
+              tries        <= tries + 2'd1;
+              retried      <= 1'b1;
+              band         <= lo_twice ? band + 3'd1 : band - 3'd1;
+              lockout      <= STEP_LOCKOUT;
+              timer        <= '0;
+              clear_request <= 1'b1;
+            end
+          end else if ((at_rail && lockout == 4'd0) || wrong || timer == ACQUIRE_LIMIT) begin
+            if (out_of_tries) begin
+              state <= FAIL;
+            end else begin
+              tries        <= tries + 2'd1;
+              retried      <= 1'b1;
               retry        <= 1'b1;
               retry_longer <= at_rail ? lo_twice : need_longer;
               retry_band   <= band;
@@ -264,73 +306,53 @@ module rimec_seq (
           end else if (settled) begin
             timer        <= '0;
             clear_request <= 1'b1;
-            if (trimmed || trim_override) begin
+            if (trim_override) begin
               state <= TRACK;
             end else if (!trim_done) begin
-              cp_en      <= 1'b0;
-              trim       <= TRIM_MEASURE;
-              trim_start <= 1'b1;
-              state      <= TRIM;
+              cp_en        <= 1'b0;
+              trim         <= TRIM_MID;
+              trim_start   <= 1'b1;
+              trim_timeout <= 1'b0;
+              trim_clamp   <= 1'b0;
+              state        <= TRIM;
             end
           end
         end
 
-        // pump gated, PFD armed, calibration windows counted on clk_ref
+        // pump gated, PFD armed, calibration windows counted on clk_ref at
+        // the mid code
         TRIM: begin
           cp_en <= 1'b0;
-          if (trim_done) begin
-            if (trim_counter_timeout) begin
-              trim_timeout <= 1'b1;
-              trim_start   <= 1'b0;
-              state        <= RELEASE;
-            end else begin
-              calc_start <= 1'b1;
-              state      <= CALC;
-            end
-          end else if (vctrl_lo) begin
-            // no headroom left in this band for the trim
+          trim  <= TRIM_MID;
+          if (trim_done && !trim_counter_timeout) begin
+            calc_start <= 1'b1;
+            state      <= CALC;
+          end else if (trim_done || vctrl_lo) begin
+            // no count, or no headroom left in this band for the trim
             trim_timeout <= 1'b1;
             trim_start   <= 1'b0;
+            trim         <= fallback_code;
             state        <= RELEASE;
           end
         end
 
-        // The line's gain falls toward the top of each band's Vctrl range. A
-        // count that asks for more current than code 31 gives means the loop
-        // sits too high in this band: the next faster band locks lower, and
-        // in band 0 it is a failed try.
+        // A code past either end of the trim keeps the band and the end code,
+        // which still locks with g off its target, and says so. A step to the
+        // next band would land where that band cannot reach T, or where the
+        // trim cannot reach 8T/7.
         CALC: begin
           if (calc_done) begin
-            trim_start <= 1'b0;
-            if (calc_low_gain && !calc_invalid) begin
-              timer <= '0;
-              if (!at_fast_edge) begin
-                band          <= band - 3'd1;
-                lockout       <= STEP_LOCKOUT;
-                clear_request <= 1'b1;
-                state         <= ACQUIRE;
-              end else if (restarts == 2'd3) begin
-                state <= FAIL;
-              end else begin
-                restarts     <= restarts + 2'd1;
-                retry        <= 1'b1;
-                retry_longer <= 1'b0;
-                retry_band   <= band;
-                state        <= BIAS;
-              end
-            end else begin
-              trim_timeout <= calc_invalid;
-              state        <= RELEASE;
-            end
+            trim_start   <= 1'b0;
+            trim_timeout <= calc_invalid;
+            trim_clamp   <= calc_clamp && !calc_invalid;
+            trim         <= calc_invalid ? fallback_code : calc_code;
+            state        <= RELEASE;
           end
         end
 
-        // Pump back on at the stored code. The lock detector's own count
-        // covers the settling from 8T/7, so the loop goes straight to
-        // tracking.
+        // Pump back on at the new code. The lock detector's own count covers
+        // the settling from 8T/7, so the loop goes straight to tracking.
         RELEASE: begin
-          trimmed       <= 1'b1;
-          trim          <= stored_code;
           cp_en         <= 1'b1;
           timer         <= '0;
           clear_request <= 1'b1;
@@ -338,25 +360,23 @@ module rimec_seq (
         end
 
         TRACK: begin
+          if (locked) timer <= '0;
           if (!clear_request) begin
-            if (!locked && in_lock) locked <= 1'b1;
-            if (locked && lost)     locked <= 1'b0;
+            if (!locked && in_lock) begin
+              locked <= 1'b1;
+              tries  <= '0;
+            end
+            if (locked && lost) locked <= 1'b0;
             // The search reads the band at Vmid and would find this one again,
             // so it is told to move one band toward the comparator's side.
-            if (window_held && !held_at_rail) begin
-              locked       <= 1'b0;
-              timer        <= '0;
-              retry        <= 1'b1;
-              retry_longer <= window_low;
-              retry_band   <= band;
-              state        <= BIAS;
-            end else if (window_held || wrong) begin
+            if (window_held || wrong || (!locked && timer == TRACK_LIMIT)) begin
               locked <= 1'b0;
               timer  <= '0;
-              if (restarts == 2'd3) begin
+              if (out_of_tries) begin
                 state <= FAIL;
               end else begin
-                restarts     <= restarts + 2'd1;
+                tries        <= tries + 2'd1;
+                retried      <= 1'b1;
                 retry        <= 1'b1;
                 retry_longer <= window_held ? window_low : need_longer;
                 retry_band   <= band;
@@ -366,7 +386,7 @@ module rimec_seq (
           end
         end
 
-        // loop held at Vmid until reset
+        // loop held at Vmid until reset or an override is written
         default: begin
           cp_en      <= 1'b0;
           preset     <= 1'b1;
