@@ -43,15 +43,15 @@ module rimec_regs (
   // Targets are 1 - exp(-2 pi 50 MHz / fref) at the reference each band
   // serves at tt: 0.230 for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz),
   // 0.295 for band 3 (0.8 to 1.0 GHz), and 0.325 for the slow bands. The
-  // curvature of 134 (1.05) is the trim's over-reading for a line whose
+  // curvature of 127 (0.99) is the trim's over-reading for a line whose
   // frequency is linear in Vctrl, so that Kd grows as D squared over the
   // trim's excursion (1.17), less the ratio of the pump's charge in the
-  // loop's pulses to that of the calibration windows (1.18 and 1.05 of their
-  // DC charge at tt). It was fitted on the model with the tt block runs. Both
-  // are meant to be rewritten from the corner's fit.
+  // loop's pulses to that of the calibration windows at the mid code (1.18
+  // and 0.98 of their DC charge at tt). It was fitted on the model with the
+  // tt block figures. Both are meant to be rewritten from the corner's fit.
   localparam logic [63:0] TARGET_RESET = {8'd83, 8'd83, 8'd83, 8'd83,
                                           8'd76, 8'd64, 8'd59, 8'd59};
-  localparam logic [7:0] CURVATURE_RESET = 8'd137;
+  localparam logic [7:0] CURVATURE_RESET = 8'd127;
 
   logic       status_clear;
   logic       seen_cal_fail;

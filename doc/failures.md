@@ -529,3 +529,20 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
 - Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
 - Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
+
+## Control logic after the third review
+
+### Trim off its target once counted at the mid code
+- Symptom: with the count moved from code 0 to the mid code, the logic bench's gain sweep on the hand-written tt parameters missed at four points, g 0.35, 0.54, 0.57 and 0.58 at the mid code trimmed to -5.0, -6.4, -7.4 and -5.8 % of the target against 5 % allowed, and the sweep's mean moved from -0.3 to -1.8 %.
+- Cause: two parts. The curvature register's reset value (134) had been fitted with the count at code 0, and at the mid code each window moves the line twice as far, so a count of 14 to 43 windows replaces one of 28 to 86 and each count is worth 2.3 to 7 %. The high-gain end, where the code also steps by 6 %, gets both.
+- Fix: the curvature was fitted again on the same parameters with the count at the mid code, 137 in place of 134, which gave -3.2 to +4.8 % over the sweep and a mean of +0.3 % (135 and 136 left three and two misses). The model's calibration-window block run now takes the mid code too (`CAL_WINDOW_CODE`).
+
+### Status read a cycle behind cal_fail
+- Symptom: the new cases `cal_fail_opposite` and `status_restarts` read status 0x60 and 0xa0, without `cal_fail`, in the register read that followed `cal_fail`.
+- Cause: the sticky bit is a flop set from `cal_fail`, so for one logic cycle after `cal_fail` rises it still reads 0, and the bench's read fell in that cycle.
+- Fix: each sticky bit of the status reads as the flop or the condition itself.
+
+### A logic case that waited for ever under the band-search fault
+- Symptom: with `tests/faults/band_search_direction.patch` applied, the logic bench did not finish: case `window_count` was still running after ten minutes.
+- Cause: the case waited for the window counter's `done` with no bound, and with the search going the wrong way the loop never reached the trim.
+- Fix: every new wait is bounded by reference cycles (700 for the trim, 400 for the search and for `locked` to drop), so a case that never gets there fails its checks and ends.

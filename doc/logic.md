@@ -22,51 +22,58 @@ gate and the PFD arm.
 
 The sequencer has eight states. Every count below is in logic cycles (four reference cycles).
 
-- `BIAS` holds Vctrl at Vmid with the preset, the pump off and the PFD in reset for 16 cycles. It then
-  goes to `SEARCH`, or straight to `ACQUIRE` when the band is overridden.
-- `SEARCH` makes a three-step binary search of the band, starting at band 4, with Vctrl still preset.
-  Each step waits 4 cycles and then takes 4 samples of the pattern. A majority reading the line as too
-  fast keeps the trial bit. The search so finds the slowest band that reads fast at Vmid and takes the
-  next one, the fastest band whose D at Vmid is T or more (band 0 if no trial reads fast). The loop
-  then locks at or above Vmid, and the trim's excursion toward 8T/7 has the lower half of the window.
-  After a false-lock restart, a search that lands on the band that failed moves one band further in
-  the direction the failing pattern showed, or toward the side of the comparator that ended the last
-  lock.
-- `ACQUIRE` arms the PFD, opens the preset and runs the pump at the middle code (16). A window
-  comparator caught in two cycles running steps the band toward its side (low Vctrl to a slower
-  band) and clears the counters,
-  with 8 cycles before the next step may follow. A comparator toward the rail of an edge band, or any
-  comparator with the band overridden, has no band to step to and is a failed try. When the lock
-  condition has held for 4 cycles, the loop goes to `TRIM`, or to `TRACK` when the trim is overridden
-  or already done.
-- `TRIM` gates the pump, keeps the PFD armed, sets the trim to code 0 and lets the window counter
-  run. It ends when the counter is done, or with `trim_timeout` when the counter reaches its limit or
-  the low comparator trips first (no headroom left in the band).
-- `CALC` computes the new code in five cycles and stores it. A count too short to use sets
-  `trim_timeout` and keeps the stored code. A count that asks for more current than code 31 gives
-  steps the band one faster and goes back to `ACQUIRE`, or is a failed try in band 0 or with the
-  band overridden.
-- `RELEASE` turns the pump back on at the stored code and goes to `TRACK`. The lock detector's own
+- `BIAS` holds Vctrl at Vmid with the preset, the pump off and the PFD in reset for 16 cycles. The
+  band and trim overrides apply from here on, so they never act on a closed loop. It then goes to
+  `SEARCH`, or straight to `ACQUIRE` when the band is overridden.
+- `SEARCH` makes a three-step binary search with Vctrl still preset. It looks for the number of bands
+  whose D at Vmid is under T, which is the fastest band whose D at Vmid is T or more. Each step tries
+  the band just below the candidate, first band 3, then band 1 or 5, then band 0, 2, 4 or 6. It waits
+  4 cycles and takes 4 samples of the pattern, and a majority reading the line as too fast keeps the
+  candidate. Band 0 is a trial like the others, so a reference with D(0, Vmid) < T ≤ D(1, Vmid) ends
+  in band 1. The loop then locks at or above Vmid, and the trim's excursion toward 8T/7 has the lower
+  half of the window. After a restart, a search that lands on the band that failed moves one band
+  further in the direction the failing pattern showed, or toward the side of the comparator that
+  ended the last lock.
+- `ACQUIRE` arms the PFD, opens the preset and runs the pump at the mid code (16), or at the trim
+  override. A window comparator caught in two cycles running steps the band toward its side (low
+  Vctrl to a slower band) and clears the counters, with 8 cycles before the next step may follow. A
+  comparator toward the rail of an edge band, or any comparator with the band overridden, has no band
+  to step to and restarts. When the lock condition has held for 4 cycles, the loop goes to `TRIM`, or
+  to `TRACK` when the trim is overridden.
+- `TRIM` gates the pump, keeps the PFD armed, holds the trim at the mid code and lets the window
+  counter run. It goes to `CALC` when the counter is done. When the counter reaches its limit, or the
+  low comparator trips first (no headroom left in the band), it sets `trim_timeout` and applies the
+  code stored for this band, or the mid code if none is stored.
+- `CALC` computes the new code in ten cycles. A count too short to use is a timeout as above. A code
+  that would fall below 0 or above 31 keeps the band and the end code, which still locks with g off
+  its target, and sets `trim_clamp`. Stepping the band instead would land where the next band cannot
+  reach T, or where the trim cannot reach 8T/7. A usable code is stored with its band.
+- `RELEASE` turns the pump back on at the new code and goes to `TRACK`. The lock detector's own
   16-cycle count covers the settling from 8T/7.
 - `TRACK` raises `locked` after 16 cycles of the lock condition and drops it after 4 cycles without.
-  A comparator caught in 16 cycles, with no full lock hold between them, sends the loop back to
-  `BIAS` and a new search that moves one band toward the comparator's side if it lands on the same
-  band. In an edge band toward its rail that is a failed try. A wrong pattern for 8 cycles is a false
-  lock.
-- `FAIL` holds Vctrl at Vmid with the pump off and the PFD in reset, and sets `cal_fail`, until reset.
+  A comparator caught in 16 cycles with no full lock hold between them, a wrong pattern for 8 cycles,
+  or 64 cycles without `locked` restarts from `BIAS`. After a comparator the new search moves one band
+  toward the comparator's side if it lands on the same band.
+- `FAIL` holds Vctrl at Vmid with the pump off and the PFD in reset, and sets `cal_fail`, until reset,
+  a lost reference or an override write.
 
-A false lock (a wrong pattern for 8 cycles in `ACQUIRE` or `TRACK`, or an acquisition that has not
-settled in 64 cycles) restarts from `BIAS`. The pattern gives the direction: if t1 to t5 are all low
-at the t0 edge the line is short, otherwise it has wrapped past T. A comparator toward the rail of an
-edge band (band 0 and the high comparator, band 7 and the low one), or any comparator while the band
-is overridden, restarts the same way, with the comparator giving the direction. Both count as tries,
-and the fourth goes to `FAIL`, so a calibration that cannot succeed ends with `cal_fail` after three
-restarts.
+Every band step and every restart is a try, and each restart runs the trim again. The count of tries
+clears at each start from `BIAS` after reset, a lost reference or an override write, and at each
+lock. The fourth try after that goes to `FAIL`, so a calibration that cannot succeed ends with
+`cal_fail`, and two bands whose lock points sit on opposite comparators cannot step back and forth
+for ever. A part that loses its reference now and then still relocks each time, since each loss
+starts the count again. A separate saturating counter in the status register keeps the number of
+tries since it was last cleared.
+
+A false lock is a wrong pattern for 8 cycles in `ACQUIRE` or `TRACK`, or an acquisition that has not
+settled in 64 cycles. The pattern gives the direction: if t1 to t5 are all low at the t0 edge the line
+is short, otherwise it has wrapped past T.
 
 A lost reference acts without a clock, since `clk_logic` stops with it. `ref_lost` clears `locked`,
 gates the pump and the calibration gate, releases the PFD arm and asserts the preset through gates on
 the outputs, and it holds the sequencer and the window counter in reset. When the reference returns
-the sequence starts again from `BIAS`. The registers and the stored trim code are kept.
+the sequence starts again from `BIAS`. The registers, the sticky status and the stored trim code are
+kept.
 
 ## Window limits
 
@@ -84,20 +91,19 @@ through the two comparators, so the rule is written in what they show.
   arming, not where the loop settles, and it only holds the lock count back.
 - In `TRACK` the window count runs on every caught cycle and clears only after a full 16-cycle lock
   hold, so a comparator that flickers is treated as one that is held.
-- The trim's count is a measure of the line's gain at the lock point, and that gain falls toward the
-  top of each band's Vctrl range. A count that asks for more current than code 31 gives means the
-  loop sits too high in its band to reach its loop-gain target. The band steps one faster, whose
-  lock lies lower, and in band 0 that is a failed try.
+- A trim count that asks for more current than code 31 gives, which happens as the line flattens
+  toward the top of a band, is a clamp like any other: the band and code 31 are kept and
+  `trim_clamp` says so. The first cut stepped the band one faster there, which lands where that band
+  cannot reach T.
 
 The comparators give a guard only as wide as the ripple of Vctrl at the lock point, a few microvolts
-in the model and more on silicon, where the comparator's own noise and kickback add to it. The trim
-count gives the wider one near the high limit. At tt, with the figures of the block runs, band 0 at
-2.2 GHz locks 0.12 mV under the high threshold and its count asks for 1.28 times the current of code
-31, while the true-g sweep at 0.20, the lowest gain the trim is built for, asks for 1.00 times. There
-is no such guard near the low limit, where the line's gain is highest. The trim's own excursion
-toward 8T/7 needs the room below the lock point and stops with `trim_timeout` on the low comparator.
-A guard of a fixed voltage on both sides would need a second pair of thresholds inside the window in
-`vctrl_window`, which the lock condition could then use.
+in the model and more on silicon, where the comparator's own noise and kickback add to it. There is
+no such guard near the low limit, where the line's gain is highest. The trim's own excursion toward
+8T/7 needs the room below the lock point and stops with `trim_timeout` on the low comparator. A guard
+of a fixed voltage on both sides would need a second pair of thresholds inside the window in
+`vctrl_window`, which the lock condition could then use. At 2.2 GHz with the hand-written tt
+parameters, band 0 is the search's band, and the first corrections at the mid code carry Vctrl over
+the high comparator, so each of the four tries ends on it and the loop fails (case `cal_fail_rail`).
 
 ## Lock detector
 
@@ -115,25 +121,33 @@ the first trial band (band 4) sits at 1.71T, where smp[8] alone reads the line a
 
 ## Trim
 
-With the pump gated, the calibration gate lets one t0 to t1 window a reference cycle through at one
-eighth of the pump current. The window counter counts windows from the first one until the pattern
-shows t7 after t0 (D = 8T/7), then freezes. `cal` changes on the falling edge of t0, after the window
-has closed, so no window is cut short. The count and its timeout are frozen before `done` rises, so
-`clk_logic` reads them once `done` has passed its synchronizer.
+With the pump gated and the trim at the mid code, the calibration gate lets one t0 to t1 window a
+reference cycle through at one eighth of the pump current. The window counter counts windows from the
+first one until the pattern shows t7 after t0 (D = 8T/7), then freezes. `cal` changes on the falling
+edge of t0, after the window has closed, so no window is cut short. The count itself reads `running`,
+which `cal` follows half a cycle late and so equals at every rising edge. The falling-edge flop then
+drives only the gate and is in no path into the count. The count and its timeout are frozen before
+`done` rises, so `clk_logic` reads them once `done` has passed its synchronizer.
 
 The pump current is taken as proportional to 15 + code, which holds within 2 % over the trim. With n
 windows counted, less 2 for the sampler and counter latency and taken at the middle of the last
 window, the new code is
 
-    15 + code = (15 + measured) · target · curvature · (2n - 1) · 15 / 2^23
+    15 + code = 31 · 15 · target · curvature · (2n - 1) / 2^23
 
 with the target in units of 1/256 and the curvature in units of 1/128. This is 64/(7n) for the loop
 gain, less 15/14 for the window's growth on the way and less the curvature of Kd, scaled to the
-band's target. The loop's pulses carry more charge per second of error than the pump's DC current,
-and the calibration windows a little more than theirs, so the curvature also carries the ratio of
-the two. The count is taken at code 0, where the windows are smallest, so a loop gain of 0.6 at
-the middle code still gives about 26 windows and the count's rounding stays under 2 %. The limit is
-208 windows, twice the count at code 0 for a gain of 0.15 at the middle code.
+band's target from the mid code's current (31 units). The loop's pulses carry more charge per second
+of error than the pump's DC current, and the calibration windows a little more than theirs, so the
+curvature also carries the ratio of the two. `rimec_trim_calc` forms the product by shift and add
+over the eight bits of 2n - 1, one a cycle, and multiplies by the constant 465 at the end.
+
+The count is taken at the mid code, where the loop runs, not at code 0, where it takes about twice as
+long. On the hand-written tt parameters the counts at 0.8, 1.0 and 1.2 GHz were 21, 22 and 33, so
+one count is worth 3 to 5 %, and the gain sweep's highest gain (0.60 at the mid code, count about 16)
+is the coarsest. The limit is 114 windows, twice the count at the mid code for a loop gain of 0.15.
+The code reaches 0.48 to 1.48 times the mid code's current, so a gain at the mid code between about
+0.67 and 2.07 times the target is trimmed without a clamp.
 
 ## Ports
 
@@ -154,7 +168,8 @@ the middle code still gives about 26 windows and the count's rounding stays unde
 | `pfd_arm` | out | `clk_logic` | PFD arm, re-timed in the PFD, gated by `ref_lost` |
 | `locked` | out | `clk_logic` | lock flag, gated by `ref_lost` |
 | `cal_fail` | out | `clk_logic` | calibration failed, loop held at Vmid |
-| `trim_timeout` | out | `clk_logic` | last trim gave no usable count, stored code kept |
+| `trim_timeout` | out | `clk_logic` | last trim gave no usable count, the band's stored code or the mid code applied |
+| `trim_clamp` | out | `clk_logic` | last trim's code lay past 0 or 31, band and end code kept |
 | `addr[3:0]`, `wdata[7:0]`, `wr`, `rd` | in | `clk_logic` | register bus |
 | `rdata[7:0]` | out | `clk_logic` | read data, one cycle after `rd` |
 
@@ -165,19 +180,33 @@ the middle code still gives about 26 windows and the count's rounding stays unde
 | 0x0 | control | read/write | 0x00 | [0] band override enable, [1] trim override enable |
 | 0x1 | band override | read/write | 0 | [2:0] band used while the override is enabled |
 | 0x2 | trim override | read/write | 16 | [4:0] code used while the override is enabled |
-| 0x3 | curvature | read/write | 134 | trim correction for the curvature of Kd and the pump's pulse charge, 128 = 1.0 |
-| 0x4 | status | read | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] ref_lost, [5:4] restarts |
+| 0x3 | curvature | read/write | 137 | trim correction for the curvature of Kd and the pump's pulse charge, 128 = 1.0 |
+| 0x4 | status | read, a write clears | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] reference lost, [4] trim_clamp, [7:5] tries |
 | 0x5 | band | read | | band in use |
 | 0x6 | trim | read | | trim code in use |
 | 0x7 | count | read | 0 | window count of the last trim |
 | 0x8 to 0xF | target of band 0 to 7 | read/write | 59, 59, 64, 76, 83, 83, 83, 83 | loop gain target, 256 = 1.0 |
 
+A write of the control, band or trim override register drops `locked` at the same clock edge and
+restarts the sequence from `BIAS`, where the overrides take effect. The band and the trim therefore
+change only while the pump is off and Vctrl is preset. In the first cut an override acted at once on
+the locked loop, and a band written during lock moved D - T by 311 ps with `locked` high.
+
+The status bits other than `locked` are sticky in the hard-reset domain, so a lost reference keeps
+them, and any write of the status register clears them. Bits 1, 2 and 4 also read 1 while the
+condition itself holds. Bit 3 is set while the sequence is held in reset by `ref_lost`: the register
+sees that hold on the two edges of `clk_logic` that pass before the reset synchronizer lets the
+sequence go, so a loss reads 1 although the monitor has cleared before the clock returns. Bits 7 to 5
+count every band step and restart since the last clear and stop at 7. The count of tries that sets
+`cal_fail` is a separate one in the sequencer.
+
 The target reset values are 1 - exp(-2π·50 MHz/fref) at the reference each band serves at tt: 0.230
 for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz), 0.295 for band 3 (0.8 to 1.0 GHz) and 0.325 for
-the slower bands. The curvature of 134 was fitted on the model with parameters from the tt block runs.
-It holds the curvature of Kd (1.17) and the ratio of the charge the pump moves per second of error in
-the loop's pulses to the charge of a calibration window, each over its DC figure (1.18 against 1.05
-at tt). Both are meant to be written from the corner's fit.
+the slower bands. The curvature holds the curvature of Kd (1.17) and the ratio of the charge the pump
+moves per second of error in the loop's pulses to the charge of a calibration window, each over its
+DC figure (1.18 against 1.05 at tt). It was fitted on the model with the hand-written tt parameters:
+with the count at the mid code, the gain sweep read -1.8 % on average at 134 and +0.3 % at 137
+(-3.2 to +4.8 % over the sweep). Both are meant to be written from the corner's fit.
 
 ## Clock crossings
 
@@ -189,6 +218,8 @@ at tt). Both are meant to be written from the corner's fit.
 - The trim request passes a two-flop synchronizer on `clk_ref`, and `done` one on `clk_logic`. The
   count and the timeout are read without synchronizers once `done` is seen, because they are frozen
   before it rises and stay frozen until the request falls.
+- Inside the `clk_ref` part every path runs from rising edge to rising edge. The falling-edge `cal`
+  flop drives only the calibration gate.
 - `rst_n` and `ref_lost` assert the resets at once and are released by a reset synchronizer on each
   clock.
 
@@ -260,6 +291,14 @@ case prints a pass or fail line for every check. The reset test (`benches/logic_
 | `trim_timeout` | band 1 forced at 0.78 GHz, where the trim runs into the low comparator: `trim_timeout`, code 16 kept, lock at that code |
 | `offset_0`, `offset_p2`, `offset_m2`, `offset_p5`, `offset_m5` | lock with a static error of 0, ±2 and ±5 ps, held at that error |
 | `gain_sweep` | Kd scaled so that g at the middle code runs from 0.20 to 0.60 in steps of 0.01 at 0.9 GHz, trimmed g within 5 % of the target at each |
+| `search_0` to `search_6` | T at 0.995 and 1.005 of D(b, Vmid) for each band b from 0 to 6: the search ends in band b and in band b + 1, and the loop locks there |
+| `clamp_low_gain`, `clamp_high_gain` | g at the mid code 0.14 and 0.75 at 0.9 GHz, below and above the trim's reach: band kept, code 31 and code 0, `trim_clamp` set and read in the status, lock with g off its target on the expected side |
+| `override_band`, `override_trim` | lock at 1.0 GHz, then each override written: `locked` low at the write's edge and the sequence back in `BIAS`, band and trim changed only with the pump off, D - T within 5 ps whenever `locked` is high, lock again at the override; the band case then writes the next slower band during lock and locks there |
+| `status_ref_lost` | lock, a 20 ns stop of the reference, lock again; the status reads the lost reference with `locked`, and a write clears it |
+| `status_restarts` | a static error of T/8 until two restarts, then lock (the status reads two tries); the error back, three tracking timeouts and `cal_fail` (five tries); a reference stop then restarts from `BIAS` and locks, with `cal_fail` and the lost reference still read until a write |
+| `three_losses` | three 20 ns reference stops after lock, each relocking with no `cal_fail`, then the line made faster than its band reaches at the low comparator: a band step and lock in a slower band |
+| `cal_fail_opposite` | the line's gain cut until band 2 cannot reach T at the low comparator nor band 3 at the high one, with T between their delays at Vmid: `cal_fail` after three band steps, never locked |
+| `window_count` | the counter of the first cut, whose count read the falling-edge `cal` flop, run beside the real one: the same count at 0.8, 1.0 and 1.2 GHz, and the count register reads it |
 
 `make logic` lints the RTL, reads it through yosys, and runs the bench on the hand-written parameter
 file `tests/cases/model_params_tt.txt`, which no sign-off row is judged from.
