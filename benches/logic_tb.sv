@@ -869,6 +869,9 @@ module logic_tb;
           case_name == "beyond_slow" || case_name == "trim_timeout" || case_name == "offset_p_t8" ||
           case_name == "offset_m_t8" || case_name == "offset_p_t7"))
       check(dut.range_errors == 0, $sformatf("%0d operating-range assertions", dut.range_errors));
+    else
+      $display("note  %s: %0d operating-range assertions, not judged, since the case drives the blocks out of range",
+               case_name, dut.range_errors);
     $display("case %s checks %0d failures %0d", case_name, checks, failures);
     $finish;
   end

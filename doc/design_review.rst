@@ -281,6 +281,82 @@ Review of the revised plan
        line sweep runs 20 of its 40 points and takes the rest from the shape of bands 0, 3 and 7.
      - The README states the loop's minutes a corner and the run's CPU-minutes.
 
+Review of the third landing
+---------------------------
+
+The logic, the model and their benches were read again on the third landing, and the logic was run
+with every line delay 1.3 times longer. The rows below are the findings of that review and of the
+review of its revision that fall on the control logic and the model bench. The figures name their
+runs: the logic bench's Icarus part on the hand-written tt parameters (``benches/logic.py --params
+tests/cases/model_params_tt.txt``) and the ``signoff sim`` runs of the ``logic`` and ``model``
+benches at commit @COMMIT@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - M4
+     - high
+     - The band search tried bands 4, then 2 or 6, then an odd band, and never band 0, so a reference
+       with D(0, Vmid) < T ≤ D(1, Vmid) ended in band 0 and the loop locked below Vmid.
+     - The search looks for the number of bands whose D at Vmid is under T. Its trials are band 3,
+       then 1 or 5, then 0, 2, 4 or 6, so band 0 is tried like the others and the search still takes
+       three steps.
+     - ``logic`` cases ``search_0`` to ``search_6``: T at 0.995 and 1.005 of D(b, Vmid) for each band
+       b from 0 to 6 ends the search in band b and b + 1 and locks there (@SEARCH@).
+   * - M5
+     - high
+     - ``rimec_trim_calc`` took a count that asked for less than code 0 as code 0 with no flag, and
+       after a timeout the loop applied a code stored in another band.
+     - A code past either end keeps the band and the end code and sets ``trim_clamp``, in the status
+       register as well. The stored code carries its band; a timeout applies it in that band and the
+       mid code in any other, and sets ``trim_timeout``.
+     - ``logic`` cases ``clamp_low_gain`` and ``clamp_high_gain`` (g 0.14 and 0.75 at the mid code
+       end at codes 31 and 0 in their own band with ``trim_clamp``) and ``trim_timeout``. ``model``
+       prints the trim's outcome at each reference and row ``trim_failures`` counts those that clamp
+       or time out: @TRIMFAIL@.
+   * - M6
+     - high
+     - A band or trim override written while locked acted at once with ``locked`` high: writing band 0
+       in band 2 at 1.0 GHz moved D - T by 311.6 ps.
+     - The overrides act only from the bias step. A write of the control, band or trim register drops
+       ``locked`` at its clock edge and restarts the sequence.
+     - ``logic`` cases ``override_band`` and ``override_trim``: ``locked`` low from the write's edge,
+       band and trim changed only with the pump off, D - T within 5 ps whenever ``locked`` is high,
+       lock again at the override, and again after a slower band is written during lock.
+   * - M11
+     - medium
+     - The status bit for a lost reference could never read 1, a lost reference erased the restart
+       count and ``cal_fail``, band steps and tracking restarts were not counted, and tracking had no
+       timeout, so two bands on opposite comparators could step back and forth for ever.
+     - The status bits are sticky in the hard-reset domain and cleared by a write. The lost reference
+       is read from the sequence's reset, held until two edges of the returning clock have passed.
+       Every band step and restart is a try, and tracking restarts after 64 cycles without lock.
+     - ``logic`` cases ``status_ref_lost``, ``status_restarts`` and ``cal_fail_opposite``
+       (``cal_fail`` after three band steps between bands 2 and 3, never locked).
+   * - N2
+     - high
+     - A clamp that stepped the band landed where the next band could not reach T or the trim could
+       not reach 8T/7, and the count at code 0 took about twice as long as at the mid code.
+     - The clamp keeps its band. The count is taken at the mid code, and the curvature register's
+       reset value was fitted again for it (127 in place of 134, with the calibration windows' charge
+       at the mid code, 0.98 of its DC figure at tt against 1.05 at code 0).
+     - ``logic`` cases ``clamp_low_gain``, ``clamp_high_gain``, ``gain_sweep`` (@SWEEP@) and
+       ``window_count``; ``model`` rows ``trim_failures`` and ``lock_cycles`` (@LOCK@).
+   * - N4
+     - high
+     - A retry count that stays across reference losses would turn two losses and one band step into
+       ``cal_fail`` and leave the clock dead until software writes.
+     - The count of tries that sets ``cal_fail`` clears at each start from the bias step and at each
+       lock. A separate counter in the status register, saturating at 7, keeps the history.
+     - ``logic`` case ``three_losses``: three 20 ns reference stops, each relocking in about 388
+       cycles, then a band step that relocks, with no ``cal_fail``.
+
 Cases shown by the logic bench
 ------------------------------
 
@@ -315,9 +391,9 @@ Cases shown by the logic bench
      - Each comparator sets a catcher flop that holds until the next clock edge. Lock needs 16 cycles
        with neither comparator caught, a comparator caught in two cycles running steps the band during
        acquisition, one that flickers in tracking counts as held, and one toward the rail of an edge
-       band is a failed try. A trim count that asks for more current than
-       code 31 gives, which happens as the line flattens toward the top of a band, steps the band one
-       faster, or is a failed try in band 0. A guard of a fixed voltage on both sides needs inner
+       band is a failed try. A trim count that asked for more current than
+       code 31 gives stepped the band one faster; since N2 it keeps the band and sets
+       ``trim_clamp``. A guard of a fixed voltage on both sides needs inner
        thresholds in ``vctrl_window``.
      - ``logic`` cases ``cal_fail_rail``, ``window_flicker``, ``beyond_fast`` and ``beyond_slow``.
    * - G4

@@ -149,11 +149,11 @@ module charge_pump (
 
   // OPERATING RANGE
   always @(posedge up or posedge dn) begin
-    if (en && (vctrl < v_min || vctrl > v_max)) begin
+    assert (!en || (vctrl >= v_min && vctrl <= v_max)) else begin
       range_errors = range_errors + 1;
       if (range_errors <= 3)
-        $display("%0.3f ns charge_pump: Vctrl %0.4f V outside saturation %0.3f to %0.3f V",
-                 $realtime * 1e9, vctrl, v_min, v_max);
+        $error("%0.3f ns charge_pump: Vctrl %0.4f V outside saturation %0.3f to %0.3f V",
+               $realtime * 1e9, vctrl, v_min, v_max);
     end
   end
 

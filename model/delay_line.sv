@@ -184,11 +184,17 @@ module delay_line (
   // may lie outside this range; the check holds while the loop is closed.
   always @(posedge phase_in) begin
     #0;
-    if (closed && period > 0.0 && (delay < 0.5 * period || delay > 1.7 * period)) begin
+    assert (!closed || period <= 0.0 || (delay >= 0.5 * period && delay <= 1.7 * period)) else begin
       range_errors = range_errors + 1;
       if (range_errors <= 3)
-        $display("%0.3f ns delay_line: D = %0.1f ps outside 0.5T to 1.7T (T = %0.1f ps)",
-                 $realtime * 1e9, delay * 1e12, period * 1e12);
+        $error("%0.3f ns delay_line: D = %0.1f ps outside 0.5T to 1.7T (T = %0.1f ps)",
+               $realtime * 1e9, delay * 1e12, period * 1e12);
+    end
+    assert (!closed || (vbias >= v_min && vbias <= v_max)) else begin
+      range_errors = range_errors + 1;
+      if (range_errors <= 3)
+        $error("%0.3f ns delay_line: Vctrl %0.4f V outside the characterised %0.3f to %0.3f V",
+               $realtime * 1e9, vbias, v_min, v_max);
     end
   end
 

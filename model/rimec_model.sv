@@ -163,9 +163,25 @@ module rimec_model (
   // The pump must never run once the reference monitor has tripped.
   always @(posedge ref_lost) begin
     #0;
-    if (cp_en || !preset || locked) begin
+    assert (!cp_en && preset && !locked) else begin
       clock_errors = clock_errors + 1;
-      $display("%0.3f ns rimec_model: reference lost with the pump running", $realtime * 1e9);
+      $error("%0.3f ns rimec_model: reference lost with the pump running", $realtime * 1e9);
+    end
+  end
+
+  // clk_logic must rise within six reference edges while the reference runs
+  integer since_logic;
+
+  initial since_logic = 0;
+
+  always @(posedge clk_logic) since_logic = 0;
+
+  always @(posedge phase_in) begin
+    if (rst_n === 1'b1 && !ref_lost) since_logic = since_logic + 1;
+    else                             since_logic = 0;
+    assert (since_logic <= 6) else begin
+      clock_errors = clock_errors + 1;
+      if (clock_errors <= 3) $error("%0.3f ns rimec_model: no clk_logic edge in six reference cycles", $realtime * 1e9);
     end
   end
 

@@ -546,3 +546,8 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: with `tests/faults/band_search_direction.patch` applied, the logic bench did not finish: case `window_count` was still running after ten minutes.
 - Cause: the case waited for the window counter's `done` with no bound, and with the search going the wrong way the loop never reached the trim.
 - Fix: every new wait is bounded by reference cycles (700 for the trim, 400 for the search and for `locked` to drop), so a case that never gets there fails its checks and ends.
+
+### Bandwidth over its limit at tt after the move to the mid code
+- Symptom: the model bench at tt with the curvature at 137 (`signoff sim ... model --corner tt`, out folder `model_tt` of commit 1e3c85c) read bw_max 64.2 MHz against 60, at 1.2 GHz, and the trimmed g lay 5 to 10 % over the band's target at every reference.
+- Cause: the calibration windows carry less charge over their DC figure at the mid code than at code 0, 0.98 against 1.05 in that run's block runs at tt. The trim then counts about 7 % more windows and asks for 7 % more current. The hand-written tt parameters still held 1.05, so the curvature fitted on them (137, the entry above) carried the error.
+- Fix: the hand-written tt parameters take 0.98, and the curvature was fitted again on them, 127, which gave -4.0 to +4.0 % over the gain sweep and a mean of -0.2 % (128 and 129 gave means of +0.4 and +0.8 %, 130 one miss).
