@@ -289,7 +289,7 @@ with every line delay 1.3 times longer. The rows below are the findings of that 
 review of its revision that fall on the control logic and the model bench. The figures name their
 runs: the logic bench's Icarus part on the hand-written tt parameters (``benches/logic.py --params
 tests/cases/model_params_tt.txt``) and the ``signoff sim`` runs of the ``logic`` and ``model``
-benches at commit @COMMIT@.
+benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`` and ``model_ff2``).
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ benches at commit @COMMIT@.
        then 1 or 5, then 0, 2, 4 or 6, so band 0 is tried like the others and the search still takes
        three steps.
      - ``logic`` cases ``search_0`` to ``search_6``: T at 0.995 and 1.005 of D(b, Vmid) for each band
-       b from 0 to 6 ends the search in band b and b + 1 and locks there (@SEARCH@).
+       b from 0 to 6 ends the search in band b and b + 1 and locks there (all 14 in the ``logic`` run, locking in 374 to 410 cycles).
    * - M5
      - high
      - ``rimec_trim_calc`` took a count that asked for less than code 0 as code 0 with no flag, and
@@ -319,7 +319,8 @@ benches at commit @COMMIT@.
      - ``logic`` cases ``clamp_low_gain`` and ``clamp_high_gain`` (g 0.14 and 0.75 at the mid code
        end at codes 31 and 0 in their own band with ``trim_clamp``) and ``trim_timeout``. ``model``
        prints the trim's outcome at each reference and row ``trim_failures`` counts those that clamp
-       or time out: @TRIMFAIL@.
+       or time out: 0 at tt, 1 at ss (1.2 GHz, code 31) and 3 at ff (0.8 to
+       1.0 GHz, code 0), the first cut's trim range, which misses at ss and ff until M2's redesign.
    * - M6
      - high
      - A band or trim override written while locked acted at once with ``locked`` high: writing band 0
@@ -346,8 +347,8 @@ benches at commit @COMMIT@.
      - The clamp keeps its band. The count is taken at the mid code, and the curvature register's
        reset value was fitted again for it (127 in place of 134, with the calibration windows' charge
        at the mid code, 0.98 of its DC figure at tt against 1.05 at code 0).
-     - ``logic`` cases ``clamp_low_gain``, ``clamp_high_gain``, ``gain_sweep`` (@SWEEP@) and
-       ``window_count``; ``model`` rows ``trim_failures`` and ``lock_cycles`` (@LOCK@).
+     - ``logic`` cases ``clamp_low_gain``, ``clamp_high_gain``, ``gain_sweep`` (-5.9 to +3.9 % in the ``logic`` run, a miss at g 0.20) and
+       ``window_count``; ``model`` rows ``trim_failures`` and ``lock_cycles`` (394, 426 and 378 cycles at tt, ss and ff).
    * - N4
      - high
      - A retry count that stays across reference losses would turn two losses and one band step into

@@ -551,3 +551,18 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: the model bench at tt with the curvature at 137 (`signoff sim ... model --corner tt`, out folder `model_tt` of commit 1e3c85c) read bw_max 64.2 MHz against 60, at 1.2 GHz, and the trimmed g lay 5 to 10 % over the band's target at every reference.
 - Cause: the calibration windows carry less charge over their DC figure at the mid code than at code 0, 0.98 against 1.05 in that run's block runs at tt. The trim then counts about 7 % more windows and asks for 7 % more current. The hand-written tt parameters still held 1.05, so the curvature fitted on them (137, the entry above) carried the error.
 - Fix: the hand-written tt parameters take 0.98, and the curvature was fitted again on them, 127, which gave -4.0 to +4.0 % over the gain sweep and a mean of -0.2 % (128 and 129 gave means of +0.4 and +0.8 %, 130 one miss).
+
+### Lock at the window's top once the clamp keeps its band
+- Symptom: in the logic bench's `signoff sim` run at commit 9edc5b1 (tt block runs) case `cal_fail_rail` failed all five checks: at 2.2 GHz the loop locked in band 0 with Vctrl at 0.4184 V, 1.3 mV under the high comparator, and the trim clamped at code 31, where the case wants `cal_fail`. On the hand-written tt parameters the same case passed, because the first corrections at the mid code carried Vctrl over the comparator in each of the four tries.
+- Cause: the first cut took a count past code 31 in band 0 as a failed try, and that was the only guard near the window's top besides the comparators. A clamp now keeps its band and end code (N2), which the plan needs where band 0 serves 1.2 GHz at ss, and the comparators guard only as far as the ripple of Vctrl reaches.
+- Fix: none in the logic. A guard of a fixed voltage needs a second pair of thresholds inside the window in `vctrl_window`. The case stays in as a miss.
+
+### Trim at the low end of the gain sweep
+- Symptom: in the same run the gain sweep's lowest point, g 0.20 at the mid code, trimmed to 5.9 % under the target (code 29), against 5 % allowed; the sweep ran from -5.9 to +3.9 % with a mean of -0.2 %.
+- Cause: at the mid code one count and one code step near code 29 are each worth over 2 %, and the sweep's error tilts by about 6 % from its low end to its high end, which one curvature value cannot follow.
+- Fix: none yet. A curvature that follows the count, or a finer count, would be needed. The point stays in as a miss.
+
+### Trim clamps at ss and ff
+- Symptom: the model bench at commit 9edc5b1 printed `trim_failures` 1 at ss (1.2 GHz, band 1, code 31, g 0.166 against 0.230, 36.5 MHz) and 3 at ff (0.8, 0.9 and 1.0 GHz, code 0, 72.6 to 76.8 MHz); tt had none.
+- Cause: the first cut's trim reaches 0.48 to 1.48 times the mid code's current, and the line's Kd at the lock points spreads much wider over the corners (M2).
+- Fix: none in the logic, which now flags each clamp. The trim range is part of the bias and pump redesign.

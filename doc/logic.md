@@ -116,8 +116,9 @@ The band search reads the sign of D - T from the whole pattern, not from smp[8] 
 than T leaves the taps high from some tap up to t8 and low below, a single run. A longer line either
 leaves t8 low or shows a second run lower down, which happens between 1.5T and 2T. The rule holds
 from about 0.6T to 2T at 40 to 60 % duty. A line shorter than the low phase of the reference leaves
-every tap low, which no line of T or more does, so that pattern reads as fast too. At tt and 1.2 GHz
-the first trial band (band 4) sits at 1.71T, where smp[8] alone reads the line as fast.
+every tap low, which no line of T or more does, so that pattern reads as fast too. With the
+hand-written tt parameters at 1.2 GHz the first trial band (band 3) sits at 1.45T. The first cut's
+search began at band 4, at 1.71T, where smp[8] alone reads the line as fast.
 
 ## Trim
 
@@ -257,8 +258,14 @@ windows) besides those of the parameter file's list.
   low falls again at once.
 - The sampler decides `upl` and `dnl` from the PFD's output edges against its two window edges and
   re-times them to t0. Like the cell, it holds them while the PFD is in reset.
-- Operating-range checks count the line leaving 0.5T to 1.7T while the PFD is armed, Vctrl leaving
-  the line's characterised range while the pump runs, and the pump running after `ref_lost`.
+- Immediate assertions (`assert ... else $error`) hold each model's operating range: the line
+  between 0.5T and 1.7T and Vctrl inside the line's characterised window while the PFD is armed, the
+  pump in saturation while it runs, the pump stopped once `ref_lost` rises, and `clk_logic` rising
+  within six reference edges while the reference runs. Each failed assertion adds to
+  `range_errors`, which the model bench requires at 0 and the logic bench checks in every case but
+  the eight that drive the blocks out of range on purpose, where it prints the count as a note. The
+  output buffer has no model of its own yet: it needs a `buffer_skew` key from the model's combiner
+  run.
 
 The benches may set three stimuli hierarchically. `gain_scale` multiplies Kd at every D and keeps
 its curvature, `u_line.delay_scale` multiplies the whole line delay (a line that drifts, or one stuck
@@ -305,34 +312,47 @@ file `tests/cases/model_params_tt.txt`, which no sign-off row is judged from.
 
 ## Results
 
-The figures below come from the Icarus part of the bench, `benches/logic.py --params`, on the
-parameter file that `signoff sim signoff/rimec.toml model --corner tt` wrote from its tt block
-simulations, which run the same extraction as this bench. The bench's own `signoff sim` run was not
-completed with this logic. The bench ran 243 checks with one failure, listed below, and the reset test
-found no unknown output. The Icarus part took 37 s on two workers.
+The figures below come from `signoff sim signoff/rimec.toml logic` at commit 9edc5b1 (out folder
+`logic_tt`), which ran the tt block simulations (455 s) and then the Icarus part on the parameter file
+they wrote, 517 s in all. The bench ran 358 checks with 6 failures in two cases, listed below, and the
+reset test found no unknown output. On the hand-written tt parameters (`benches/logic.py --params`,
+the same commit and 415a71a) every check passed, in 36 to 54 s on two workers.
 
 | case | figure |
 |---|---|
-| lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 402 reference cycles from reset release |
-| trimmed g at 0.8, 1.0 and 1.2 GHz | +0.7, -3.7 and +0.7 % against the band's target, codes 7, 3 and 12 |
-| written target of band 2 at 1.0 GHz | -6.9 % (code 4), the one failed check |
-| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -3.1 to +3.1 % against the target, lock in 370 to 426 cycles |
-| static offsets of 0, +2, -2, +5 and -5 ps | held at +0.10, +2.10, -1.90, +5.10 and -4.89 ps |
-| static error of ±T/8 and of T/7 | no lock, `cal_fail` after three restarts |
-| reference stopped 20 ns, high and low, at 0.8 and 1.2 GHz | `locked` low 4.2 ns after the last edge, lock again 384 and 404 cycles after the return |
-| 2.2 GHz, band 0 at the top of the window | `cal_fail` at cycle 1566 after three restarts, never locked |
-| 3 % beyond band 0 at the high threshold (2.265 GHz) | `cal_fail` at cycle 766 after three restarts, never locked |
-| 3 % beyond band 7 at the low threshold (0.287 GHz) | `cal_fail` at cycle 730 after three restarts, never locked |
-| high threshold moved into the ripple at 1.0 GHz | `locked` low 28 cycles later, lock again in band 1 at 0.297 V |
-| line stuck at 0.4 of its delay | `cal_fail` at cycle 746 after three restarts, never locked |
-| band 1 forced at 0.78 GHz | `trim_timeout` at cycle 146, code 16 kept, lock at that code |
+| lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 394 reference cycles from reset release |
+| trimmed g at 0.8, 1.0 and 1.2 GHz | +1.4, -0.2 and -3.7 % against the band's target, codes 7, 3 and 12 |
+| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -5.9 to +3.9 % against the target, mean -0.2 %; g 0.20 misses at -5.9 % (code 29) |
+| search at each boundary, T at 0.995 and 1.005 of D(b, Vmid) | all 14 end in band b and b + 1 and lock there in 374 to 410 cycles, 0.545 to 1.626 GHz |
+| g 0.14 and 0.75 at the mid code | codes 31 and 0 with `trim_clamp`, g 0.204 and 0.361 against 0.297, band kept |
+| window count at 0.8, 1.0 and 1.2 GHz | 21, 22 and 33, equal to the first cut's counter run beside it |
+| band and trim overrides written during lock | `locked` low from the write, no change with the pump on, lock again at the override at cycle 974 from reset release, and at 1274 after band 3 was written |
+| reference stopped 20 ns, high and low, at 0.8 and 1.2 GHz | lock again 384 and 396 cycles after the return |
+| three reference stops, then the line at 0.564 of its delay | lock again 384 cycles after each stop, then in band 6 from band 2 without `cal_fail` |
+| bands 2 and 3 on opposite comparators | `cal_fail` at cycle 318, never locked |
+| 3 % beyond band 0 at the high threshold (2.274 GHz) and band 7 at the low one (0.286 GHz) | `cal_fail` at cycles 778 and 730, never locked |
+| 2.2 GHz, band 0 at the top of the window | locked in band 0 with Vctrl at 0.4184 V, trim clamped at code 31, no `cal_fail`: the case's five checks fail |
 
-The written target of band 2 misses because the model's line is linear in 1/D between five points a
-band. At 1.0 GHz band 2 locks 4 mV above the point at 0.335 V, and the trim's excursion runs below it,
-where 1/D rises 7 % faster. With the same points fitted by a quadratic in Vctrl, 13 points a band,
-every check passes. The trim ends at codes 3 to 5 there, where a code step is 5 to 6 %, because the
-pump's pulses carry 1.18 times its DC charge per second of error.
+Two cases miss. In `cal_fail_rail` the loop locks at 2.2 GHz 1.3 mV under the high comparator, and
+the trim asks for more than code 31. The first cut took that count as a failed try in band 0, which
+ended in `cal_fail`. The trim now keeps the band and flags the clamp, as the plan needs where band 0
+serves 1.2 GHz at ss, so only the comparators guard the window's top, and their guard is as wide as the ripple.
+On the hand-written parameters the first corrections carry Vctrl over the comparator and the case
+passes. An inner pair of thresholds in `vctrl_window` would give a guard of a fixed voltage. In
+`gain_sweep` the lowest gain, 0.20 at the mid code, trims 5.9 % low: one count and one code step at
+code 29 are each worth over 2 %, and the sweep's error tilts from about -3 %
+at its low end to +3 % at its high end, which one curvature value cannot follow.
 
-The lock cycles exceed the budget of 344 in "RIMEC architecture" (section "Budgets") by 38 to 58
-cycles, inside the specification's 500. The bias step and the search take 160 of them, the trim at
-code 0 takes 26 to 80 windows, and the lock detector 64.
+The model bench (`signoff sim signoff/rimec.toml model` at commit 9edc5b1, out folders `model_tt2`,
+`model_ss2` and `model_ff2`) printed the trim's outcome at each reference:
+
+| corner | 0.8 GHz | 0.9 GHz | 1.0 GHz | 1.1 GHz | 1.2 GHz | trim_failures | lock_cycles | bandwidth (MHz) | wall_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | band 4, code 7 | band 3, code 6 | band 2, code 3 | band 2, code 7 | band 2, code 12 | 0 | 394 | 48.4 to 56.5 | 397 |
+| ss | band 2, code 11 | band 2, code 21 | band 1, code 14 | band 1, code 24 | band 1, code 31, clamped | 1 | 426 | 36.5 to 46.9 | 422 |
+| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 2 | band 3, code 1 | 3 | 378 | 72.6 to 76.8 | 644 |
+
+No trim timed out. The clamps at ss and ff are the trim range of the first cut, 0.48 to 1.48 times
+the mid code's current, which the bias and pump redesign is to widen (M2). The lock cycles exceed the
+plan's budget of 344 by 30 to 82 cycles, inside the specification's 500. The bias step and the search
+take 160 of them, the trim at the mid code 21 to 33 windows at tt, and the lock detector 64.
