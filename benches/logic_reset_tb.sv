@@ -12,7 +12,7 @@ module logic_reset_tb;
   logic       wr, rd;
   logic [2:0] band;
   logic [4:0] trim;
-  logic       cp_en, preset, cal, pfd_arm, locked, cal_fail, trim_timeout;
+  logic       cp_en, preset, cal, pfd_arm, locked, cal_fail, trim_timeout, trim_clamp;
   logic [7:0] rdata;
 
   rimec_ctrl dut (
@@ -34,6 +34,7 @@ module logic_reset_tb;
     .locked       (locked),
     .cal_fail     (cal_fail),
     .trim_timeout (trim_timeout),
+    .trim_clamp   (trim_clamp),
     .addr         (addr),
     .wdata        (wdata),
     .wr           (wr),
@@ -62,7 +63,7 @@ module logic_reset_tb;
   logic [33:0] seen_unknown;
   integer      samples;
 
-  assign outputs = {band, trim, cp_en, preset, cal, pfd_arm, locked, cal_fail, trim_timeout, rdata, 9'd0};
+  assign outputs = {band, trim, cp_en, preset, cal, pfd_arm, locked, cal_fail, trim_timeout, trim_clamp, rdata, 9'd0};
 
   task automatic sample();
     integer i;
