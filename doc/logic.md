@@ -315,7 +315,9 @@ file `tests/cases/model_params_tt.txt`, which no sign-off row is judged from.
 The figures below come from `signoff sim signoff/rimec.toml logic` at commit 9edc5b1 (out folder
 `logic_tt`), which ran the tt block simulations (455 s) and then the Icarus part on the parameter file
 they wrote, 517 s in all. The bench ran 358 checks with 6 failures in two cases, listed below, and the
-reset test found no unknown output. On the hand-written tt parameters (`benches/logic.py --params`,
+reset test found no unknown output. A second run at commit 6120a0b, with the models' range checks as
+assertions and the reset test watching `trim_clamp` (out folder `logic_tt2`, 399 s), gave the same
+checks and failures. On the hand-written tt parameters (`benches/logic.py --params`,
 the same commit and 415a71a) every check passed, in 36 to 54 s on two workers.
 
 | case | figure |
