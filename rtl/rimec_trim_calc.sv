@@ -14,13 +14,15 @@ module rimec_trim_calc #(
   output logic       done
 );
 
-  // The pump current is taken as proportional to 15 + code, which holds to
-  // 2 % over the trim (19.1, 39.6, 57.7 uA at 0, 16, 31). With n windows to
-  // reach D = 8T/7, the loop gain is 64/(7n), less 15/14 for the window's
-  // growth on the way and less the curvature, and the new code scales the
-  // current of the mid code by target over that gain:
-  //   15 + code = 31 * 15 * target * curvature * (2n - 1) / 2^23
-  // where n is taken at the middle of the window it stopped in.
+  // The pump current is taken as proportional to 15 + code up to the mid
+  // code (19.1 and 39.6 uA at 0 and 16). Above it the current grows 6 %
+  // slower a code (57.7 uA at 31), so the units past 31 are stretched by
+  // 17/16. With n windows to reach D = 8T/7, the loop gain is 64/(7n), less
+  // 15/14 for the window's growth on the way and less the curvature, and the
+  // new code scales the current of the mid code by target over that gain:
+  //   units = 31 * 15 * target * curvature * (2n - 1) / 2^23
+  // where n is taken at the middle of the window it stopped in. The units
+  // keep four fraction bits, and the code is rounded once at the end.
 
   logic [3:0]  step;
   logic [6:0]  windows;
@@ -28,7 +30,9 @@ module rimec_trim_calc #(
   logic [15:0] gain;
   logic [16:0] partial;
   logic [23:0] product;
-  logic [9:0]  units;
+  logic [13:0] units;
+  logic [13:0] excess;
+  logic [13:0] rounded;
 
   assign windows   = count - 7'(LATENCY);
   assign odd_count = {windows, 1'b0} - 8'd1;
@@ -39,8 +43,12 @@ module rimec_trim_calc #(
   // low half of the product and leaves it one bit a cycle.
   assign partial = {1'b0, product[23:8]} + (product[0] ? {1'b0, gain} : 17'd0);
 
-  // times 465 = 31 * 15, rounded
-  assign units = 10'(({9'd0, product} * 33'd465 + 33'd4194304) >> 23);
+  // times 465 = 31 * 15, in sixteenths
+  assign units = 14'(({9'd0, product} * 33'd465 + 33'd262144) >> 19);
+
+  // code in sixteenths plus one half, 17/16 a unit past the mid code
+  assign excess  = units - 14'd496;
+  assign rounded = (units <= 14'd496) ? units - 14'd232 : 14'd264 + excess + (excess >> 4);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,10 +70,10 @@ module rimec_trim_calc #(
         product <= {partial, product[7:1]};
         step    <= step + 4'd1;
       end else begin
-        if (units < 10'd15)      code <= 5'd0;
-        else if (units > 10'd46) code <= 5'd31;
-        else                     code <= 5'(units - 10'd15);
-        clamp <= (units < 10'd15) || (units > 10'd46);
+        if (units < 14'd232)         code <= 5'd0;
+        else if (rounded >= 14'd512) code <= 5'd31;
+        else                         code <= 5'(rounded >> 4);
+        clamp <= (units < 14'd232) || (rounded >= 14'd512);
         done  <= 1'b1;
         step  <= 4'd0;
       end
