@@ -44,7 +44,8 @@ module rimec_trim_calc #(
   assign partial = {1'b0, product[23:8]} + (product[0] ? {1'b0, gain} : 17'd0);
 
   // times 465 = 31 * 15, in sixteenths
-  assign units = 14'(({9'd0, product} * 33'd465 + 33'd262144) >> 19);
+  // Truncated, not rounded, so that the code's own rounding is the only one.
+  assign units = 14'(({9'd0, product} * 33'd465) >> 19);
 
   // code in sixteenths plus one half, 17/16 a unit past the mid code
   assign excess  = units - 14'd496;
