@@ -346,8 +346,9 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        not reach 8T/7, and the count at code 0 took about twice as long as at the mid code.
      - The clamp keeps its band. The count is taken at the mid code, and the curvature register's
        reset value was fitted again for it (127 in place of 134, with the calibration windows' charge
-       at the mid code, 0.98 of its DC figure at tt against 1.05 at code 0).
-     - ``logic`` cases ``clamp_low_gain``, ``clamp_high_gain``, ``gain_sweep`` (-5.9 to +3.9 % in the ``logic`` run, a miss at g 0.20) and
+       at the mid code, 0.98 of its DC figure at tt against 1.05 at code 0). The trim takes the
+       pump's current 17/16 a unit past the mid code and rounds the code once.
+     - ``logic`` cases ``clamp_low_gain``, ``clamp_high_gain``, ``gain_sweep`` (-3.8 to +3.9 %, mean 0.0 %, in the ``logic`` run of commit 79b5cd6) and
        ``window_count``; ``model`` rows ``trim_failures`` and ``lock_cycles`` (394, 426 and 378 cycles at tt, ss and ff).
    * - N4
      - high

@@ -566,3 +566,9 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: the model bench at commit 9edc5b1 printed `trim_failures` 1 at ss (1.2 GHz, band 1, code 31, g 0.166 against 0.230, 36.5 MHz) and 3 at ff (0.8, 0.9 and 1.0 GHz, code 0, 72.6 to 76.8 MHz); tt had none.
 - Cause: the first cut's trim reaches 0.48 to 1.48 times the mid code's current, and the line's Kd at the lock points spreads much wider over the corners (M2).
 - Fix: none in the logic, which now flags each clamp. The trim range is part of the bias and pump redesign.
+
+### Gain sweep's low end traced to the trim's current line
+- Symptom: the gain sweep's miss above, g 0.20 at the mid code trimmed 5.9 % low at code 29 on the tt block figures (parameter file of `logic_tt2`, commit 6120a0b), with -5.9 to +3.9 % and a mean of -0.2 % over the sweep. On the hand-written tt parameters the same sweep read -4.0 to +4.0 %.
+- Cause: we printed the count and the trim's units at every point of the sweep on both parameter files, and ran the sweep again in steps of 0.004 from a scratch copy of the bench. At g 0.20 three parts add up. The straight line 15 + code asks for 0.9 of a code too little near code 31 (about -2 %), because the pump's current grows about 6 % slower a code above the mid code. The count of 44 reads the gain 3.6 % high (about -3.5 %), since on the block figures the count falls short of the trim's formula as the excursion in Vctrl grows: the mean over each count's span of gain is within 0.3 % at counts of 20 to 30, 1 % short at 34 to 37 and 2.5 % at 44. The hand-written line keeps within 0.5 % at every count. The units were rounded to a whole number before the code was formed, which cost another 0.4 of a code (about -0.9 %). The latency of two windows holds: at counts of 20 to 30 the mean count agrees with the formula within 0.1 window on both files, and at 17 it is 0.2 short.
+- Fix: the trim stretches the units past the mid code's 31 by 17/16, which follows the pump's current within a quarter of a code from code 16 to 31 on both files. The units keep four fraction bits, truncated, and the code is rounded once. A first cut that also rounded the sixteenths moved the 1.2 GHz trim at tt from code 12 to 13 in the model bench (out folder `model_tt` of commit e0b0f8c, bw_max 58.97 MHz against 60). The curvature stays at 127.
+- What is left: the sweep reads -3.8 to +3.9 % (mean 0.0 %) on the block figures and -2.7 to +4.0 % (mean +0.1 %) on the hand-written ones. The high end is the count's step at 17 windows (4.8 % of gain) against the code's step at code 1 (6 %), and the sweep in steps of 0.004 reaches +4.6 % at g 0.568 (count 18, code 2) on both files, 0.4 % inside the limit. Only a finer count closes that. A correction that follows the count could take the block line's drift, but the hand-written line does not show it, so we left it out.

@@ -130,25 +130,28 @@ which `cal` follows half a cycle late and so equals at every rising edge. The fa
 drives only the gate and is in no path into the count. The count and its timeout are frozen before
 `done` rises, so `clk_logic` reads them once `done` has passed its synchronizer.
 
-The pump current is taken as proportional to 15 + code, which holds within 2 % over the trim. With n
-windows counted, less 2 for the sampler and counter latency and taken at the middle of the last
-window, the new code is
+The pump current is taken as proportional to 15 + code up to the mid code. Above it the current
+grows about 6 % slower a code (19.1, 39.6 and 57.7 µA at codes 0, 16 and 31 at tt), so a straight
+line through codes 0 and 16 reads 1.8 % high at code 31. With n windows counted, less 2 for the
+sampler and counter latency and taken at the middle of the last window, the trim forms
 
-    15 + code = 31 · 15 · target · curvature · (2n - 1) / 2^23
+    units = 31 · 15 · target · curvature · (2n - 1) / 2^23
 
 with the target in units of 1/256 and the curvature in units of 1/128. This is 64/(7n) for the loop
 gain, less 15/14 for the window's growth on the way and less the curvature of Kd, scaled to the
-band's target from the mid code's current (31 units). The loop's pulses carry more charge per second
-of error than the pump's DC current, and the calibration windows a little more than theirs, so the
-curvature also carries the ratio of the two. `rimec_trim_calc` forms the product by shift and add
-over the eight bits of 2n - 1, one a cycle, and multiplies by the constant 465 at the end.
+band's target from the mid code's current (31 units). The code is units - 15 up to 31 units, and
+16 plus 17/16 of the units past 31 above it. The units keep four fraction bits and the code is
+rounded once, at the end. The loop's pulses carry more charge per second of error than the pump's DC
+current, and the calibration windows a little more than theirs, so the curvature also carries the
+ratio of the two. `rimec_trim_calc` forms the product by shift and add over the eight bits of
+2n - 1, one a cycle, and multiplies by the constant 465 at the end.
 
 The count is taken at the mid code, where the loop runs, not at code 0, where it takes about twice as
 long. On the hand-written tt parameters the counts at 0.8, 1.0 and 1.2 GHz were 21, 22 and 33, so
-one count is worth 3 to 5 %, and the gain sweep's highest gain (0.60 at the mid code, count about 16)
+one count is worth 3 to 5 %, and the gain sweep's highest gain (0.60 at the mid code, count 17)
 is the coarsest. The limit is 114 windows, twice the count at the mid code for a loop gain of 0.15.
-The code reaches 0.48 to 1.48 times the mid code's current, so a gain at the mid code between about
-0.67 and 2.07 times the target is trimmed without a clamp.
+The code reaches 0.48 to 1.46 times the mid code's current, so a gain at the mid code between about
+0.69 and 2.08 times the target is trimmed without a clamp.
 
 ## Ports
 
@@ -181,7 +184,7 @@ The code reaches 0.48 to 1.48 times the mid code's current, so a gain at the mid
 | 0x0 | control | read/write | 0x00 | [0] band override enable, [1] trim override enable |
 | 0x1 | band override | read/write | 0 | [2:0] band used while the override is enabled |
 | 0x2 | trim override | read/write | 16 | [4:0] code used while the override is enabled |
-| 0x3 | curvature | read/write | 137 | trim correction for the curvature of Kd and the pump's pulse charge, 128 = 1.0 |
+| 0x3 | curvature | read/write | 127 | trim correction for the curvature of Kd and the pump's pulse charge, 128 = 1.0 |
 | 0x4 | status | read, a write clears | 0x00 | [0] locked, [1] cal_fail, [2] trim_timeout, [3] reference lost, [4] trim_clamp, [7:5] tries |
 | 0x5 | band | read | | band in use |
 | 0x6 | trim | read | | trim code in use |
@@ -204,10 +207,13 @@ count every band step and restart since the last clear and stop at 7. The count 
 The target reset values are 1 - exp(-2π·50 MHz/fref) at the reference each band serves at tt: 0.230
 for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz), 0.295 for band 3 (0.8 to 1.0 GHz) and 0.325 for
 the slower bands. The curvature holds the curvature of Kd (1.17) and the ratio of the charge the pump
-moves per second of error in the loop's pulses to the charge of a calibration window, each over its
-DC figure (1.18 against 1.05 at tt). It was fitted on the model with the hand-written tt parameters:
-with the count at the mid code, the gain sweep read -1.8 % on average at 134 and +0.3 % at 137
-(-3.2 to +4.8 % over the sweep). Both are meant to be written from the corner's fit.
+moves per second of error in the loop's pulses to the charge of a calibration window at the mid
+code, each over its DC figure (1.18 against 0.98 at tt). It was fitted on the model with the
+hand-written tt parameters and the count at the mid code. With the trim's current bent above the mid
+code (commit 79b5cd6), the gain sweep reads a mean of +0.1 % at 127 on those parameters and 0.0 % on
+the tt block figures. Worked out from the same counts, 128 moves both means up by 0.6 % and puts the
+1.2 GHz trim at tt on code 13, where the model bench read 59.0 MHz against the 60 MHz limit. Both
+registers are meant to be written from the corner's fit.
 
 ## Clock crossings
 
@@ -318,13 +324,16 @@ they wrote, 517 s in all. The bench ran 358 checks with 6 failures in two cases,
 reset test found no unknown output. A second run at commit 6120a0b, with the models' range checks as
 assertions and the reset test watching `trim_clamp` (out folder `logic_tt2`, 399 s), gave the same
 checks and failures. On the hand-written tt parameters (`benches/logic.py --params`,
-the same commit and 415a71a) every check passed, in 36 to 54 s on two workers.
+the same commit and 415a71a) every check passed, in 36 to 54 s on two workers. A third run at commit
+79b5cd6, with the trim's current bent above the mid code (out folder `logic_tt_b`, 344 s), gave the
+same checks and the same figures but for the gain sweep, and `cal_fail_rail` as its only miss. The
+hand-written parameters again passed every check (41 s).
 
 | case | figure |
 |---|---|
 | lock at 0.8, 1.0 and 1.2 GHz | 382, 382 and 394 reference cycles from reset release |
 | trimmed g at 0.8, 1.0 and 1.2 GHz | +1.4, -0.2 and -3.7 % against the band's target, codes 7, 3 and 12 |
-| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -5.9 to +3.9 % against the target, mean -0.2 %; g 0.20 misses at -5.9 % (code 29) |
+| gain sweep, g 0.20 to 0.60 at 0.9 GHz | -3.8 to +3.9 % against the target, mean 0.0 % (commit 79b5cd6); at 9edc5b1 -5.9 to +3.9 %, mean -0.2 %, with g 0.20 a miss at -5.9 % (code 29) |
 | search at each boundary, T at 0.995 and 1.005 of D(b, Vmid) | all 14 end in band b and b + 1 and lock there in 374 to 410 cycles, 0.545 to 1.626 GHz |
 | g 0.14 and 0.75 at the mid code | codes 31 and 0 with `trim_clamp`, g 0.204 and 0.361 against 0.297, band kept |
 | window count at 0.8, 1.0 and 1.2 GHz | 21, 22 and 33, equal to the first cut's counter run beside it |
@@ -335,18 +344,24 @@ the same commit and 415a71a) every check passed, in 36 to 54 s on two workers.
 | 3 % beyond band 0 at the high threshold (2.274 GHz) and band 7 at the low one (0.286 GHz) | `cal_fail` at cycles 778 and 730, never locked |
 | 2.2 GHz, band 0 at the top of the window | locked in band 0 with Vctrl at 0.4184 V, trim clamped at code 31, no `cal_fail`: the case's five checks fail |
 
-Two cases miss. In `cal_fail_rail` the loop locks at 2.2 GHz 1.3 mV under the high comparator, and
+At commit 9edc5b1 two cases missed. In `cal_fail_rail` the loop locks at 2.2 GHz 1.3 mV under the high comparator, and
 the trim asks for more than code 31. The first cut took that count as a failed try in band 0, which
 ended in `cal_fail`. The trim now keeps the band and flags the clamp, as the plan needs where band 0
 serves 1.2 GHz at ss, so only the comparators guard the window's top, and their guard is as wide as the ripple.
 On the hand-written parameters the first corrections carry Vctrl over the comparator and the case
 passes. An inner pair of thresholds in `vctrl_window` would give a guard of a fixed voltage. In
-`gain_sweep` the lowest gain, 0.20 at the mid code, trims 5.9 % low: one count and one code step at
-code 29 are each worth over 2 %, and the sweep's error tilts from about -3 %
-at its low end to +3 % at its high end, which one curvature value cannot follow.
+`gain_sweep` the lowest gain, 0.20 at the mid code, trimmed 5.9 % low at code 29. The straight line
+15 + code asked for 0.9 of a code too little there, the count of 44 read the gain 3.6 % high, and the
+units were rounded before the code. The trim now follows the pump's slower growth above the mid code
+and rounds once, and g 0.20 trims to code 30, 3.8 % low. The count still falls short as the
+excursion grows on the block figures, 2.5 % of gain at 44 windows, which the hand-written line does
+not show. The sweep's high end (+3.9 % at g 0.60, count 17, code 1) is set by the count's step
+against the code's step, and in steps of 0.004 the sweep reaches +4.6 % at g 0.568.
 
 The model bench (`signoff sim signoff/rimec.toml model` at commit 9edc5b1, out folders `model_tt2`,
-`model_ss2` and `model_ff2`) printed the trim's outcome at each reference:
+`model_ss2` and `model_ff2`) printed the trim's outcome at each reference. At commit 79b5cd6 the tt
+run (out folder `model_tt_b`, 312 s) printed the same codes, lock cycles and bandwidths; ss and ff
+were not run again.
 
 | corner | 0.8 GHz | 0.9 GHz | 1.0 GHz | 1.1 GHz | 1.2 GHz | trim_failures | lock_cycles | bandwidth (MHz) | wall_s |
 |---|---|---|---|---|---|---|---|---|---|
