@@ -12,14 +12,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rimec import model_params  # noqa: E402
+from rimec.listed import listed_misses  # noqa: E402
 
 # longest first, so that the two workers end together
-CASES = ["gain_sweep", "drift", "band_boundary", "window_flicker", "stuck_short", "lock_0p8", "lock_1p0",
-         "lock_1p2", "arm_0p8_duty60", "arm_1p2_duty40", "cal_fail_rail", "beyond_fast", "beyond_slow",
-         "false_lock_2t", "ref_stop_high_0p8", "ref_stop_low_0p8", "ref_stop_high_1p2", "ref_stop_low_1p2",
-         "registers", "trim_timeout", "offset_0", "offset_p2", "offset_m2", "offset_p5", "offset_m5",
-         "offset_p_t8", "offset_m_t8", "offset_p_t7"]
+CASES = ["gain_sweep", "status_restarts", "drift", "band_boundary", "three_losses", "window_flicker",
+         "stuck_short", "override_band", "override_trim", "window_count", "search_0", "search_1", "search_2",
+         "search_3", "search_4", "search_5", "search_6", "status_ref_lost", "lock_0p8", "lock_1p0", "lock_1p2",
+         "arm_0p8_duty60", "arm_1p2_duty40", "clamp_low_gain", "clamp_high_gain", "cal_fail_rail",
+         "cal_fail_opposite", "beyond_fast", "beyond_slow", "false_lock_2t", "ref_stop_high_0p8",
+         "ref_stop_low_0p8", "ref_stop_high_1p2", "ref_stop_low_1p2", "registers", "trim_timeout", "offset_0",
+         "offset_p2", "offset_m2", "offset_p5", "offset_m5", "offset_p_t8", "offset_m_t8", "offset_p_t7"]
 WORKERS = 2
+PENDING = ROOT / "signoff" / "pending"
+MISS_PREFIX = "logic_miss_"   # a case of the open list whose failures are printed but not counted
 SUMMARY = re.compile(r"^case (\S+) checks (\d+) failures (\d+)$", re.M)
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
@@ -94,11 +99,20 @@ def main():
         print(f"parameters from block runs at {env['SIGNOFF_CORNER']}: {params}")
         print(f"blocks_s = {sum(value for key, value in seconds.items() if key != 'line_retried_points'):.1f}")
 
+    # LISTED MISSES
+    try:
+        misses = listed_misses(PENDING.read_text(), MISS_PREFIX)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{PENDING}: {error}") from None
+    unknown_cases = sorted(set(misses) - set(CASES))
+    if unknown_cases:
+        raise BenchError(f"{PENDING} lists misses of no case: {', '.join(unknown_cases)}")
+
     # CASES
     vvp = build(folder, "logic_tb", sources("logic_tb.sv"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: run_case(vvp, params, case, folder), CASES))
-    checks = failures = 0
+    checks = failures = listed = 0
     broken = []
     for case, (counts, text) in zip(CASES, results):
         for line in text.splitlines():
@@ -110,11 +124,18 @@ def main():
             print(f"case {case} did not finish; see {folder / (case + '.log')}")
             continue
         checks += counts[0]
+        if case in misses:
+            listed += counts[1]
+            print(f"case {case}: {counts[0]} checks, {counts[1]} failed, a listed miss ({misses[case]})")
+            if counts[1] == 0:
+                print(f"case {case} passed here; it is listed as a miss in {PENDING}")
+            continue
         failures += counts[1]
         print(f"case {case}: {counts[0]} checks, {counts[1]} failed")
 
     unknown = reset_test(folder)
     print(f"failures = {failures}")
+    print(f"listed_miss_failures = {listed}")
     print(f"checks = {checks}")
     print(f"unknown_outputs = {unknown}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

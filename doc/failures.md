@@ -570,3 +570,46 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: in single-bench runs outside CI made to cut run time (on top of commit ef63f33, runs `new_refmon_ff`, `new_sampler_ff`, `exp3_sampler_ff`, `new_pfdcp_tt`, `new_pfdcp_ss`, `new_pfdcp_ff`, `exp6_pfdcp_tt`, `new_combiner_ff` and hand runs of their decks), several larger steps failed. The monitor deck at 10 ps stopped on a too-small step at ff, 11.0 ns into the run, at the reference input `clk`. The sampler run at 4 ps stopped at ff on `phi0`, at its start with a 0.1 ps first step and 1.12 ns in with a 0.01 ps one, and 3 ps stopped as well; at tt 6 ps stopped 0.34 ns in. With a 0.1 ps first step the PFD bench's 4 ps runs still stopped at ff at the replica bias's enable node (offset search 1.15 ns in, cases 0.47 ns in), and its cases at 6 ps stopped at tt 6 ps in. Other steps ran but moved figures: a 4 ps offset search moved the PFD offset by +0.086 ps at tt and -0.081 ps at ss, where the margin to the row is 0.43 ps, and a 2 ps combiner run moved the buffer skew at ff by 0.099 ps against a margin of 0.55 ps.
 - Cause: the device models' convergence, mostly when cold, as in the entries on cold runs above; not traced further.
 - Fix: the monitor, PFD and combiner benches keep their steps. The sampler runs at 4 ps and falls back to 2 ps where that stalls, which is ff. The divider deck runs at 4 ps and stops its 1.2 GHz reference after the last checked cycle.
+
+## Control logic after the third review
+
+### Trim off its target once counted at the mid code
+- Symptom: with the count moved from code 0 to the mid code, the logic bench's gain sweep on the hand-written tt parameters missed at four points, g 0.35, 0.54, 0.57 and 0.58 at the mid code trimmed to -5.0, -6.4, -7.4 and -5.8 % of the target against 5 % allowed, and the sweep's mean moved from -0.3 to -1.8 %.
+- Cause: two parts. The curvature register's reset value (134) had been fitted with the count at code 0, and at the mid code each window moves the line twice as far, so a count of 14 to 43 windows replaces one of 28 to 86 and each count is worth 2.3 to 7 %. The high-gain end, where the code also steps by 6 %, gets both.
+- Fix: the curvature was fitted again on the same parameters with the count at the mid code, 137 in place of 134, which gave -3.2 to +4.8 % over the sweep and a mean of +0.3 % (135 and 136 left three and two misses). The model's calibration-window block run now takes the mid code too (`CAL_WINDOW_CODE`).
+
+### Status read a cycle behind cal_fail
+- Symptom: the new cases `cal_fail_opposite` and `status_restarts` read status 0x60 and 0xa0, without `cal_fail`, in the register read that followed `cal_fail`.
+- Cause: the sticky bit is a flop set from `cal_fail`, so for one logic cycle after `cal_fail` rises it still reads 0, and the bench's read fell in that cycle.
+- Fix: each sticky bit of the status reads as the flop or the condition itself.
+
+### A logic case that waited for ever under the band-search fault
+- Symptom: with `tests/faults/band_search_direction.patch` applied, the logic bench did not finish: case `window_count` was still running after ten minutes.
+- Cause: the case waited for the window counter's `done` with no bound, and with the search going the wrong way the loop never reached the trim.
+- Fix: every new wait is bounded by reference cycles (700 for the trim, 400 for the search and for `locked` to drop), so a case that never gets there fails its checks and ends.
+
+### Bandwidth over its limit at tt after the move to the mid code
+- Symptom: the model bench at tt with the curvature at 137 (`signoff sim ... model --corner tt`, out folder `model_tt` of commit 1e3c85c) read bw_max 64.2 MHz against 60, at 1.2 GHz, and the trimmed g lay 5 to 10 % over the band's target at every reference.
+- Cause: the calibration windows carry less charge over their DC figure at the mid code than at code 0, 0.98 against 1.05 in that run's block runs at tt. The trim then counts about 7 % more windows and asks for 7 % more current. The hand-written tt parameters still held 1.05, so the curvature fitted on them (137, the entry above) carried the error.
+- Fix: the hand-written tt parameters take 0.98, and the curvature was fitted again on them, 127, which gave -4.0 to +4.0 % over the gain sweep and a mean of -0.2 % (128 and 129 gave means of +0.4 and +0.8 %, 130 one miss).
+
+### Lock at the window's top once the clamp keeps its band
+- Symptom: in the logic bench's `signoff sim` run at commit 9edc5b1 (tt block runs) case `cal_fail_rail` failed all five checks: at 2.2 GHz the loop locked in band 0 with Vctrl at 0.4184 V, 1.3 mV under the high comparator, and the trim clamped at code 31, where the case wants `cal_fail`. On the hand-written tt parameters the same case passed, because the first corrections at the mid code carried Vctrl over the comparator in each of the four tries.
+- Cause: the first cut took a count past code 31 in band 0 as a failed try, and that was the only guard near the window's top besides the comparators. A clamp now keeps its band and end code (N2), which the plan needs where band 0 serves 1.2 GHz at ss, and the comparators guard only as far as the ripple of Vctrl reaches.
+- Fix: none in the logic. A guard of a fixed voltage needs a second pair of thresholds inside the window in `vctrl_window`. The case stays in as a miss.
+
+### Trim at the low end of the gain sweep
+- Symptom: in the same run the gain sweep's lowest point, g 0.20 at the mid code, trimmed to 5.9 % under the target (code 29), against 5 % allowed; the sweep ran from -5.9 to +3.9 % with a mean of -0.2 %.
+- Cause: at the mid code one count and one code step near code 29 are each worth over 2 %, and the sweep's error tilts by about 6 % from its low end to its high end, which one curvature value cannot follow.
+- Fix: none yet. A curvature that follows the count, or a finer count, would be needed. The point stays in as a miss.
+
+### Trim clamps at ss and ff
+- Symptom: the model bench at commit 9edc5b1 printed `trim_failures` 1 at ss (1.2 GHz, band 1, code 31, g 0.166 against 0.230, 36.5 MHz) and 3 at ff (0.8, 0.9 and 1.0 GHz, code 0, 72.6 to 76.8 MHz); tt had none.
+- Cause: the first cut's trim reaches 0.48 to 1.48 times the mid code's current, and the line's Kd at the lock points spreads much wider over the corners (M2).
+- Fix: none in the logic, which now flags each clamp. The trim range is part of the bias and pump redesign.
+
+### Gain sweep's low end traced to the trim's current line
+- Symptom: the gain sweep's miss above, g 0.20 at the mid code trimmed 5.9 % low at code 29 on the tt block figures (parameter file of `logic_tt2`, commit 6120a0b), with -5.9 to +3.9 % and a mean of -0.2 % over the sweep. On the hand-written tt parameters the same sweep read -4.0 to +4.0 %.
+- Cause: we printed the count and the trim's units at every point of the sweep on both parameter files, and ran the sweep again in steps of 0.004 from a scratch copy of the bench. At g 0.20 three parts add up. The straight line 15 + code asks for 0.9 of a code too little near code 31 (about -2 %), because the pump's current grows about 6 % slower a code above the mid code. The count of 44 reads the gain 3.6 % high (about -3.5 %), since on the block figures the count falls short of the trim's formula as the excursion in Vctrl grows: the mean over each count's span of gain is within 0.3 % at counts of 20 to 30, 1 % short at 34 to 37 and 2.5 % at 44. The hand-written line keeps within 0.5 % at every count. The units were rounded to a whole number before the code was formed, which cost another 0.4 of a code (about -0.9 %). The latency of two windows holds: at counts of 20 to 30 the mean count agrees with the formula within 0.1 window on both files, and at 17 it is 0.2 short.
+- Fix: the trim stretches the units past the mid code's 31 by 17/16, which follows the pump's current within a quarter of a code from code 16 to 31 on both files. The units keep four fraction bits, truncated, and the code is rounded once. A first cut that also rounded the sixteenths moved the 1.2 GHz trim at tt from code 12 to 13 in the model bench (out folder `model_tt` of commit e0b0f8c, bw_max 58.97 MHz against 60). The curvature stays at 127.
+- What is left: the sweep reads -3.8 to +3.9 % (mean 0.0 %) on the block figures and -2.7 to +4.0 % (mean +0.1 %) on the hand-written ones. The high end is the count's step at 17 windows (4.8 % of gain) against the code's step at code 1 (6 %), and the sweep in steps of 0.004 reaches +4.6 % at g 0.568 (count 18, code 2) on both files, 0.4 % inside the limit. Only a finer count closes that. A correction that follows the count could take the block line's drift, but the hand-written line does not show it, so we left it out.
