@@ -25,12 +25,12 @@ schematic netlists.
 | block | file | role |
 |---|---|---|
 | refbuf | `cells/refbuf.sp` | single-ended reference to the differential input of d0 |
-| delay_cell | `cells/delay_cell.sp` | starved differential stage with a 3-bit capacitor band |
+| delay_cell | `cells/delay_cell.sp` | starved differential stage with a 3-bit capacitor band, folded, and its sliced form |
 | tap | `cells/tap.sp` | matched inverter pair that reads a starved phase |
 | replica_bias | `cells/replica_bias.sp` | vctrl to the starving biases, and Vmid |
 | pfd | `cells/pfd.sp` | tri-state PFD of kit flip-flops, armed on the falling reference edge |
 | charge_pump | `cells/charge_pump.sp` | 5-bit trimmed pump with C_f, the Vmid preset and the calibration path |
-| vctrl_window | `cells/vctrl_window.sp` | comparators at 0.25 and 0.42 V |
+| vctrl_window | `cells/vctrl_window.sp` | comparators at 0.25 and 0.42 V, under 4 mV of offset sigma, and their sliced form |
 | combiner | `cells/combiner.sp` | AND-OR of rising true-rail edges |
 | out_buffer | `cells/out_buffer.sp` | CMOS buffer into 20 fF |
 | phase_sampler | `cells/phase_sampler.sp` | sampled tap pattern and the fine lock window |
@@ -38,9 +38,13 @@ schematic netlists.
 | div4 | `cells/div4.sp` | TSPC divide-by-4 for the control logic's clock |
 
 The line (`core/vcdl.sp`) and the whole core (`core/rimec_core.sp`) are levels above the cells and are
-included by the benches. The control logic `rimec_ctrl` (`rtl/`, described in `doc/logic.md`) runs the
-start-up sequence, the band search, the pump trim, lock detection and the false-lock and reference-loss
-guards. Each analog block also has a real-number SystemVerilog model in `model/`, and `rimec_model`
+included by the benches. The delay cell and the comparators are drawn with multi-fin devices, which
+every deck runs, and each file carries after its cell a sliced form with every slice a device of its
+own, which the decks that draw mismatch read from the file (a sign-off netlist carries only the cell
+named after its file). The `fold` bench holds the two forms to the same edges and operating point. The control logic `rimec_ctrl` (`rtl/`, described in `doc/logic.md`) runs the
+start-up sequence, the band search, the pump trim (counted at the mid code, with a `trim_clamp`
+status), lock detection, the false-lock and reference-loss guards and a register block with sticky
+status. Each analog block also has a real-number SystemVerilog model in `model/`, and `rimec_model`
 wraps the real logic with them. The model takes every parameter from block simulations made at the
 corner by `rimec/model_params.py`. The random-jitter estimate is not built yet.
 
@@ -117,7 +121,8 @@ until the error falls within 10 % of its first distance from its final mean
 The spacing bench (`benches/spacing.py` around the plain deck `benches/spacing.sp`) holds the line
 at ss with Vctrl where D = T at 3.2 GHz, the worse of the two ends, and gives every device of
 refbuf, replica bias, line and taps its own threshold offset at 10 mV sigma, drawn for 20 fixed seeds
-(`rimec.mismatch`). Each seed starts from the nominal running line and is measured on its second edge.
+(`rimec.mismatch`), on the sliced form of the delay cell. Each seed starts from the nominal running
+line and is measured on its second edge.
 The figure is the peak-to-peak error of the eight tap intervals against the seed's own D/8, worst of
 the seeds. It misses its row: the taps' single inverters and the delay cells take about equal parts.
 
@@ -195,7 +200,10 @@ make test    # unit tests, the lock check and signoff run on signoff/rimec.toml
 ```
 
 One bench at one corner runs with `make bench BENCH=vcdl CORNER=ss`, and `make logic` lints the
-control logic and runs its bench on the hand-written parameters in `tests/cases/`. After a full
+control logic and runs its bench on the hand-written parameters in `tests/cases/`, which is also the
+`logic_cases` bench of the sign-off run, where the logic fault is aimed. A logic case that fails and is
+listed in `signoff/pending` under a `logic_miss_` key is printed with its failures, which the bench
+counts apart from `failures`. After a full
 `signoff run`, `tools/results_table.py` rewrites the table above from that run.
 
 Two longer runs are not part of CI. `make crossings JOBS=8` runs each block's shortest bench at four
