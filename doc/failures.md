@@ -529,3 +529,22 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
 - Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
 - Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
+
+## Replica bias with a supply floor
+
+The figures below come from a running-line deck outside the project: refbuf driven through 1 kOhm by a clean reference with 25 ps edges, two delay cells with their tap loads ahead of the line of `core/vcdl.sp`, the replica bias, Vctrl held by a source and the band held, three static supplies (corner supply and ±10 mV, the reference's swing with them), a 3 ps maximum step, edges from the fourth reference cycle on. Sensitivity is the movement of t7 against the reference, in % of T per % of supply, at the Vctrl where D = T in the fastest band whose D at Vmid is T or more.
+
+### The first cut's line at its running lock point
+- Symptom: at ss and 1.2 GHz the first cut locks in band 1 at 0.3436 V, where t7 moved 6.10 ps for 20 mV (0.243 %/%) against the 0.15 that `jitter_pp` needs. At 0.262 V in band 0 (the lock point of the first-edge bench) it moved 15.4 ps (0.614 %/%).
+- Cause: the replica holds the starving current while the swing follows the supply (M1). The sensitivity falls as Vctrl rises, so the figure depends on where the band plan puts the lock point.
+- Fix: the supply floor below.
+
+### A floor of 14 % left the typical corner high
+- Symptom: a floor of (vdd - Vgs)/180 kOhm through a one-fin slvt diode, mirrored 1:2 into the P diode, with Rdeg at 6.2 kOhm, gave +0.068 %/% at ss (band 1, 0.3423 V) but +0.343 at tt (band 2, 0.3670 V) and +0.331 at tt 1.0 GHz (band 3, 0.3700 V).
+- Cause: without the floor the line at tt is about 0.25 %/% more sensitive than at ss, and a floor of about 14 % of the current cannot reach both.
+- Fix: a larger floor, next entry.
+
+### A one-diode floor of 25 % left ff past the row
+- Symptom: Rsup 90 kOhm and Rdeg 7.5 kOhm (floor about 25 % of the current at the lock points) gave -0.083 %/% at ss (band 1, 0.3434 V), +0.135 at tt (band 2, 0.3657 V) and +0.198 at ff (band 4, 0.3929 V) at 1.2 GHz, and -0.190 at ss 1.0 GHz (band 2, 0.3825 V).
+- Cause: the corners still differ by 0.28 %/%, and a one-fin slvt diode's floor rises about 1.45 %/% at every corner, so any share that brings ff under 0.15 takes ss past -0.15.
+- Fix: two stacked one-fin diodes, (vdd - 2 Vgs)/56 kOhm, whose floor rises 2.08 %/% at ss, 2.29 at tt and 2.38 at ff, so the cold corners get more of it, at a share of about a fifth. Rdeg 6.9 kOhm keeps the current at Vmid. At 1.2 GHz this gave -0.116 at ss and +0.099 at ff.
