@@ -532,7 +532,7 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 
 ## Replica bias with a supply floor
 
-The figures below come from a running-line deck outside the project: refbuf driven through 1 kOhm by a clean reference with 25 ps edges, two delay cells with their tap loads ahead of the line of `core/vcdl.sp`, the replica bias, Vctrl held by a source and the band held, three static supplies (corner supply and ±10 mV, the reference's swing with them), a 3 ps maximum step, edges from the fourth reference cycle on. Sensitivity is the movement of t7 against the reference, in % of T per % of supply, at the Vctrl where D = T in the fastest band whose D at Vmid is T or more.
+The figures below come from a running-line deck outside the project: refbuf driven through 1 kOhm by a clean reference with 25 ps edges, two delay cells with their tap loads ahead of the line of `core/vcdl.sp`, the replica bias, Vctrl held by a source and the band held, three static supplies (corner supply and ±10 mV, the reference's swing with them), a 3 ps maximum step, edges from the fourth reference cycle on (runs `base`, `c1`, `c2` and `c3` of that deck, by corner; against a 2 ps step over ten cycles the first cut's t7 agreed within 0.1 ps). Sensitivity is the movement of t7 against the reference, in % of T per % of supply, at the Vctrl where D = T in the fastest band whose D at Vmid is T or more.
 
 ### The first cut's line at its running lock point
 - Symptom: at ss and 1.2 GHz the first cut locks in band 1 at 0.3436 V, where t7 moved 6.10 ps for 20 mV (0.243 %/%) against the 0.15 that `jitter_pp` needs. At 0.262 V in band 0 (the lock point of the first-edge bench) it moved 15.4 ps (0.614 %/%).
@@ -548,3 +548,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: Rsup 90 kOhm and Rdeg 7.5 kOhm (floor about 25 % of the current at the lock points) gave -0.083 %/% at ss (band 1, 0.3434 V), +0.135 at tt (band 2, 0.3657 V) and +0.198 at ff (band 4, 0.3929 V) at 1.2 GHz, and -0.190 at ss 1.0 GHz (band 2, 0.3825 V).
 - Cause: the corners still differ by 0.28 %/%, and a one-fin slvt diode's floor rises about 1.45 %/% at every corner, so any share that brings ff under 0.15 takes ss past -0.15.
 - Fix: two stacked one-fin diodes, (vdd - 2 Vgs)/56 kOhm, whose floor rises 2.08 %/% at ss, 2.29 at tt and 2.38 at ff, so the cold corners get more of it, at a share of about a fifth. Rdeg 6.9 kOhm keeps the current at Vmid. At 1.2 GHz this gave -0.116 at ss and +0.099 at ff.
+
+### The NMOS bias settles past a quarter period at ss
+- Symptom: a 5 mV step of Vctrl at the 1.2 GHz lock point at ss (band 1, 0.3477 V), with the line at rest as its load, settled vbp to 10 % in 205.5 ps and vbn in 272.5 ps (63 % in 151.5 ps, about 1.05 GHz), against a quarter period of 208 ps at 1.2 GHz. The first cut's bias gave 203.5 and 270.5 ps in the same run (`settle_ss_base`), so the floor did not cause it.
+- Cause: vbn follows vbp through the replica stack, whose one-fin N diodes carry the whole NMOS bias into the gates of every N starver. Not traced further.
+- Fix: none yet; the bias's pole goes into the model as measured.
