@@ -552,4 +552,4 @@ The figures below come from a running-line deck outside the project: refbuf driv
 ### The NMOS bias settles past a quarter period at ss
 - Symptom: a 5 mV step of Vctrl at the 1.2 GHz lock point at ss (band 1, 0.3477 V), with the line at rest as its load, settled vbp to 10 % in 205.5 ps and vbn in 272.5 ps (63 % in 151.5 ps, about 1.05 GHz), against a quarter period of 208 ps at 1.2 GHz. The first cut's bias gave 203.5 and 270.5 ps in the same run (`settle_ss_base`), so the floor did not cause it.
 - Cause: vbn follows vbp through the replica stack, whose one-fin N diodes carry the whole NMOS bias into the gates of every N starver. Not traced further.
-- Fix: none yet; the bias's pole goes into the model as measured.
+- Fix: none yet. A larger current in the replica stack or wider N diodes would move the pole; neither was tried.
