@@ -19,8 +19,8 @@ Nfm vbp fx vss vss nmos_slvt l=20n nfin=2              ; 1:2 current source into
 
 * PMOS BIAS
 * The resistor sets most of the transconductance, so the current moves less over
-* corners than the bare input device would. Rdeg is raised from the first cut's 5 kOhm so
-* that Vmid's current stays where it was with the floor added.
+* corners than the bare input device would. With the floor added, Rdeg at 6.9 kOhm keeps the
+* current at Vmid where the band capacitors expect it.
 Nin vbp vctrl src vss nmos_slvt l=20n nfin=64           ; wide, so Vgs stays small and the window's low end still steers it
 Rdeg src tail {6.9k*res_scale}
 Nen tail en vss vss nmos_lvt l=20n nfin=8               ; enable switch, 8 fins keep its drop small beside Rdeg
