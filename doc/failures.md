@@ -547,7 +547,7 @@ The figures below come from a running-line deck outside the project: refbuf driv
 ### A one-diode floor of 25 % left ff past the row
 - Symptom: Rsup 90 kOhm and Rdeg 7.5 kOhm (floor about 25 % of the current at the lock points) gave -0.083 %/% at ss (band 1, 0.3434 V), +0.135 at tt (band 2, 0.3657 V) and +0.198 at ff (band 4, 0.3929 V) at 1.2 GHz, and -0.190 at ss 1.0 GHz (band 2, 0.3825 V).
 - Cause: the corners still differ by 0.28 %/%, and a one-fin slvt diode's floor rises about 1.45 %/% at every corner, so any share that brings ff under 0.15 takes ss past -0.15.
-- Fix: two stacked one-fin diodes, (vdd - 2 Vgs)/56 kOhm, whose floor rises 2.08 %/% at ss, 2.29 at tt and 2.38 at ff, so the cold corners get more of it, at a share of about a fifth. Rdeg 6.9 kOhm keeps the current at Vmid. At 1.2 GHz this gave -0.116 at ss and +0.099 at ff.
+- Fix: two stacked one-fin diodes, (vdd - 2 Vgs)/56 kOhm, whose floor rises 2.08 %/% at ss, 2.29 at tt and 2.38 at ff, so the cold corners get more of it, at a share of about a fifth. Rdeg 6.9 kOhm keeps the current at Vmid. At 1.2 GHz this gave -0.116 at ss, +0.064 at tt and +0.099 at ff, and at 0.8 and 1.0 GHz -0.220 to +0.078 (runs `c3ss`, `c3ss2`, `c3tt`, `c3ff`, `c3ff2`).
 
 ### The NMOS bias settles past a quarter period at ss
 - Symptom: a 5 mV step of Vctrl at the 1.2 GHz lock point at ss (band 1, 0.3477 V), with the line at rest as its load, settled vbp to 10 % in 205.5 ps and vbn in 272.5 ps (63 % in 151.5 ps, about 1.05 GHz), against a quarter period of 208 ps at 1.2 GHz. The first cut's bias gave 203.5 and 270.5 ps in the same run (`settle_ss_base`), so the floor did not cause it.
