@@ -613,3 +613,27 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Cause: we printed the count and the trim's units at every point of the sweep on both parameter files, and ran the sweep again in steps of 0.004 from a scratch copy of the bench. At g 0.20 three parts add up. The straight line 15 + code asks for 0.9 of a code too little near code 31 (about -2 %), because the pump's current grows about 6 % slower a code above the mid code. The count of 44 reads the gain 3.6 % high (about -3.5 %), since on the block figures the count falls short of the trim's formula as the excursion in Vctrl grows: the mean over each count's span of gain is within 0.3 % at counts of 20 to 30, 1 % short at 34 to 37 and 2.5 % at 44. The hand-written line keeps within 0.5 % at every count. The units were rounded to a whole number before the code was formed, which cost another 0.4 of a code (about -0.9 %). The latency of two windows holds: at counts of 20 to 30 the mean count agrees with the formula within 0.1 window on both files, and at 17 it is 0.2 short.
 - Fix: the trim stretches the units past the mid code's 31 by 17/16, which follows the pump's current within a quarter of a code from code 16 to 31 on both files. The units keep four fraction bits, truncated, and the code is rounded once. A first cut that also rounded the sixteenths moved the 1.2 GHz trim at tt from code 12 to 13 in the model bench (out folder `model_tt` of commit e0b0f8c, bw_max 58.97 MHz against 60). The curvature stays at 127.
 - What is left: the sweep reads -3.8 to +3.9 % (mean 0.0 %) on the block figures and -2.7 to +4.0 % (mean +0.1 %) on the hand-written ones. The high end is the count's step at 17 windows (4.8 % of gain) against the code's step at code 1 (6 %), and the sweep in steps of 0.004 reaches +4.6 % at g 0.568 (count 18, code 2) on both files, 0.4 % inside the limit. Only a finer count closes that. A correction that follows the count could take the block line's drift, but the hand-written line does not show it, so we left it out.
+
+## Replica bias with a supply floor
+
+The figures below come from a running-line deck outside the project: refbuf driven through 1 kOhm by a clean reference with 25 ps edges, two delay cells with their tap loads ahead of the line of `core/vcdl.sp`, the replica bias, Vctrl held by a source and the band held, three static supplies (corner supply and ±10 mV, the reference's swing with them), a 3 ps maximum step, edges from the fourth reference cycle on (runs `base`, `c1`, `c2` and `c3` of that deck, by corner; against a 2 ps step over ten cycles the first cut's t7 agreed within 0.1 ps). Sensitivity is the movement of t7 against the reference, in % of T per % of supply, at the Vctrl where D = T in the fastest band whose D at Vmid is T or more.
+
+### The first cut's line at its running lock point
+- Symptom: at ss and 1.2 GHz the first cut locks in band 1 at 0.3436 V, where t7 moved 6.10 ps for 20 mV (0.243 %/%) against the 0.15 that `jitter_pp` needs. At 0.262 V in band 0 (the lock point of the first-edge bench) it moved 15.4 ps (0.614 %/%).
+- Cause: the replica holds the starving current while the swing follows the supply (M1). The sensitivity falls as Vctrl rises, so the figure depends on where the band plan puts the lock point.
+- Fix: the supply floor below.
+
+### A floor of 14 % left the typical corner high
+- Symptom: a floor of (vdd - Vgs)/180 kOhm through a one-fin slvt diode, mirrored 1:2 into the P diode, with Rdeg at 6.2 kOhm, gave +0.068 %/% at ss (band 1, 0.3423 V) but +0.343 at tt (band 2, 0.3670 V) and +0.331 at tt 1.0 GHz (band 3, 0.3700 V).
+- Cause: without the floor the line at tt is about 0.25 %/% more sensitive than at ss, and a floor of about 14 % of the current cannot reach both.
+- Fix: a larger floor, next entry.
+
+### A one-diode floor of 25 % left ff past the row
+- Symptom: Rsup 90 kOhm and Rdeg 7.5 kOhm (floor about 25 % of the current at the lock points) gave -0.083 %/% at ss (band 1, 0.3434 V), +0.135 at tt (band 2, 0.3657 V) and +0.198 at ff (band 4, 0.3929 V) at 1.2 GHz, and -0.190 at ss 1.0 GHz (band 2, 0.3825 V).
+- Cause: the corners still differ by 0.28 %/%, and a one-fin slvt diode's floor rises about 1.45 %/% at every corner, so any share that brings ff under 0.15 takes ss past -0.15.
+- Fix: two stacked one-fin diodes, (vdd - 2 Vgs)/56 kOhm, whose floor rises 2.08 %/% at ss, 2.29 at tt and 2.38 at ff, so the cold corners get more of it, at a share of about a fifth. Rdeg 6.9 kOhm keeps the current at Vmid. At 1.2 GHz this gave -0.116 at ss, +0.064 at tt and +0.099 at ff, and at 0.8 and 1.0 GHz -0.220 to +0.078 (runs `c3ss`, `c3ss2`, `c3tt`, `c3ff`, `c3ff2`).
+
+### The NMOS bias settles past a quarter period at ss
+- Symptom: a 5 mV step of Vctrl at the 1.2 GHz lock point at ss (band 1, 0.3477 V), with the line at rest as its load, settled vbp to 10 % in 205.5 ps and vbn in 272.5 ps (63 % in 151.5 ps, about 1.05 GHz), against a quarter period of 208 ps at 1.2 GHz. The first cut's bias gave 203.5 and 270.5 ps in the same run (`settle_ss_base`), so the floor did not cause it.
+- Cause: vbn follows vbp through the replica stack, whose one-fin N diodes carry the whole NMOS bias into the gates of every N starver. Not traced further.
+- Fix: none yet. A larger current in the replica stack or wider N diodes would move the pole; neither was tried.
