@@ -12,30 +12,73 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
 from rimec.waves import operating_point  # noqa: E402
-from rimec.line import (band_overlaps, frequency_range, largest_magnitude, line_delay,  # noqa: E402
-                        lock_band, lock_point, narrowest, phase_rises, points_around, refbuf_skews,
-                        stage_spread, supply_sensitivity)
+from rimec.line import (band_overlaps, band_reach, comparator_window, frequency_range,  # noqa: E402
+                        interpolated_vctrl, largest_magnitude, level_starts, lock_point, narrowest,
+                        pair_delays, points_around, refbuf_skews, search_band, stage_spread,
+                        tap_sensitivity)
 from rimec.netlist import count_transistors  # noqa: E402
 
 LOAD_CELL = "INVx1_ASAP7_75t_R"
-WINDOW = (0.22, 0.45)
 BANDS = range(8)
-T_LOCK = 1 / 1.2e9         # reference period of the Kd point (s)
+REFERENCES = (1 / 1.2e9, 1 / 1.0e9, 1 / 0.8e9)   # lock periods, the first the one of the rows (s)
+T_LOCK = REFERENCES[0]
 KD_STEP = 0.010            # half span of the Kd difference (V)
+SUPPLY_STEP = 0.010        # supply moved each way for t7's supply sensitivity (V)
+LOCK_TOLERANCE = 0.002     # largest distance of the supply points from the lock point (V)
+LOCK_ATTEMPTS = 3
+
+# COMPARATOR WINDOW
+# Design thresholds at 0.7 V; they follow the supply. The offset sigma is the design target
+# of the window comparators until their bench measures it.
+COMPARATORS = (0.25, 0.42)
+NOMINAL_VDD = 0.70
+COMPARATOR_SIGMA = 0.004
+
+# RUNNING LINE
+# Each run holds the line at one band and steps Vctrl (and the supply) as a staircase. The
+# first edge after the operating point runs up to 116 ps slow at ss, so the first level waits
+# LEAD_CYCLES references. Each hop (buffer, stage or tap) is measured on its last rising pair
+# of the level whose input edge comes at least SETTLE after the step, so a level lasts SETTLE
+# and a span of periods. A span of more than two also gives the change of the line's delay over
+# the period before (settle_change_ps).
+LEAD_CYCLES = 2
+SWEEP_SPAN = 1.3
+LOCK_SPAN = 2.3
+SETTLE = 0.3e-9
+LEVEL_RAMP = 20e-12
+# A reference much shorter than the line's delay loses edges in the starved stages and slows
+# the line (1.1 % at 0.62 of D in band 7 at tt). Each band therefore runs at PERIOD_SHARE of its
+# slow end's delay, as in the trim's excursion to 8T/7, the period predicted from the bands run
+# before; a band that lands outside PERIOD_RANGE runs again at its own measured delay.
+FIRST_PERIOD = 0.8e-9
+FIRST_STEP = 1.3
+PERIOD_SHARE = 7 / 8
+PERIOD_RANGE = (0.78, 1.0)
+PERIOD_RETRY = 1.5
+REF_START = 50e-12
+PHASES = tuple(f"v(xline.p{k})" for k in range(9))
+PATH = ("v(ref)", "v(inp)", "v(xline.pa)", "v(xline.pb)") + PHASES[:8] + ("v(t7)",)
+SAVED = PATH[:4] + PHASES + ("v(t7)",)
+
 REF_PERIOD = 1.0e-9        # reference period of the refbuf skew run (s)
 REF_EDGE = 25e-12
-FINE_STEP = "1p"
-# The starved ramps take over 100 ps, so the sweep runs at a 5 ps maximum step. The
-# lock point is run again at 1 ps and the difference is printed as step_error_ps.
-SWEEP_STEPS = ("5p", "4p", "2p", "1p")  # a point that stalls is run again at the next one
-# At -40 C half the points stalled at 5 ps on the replica bias's enable node, each after
-# part of its run, and 23 of 24 ran at 4 ps, so a sweep below 0 C starts there.
-COLD_STEPS = SWEEP_STEPS[1:]
-LINE_STOP = "8n"           # a point ends once phase 8 has risen, long before this
-SUPPLY_STEP = 0.010        # supply moved each way for the line's supply sensitivity (V)
+FINE_STEP = "1p"           # step of the refbuf skew run
+# The starved ramps take over 100 ps, so the line runs at a 4 ps maximum step, where its
+# steps are set by the edges' own error control (about 260 a nanosecond at 4 and at 5 ps).
+# The replica bias's enable node stalls some runs ("timestep too small"), which run again
+# at the next step.
+SWEEP_STEPS = ("4p", "2p", "1p")
+
+# BIAS NOISE
+NOISE_BAND = (10e3, 100e6)
+NOISE_MARK = "@@ noise"
 
 
 class BenchError(Exception):
+    pass
+
+
+class LostEdge(BenchError):
     pass
 
 
@@ -47,7 +90,7 @@ def environment():
         raise BenchError(f"environment lacks {', '.join(missing)}")
     env = {name: os.environ[name] for name in names}
     env["vdd"] = float(env["SIGNOFF_VDD"])
-    env["steps"] = COLD_STEPS if float(env["SIGNOFF_TEMP"]) < 0 else SWEEP_STEPS
+    env["steps"] = SWEEP_STEPS
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
     for cell in ("refbuf", "delay_cell", "replica_bias", "tap", LOAD_CELL.lower()):
@@ -78,7 +121,6 @@ def preamble(env, title):
 STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 # gmin stepping may warn of a singular matrix on its way; only a failed analysis counts
 FAILURE = re.compile(r"\berror\b|timestep too small|aborted|simulation\(s\) failed", re.I)
-MARK = "@@ point"
 
 
 def run_ngspice(env, name, deck):
@@ -102,11 +144,6 @@ def check_run(code, text, log):
 
 def band_sources(band, vdd):
     return [f"alter Vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in (2, 1, 0)]
-
-
-def supply_sources(supply):
-    return [f"alter Vdd dc={supply:.6f}", f"alter Ven dc={supply:.6f}",
-            f"alter @Vref[pulse] = [ 0 {supply:.6f} 50p {REF_EDGE:.3g} {REF_EDGE:.3g} 5n 10n ]"]
 
 
 # REFBUF SKEW
@@ -159,15 +196,10 @@ def refbuf_skew(env, edges):
     return skews, len(t), float(waves["v(vmid)"][0])
 
 
-# LINE SWEEP
+# LINE
 def line_circuit(env, title):
     deck = preamble(env, title)
     deck += ["",
-             "* REFERENCE",
-             f"Vref refsrc 0 pulse(0 {{vdd}} 50p {REF_EDGE:.3g} {REF_EDGE:.3g} 5n 10n)",
-             "Rref refsrc ref 1k",
-             "Xrefbuf ref inp inn vdd 0 refbuf",
-             "",
              "* LINE",
              "Xline inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd 0 vcdl",
              "",
@@ -185,18 +217,27 @@ def line_circuit(env, title):
     return deck
 
 
+def reference(period):
+    return ["",
+            "* REFERENCE",
+            f"Vref refsrc 0 pulse(0 {{vdd}} {REF_START:.4g} {REF_EDGE:.3g} {REF_EDGE:.3g} "
+            f"{period / 2 - REF_EDGE:.6g} {period:.6g})",
+            "Rref refsrc ref 1k",
+            "Xrefbuf ref inp inn vdd 0 refbuf"]
+
+
 # nets that a source sets, left out of the nodeset since each point moves some of them
 SOURCE_NETS = {"vdd", "en", "vctrl", "band0", "band1", "band2", "refsrc"}
 
 
 def line_start(env, vmid):
-    """Node voltages of the line at rest at band 3 and Vmid, the sweep's nodeset.
+    """Node voltages of the line at rest at band 3 and Vmid, the runs' nodeset.
 
-    From its default start Newton does not converge on the line, so every point
-    would step gmin again; from these nodes a point's operating point takes a
-    few iterations, whatever its band and Vctrl.
+    From its default start Newton does not converge on the line, so every run
+    would step gmin; from these nodes a run's operating point takes a few
+    iterations, whatever its band and Vctrl.
     """
-    deck = line_circuit(env, "line at rest")
+    deck = line_circuit(env, "line at rest") + reference(1e-9)
     deck[deck.index("Vctrl vctrl 0 0.335")] = f"Vctrl vctrl 0 {vmid:.6f}"
     deck += [".control"] + band_sources(3, env["vdd"]) + ["op", "print all", ".endc", ".end"]
     code, text, log = run_ngspice(env, "line_op", deck)
@@ -211,127 +252,211 @@ def line_start(env, vmid):
     return {node: volts for node, volts in nodes.items() if node not in SOURCE_NETS and "%" not in node}
 
 
-def line_deck(env, title, points, tag, step, nodeset):
+def staircase(values, starts):
+    """PWL points holding values[k] from starts[k], each step a short ramp."""
+    points = [(0.0, values[0])]
+    for value, at in zip(values[1:], starts[1:]):
+        points += [(at - LEVEL_RAMP, points[-1][1]), (at, value)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def running_deck(env, title, band, period, levels, span, step, nodeset, name):
+    """One transient of the running line at one band, Vctrl and supply held at each level in turn.
+
+    levels holds (vctrl, supply) pairs. The reference keeps the corner's swing,
+    as a clean clock from outside the IP. The netlist of the cells is the one in
+    env, so a copy with another bias can stand in for it.
+    """
     vdd = env["vdd"]
-    deck = line_circuit(env, title)
+    length = SETTLE + span * period
+    starts = level_starts(len(levels), length, LEAD_CYCLES * period)
+    stop = starts[-1] + length
+    deck = line_circuit(env, title) + reference(period)
+    vctrl = staircase([v for v, _ in levels], starts)
+    supply = staircase([s for _, s in levels], starts)
+    deck[deck.index("Vctrl vctrl 0 0.335")] = f"Vctrl vctrl 0 pwl({vctrl})"
+    deck[deck.index("Vdd vdd 0 {vdd}")] = f"Vdd vdd 0 pwl({supply})"
+    deck[deck.index("Ven en 0 {vdd}")] = f"Ven en 0 pwl({supply})"
+    for bit in (2, 1, 0):
+        deck[deck.index(f"Vband{bit} band{bit} 0 0")] = f"Vband{bit} band{bit} 0 pwl({staircase([s * ((band >> bit) & 1) for _, s in levels], starts)})"
     deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())]
-    phases = " ".join(f"v(xline.p{k})" for k in range(9))
-    deck += ["", f".save {phases}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    # a point of three values runs at its own supply, the reference's swing with it
-    for index, (band, vctrl, *supply) in enumerate(points):
-        deck += [f"echo {MARK} {index}"]
-        if supply:
-            deck += supply_sources(supply[0])
-        deck += band_sources(band, supply[0] if supply else vdd)
-        deck += [f"alter Vctrl dc={vctrl:.6f}",
-                 "delete all",
-                 f"stop when v(xline.p8) > {0.8 * vdd:.4f}",
-                 f"tran {step} {LINE_STOP}",
-                 f"wrdata {tag}{index}.txt {phases}",
-                 "destroy all"]
-    deck += [".endc", ".end"]
+    deck += ["", f".save {' '.join(SAVED)}", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step} {stop:.6g}", f"wrdata {name}.txt {' '.join(SAVED)}", ".endc", ".end"]
+    return deck, starts, stop
+
+
+def level_figures(env, name, period, levels, starts, stop, need_change):
+    """Hop delays of every level from the last pairs of its edges, and their change over a period."""
+    waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
+    t = waves["time"]
+    ends = list(starts[1:]) + [stop]
+    figures = []
+    for (vctrl, supply), begin, end in zip(levels, starts, ends):
+        inside = (t >= begin) & (t < end)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"{name}: the level from {begin * 1e9:.3f} ns holds no waveform")
+        rises = {}
+        for node in SAVED:
+            level = env["vdd"] / 2 if node == "v(ref)" else supply / 2
+            rises[node] = crossings(t[inside], waves[node][inside], level, "rise")
+        try:
+            stages = pair_delays([rises[n] for n in PHASES], begin + SETTLE, end, period)
+            path = pair_delays([rises[n] for n in PATH], begin + SETTLE, end, period)
+        except ValueError as error:
+            raise LostEdge(f"{name}, level from {begin * 1e9:.3f} ns: {error}") from None
+        figure = {"stages": stages, "delay": float(stages.sum()), "tap": float(path.sum()), "change": None}
+        # a sweep level of two periods holds the earlier pairs only at some alignments
+        try:
+            earlier = pair_delays([rises[n] for n in PHASES], begin + SETTLE, end, period, back=1)
+            figure["change"] = float(stages.sum() - earlier.sum())
+        except ValueError:
+            if need_change:
+                raise LostEdge(f"{name}, level from {begin * 1e9:.3f} ns: no pairs a period earlier") from None
+        figures.append(figure)
+    return figures, len(t)
+
+
+def run_line(env, title, band, period, levels, span, nodeset, tag, need_change=False):
+    """Figures of each level, the run repeated at the next step of the ladder if it stalls."""
+    for step in env["steps"]:
+        name = f"{tag}_{step}"
+        deck, starts, stop = running_deck(env, title, band, period, levels, span, step, nodeset, name)
+        code, text, log = run_ngspice(env, name, deck)
+        if STALL.search(text) and step != env["steps"][-1]:
+            env["retried"] += 1
+            continue
+        check_run(code, text, log)
+        figures, rows = level_figures(env, name, period, levels, starts, stop, need_change)
+        env["rows"] += rows
+        return figures
+    raise BenchError(f"{tag} stalled at every step")
+
+
+def sweep_band(env, band, period, levels, nodeset):
+    """A band's running line over the levels, once more at its own delay when the period misses it."""
+    title = f"running line over Vctrl, band {band}"
+    for attempt in range(2):
+        try:
+            figures = run_line(env, title, band, period, levels, SWEEP_SPAN, nodeset, f"band{band}_{attempt}")
+        except LostEdge as error:
+            if attempt:
+                raise
+            print(f"vcdl: {error}; band {band} runs again at {PERIOD_RETRY} times the period", file=sys.stderr)
+            env["retried"] += 1
+            period *= PERIOD_RETRY
+            continue
+        share = period / figures[0]["delay"]
+        if PERIOD_RANGE[0] <= share <= PERIOD_RANGE[1] or attempt:
+            return figures, period
+        env["retried"] += 1
+        period = PERIOD_SHARE * figures[0]["delay"]
+    raise BenchError(f"band {band}: no period fits its slow end")
+
+
+# LOCK POINTS
+def lock_search(env, band, period, guess, nodeset, tag):
+    """Kd, the lock point and t7's supply sensitivity at one reference on the running line.
+
+    One run holds Vctrl at the guess and 10 mV each side, then the guess at each
+    supply. When the lock point lands more than LOCK_TOLERANCE from the guess the
+    run is made again around it.
+    """
+    vdd = env["vdd"]
+    for attempt in range(LOCK_ATTEMPTS):
+        near = points_around(guess, env["window"], KD_STEP)
+        levels = [(v, vdd) for v in near] + [(near[1], vdd - SUPPLY_STEP), (near[1], vdd + SUPPLY_STEP)]
+        figures = run_line(env, f"line at the {1e-9 / period:.2f} GHz lock point", band, period, levels,
+                           LOCK_SPAN, nodeset, f"{tag}{attempt}", need_change=True)
+        kd, vctrl = lock_point(near, [f["delay"] for f in figures[:3]], period, KD_STEP)
+        if abs(vctrl - near[1]) <= LOCK_TOLERANCE:
+            break
+        guess = vctrl
+    else:
+        raise BenchError(f"{tag}: the lock point moved {abs(vctrl - near[1]) * 1e3:.1f} mV from the last "
+                         f"guess after {LOCK_ATTEMPTS} runs")
+    middle, low, high = figures[1], figures[3], figures[4]
+    sensitivity = tap_sensitivity([vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP],
+                                  [low["tap"], middle["tap"], high["tap"]], vdd, period)
+    return {"kd": kd, "vctrl": vctrl, "offset": vctrl - near[1], "stages": middle["stages"],
+            "sensitivity": sensitivity, "change": max(abs(f["change"]) for f in figures),
+            "tap": middle["tap"],
+            "delay": middle["delay"]}
+
+
+# BIAS NOISE
+def noise_deck(env, band, vctrl, node):
+    """The bias at the lock point with the line at rest as its load, for .noise on one node.
+
+    KLU breaks .noise in ngspice, so this deck keeps the default solver.
+    """
+    deck = line_circuit(env, f"bias noise on {node}") + reference(1e-9)
+    deck[deck.index(".options method=trap klu")] = ".options method=trap"
+    deck[deck.index("Vctrl vctrl 0 0.335")] = f"Vctrl vctrl 0 dc {vctrl:.6f} ac 1"
+    deck += [".control"] + band_sources(band, env["vdd"]) + [
+        f"noise v({node}) Vctrl dec 20 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",
+        "setplot noise2", f"echo {NOISE_MARK} {node}", "print onoise_total", ".endc", ".end"]
     return deck
 
 
-def phase_times(env, tag, index, supply):
-    waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{tag}{index}.txt")
-    t, half = waves["time"], supply / 2
-    rises = [crossings(t, waves[f"v(xline.p{k})"], half, "rise") for k in range(9)]
-    try:
-        return phase_rises(rises), len(t)
-    except ValueError as error:
-        raise BenchError(f"{tag}{index}: {error}") from None
-
-
-def sweep(env, title, points, tag, nodeset, ladders):
-    """Phase times of every point, each run at the first step of its ladder that does not stall.
-
-    ladders gives each point its maximum steps in turn. The points that share a step run in
-    one deck; a point whose transient stalls runs again at the next step of its ladder.
-    """
-    results, rows, retried, names = {}, 0, 0, set()
-    rung = {index: 0 for index in range(len(points))}
-    while rung:
-        step = ladders[min(rung)][rung[min(rung)]]
-        todo = [index for index in sorted(rung) if ladders[index][rung[index]] == step]
-        name = f"{tag}_{step}"
-        while name in names:
-            name += "r"
-        names.add(name)
-        code, text, log = run_ngspice(env, name, line_deck(env, title, [points[i] for i in todo], name, step,
-                                                            nodeset))
-        parts = re.split(rf"^{MARK} (\d+)\s*$", text, flags=re.M)
-        if len(parts) != 2 * len(todo) + 1:
-            check_run(code, text, log)
-            raise BenchError(f"{log}: {(len(parts) - 1) // 2} of {len(todo)} points ran")
-        check_run(code if not STALL.search(text) else 0, parts[0], log)
-        for position, index in enumerate(todo):
-            segment = parts[2 * position + 2]
-            if STALL.search(segment) and rung[index] < len(ladders[index]) - 1:
-                rung[index] += 1
-                retried += 1
-                continue
-            check_run(0, segment, log)
-            supply = points[index][2] if len(points[index]) > 2 else env["vdd"]
-            results[index], more = phase_times(env, name, position, supply)
-            rows += more
-            del rung[index]
-    return [results[i] for i in range(len(points))], rows, retried
+def bias_noise(env, band, vctrl):
+    totals = {}
+    for node in ("vbp", "vbn"):
+        code, text, log = run_ngspice(env, f"noise_{node}", noise_deck(env, band, vctrl, node))
+        check_run(code, text, log)
+        found = re.search(rf"{NOISE_MARK} {node}\s+onoise_total\s*=\s*(\S+)", text)
+        if not found:
+            raise BenchError(f"{log}: no integrated noise printed")
+        totals[node] = float(found.group(1))
+    return totals
 
 
 def main():
     start = time.monotonic()
     env = environment()
     vdd = env["vdd"]
+    env["rows"], env["retried"] = 0, 0
 
     # REFBUF AND VMID
     deck, edges = refbuf_deck(env)
     code, text, log = run_ngspice(env, "refbuf", deck)
     check_run(code, text, log)
-    skews, steps, vmid = refbuf_skew(env, edges)
-    if not WINDOW[0] < vmid < WINDOW[1]:
-        raise BenchError(f"vmid = {vmid:.4f} V lies outside the control window")
+    skews, env["rows"], vmid = refbuf_skew(env, edges)
+    env["window"] = comparator_window(vdd, *COMPARATORS, NOMINAL_VDD, COMPARATOR_SIGMA)
+    low, high = env["window"]
+    if not low < vmid < high:
+        raise BenchError(f"vmid = {vmid:.4f} V lies outside the comparators' window")
 
     # BANDS OVER THE WINDOW
     nodeset = line_start(env, vmid)
-    levels = [WINDOW[0], vmid, WINDOW[1]]
-    points = [(band, v) for band in BANDS for v in levels]
-    results, more, retried = sweep(env, "line delay over bands and vctrl", points, "sweep", nodeset,
-                                   [env["steps"]] * len(points))
-    steps += more
-    delay = {(band, v): line_delay(times) for (band, v), times in zip(points, results)}
-
+    levels = [low, (low + vmid) / 2, vmid, (vmid + high) / 2, high]
+    delay, changes, periods = {}, [], []
+    period = FIRST_PERIOD
+    for band in BANDS:
+        figures, period = sweep_band(env, band, period, [(v, vdd) for v in levels], nodeset)
+        periods.append(period)
+        for v, f in zip(levels, figures):
+            delay[(band, v)] = f["delay"]
+        changes += [abs(f["change"]) for f in figures if f["change"] is not None]
+        # the next band's slow end, from this band's and its step from the band before
+        ahead = delay[(band, low)] - delay[(band - 1, low)] if band else (FIRST_STEP - 1) * delay[(band, low)]
+        period = PERIOD_SHARE * (delay[(band, low)] + ahead)
+    curve = {band: [delay[(band, v)] for v in levels] for band in BANDS}
     fout_min, fout_max = frequency_range(list(delay.values()))
-    overlap, _ = narrowest(band_overlaps([delay[(band, WINDOW[0])] for band in BANDS],
-                                         [delay[(band, WINDOW[1])] for band in BANDS]))
+    overlap, _ = narrowest(band_overlaps([curve[b][0] for b in BANDS], [curve[b][-1] for b in BANDS]))
+    vmid_delays = [curve[b][2] for b in BANDS]
+    slow_margins, fast_margins = band_reach([curve[b][0] for b in BANDS], vmid_delays,
+                                            [curve[b][-1] for b in BANDS], min(REFERENCES), max(REFERENCES))
 
-    # LOCK POINT AT 1.2 GHz
-    band_lock, guess = lock_band(levels, [[delay[(band, x)] for x in levels] for band in BANDS],
-                                 T_LOCK, vmid, WINDOW)
-    near = points_around(guess, WINDOW, KD_STEP)
-    lock_results, more, again = sweep(env, "line delay around the 1.2 GHz lock point",
-                                      [(band_lock, v) for v in near], "lock", nodeset,
-                                      [env["steps"]] * len(near))
-    steps += more
-    retried += again
-    near_delay = [line_delay(times) for times in lock_results]
-    kd, vctrl_lock = lock_point(near, near_delay, T_LOCK, KD_STEP)
-    stages = np.diff(lock_results[1])
-    fine_results, more, _ = sweep(env, "line delay at the 1.2 GHz lock point, fine step",
-                                  [(band_lock, near[1])], "fine", nodeset, [(FINE_STEP,)])
-    steps += more
-    step_error = line_delay(fine_results[0]) - near_delay[1]
-
-    # SUPPLY SENSITIVITY AT THE LOCK POINT
-    # Vctrl stays put against ground while the supply moves, as under ripple with the
-    # loop too slow to follow.
-    supplies = [vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP]
-    supply_results, more, again = sweep(env, "line delay at the 1.2 GHz lock point over the supply",
-                                        [(band_lock, vctrl_lock, v) for v in supplies], "supply", nodeset,
-                                        [env["steps"]] * len(supplies))
-    steps += more
-    retried += again
-    sensitivity = supply_sensitivity(supplies, [line_delay(times) for times in supply_results], vdd)
+    # LOCK POINTS
+    locks = {}
+    for period in REFERENCES:
+        band = search_band(vmid_delays, period)
+        guess = interpolated_vctrl(levels, curve[band], period)
+        locks[period] = dict(band=band, **lock_search(env, band, period, guess, nodeset,
+                                                      f"lock{round(1e-9 / period * 10)}"))
+        changes.append(locks[period]["change"])
+    lock = locks[T_LOCK]
+    noise = bias_noise(env, lock["band"], lock["vctrl"])
 
     # COST
     wall = time.monotonic() - start
@@ -344,28 +469,49 @@ def main():
     print(f"fout_min_ghz = {fout_min / 1e9:.4f}")
     print(f"fout_max_ghz = {fout_max / 1e9:.4f}")
     print(f"band_overlap_pct = {overlap:.3f}")
+    print(f"window_low_v = {low:.4f}")
+    print(f"window_high_v = {high:.4f}")
+    for index, v in enumerate(levels):
+        print(f"level{index}_v = {v:.4f}")
+    for index in range(len(levels)):
+        for band in BANDS:
+            print(f"d_l{index}_b{band}_ns = {curve[band][index] * 1e9:.4f}")
     for band in BANDS:
-        print(f"d_vmid_b{band}_ns = {delay[(band, vmid)] * 1e9:.4f}")
+        print(f"reach_slow_b{band}_pct = {slow_margins[band]:.2f}")
     for band in BANDS:
-        print(f"d_slow_b{band}_ns = {delay[(band, WINDOW[0])] * 1e9:.4f}")
-    for band in BANDS:
-        print(f"d_fast_b{band}_ns = {delay[(band, WINDOW[1])] * 1e9:.4f}")
-    for k, stage in enumerate(stages, start=1):
+        print(f"reach_fast_b{band}_pct = {fast_margins[band]:.2f}")
+    print(f"band_reach_margin = {min(slow_margins):.2f}")
+    print(f"band_reach_fast_margin = {min(fast_margins):.2f}")
+    for k, stage in enumerate(lock["stages"], start=1):
         print(f"stage{k}_ps = {stage * 1e12:.3f}")
-    print(f"stage_spread_ps = {stage_spread(stages) * 1e12:.3f}")
-    print(f"supply_sens_pct_per_pct = {sensitivity:.4f}")
-    print(f"kd_ns_per_v = {kd * 1e9:.4f}")
-    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
-    print(f"band_lock = {band_lock}")
+    print(f"stage_spread_ps = {stage_spread(lock['stages']) * 1e12:.3f}")
+    for period, name in zip(REFERENCES, ("12", "10", "08")):
+        figure = locks[period]
+        print(f"band_lock_{name} = {figure['band']}")
+        print(f"vctrl_lock_{name}_v = {figure['vctrl']:.4f}")
+        print(f"kd_{name}_ns_per_v = {figure['kd'] * 1e9:.4f}")
+        print(f"supply_sens_{name}_pct_per_pct = {figure['sensitivity']:.4f}")
+        print(f"supply_offset_{name}_mv = {figure['offset'] * 1e3:.2f}")
+    kds = [abs(locks[period]["kd"]) for period in REFERENCES]
+    print(f"kd_spread = {max(kds) / min(kds):.3f}")
+    print(f"supply_sens_pct_per_pct = {lock['sensitivity']:.4f}")
+    print(f"kd_ns_per_v = {lock['kd'] * 1e9:.4f}")
+    print(f"vctrl_lock_v = {lock['vctrl']:.4f}")
+    print(f"band_lock = {lock['band']}")
     print(f"vmid_v = {vmid:.4f}")
-    print(f"step_error_ps = {step_error * 1e12:.3f}")
+    print(f"noise_vbp_uv = {noise['vbp'] * 1e6:.2f}")
+    print(f"noise_vbn_uv = {noise['vbn'] * 1e6:.2f}")
+    print(f"settle_change_ps = {max(changes) * 1e12:.3f}")
+    print(f"settle_checks = {len(changes)}")
+    for band in BANDS:
+        print(f"period_b{band}_ns = {periods[band] * 1e9:.4f}")
     print(f"refbuf_skew_ps = {largest_magnitude(skews) * 1e12:.3f}")
     print(f"devices_line = {devices_line}")
     print(f"devices_deck = {devices_deck}")
-    print(f"time_steps = {steps}")
-    print(f"retried_points = {retried}")
+    print(f"time_steps = {env['rows']}")
+    print(f"retried_runs = {env['retried']}")
     print(f"wall_s = {wall:.1f}")
-    print(f"step_cost_us = {wall / steps / devices_deck * 1e6:.3f}")
+    print(f"step_cost_us = {wall / env['rows'] / devices_deck * 1e6:.3f}")
 
 
 if __name__ == "__main__":

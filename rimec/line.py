@@ -214,3 +214,129 @@ def supply_sensitivity(supplies, delays, nominal):
         raise ValueError(f"no delay at the nominal supply {nominal} V")
     slope = np.polyfit(supplies, delays, 1)[0]
     return float(slope * nominal / delays[at[0]])
+
+
+# RUNNING LINE
+def level_starts(count, length, lead):
+    """Start of each of count levels of a staircase, the first after a lead-in."""
+    if count < 1 or not length > 0 or lead < 0:
+        raise ValueError("need at least one level of positive length and a lead-in of zero or more")
+    return [lead + k * length for k in range(count)]
+
+
+def pair_delays(rises, start, stop, period, back=0):
+    """Delay of each hop along a chain of nodes on its last rising pair inside [start, stop).
+
+    rises[j] holds the rise times of node j, node j following node j - 1 on the
+    same edge. A hop's pair is the last rise of node j before stop (back = 1
+    takes the one a period earlier) with the latest rise of node j - 1 before
+    it, which must lie at or after start. Every hop must be shorter than the
+    period, so that no edge is lost or paired with its neighbour.
+    """
+    if len(rises) < 2:
+        raise ValueError("need a chain of at least two nodes")
+    if not (period > 0 and stop > start):
+        raise ValueError("need a positive period and stop after start")
+    chain = [_vector(times, f"node {j}") for j, times in enumerate(rises)]
+    hops = []
+    for j in range(1, len(chain)):
+        before, after = chain[j - 1], chain[j]
+        own = after[(after < stop) & (after > start)]
+        if len(own) < back + 1:
+            raise ValueError(f"node {j} rose {len(own)} times in the level, need {back + 1}")
+        edge = own[-1 - back]
+        earlier = before[before < edge]
+        if len(earlier) == 0 or earlier[-1] < start:
+            raise ValueError(f"node {j - 1} did not rise inside the level before node {j} at "
+                             f"{edge * 1e9:.4f} ns")
+        hop = edge - earlier[-1]
+        if hop >= period:
+            raise ValueError(f"hop {j} of {hop * 1e12:.1f} ps is not shorter than the period")
+        hops.append(float(hop))
+    return np.array(hops)
+
+
+def interpolated_vctrl(levels, delays, target):
+    """Vctrl where the delay, falling with Vctrl, crosses target, linear between levels."""
+    levels, delays = _vector(levels, "levels"), _vector(delays, "delays")
+    if len(levels) != len(delays) or len(levels) < 2:
+        raise ValueError("need at least two levels with one delay each")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must rise")
+    if np.any(np.diff(delays) >= 0):
+        raise ValueError("the delay must fall as Vctrl rises")
+    if not delays[-1] <= target <= delays[0]:
+        raise ValueError(f"D = {target * 1e9:.4f} ns lies outside {delays[-1] * 1e9:.4f} to "
+                         f"{delays[0] * 1e9:.4f} ns")
+    return float(np.interp(target, delays[::-1], levels[::-1]))
+
+
+def search_band(vmid_delays, period):
+    """The fastest band whose D at Vmid is the period or more, as the band search takes it."""
+    vmid_delays = _vector(vmid_delays, "delays at Vmid")
+    if len(vmid_delays) < 2 or np.any(np.diff(vmid_delays) <= 0):
+        raise ValueError("delays at Vmid must rise with the band")
+    reached = np.flatnonzero(vmid_delays >= period)
+    if len(reached) == 0:
+        raise ValueError(f"no band reaches {period * 1e9:.4f} ns at Vmid")
+    return int(reached[0])
+
+
+def tap_sensitivity(supplies, delays, nominal, period):
+    """Movement of an edge against the reference, in percent of the period per percent of supply.
+
+    The slope comes from the least-squares line through the (supply, delay)
+    points; a later edge at a higher supply gives a positive figure.
+    """
+    supplies, delays = _vector(supplies, "supplies"), _vector(delays, "delays")
+    if len(supplies) != len(delays) or len(supplies) < 3:
+        raise ValueError("need at least three supplies with one delay each")
+    if np.any(supplies <= 0) or not (period > 0 and nominal > 0):
+        raise ValueError("supplies, nominal and period must be positive")
+    if len(np.unique(supplies)) != len(supplies):
+        raise ValueError("supplies must differ")
+    if not np.any(np.isclose(supplies, nominal, rtol=0, atol=1e-9)):
+        raise ValueError(f"no delay at the nominal supply {nominal} V")
+    slope = np.polyfit(supplies, delays, 1)[0]
+    return float(slope * nominal / period)
+
+
+# BAND REACH
+def comparator_window(vdd, low, high, nominal, sigma):
+    """Vctrl window that comparators at low and high (V at the nominal supply) allow less three sigma."""
+    if not (vdd > 0 and nominal > 0 and sigma >= 0 and high > low):
+        raise ValueError("need positive supplies, a non-negative sigma and high above low")
+    window = (low * vdd / nominal + 3 * sigma, high * vdd / nominal - 3 * sigma)
+    if window[1] <= window[0]:
+        raise ValueError("three sigma close the window")
+    return window
+
+
+def band_reach(slow, vmid, fast, shortest, longest):
+    """Margins in percent of each band's reach to the band plan's rule, (slow side, fast side).
+
+    On the slow side a band reaches the next slower band's delay at Vmid (the
+    slowest band its own step from the band below) and 8/7 of the longest period
+    it can be assigned: the band search gives band b every period from band
+    b - 1's delay at Vmid to its own, inside shortest to longest. On the fast side it
+    reaches the next faster band's delay at Vmid. Arrays run from the fastest band.
+    """
+    slow, vmid, fast = _vector(slow, "slow"), _vector(vmid, "vmid"), _vector(fast, "fast")
+    if not len(slow) == len(vmid) == len(fast) >= 2:
+        raise ValueError("need slow, Vmid and fast delays of at least two bands, one each")
+    if np.any(np.diff(vmid) <= 0) or np.any(fast <= 0):
+        raise ValueError("delays at Vmid must rise with the band and every delay be positive")
+    if not longest > shortest > 0:
+        raise ValueError("need periods with longest above shortest above zero")
+    count = len(vmid)
+    slow_margins, fast_margins = [], []
+    for b in range(count):
+        slower = vmid[b + 1] if b + 1 < count else vmid[b] ** 2 / vmid[b - 1]
+        faster = vmid[b - 1] if b > 0 else vmid[b] ** 2 / vmid[b + 1]
+        need = slower
+        below = vmid[b - 1] if b > 0 else 0.0
+        if below < longest and vmid[b] >= shortest:
+            need = max(need, 8 / 7 * min(vmid[b], longest))
+        slow_margins.append(100 * (slow[b] / need - 1))
+        fast_margins.append(100 * (faster / fast[b] - 1))
+    return slow_margins, fast_margins

@@ -3,6 +3,13 @@ import pytest
 
 from rimec.line import (
     band_overlaps,
+    band_reach,
+    comparator_window,
+    interpolated_vctrl,
+    level_starts,
+    pair_delays,
+    search_band,
+    tap_sensitivity,
     frequency_range,
     largest_magnitude,
     line_delay,
@@ -287,3 +294,159 @@ def test_supply_sensitivity_bad_input_fails():
         supply_sensitivity(SUPPLIES, [836 * PS, float("nan"), 830 * PS], 0.665)
     with pytest.raises(ValueError, match="positive"):
         supply_sensitivity(SUPPLIES, [836 * PS, 0, 830 * PS], 0.665)
+
+
+# RUNNING LINE
+
+def chain(first, hops, period, count):
+    """Rise times of a chain of nodes for count reference edges, each node hops[j] after the one before."""
+    nodes = [[first + n * period for n in range(count)]]
+    for hop in hops:
+        nodes.append([t + hop for t in nodes[-1]])
+    return nodes
+
+
+def test_level_starts():
+    assert level_starts(3, 2 * NS, 1 * NS) == pytest.approx([1 * NS, 3 * NS, 5 * NS])
+    with pytest.raises(ValueError):
+        level_starts(0, 2 * NS, 1 * NS)
+    with pytest.raises(ValueError):
+        level_starts(2, 0, 1 * NS)
+
+
+def test_pair_delays_known_hops_on_the_last_pair():
+    # the first edge runs slow; the last pairs carry the running line's hops
+    rises = chain(0.05 * NS, [100 * PS, 120 * PS, 90 * PS], 1 * NS, 4)
+    rises[2][0] += 40 * PS
+    rises[3][0] += 40 * PS
+    hops = pair_delays(rises, 0, 4 * NS, 1 * NS)
+    assert hops == pytest.approx([100 * PS, 120 * PS, 90 * PS], abs=1e-6 * PS)
+    # one period earlier is the same on a settled line, and the first edge is not
+    assert pair_delays(rises, 0, 4 * NS, 1 * NS, back=1) == pytest.approx(hops, abs=1e-6 * PS)
+    assert pair_delays(rises, 0, 1.0 * NS, 1 * NS)[1] == pytest.approx(160 * PS)
+
+
+def test_pair_delays_several_edges_in_flight():
+    # a line three periods long pairs every hop with its own edge, not the next one
+    rises = chain(0.05 * NS, [400 * PS] * 8, 0.5 * NS, 20)
+    start, stop = 5 * NS, 6.2 * NS
+    rises = [[t for t in node if t >= 2 * NS] for node in rises]
+    assert pair_delays(rises, start, stop, 0.5 * NS) == pytest.approx([400 * PS] * 8)
+    assert pair_delays(rises, start, stop, 0.5 * NS).sum() == pytest.approx(3.2 * NS)
+
+
+def test_pair_delays_input_before_the_level_fails():
+    rises = chain(0.05 * NS, [300 * PS, 300 * PS], 1 * NS, 3)
+    # node 1's last rise at 2.35 ns pairs with node 0 at 2.05 ns, before a start at 2.1 ns
+    with pytest.raises(ValueError, match="did not rise inside the level"):
+        pair_delays(rises, 2.1 * NS, 2.5 * NS, 1 * NS)
+
+
+def test_pair_delays_garbled_input_fails():
+    rises = chain(0.05 * NS, [100 * PS, 100 * PS], 1 * NS, 3)
+    with pytest.raises(ValueError, match="node 2 rose 0 times"):
+        pair_delays([rises[0], rises[1], []], 0, 3 * NS, 1 * NS)
+    # a lost edge leaves a hop of a period and more
+    lost = [rises[0][:1], rises[1], rises[2]]
+    with pytest.raises(ValueError, match="not shorter than the period"):
+        pair_delays(lost, 0, 3 * NS, 1 * NS)
+    with pytest.raises(ValueError, match="rose 1 times"):
+        pair_delays(rises, 1.5 * NS, 2.5 * NS, 1 * NS, back=1)
+    with pytest.raises(ValueError):
+        pair_delays(rises[:1], 0, 3 * NS, 1 * NS)
+    with pytest.raises(ValueError):
+        pair_delays([rises[0], [float("nan")]], 0, 3 * NS, 1 * NS)
+
+
+def test_interpolated_vctrl_known_answer():
+    levels = [0.26, 0.30, 0.34]
+    delays = [1.2 * NS, 1.0 * NS, 0.9 * NS]
+    assert interpolated_vctrl(levels, delays, 1.1 * NS) == pytest.approx(0.28)
+    assert interpolated_vctrl(levels, delays, 0.95 * NS) == pytest.approx(0.32)
+    with pytest.raises(ValueError, match="outside"):
+        interpolated_vctrl(levels, delays, 0.8 * NS)
+    with pytest.raises(ValueError, match="fall"):
+        interpolated_vctrl(levels, delays[::-1], 1.1 * NS)
+
+
+def test_search_band_takes_the_fastest_band_at_or_past_the_period():
+    vmid = [0.56 * NS, 0.74 * NS, 0.93 * NS, 1.11 * NS]
+    assert search_band(vmid, 0.8333 * NS) == 2
+    assert search_band(vmid, 0.74 * NS) == 1
+    assert search_band(vmid, 0.5 * NS) == 0
+    with pytest.raises(ValueError, match="no band"):
+        search_band(vmid, 1.25 * NS)
+    with pytest.raises(ValueError, match="rise"):
+        search_band(vmid[::-1], 0.8333 * NS)
+
+
+def test_tap_sensitivity_known_answer_in_percent_of_the_period():
+    # t7 1.0 ns after the reference moves 0.7 ps a 10 mV; at 0.7 V and T = 0.8333 ns that is
+    # 0.07 ps/mV * 700 mV / 833.3 ps = 0.0588 %/%
+    period = 1 / 1.2e9
+    figure = tap_sensitivity([0.69, 0.70, 0.71], [1.0 * NS - 0.7 * PS, 1.0 * NS, 1.0 * NS + 0.7 * PS], 0.70, period)
+    assert figure == pytest.approx(0.07e-12 / 1e-3 * 0.70 / period)
+    assert figure == pytest.approx(0.0588, abs=1e-4)
+    # an edge that comes earlier at a higher supply is negative, in either order of points
+    assert tap_sensitivity([0.71, 0.69, 0.70], [1.0 * NS - 0.7 * PS, 1.0 * NS + 0.7 * PS, 1.0 * NS],
+                           0.70, period) == pytest.approx(-figure)
+
+
+def test_tap_sensitivity_bad_input_fails():
+    period = 1 / 1.2e9
+    with pytest.raises(ValueError, match="three"):
+        tap_sensitivity([0.69, 0.70], [1 * NS, 1 * NS], 0.70, period)
+    with pytest.raises(ValueError, match="nominal"):
+        tap_sensitivity([0.68, 0.69, 0.71], [1 * NS] * 3, 0.70, period)
+    with pytest.raises(ValueError, match="differ"):
+        tap_sensitivity([0.70, 0.70, 0.71], [1 * NS] * 3, 0.70, period)
+    with pytest.raises(ValueError):
+        tap_sensitivity([0.69, 0.70, 0.71], [1 * NS, float("nan"), 1 * NS], 0.70, period)
+    with pytest.raises(ValueError, match="positive"):
+        tap_sensitivity([0.69, 0.70, 0.71], [1 * NS] * 3, 0.70, 0)
+
+
+# BAND REACH
+
+def test_comparator_window_scales_with_the_supply():
+    assert comparator_window(0.70, 0.25, 0.42, 0.70, 0.004) == pytest.approx((0.262, 0.408))
+    assert comparator_window(0.665, 0.25, 0.42, 0.70, 0.004) == pytest.approx((0.2495, 0.387))
+    with pytest.raises(ValueError, match="close"):
+        comparator_window(0.70, 0.25, 0.42, 0.70, 0.03)
+    with pytest.raises(ValueError):
+        comparator_window(0.70, 0.42, 0.25, 0.70, 0.004)
+
+
+def test_band_reach_known_margins():
+    vmid = [1.0 * NS, 1.1 * NS, 1.21 * NS]
+    fast = [0.85 * NS, 0.95 * NS, 1.0 * NS]
+    slow = [1.2 * NS, 1.2 * NS, 1.45 * NS]
+    low, high = band_reach(slow, vmid, fast, 0.8333 * NS, 1.25 * NS)
+    # band 0: 8/7 of 1.0 ns; band 1: 8/7 of 1.1 ns; band 2: 8/7 of 1.21 ns
+    assert low == pytest.approx([100 * (1.2 / (8 / 7) - 1), 100 * (1.2 / (8 / 7 * 1.1) - 1),
+                                 100 * (1.45 / (8 / 7 * 1.21) - 1)])
+    assert low[1] < 0 < low[0]
+    # fast side: band 0 one own step (1.0/1.1) under Vmid, band 1 band 0's Vmid, band 2 band 1's
+    assert high == pytest.approx([100 * ((1.0 / 1.1) / 0.85 - 1), 100 * (1.0 / 0.95 - 1),
+                                  100 * (1.1 / 1.0 - 1)])
+
+
+def test_band_reach_longest_period_caps_the_rule():
+    # band 2 is assigned only up to 1.25 ns and band 3 no period at all, so the step rules
+    vmid = [1.0 * NS, 1.15 * NS, 1.32 * NS, 1.5 * NS]
+    slow = [1.3 * NS, 1.45 * NS, 1.6 * NS, 1.8 * NS]
+    fast = [0.8 * NS, 0.95 * NS, 1.1 * NS, 1.25 * NS]
+    low, _ = band_reach(slow, vmid, fast, 0.8333 * NS, 1.25 * NS)
+    assert low[2] == pytest.approx(100 * (1.6 / 1.5 - 1))
+    assert low[3] == pytest.approx(100 * (1.8 / (1.5 ** 2 / 1.32) - 1))
+
+
+def test_band_reach_bad_input_fails():
+    with pytest.raises(ValueError, match="rise"):
+        band_reach([1.2 * NS, 1.3 * NS], [1.1 * NS, 1.0 * NS], [0.9 * NS, 0.8 * NS], 0.8 * NS, 1.25 * NS)
+    with pytest.raises(ValueError):
+        band_reach([1.2 * NS], [1.0 * NS], [0.9 * NS], 0.8 * NS, 1.25 * NS)
+    with pytest.raises(ValueError):
+        band_reach([1.2 * NS, 1.3 * NS], [1.0 * NS, 1.1 * NS], [0.9 * NS], 0.8 * NS, 1.25 * NS)
+    with pytest.raises(ValueError, match="periods"):
+        band_reach([1.2 * NS, 1.3 * NS], [1.0 * NS, 1.1 * NS], [0.9 * NS, 1.0 * NS], 1.25 * NS, 0.8 * NS)
