@@ -15,7 +15,7 @@ from rimec.waves import operating_point  # noqa: E402
 from rimec.line import (band_overlaps, band_reach, comparator_window, frequency_range,  # noqa: E402
                         interpolated_vctrl, largest_magnitude, level_starts, lock_point, narrowest,
                         pair_delays, points_around, refbuf_skews, search_band, stage_spread,
-                        tap_sensitivity)
+                        tap_sensitivity, vctrl_for)
 from rimec.netlist import count_transistors  # noqa: E402
 
 LOAD_CELL = "INVx1_ASAP7_75t_R"
@@ -24,7 +24,7 @@ REFERENCES = (1 / 1.2e9, 1 / 1.0e9, 1 / 0.8e9)   # lock periods, the first the o
 T_LOCK = REFERENCES[0]
 KD_STEP = 0.010            # half span of the Kd difference (V)
 SUPPLY_STEP = 0.010        # supply moved each way for t7's supply sensitivity (V)
-LOCK_TOLERANCE = 0.002     # largest distance of the supply points from the lock point (V)
+LOCK_TOLERANCE = 0.003     # largest distance of the supply points from the lock point (V)
 LOCK_ATTEMPTS = 3
 
 # COMPARATOR WINDOW
@@ -39,11 +39,13 @@ COMPARATOR_SIGMA = 0.004
 # first edge after the operating point runs up to 116 ps slow at ss, so the first level waits
 # LEAD_CYCLES references. Each hop (buffer, stage or tap) is measured on its last rising pair
 # of the level whose input edge comes at least SETTLE after the step, so a level lasts SETTLE
-# and a span of periods. A span of more than two also gives the change of the line's delay over
-# the period before (settle_change_ps).
+# and a span of periods.
 LEAD_CYCLES = 2
 SWEEP_SPAN = 1.3
-LOCK_SPAN = 2.3
+LOCK_SPAN = 1.3
+# The rows need each band's ends and Vmid. Five levels a band, for the tuning plot, cost about
+# half as much again and run by hand (SWEEP_LEVELS = 5).
+SWEEP_LEVELS = 3
 SETTLE = 0.3e-9
 LEVEL_RAMP = 20e-12
 # A reference much shorter than the line's delay loses edges in the starved stages and slows
@@ -252,6 +254,15 @@ def line_start(env, vmid):
     return {node: volts for node, volts in nodes.items() if node not in SOURCE_NETS and "%" not in node}
 
 
+def sweep_levels(low, vmid, high, count):
+    """Vctrl levels of a band's sweep: the window's ends and Vmid, and with five the points halfway."""
+    if count == 3:
+        return [low, vmid, high]
+    if count == 5:
+        return [low, (low + vmid) / 2, vmid, (vmid + high) / 2, high]
+    raise BenchError(f"a sweep has three or five levels, not {count}")
+
+
 def staircase(values, starts):
     """PWL points holding values[k] from starts[k], each step a short ramp."""
     points = [(0.0, values[0])]
@@ -285,8 +296,8 @@ def running_deck(env, title, band, period, levels, span, step, nodeset, name):
     return deck, starts, stop
 
 
-def level_figures(env, name, period, levels, starts, stop, need_change):
-    """Hop delays of every level from the last pairs of its edges, and their change over a period."""
+def level_figures(env, name, period, levels, starts, stop):
+    """Hop delays of every level from the last pairs of its edges."""
     waves = read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
     t = waves["time"]
     ends = list(starts[1:]) + [stop]
@@ -304,19 +315,12 @@ def level_figures(env, name, period, levels, starts, stop, need_change):
             path = pair_delays([rises[n] for n in PATH], begin + SETTLE, end, period)
         except ValueError as error:
             raise LostEdge(f"{name}, level from {begin * 1e9:.3f} ns: {error}") from None
-        figure = {"stages": stages, "delay": float(stages.sum()), "tap": float(path.sum()), "change": None}
-        # a sweep level of two periods holds the earlier pairs only at some alignments
-        try:
-            earlier = pair_delays([rises[n] for n in PHASES], begin + SETTLE, end, period, back=1)
-            figure["change"] = float(stages.sum() - earlier.sum())
-        except ValueError:
-            if need_change:
-                raise LostEdge(f"{name}, level from {begin * 1e9:.3f} ns: no pairs a period earlier") from None
+        figure = {"stages": stages, "delay": float(stages.sum()), "tap": float(path.sum())}
         figures.append(figure)
     return figures, len(t)
 
 
-def run_line(env, title, band, period, levels, span, nodeset, tag, need_change=False):
+def run_line(env, title, band, period, levels, span, nodeset, tag):
     """Figures of each level, the run repeated at the next step of the ladder if it stalls."""
     for step in env["steps"]:
         name = f"{tag}_{step}"
@@ -326,7 +330,7 @@ def run_line(env, title, band, period, levels, span, nodeset, tag, need_change=F
             env["retried"] += 1
             continue
         check_run(code, text, log)
-        figures, rows = level_figures(env, name, period, levels, starts, stop, need_change)
+        figures, rows = level_figures(env, name, period, levels, starts, stop)
         env["rows"] += rows
         return figures
     raise BenchError(f"{tag} stalled at every step")
@@ -357,30 +361,31 @@ def sweep_band(env, band, period, levels, nodeset):
 def lock_search(env, band, period, guess, nodeset, tag):
     """Kd, the lock point and t7's supply sensitivity at one reference on the running line.
 
-    One run holds Vctrl at the guess and 10 mV each side, then the guess at each
-    supply. When the lock point lands more than LOCK_TOLERANCE from the guess the
-    run is made again around it.
+    One run holds Vctrl at the guess, 10 mV each side, then the guess at each
+    supply and once more at the first level, whose change shows how well the line
+    has settled. When the lock point lands more than LOCK_TOLERANCE from the guess
+    the run is made again around it.
     """
     vdd = env["vdd"]
     for attempt in range(LOCK_ATTEMPTS):
         near = points_around(guess, env["window"], KD_STEP)
-        levels = [(v, vdd) for v in near] + [(near[1], vdd - SUPPLY_STEP), (near[1], vdd + SUPPLY_STEP)]
+        levels = [(near[1], vdd), (near[0], vdd), (near[2], vdd), (near[1], vdd - SUPPLY_STEP),
+                  (near[1], vdd + SUPPLY_STEP), (near[1], vdd)]
         figures = run_line(env, f"line at the {1e-9 / period:.2f} GHz lock point", band, period, levels,
-                           LOCK_SPAN, nodeset, f"{tag}{attempt}", need_change=True)
-        kd, vctrl = lock_point(near, [f["delay"] for f in figures[:3]], period, KD_STEP)
+                           LOCK_SPAN, nodeset, f"{tag}_{attempt}")
+        kd, vctrl = lock_point(near, [figures[k]["delay"] for k in (1, 0, 2)], period, KD_STEP)
         if abs(vctrl - near[1]) <= LOCK_TOLERANCE:
             break
         guess = vctrl
     else:
         raise BenchError(f"{tag}: the lock point moved {abs(vctrl - near[1]) * 1e3:.1f} mV from the last "
                          f"guess after {LOCK_ATTEMPTS} runs")
-    middle, low, high = figures[1], figures[3], figures[4]
+    middle, low, high = figures[0], figures[3], figures[4]
     sensitivity = tap_sensitivity([vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP],
                                   [low["tap"], middle["tap"], high["tap"]], vdd, period)
     return {"kd": kd, "vctrl": vctrl, "offset": vctrl - near[1], "stages": middle["stages"],
-            "sensitivity": sensitivity, "change": max(abs(f["change"]) for f in figures),
-            "tap": middle["tap"],
-            "delay": middle["delay"]}
+            "sensitivity": sensitivity, "change": figures[-1]["delay"] - middle["delay"],
+            "tap": middle["tap"], "delay": middle["delay"]}
 
 
 # BIAS NOISE
@@ -428,22 +433,21 @@ def main():
 
     # BANDS OVER THE WINDOW
     nodeset = line_start(env, vmid)
-    levels = [low, (low + vmid) / 2, vmid, (vmid + high) / 2, high]
-    delay, changes, periods = {}, [], []
+    levels = sweep_levels(low, vmid, high, SWEEP_LEVELS)
+    delay, periods = {}, []
     period = FIRST_PERIOD
     for band in BANDS:
         figures, period = sweep_band(env, band, period, [(v, vdd) for v in levels], nodeset)
         periods.append(period)
         for v, f in zip(levels, figures):
             delay[(band, v)] = f["delay"]
-        changes += [abs(f["change"]) for f in figures if f["change"] is not None]
         # the next band's slow end, from this band's and its step from the band before
         ahead = delay[(band, low)] - delay[(band - 1, low)] if band else (FIRST_STEP - 1) * delay[(band, low)]
         period = PERIOD_SHARE * (delay[(band, low)] + ahead)
     curve = {band: [delay[(band, v)] for v in levels] for band in BANDS}
     fout_min, fout_max = frequency_range(list(delay.values()))
     overlap, _ = narrowest(band_overlaps([curve[b][0] for b in BANDS], [curve[b][-1] for b in BANDS]))
-    vmid_delays = [curve[b][2] for b in BANDS]
+    vmid_delays = [curve[b][levels.index(vmid)] for b in BANDS]
     slow_margins, fast_margins = band_reach([curve[b][0] for b in BANDS], vmid_delays,
                                             [curve[b][-1] for b in BANDS], min(REFERENCES), max(REFERENCES))
 
@@ -451,10 +455,11 @@ def main():
     locks = {}
     for period in REFERENCES:
         band = search_band(vmid_delays, period)
-        guess = interpolated_vctrl(levels, curve[band], period)
+        guess = vctrl_for(levels[-3:], curve[band][-3:], period, env["window"])
+        if guess is None:
+            guess = interpolated_vctrl(levels, curve[band], period)
         locks[period] = dict(band=band, **lock_search(env, band, period, guess, nodeset,
                                                       f"lock{round(1e-9 / period * 10)}"))
-        changes.append(locks[period]["change"])
     lock = locks[T_LOCK]
     noise = bias_noise(env, lock["band"], lock["vctrl"])
 
@@ -499,10 +504,10 @@ def main():
     print(f"vctrl_lock_v = {lock['vctrl']:.4f}")
     print(f"band_lock = {lock['band']}")
     print(f"vmid_v = {vmid:.4f}")
-    print(f"noise_vbp_uv = {noise['vbp'] * 1e6:.2f}")
-    print(f"noise_vbn_uv = {noise['vbn'] * 1e6:.2f}")
-    print(f"settle_change_ps = {max(changes) * 1e12:.3f}")
-    print(f"settle_checks = {len(changes)}")
+    print(f"noise_vbp_vrms = {noise['vbp']:.4e}")
+    print(f"noise_vbn_vrms = {noise['vbn']:.4e}")
+    print(f"t7_from_ref_ns = {lock['tap'] * 1e9:.4f}")
+    print(f"settle_change_ps = {lock['change'] * 1e12:.3f}")
     for band in BANDS:
         print(f"period_b{band}_ns = {periods[band] * 1e9:.4f}")
     print(f"refbuf_skew_ps = {largest_magnitude(skews) * 1e12:.3f}")

@@ -37,23 +37,7 @@ def largest_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
-# PHASES
-def phase_rises(rises_per_phase):
-    """One rise time per phase, each phase rising exactly once and in order."""
-    times = []
-    for k, rises in enumerate(rises_per_phase):
-        rises = _vector(rises, f"phase {k}")
-        if len(rises) != 1:
-            raise ValueError(f"phase {k} rose {len(rises)} times, expected once")
-        times.append(rises[0])
-    if len(times) < 2:
-        raise ValueError("need at least two phases")
-    times = np.array(times)
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("phases out of order")
-    return times
-
-
+# LINE
 def line_delay(times):
     """Last phase less the first."""
     return float(times[-1] - times[0])
@@ -108,19 +92,6 @@ def vctrl_for(levels, delays, target, window):
     roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12]
     inside = [r for r in roots if window[0] - 1e-9 <= r <= window[1] + 1e-9]
     return min(inside, key=lambda r: abs(r - levels[1])) if inside else None
-
-
-def lock_band(levels, delays_by_band, target, vmid, window):
-    """(band, vctrl) of the band whose target point lies nearest vmid."""
-    candidates = []
-    for band, delays in enumerate(delays_by_band):
-        v = vctrl_for(levels, delays, target, window)
-        if v is not None:
-            candidates.append((abs(v - vmid), band, v))
-    if not candidates:
-        raise ValueError(f"no band reaches D = {target * 1e9:.4f} ns inside the window")
-    _, band, v = min(candidates)
-    return band, v
 
 
 def points_around(guess, window, step):
@@ -194,28 +165,6 @@ def stage_spread(stages):
     return float(stages.max() - stages.min())
 
 
-# SUPPLY SENSITIVITY
-def supply_sensitivity(supplies, delays, nominal):
-    """Relative change of the line delay over the relative change of the supply (%/%).
-
-    The slope comes from the least-squares line through the (supply, delay)
-    points and is scaled by the nominal supply over the delay measured there.
-    A delay that grows with the supply gives a positive figure.
-    """
-    supplies, delays = _vector(supplies, "supplies"), _vector(delays, "delays")
-    if len(supplies) != len(delays) or len(supplies) < 3:
-        raise ValueError("need at least three supplies with one delay each")
-    if np.any(delays <= 0) or np.any(supplies <= 0):
-        raise ValueError("supplies and delays must be positive")
-    if len(np.unique(supplies)) != len(supplies):
-        raise ValueError("supplies must differ")
-    at = np.flatnonzero(np.isclose(supplies, nominal, rtol=0, atol=1e-9))
-    if len(at) != 1:
-        raise ValueError(f"no delay at the nominal supply {nominal} V")
-    slope = np.polyfit(supplies, delays, 1)[0]
-    return float(slope * nominal / delays[at[0]])
-
-
 # RUNNING LINE
 def level_starts(count, length, lead):
     """Start of each of count levels of a staircase, the first after a lead-in."""
@@ -224,14 +173,14 @@ def level_starts(count, length, lead):
     return [lead + k * length for k in range(count)]
 
 
-def pair_delays(rises, start, stop, period, back=0):
+def pair_delays(rises, start, stop, period):
     """Delay of each hop along a chain of nodes on its last rising pair inside [start, stop).
 
     rises[j] holds the rise times of node j, node j following node j - 1 on the
-    same edge. A hop's pair is the last rise of node j before stop (back = 1
-    takes the one a period earlier) with the latest rise of node j - 1 before
-    it, which must lie at or after start. Every hop must be shorter than the
-    period, so that no edge is lost or paired with its neighbour.
+    same edge. A hop's pair is the last rise of node j before stop with the
+    latest rise of node j - 1 before it, which must lie at or after start.
+    Every hop must be shorter than the period, so that no edge is lost or
+    paired with its neighbour.
     """
     if len(rises) < 2:
         raise ValueError("need a chain of at least two nodes")
@@ -242,9 +191,9 @@ def pair_delays(rises, start, stop, period, back=0):
     for j in range(1, len(chain)):
         before, after = chain[j - 1], chain[j]
         own = after[(after < stop) & (after > start)]
-        if len(own) < back + 1:
-            raise ValueError(f"node {j} rose {len(own)} times in the level, need {back + 1}")
-        edge = own[-1 - back]
+        if len(own) == 0:
+            raise ValueError(f"node {j} did not rise in the level")
+        edge = own[-1]
         earlier = before[before < edge]
         if len(earlier) == 0 or earlier[-1] < start:
             raise ValueError(f"node {j - 1} did not rise inside the level before node {j} at "

@@ -13,16 +13,13 @@ from rimec.line import (
     frequency_range,
     largest_magnitude,
     line_delay,
-    lock_band,
     lock_point,
     merged_points,
     narrowest,
-    phase_rises,
     start_point,
     points_around,
     refbuf_skews,
     stage_spread,
-    supply_sensitivity,
     vctrl_for,
 )
 
@@ -82,21 +79,10 @@ def test_largest_magnitude_both_orders():
         largest_magnitude([float("nan")])
 
 
-# PHASES
+# LINE
 
-def test_phase_rises_and_delay():
-    times = phase_rises([[0.1 * NS], [0.2 * NS], [0.35 * NS]])
-    assert line_delay(times) == pytest.approx(0.25 * NS)
-    assert np.diff(times) == pytest.approx([0.1 * NS, 0.15 * NS])
-
-
-def test_phase_rises_fail_on_a_second_rise_or_the_wrong_order():
-    with pytest.raises(ValueError, match="rose 2 times"):
-        phase_rises([[0.1 * NS], [0.2 * NS, 0.3 * NS]])
-    with pytest.raises(ValueError, match="rose 0 times"):
-        phase_rises([[0.1 * NS], []])
-    with pytest.raises(ValueError, match="order"):
-        phase_rises([[0.2 * NS], [0.1 * NS]])
+def test_line_delay_is_the_last_phase_less_the_first():
+    assert line_delay([0.1 * NS, 0.2 * NS, 0.35 * NS]) == pytest.approx(0.25 * NS)
 
 
 # BANDS
@@ -151,18 +137,6 @@ def test_vctrl_for_finds_the_root_inside():
     assert quadratic(v) == pytest.approx(1.4 * NS, abs=1e-6 * PS)
     assert 0.335 < v < 0.45
     assert vctrl_for(LEVELS, delays, 3 * NS, WINDOW) is None
-
-
-def test_lock_band_nearest_vmid_both_orders():
-    # band a reaches the target at 0.300 V, band b at 0.360 V; vmid 0.335 is nearer b
-    band_a = [quadratic(v, at=0.300, base=1.2 * NS, curve=0) for v in LEVELS]
-    band_b = [quadratic(v, at=0.360, base=1.2 * NS, curve=0) for v in LEVELS]
-    band, v = lock_band(LEVELS, [band_a, band_b], 1.2 * NS, 0.335, WINDOW)
-    assert (band, v) == (1, pytest.approx(0.360))
-    band, v = lock_band(LEVELS, [band_b, band_a], 1.2 * NS, 0.335, WINDOW)
-    assert (band, v) == (0, pytest.approx(0.360))
-    with pytest.raises(ValueError, match="no band"):
-        lock_band(LEVELS, [band_a], 5 * NS, 0.335, WINDOW)
 
 
 def test_points_around_stay_inside():
@@ -262,40 +236,6 @@ def test_stage_spread_bad_input_fails():
         stage_spread([102 * PS, -102 * PS])
 
 
-# SUPPLY SENSITIVITY
-SUPPLIES = [0.655, 0.665, 0.675]
-
-
-def test_supply_sensitivity_known_answer():
-    # 0.29 %/%: 20 mV at 0.665 V is 3.01 %, so D moves 0.872 % of 833 ps, 7.27 ps
-    delays = [833 * PS * (1 + 0.29 * (v - 0.665) / 0.665) for v in SUPPLIES]
-    assert delays[2] - delays[0] == pytest.approx(7.27 * PS, abs=0.01 * PS)
-    assert supply_sensitivity(SUPPLIES, delays, 0.665) == pytest.approx(0.29, rel=1e-6)
-
-
-def test_supply_sensitivity_both_orders_and_sign():
-    delays = [836 * PS, 833 * PS, 830 * PS]
-    falling = supply_sensitivity(SUPPLIES, delays, 0.665)
-    assert falling == pytest.approx(-6 * PS / 0.02 * 0.665 / (833 * PS), rel=1e-6)
-    assert supply_sensitivity(SUPPLIES[::-1], delays[::-1], 0.665) == pytest.approx(falling, rel=1e-9)
-    assert supply_sensitivity(SUPPLIES, delays[::-1], 0.665) == pytest.approx(-falling, rel=1e-9)
-
-
-def test_supply_sensitivity_bad_input_fails():
-    with pytest.raises(ValueError, match="three"):
-        supply_sensitivity(SUPPLIES[:2], [833 * PS, 830 * PS], 0.665)
-    with pytest.raises(ValueError, match="three"):
-        supply_sensitivity(SUPPLIES, [833 * PS, 830 * PS], 0.665)
-    with pytest.raises(ValueError, match="nominal"):
-        supply_sensitivity(SUPPLIES, [836 * PS, 833 * PS, 830 * PS], 0.7)
-    with pytest.raises(ValueError, match="differ"):
-        supply_sensitivity([0.655, 0.665, 0.665], [836 * PS, 833 * PS, 830 * PS], 0.665)
-    with pytest.raises(ValueError):
-        supply_sensitivity(SUPPLIES, [836 * PS, float("nan"), 830 * PS], 0.665)
-    with pytest.raises(ValueError, match="positive"):
-        supply_sensitivity(SUPPLIES, [836 * PS, 0, 830 * PS], 0.665)
-
-
 # RUNNING LINE
 
 def chain(first, hops, period, count):
@@ -321,8 +261,7 @@ def test_pair_delays_known_hops_on_the_last_pair():
     rises[3][0] += 40 * PS
     hops = pair_delays(rises, 0, 4 * NS, 1 * NS)
     assert hops == pytest.approx([100 * PS, 120 * PS, 90 * PS], abs=1e-6 * PS)
-    # one period earlier is the same on a settled line, and the first edge is not
-    assert pair_delays(rises, 0, 4 * NS, 1 * NS, back=1) == pytest.approx(hops, abs=1e-6 * PS)
+    # the first edge runs 40 ps slow on its second hop
     assert pair_delays(rises, 0, 1.0 * NS, 1 * NS)[1] == pytest.approx(160 * PS)
 
 
@@ -344,14 +283,12 @@ def test_pair_delays_input_before_the_level_fails():
 
 def test_pair_delays_garbled_input_fails():
     rises = chain(0.05 * NS, [100 * PS, 100 * PS], 1 * NS, 3)
-    with pytest.raises(ValueError, match="node 2 rose 0 times"):
+    with pytest.raises(ValueError, match="node 2 did not rise"):
         pair_delays([rises[0], rises[1], []], 0, 3 * NS, 1 * NS)
     # a lost edge leaves a hop of a period and more
     lost = [rises[0][:1], rises[1], rises[2]]
     with pytest.raises(ValueError, match="not shorter than the period"):
         pair_delays(lost, 0, 3 * NS, 1 * NS)
-    with pytest.raises(ValueError, match="rose 1 times"):
-        pair_delays(rises, 1.5 * NS, 2.5 * NS, 1 * NS, back=1)
     with pytest.raises(ValueError):
         pair_delays(rises[:1], 0, 3 * NS, 1 * NS)
     with pytest.raises(ValueError):
