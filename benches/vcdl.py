@@ -41,8 +41,8 @@ COMPARATOR_SIGMA = 0.004
 # of the level whose input edge comes at least SETTLE after the step, so a level lasts SETTLE
 # and a span of periods.
 LEAD_CYCLES = 2
-SWEEP_SPAN = 1.3
-LOCK_SPAN = 1.3
+SWEEP_SPAN = 1.2
+LOCK_SPAN = 1.2
 # The rows need each band's ends and Vmid. Five levels a band, for the tuning plot, cost about
 # half as much again and run by hand (SWEEP_LEVELS = 5).
 SWEEP_LEVELS = 3
@@ -358,19 +358,19 @@ def sweep_band(env, band, period, levels, nodeset):
 
 
 # LOCK POINTS
-def lock_search(env, band, period, guess, nodeset, tag):
+def lock_search(env, band, period, guess, nodeset, tag, repeat):
     """Kd, the lock point and t7's supply sensitivity at one reference on the running line.
 
     One run holds Vctrl at the guess, 10 mV each side, then the guess at each
-    supply and once more at the first level, whose change shows how well the line
-    has settled. When the lock point lands more than LOCK_TOLERANCE from the guess
-    the run is made again around it.
+    supply, and with repeat once more at the first level, whose change shows how
+    well the line has settled. When the lock point lands more than LOCK_TOLERANCE
+    from the guess the run is made again around it.
     """
     vdd = env["vdd"]
     for attempt in range(LOCK_ATTEMPTS):
         near = points_around(guess, env["window"], KD_STEP)
         levels = [(near[1], vdd), (near[0], vdd), (near[2], vdd), (near[1], vdd - SUPPLY_STEP),
-                  (near[1], vdd + SUPPLY_STEP), (near[1], vdd)]
+                  (near[1], vdd + SUPPLY_STEP)] + [(near[1], vdd)] * repeat
         figures = run_line(env, f"line at the {1e-9 / period:.2f} GHz lock point", band, period, levels,
                            LOCK_SPAN, nodeset, f"{tag}_{attempt}")
         kd, vctrl = lock_point(near, [figures[k]["delay"] for k in (1, 0, 2)], period, KD_STEP)
@@ -384,7 +384,7 @@ def lock_search(env, band, period, guess, nodeset, tag):
     sensitivity = tap_sensitivity([vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP],
                                   [low["tap"], middle["tap"], high["tap"]], vdd, period)
     return {"kd": kd, "vctrl": vctrl, "offset": vctrl - near[1], "stages": middle["stages"],
-            "sensitivity": sensitivity, "change": figures[-1]["delay"] - middle["delay"],
+            "sensitivity": sensitivity, "change": figures[-1]["delay"] - middle["delay"] if repeat else None,
             "tap": middle["tap"], "delay": middle["delay"]}
 
 
@@ -459,7 +459,7 @@ def main():
         if guess is None:
             guess = interpolated_vctrl(levels, curve[band], period)
         locks[period] = dict(band=band, **lock_search(env, band, period, guess, nodeset,
-                                                      f"lock{round(1e-9 / period * 10)}"))
+                                                      f"lock{round(1e-9 / period * 10)}", period == T_LOCK))
     lock = locks[T_LOCK]
     noise = bias_noise(env, lock["band"], lock["vctrl"])
 
