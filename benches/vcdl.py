@@ -15,7 +15,7 @@ from rimec.waves import operating_point  # noqa: E402
 from rimec.line import (band_overlaps, band_reach, comparator_window, frequency_range,  # noqa: E402
                         interpolated_vctrl, largest_magnitude, level_starts, lock_point, narrowest,
                         pair_delays, points_around, refbuf_skews, search_band, stage_spread,
-                        tap_sensitivity, vctrl_for)
+                        tap_sensitivity)
 from rimec.netlist import count_transistors  # noqa: E402
 
 LOAD_CELL = "INVx1_ASAP7_75t_R"
@@ -373,18 +373,20 @@ def lock_search(env, band, period, guess, nodeset, tag, repeat):
                   (near[1], vdd + SUPPLY_STEP)] + [(near[1], vdd)] * repeat
         figures = run_line(env, f"line at the {1e-9 / period:.2f} GHz lock point", band, period, levels,
                            LOCK_SPAN, nodeset, f"{tag}_{attempt}")
-        kd, vctrl = lock_point(near, [figures[k]["delay"] for k in (1, 0, 2)], period, KD_STEP)
+        # the repeat, after the line has run longest, stands for the guess where there is one
+        middle = figures[-1] if repeat else figures[0]
+        kd, vctrl = lock_point(near, [figures[1]["delay"], middle["delay"], figures[2]["delay"]], period, KD_STEP)
         if abs(vctrl - near[1]) <= LOCK_TOLERANCE:
             break
         guess = vctrl
     else:
         raise BenchError(f"{tag}: the lock point moved {abs(vctrl - near[1]) * 1e3:.1f} mV from the last "
                          f"guess after {LOCK_ATTEMPTS} runs")
-    middle, low, high = figures[0], figures[3], figures[4]
+    low, high = figures[3], figures[4]
     sensitivity = tap_sensitivity([vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP],
                                   [low["tap"], middle["tap"], high["tap"]], vdd, period)
     return {"kd": kd, "vctrl": vctrl, "offset": vctrl - near[1], "stages": middle["stages"],
-            "sensitivity": sensitivity, "change": figures[-1]["delay"] - middle["delay"] if repeat else None,
+            "sensitivity": sensitivity, "change": figures[-1]["delay"] - figures[0]["delay"] if repeat else None,
             "tap": middle["tap"], "delay": middle["delay"]}
 
 
@@ -455,9 +457,7 @@ def main():
     locks = {}
     for period in REFERENCES:
         band = search_band(vmid_delays, period)
-        guess = vctrl_for(levels[-3:], curve[band][-3:], period, env["window"])
-        if guess is None:
-            guess = interpolated_vctrl(levels, curve[band], period)
+        guess = interpolated_vctrl(levels, curve[band], period)
         locks[period] = dict(band=band, **lock_search(env, band, period, guess, nodeset,
                                                       f"lock{round(1e-9 / period * 10)}", period == T_LOCK))
     lock = locks[T_LOCK]

@@ -206,18 +206,21 @@ def pair_delays(rises, start, stop, period):
 
 
 def interpolated_vctrl(levels, delays, target):
-    """Vctrl where the delay, falling with Vctrl, crosses target, linear between levels."""
+    """Vctrl where the delay, falling with Vctrl, crosses target, linear in 1/D between levels.
+
+    The starving current, and with it 1/D, runs close to straight over Vctrl.
+    """
     levels, delays = _vector(levels, "levels"), _vector(delays, "delays")
     if len(levels) != len(delays) or len(levels) < 2:
         raise ValueError("need at least two levels with one delay each")
     if np.any(np.diff(levels) <= 0):
         raise ValueError("levels must rise")
-    if np.any(np.diff(delays) >= 0):
-        raise ValueError("the delay must fall as Vctrl rises")
+    if np.any(delays <= 0) or np.any(np.diff(delays) >= 0):
+        raise ValueError("the delay must be positive and fall as Vctrl rises")
     if not delays[-1] <= target <= delays[0]:
         raise ValueError(f"D = {target * 1e9:.4f} ns lies outside {delays[-1] * 1e9:.4f} to "
                          f"{delays[0] * 1e9:.4f} ns")
-    return float(np.interp(target, delays[::-1], levels[::-1]))
+    return float(np.interp(1 / target, 1 / delays, levels))
 
 
 def search_band(vmid_delays, period):

@@ -297,11 +297,13 @@ def test_pair_delays_garbled_input_fails():
 
 def test_interpolated_vctrl_known_answer():
     levels = [0.26, 0.30, 0.34]
-    delays = [1.2 * NS, 1.0 * NS, 0.9 * NS]
-    assert interpolated_vctrl(levels, delays, 1.1 * NS) == pytest.approx(0.28)
-    assert interpolated_vctrl(levels, delays, 0.95 * NS) == pytest.approx(0.32)
+    delays = [1.2 * NS, 1.0 * NS, 0.8 * NS]
+    # 1/D runs from 0.8333 to 1.0 GHz over the first step: 0.9 GHz is 0.4 of the way
+    assert interpolated_vctrl(levels, delays, 1 / 0.9e9) == pytest.approx(0.276)
+    assert interpolated_vctrl(levels, delays, 1 / 1.125e9) == pytest.approx(0.32)
+    assert interpolated_vctrl(levels, delays, 1.0 * NS) == pytest.approx(0.30)
     with pytest.raises(ValueError, match="outside"):
-        interpolated_vctrl(levels, delays, 0.8 * NS)
+        interpolated_vctrl(levels, delays, 0.7 * NS)
     with pytest.raises(ValueError, match="fall"):
         interpolated_vctrl(levels, delays[::-1], 1.1 * NS)
 
