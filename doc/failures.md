@@ -529,3 +529,39 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Symptom: CI run 8 (commit 8e6db1e) took 224 CPU-minutes against 200, where CI run 7 of the same benches had taken 177. Every bench ran 9 to 44 % slower.
 - Cause: not known in full. For the first 20 of its 39 minutes one loop run of the wire-load report ran beside it, a ninth simulation on 8 cores, which cannot account for all of it. CI runs 4 and 5 of the same benches had already differed by 8 %.
 - Fix: none yet. The budget stays open in `signoff/pending`, and the report runs are not made while CI runs.
+
+## Line bench on the running line
+
+### Line figures taken from a line at rest
+- Symptom: the line bench took every figure from the first edge after the operating point. On the running line, in runs of the bench's sweep at five Vctrl levels a band (commit c9389c9), D at Vmid in band 0 reads 564 ps at tt and 673 ps at ss, where the first edge gave 618 and 758 ps. The bench's 1.2 GHz lock points moved accordingly (the closing figures below).
+- Cause: the first edge meets stages whose nodes sit at rest, and it runs 9 to 12 % slow.
+- Fix: every figure now comes from edges of the running line, clocked through refbuf, after the line has run at least two reference periods and each level has held 0.3 ns. Each band is one transient with Vctrl as a staircase, and each hop (buffer, dummies, stages, tap) is measured on its last rising pair inside the level.
+
+### A short reference loses edges in the slow bands
+- Symptom: in band 7 at tt and 0.262 V (D about 3.1 ns), a 1.0 ns reference left phase 1 with no rise inside a level. At 1.9 ns (0.62 of D) the line read 3.060 ns and still moved 2.6 ps over one period, against 3.095 ns at 2.6 ns (0.84 of D). In band 0 at Vmid, where the period exceeds D, 0.6 and 0.833 ns gave 563.49 and 563.68 ps.
+- Cause: with half a period near one stage delay the starved ramps do not finish before the next edge, so edges are lost or the stages run fast.
+- Fix: each band runs at 7/8 of its slow end's delay, as the trim's excursion to 8T/7 runs, with the period predicted from the bands before it. A band whose slow end lands outside 0.78 to 1.0 of its period runs again at its own delay.
+
+### Running-line transients stall at a 5 ps step
+- Symptom: "timestep too small" on the replica bias's enable node (`xbias.enb`) at 3.18 and 3.96 ns of running-line runs at tt at a 5 ps maximum step, and at 0.215 ns at 10 ps. With `rshunt=1e12` the 5 ps run stalled at 4.71 ns instead.
+- Cause: the node is the one that stalled the first-edge sweep (see above); the longer runs meet it more often.
+- Fix: the runs start at a 4 ps maximum step, which ran every run so far. The edges' own error control sets the steps (about 255 a nanosecond at 4 ps and 272 at 5 ps), so the smaller step costs little.
+
+### The first level after the lead-in not quite settled at ss
+- Symptom: at the 1.2 GHz lock point at ss the level two periods after the operating point read D 0.33 to 0.35 ps longer than the same level repeated at the end of the run, and a stage spread of 0.91 to 1.00 ps against 0.37 to 0.45 ps.
+- Fix: the 1.2 GHz lock run repeats its first level at its end and takes the lock point, the stage delays and the supply points' reference from the repeat; the difference is printed as `settle_change_ps`.
+
+### The running line costs more than twice the first edges
+- Symptom: the line bench took 34,235, 35,969 and 41,614 time steps of a 906-device deck at tt, ss and ff, where the first-edge bench took 17,045, 17,891 and 18,308 of 766 devices: 2.4 to 2.7 times the work. Beside eight to ten other simulations it took 903, 936 and 1,127 s (the first-edge bench 230 to 283 s on the same machine an hour earlier, with fewer beside it). A first cut with five levels a band passed the 20-minute time-out at tt and ss. At ff seven runs stalled at 4 ps on the bias's enable node and ran again at 2 ps.
+- Cause: a level on the running line lasts the settling time and 1.2 reference periods, and the period must stay near the line's slow end, so every point costs about a line delay and a half where a first edge cost one. The two dummies add 140 devices.
+- Fix so far: three Vctrl levels a band (the window's ends and Vmid; five, for the tuning plot, by hand), Kd and the supply points of each lock point in one run, the lock's guess linear in 1/D so that no lock run is made twice, the 1 ps rerun of the lock point dropped, and a 4 ps step at which no run has stalled. The bench's time-out is 30 minutes. Not won back yet: a reference period set per level and all bands in one transient would save the lead-in of every band (about a fifth of the sweep).
+
+### Supply sensitivity and band reach on the running line
+- Symptom: t7 moves 0.612, 0.261 and 0.854 % of T per % of supply against the reference at the 1.2 GHz lock points at tt, ss and ff (row at 0.15), and band 0 at ss reaches 1.17 % short of the next band's delay at Vmid over the comparators' design window less three sigma of 4 mV.
+- Cause: the replica bias holds the starving current while the swing follows the supply (finding M1), and band 0's step to band 1 at ss is 1.36, the widest of the plan's equal-capacitance steps.
+- Fix: none in this change. The rows wait for the new replica bias and band plan.
+
+### Spacing bench stops once the dummies are in the line
+- Symptom: with `dpa` and `dpb` ahead of d0, the spacing bench at ss stopped on its first seed: "seed101: tap 5 does not rise after tap 4 at 2.8837 ns" (the seed's run ended at 3.03 ns).
+- Cause: not traced. The run's stop (`t8` high after launch plus 0.75 T) and its warm start a quarter period before the fourth source edge were set for the line without the dummies, whose two stages add about 200 ps between refbuf and phase 0.
+- Fix: none in this change; the spacing bench is outside the line bench's block and waits for its owner.
