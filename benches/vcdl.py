@@ -85,7 +85,13 @@ class LostEdge(BenchError):
 
 
 # ENVIRONMENT
-def environment():
+def environment(netlist=None):
+    """The corner from sign-off's environment; netlist names a copy of its cells to use instead.
+
+    A bias under design runs the lock search and the supply sensitivity on a scratch
+    copy of the cells with its own replica_bias in place (lock_search with line_start's
+    nodeset at the same netlist).
+    """
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -93,20 +99,23 @@ def environment():
     env = {name: os.environ[name] for name in names}
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["steps"] = SWEEP_STEPS
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    env["netlist"] = Path(netlist or env["SIGNOFF_NETLIST"])
+    netlist = env["netlist"].read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
     for cell in ("refbuf", "delay_cell", "replica_bias", "tap", LOAD_CELL.lower()):
         if cell not in defined:
-            raise BenchError(f"{cell} is not in {env['SIGNOFF_NETLIST']}; list it in the bench's cells")
+            raise BenchError(f"{cell} is not in {env['netlist']}; list it in the bench's cells")
     env["netlist_text"] = netlist
     env["vcdl"] = ROOT / "core" / "vcdl.sp"
+    env["window"] = comparator_window(env["vdd"], *COMPARATORS, NOMINAL_VDD, COMPARATOR_SIGMA)
+    env["rows"], env["retried"] = 0, 0
     return env
 
 
 def preamble(env, title):
     return [title,
             f".include {env['SIGNOFF_HEADER']}",
-            f".include {env['SIGNOFF_NETLIST']}",
+            f".include {env['netlist']}",
             f".include {env['vcdl']}",
             ".options method=trap klu",
             "",
@@ -421,14 +430,12 @@ def main():
     start = time.monotonic()
     env = environment()
     vdd = env["vdd"]
-    env["rows"], env["retried"] = 0, 0
 
     # REFBUF AND VMID
     deck, edges = refbuf_deck(env)
     code, text, log = run_ngspice(env, "refbuf", deck)
     check_run(code, text, log)
     skews, env["rows"], vmid = refbuf_skew(env, edges)
-    env["window"] = comparator_window(vdd, *COMPARATORS, NOMINAL_VDD, COMPARATOR_SIGMA)
     low, high = env["window"]
     if not low < vmid < high:
         raise BenchError(f"vmid = {vmid:.4f} V lies outside the comparators' window")
