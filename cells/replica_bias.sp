@@ -4,27 +4,13 @@
 Nenn enb en vss vss nmos_rvt l=20n nfin=1
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1
 
-* SUPPLY FLOOR
-* The swing of every stage follows the supply, so a starving current held fixed lets the line
-* slow by about 1 %/% of supply. The floor, (vdd - 2 Vgs)/Rsup mirrored into the P diode, rises
-* 2.1 to 2.4 %/% from ss to ff and carries about a fifth of the current at the lock points. Two diodes
-* rather than one give the floor more slope when cold, where the line needs more of it. The reference
-* buffer and the taps move the other way, so the line itself is left slightly positive.
-Npfs ftop enb vdd vdd pmos_rvt l=20n nfin=2            ; cuts the floor when disabled; its drop counts in the floor
-Rsup ftop fd {56k*res_scale}                          ; 2.7 to 4.4 uA from ss to ff, twice that onto vbp
-Nfd fd fd fx vss nmos_slvt l=20n nfin=1                ; upper diode, one fin like the lower
-Nfx fx fx vss vss nmos_slvt l=20n nfin=1               ; lower diode, the mirror's reference
-Nfoff fx enb vss vss nmos_rvt l=20n nfin=1             ; holds the mirror off when disabled
-Nfm vbp fx vss vss nmos_slvt l=20n nfin=2              ; 1:2 current source into the P diode, high impedance so vbp is not loaded
-
 * PMOS BIAS
 * The resistor sets most of the transconductance, so the current moves less over
-* corners than the bare input device would. With the floor added, Rdeg at 6.9 kOhm keeps the
-* current at Vmid where the band capacitors expect it.
-Nin vbp vctrl src vss nmos_slvt l=20n nfin=64           ; wide, so Vgs stays small and the window's low end still steers it
-Rdeg src tail {6.9k*res_scale}
-Nen tail en vss vss nmos_lvt l=20n nfin=8               ; enable switch, 8 fins keep its drop small beside Rdeg
-Npd vbp vbp vdd vdd pmos_slvt l=20n nfin=6              ; two P starver slices
+* corners than the bare input device would.
+Nin vbp vctrl src vss nmos_slvt l=20n nfin=64
+Rdeg src tail {5k*res_scale}
+Nen tail en vss vss nmos_lvt l=20n nfin=8
+Npd vbp vbp vdd vdd pmos_slvt l=20n nfin=6          ; two P starver slices
 Npoff vbp en vdd vdd pmos_rvt l=20n nfin=2
 
 * NMOS BIAS
@@ -58,8 +44,5 @@ Cwrh2 rh2 vss {wire_cap}
 Cwrl2 rl2 vss {wire_cap}
 Cwdtop dtop vss {wire_cap}
 Cwvmid vmid vss {wire_cap}
-Cwftop ftop vss {wire_cap}
-Cwfd fd vss {wire_cap}
-Cwfx fx vss {wire_cap}
 
 .ends replica_bias

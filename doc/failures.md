@@ -673,3 +673,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with `dpa` and `dpb` ahead of d0, the spacing bench at ss stopped on its first seed: "seed101: tap 5 does not rise after tap 4 at 2.8837 ns" (the seed's run ended at 3.03 ns).
 - Cause: not traced. The run's stop (`t8` high after launch plus 0.75 T) and its warm start a quarter period before the fourth source edge were set for the line without the dummies, whose two stages add about 200 ps between refbuf and phase 0.
 - Fix: none in this change; the spacing bench is outside the line bench's block and waits for its owner.
+
+### The floor bias in the whole run
+- Symptom: with the floor bias merged, the line bench met `supply_sens` at tt (0.104 %/% on the running line) but stopped at ss, where its 1.0 GHz lock search moved 8.1 mV from its last guess after three runs, and at ff, where the reference buffer's deck found no operating point ("trouble with node xbias.enb"). The logic bench on the block runs of the new bias failed 8 checks outside its listed miss, in `override_band`, `search_0`, `cal_fail_opposite`, `registers` and `trim_timeout`, and the model bench's trim clamped at two references at ss. Runs of commit ff354a2 outside CI, beside seven other simulations.
+- Cause: not traced in full. The floor's diodes hang from the enable's inverter output, the node on which the cold operating points of this deck already stalled, and the logic's cases and trim constants were set on the first cut's line, whose lock points, Kd and Vmid the floor moves.
+- Fix: none yet. The first cut's bias stays in the cell, and the floor bias waits for its line-bench stops and the logic's cases on its block runs to be mended.
