@@ -100,12 +100,14 @@ def run_ngspice(env, name, deck):
 def transient(env, name, launch):
     """A seed's run through the measured edge, launched at t0 at about launch (s).
 
-    The run stops once t8 has risen on that edge: between the fall of the edge before and
-    the measured rise, t8 is low for any D within 25 % of T, so the first time it is high
-    after that point ends the run.
+    The run stops once t8 has risen on that edge. A seed's own D and its latency through the
+    mismatched buffer and dummies differ from the nominal's (17 % and 64 ps on seed 101), so the
+    stop is armed 0.9 T after the launch: the edge before has fallen at t8 by then for any D up to
+    1.25 T, and an edge of a shorter line has already risen, so the first time t8 is high after
+    that point ends the run.
     """
     return ["set wr_singlescale", "set wr_vecnames",
-            f"stop when time > {launch + 0.75 * PERIOD:.4g} when v(t8) > {0.8 * env['vdd']:.4f}",
+            f"stop when time > {launch + 0.9 * PERIOD:.4g} when v(t8) > {0.8 * env['vdd']:.4f}",
             f"tran {STEP} {launch + 1.45 * PERIOD:.4g} 0 {STEP}",
             f"wrdata {name}.txt {' '.join(TAPS)}"]
 

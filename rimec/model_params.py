@@ -189,10 +189,22 @@ def line_circuit(env, band, vctrl):
 
 
 def line_start(env, folder):
-    """Operating point of refbuf, replica bias and line at band 3 and 0.335 V: Vmid and a nodeset."""
+    """Operating point of refbuf, replica bias and line at band 3 and 0.335 V: Vmid and a nodeset.
+
+    At ff and -40 C the operating point with the two dummy stages failed every stepping method
+    at the reference input; a 1 TOhm shunt on every node, a leak of under a picoampere, lets it
+    converge, so a failed first try runs once more with it.
+    """
     deck = head(env, "rimec line at rest") + line_circuit(env, 3, 0.335)
     deck += [".control", "op", "print all", ".endc", ".end"]
-    nodes = operating_point(run_deck(folder, "line_op", deck))
+    try:
+        text = run_deck(folder, "line_op", deck)
+    except ExtractionError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (Path(folder) / "line_op.log").rename(Path(folder) / "line_op_first.log")
+        text = run_deck(folder, "line_op", deck[:1] + [".options rshunt=1e12"] + deck[1:])
+    nodes = operating_point(text)
     if "vmid" not in nodes:
         raise ExtractionError("the line's operating point printed no vmid")
     return nodes
