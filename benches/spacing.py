@@ -101,8 +101,8 @@ def transient(env, name, launch):
     """A seed's run through the measured edge, launched at t0 at about launch (s).
 
     The run stops once t8 has risen on that edge. A seed's own D and its latency through the
-    mismatched buffer and dummies differ from the nominal's (17 % and 64 ps on seed 101), so the
-    stop is armed 0.9 T after the launch: the edge before has fallen at t8 by then for any D up to
+    mismatched buffer differ from the nominal's (by 17 % and 64 ps on seed 101 of a line with two
+    more stages ahead of d0), so the stop is armed 0.9 T after the launch: the edge before has fallen at t8 by then for any D up to
     1.25 T, and an edge of a shorter line has already risen, so the first time t8 is high after
     that point ends the run.
     """

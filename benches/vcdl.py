@@ -59,8 +59,8 @@ PERIOD_RANGE = (0.78, 1.0)
 PERIOD_RETRY = 1.5
 REF_START = 50e-12
 PHASES = tuple(f"v(xline.p{k})" for k in range(9))
-PATH = ("v(ref)", "v(inp)", "v(xline.pa)", "v(xline.pb)") + PHASES[:8] + ("v(t7)",)
-SAVED = PATH[:4] + PHASES + ("v(t7)",)
+PATH = ("v(ref)", "v(inp)") + PHASES[:8] + ("v(t7)",)
+SAVED = PATH[:2] + PHASES + ("v(t7)",)
 
 REF_PERIOD = 1.0e-9        # reference period of the refbuf skew run (s)
 REF_EDGE = 25e-12

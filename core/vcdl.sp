@@ -1,16 +1,9 @@
 .subckt vcdl inp inn vbn vbp band2 band1 band0 t0 t1 t2 t3 t4 t5 t6 t7 t8 s0 vdd vss
 
-* INPUT DUMMIES
-* The running line carries 11 to 13 ps of rail skew that the buffer's aligned outputs lack,
-* and it settles over about three cells. Two dummy stages give d0 the line's own input; with
-* one, the short stage only moved onto stage 1.
-Xdpa inp inn pa na vbn vbp band2 band1 band0 vdd vss delay_cell
-Xdpb pa na pb nb vbn vbp band2 band1 band0 vdd vss delay_cell
-
 * STAGES
 * d0 makes phase 0 from the reference so every phase leaves an identical cell, and d9
 * gives phase 8 the same load as the others.
-Xd0 pb nb p0 n0 vbn vbp band2 band1 band0 vdd vss delay_cell
+Xd0 inp inn p0 n0 vbn vbp band2 band1 band0 vdd vss delay_cell
 Xd1 p0 n0 p1 n1 vbn vbp band2 band1 band0 vdd vss delay_cell
 Xd2 p1 n1 p2 n2 vbn vbp band2 band1 band0 vdd vss delay_cell
 Xd3 p2 n2 p3 n3 vbn vbp band2 band1 band0 vdd vss delay_cell
@@ -74,16 +67,7 @@ Xcomp7b n7 c7b vdd vss tap
 Xcomp8a n8 c8a vdd vss tap
 Xcomp8b n8 c8b vdd vss tap
 
-* DUMMY STAGE LOADS
-* Two taps on each rail of every dummy, as on every phase
-Xdpapa pa dpapa vdd vss tap
-Xdpapb pa dpapb vdd vss tap
-Xdpana na dpana vdd vss tap
-Xdpanb na dpanb vdd vss tap
-Xdpbpa pb dpbpa vdd vss tap
-Xdpbpb pb dpbpb vdd vss tap
-Xdpbna nb dpbna vdd vss tap
-Xdpbnb nb dpbnb vdd vss tap
+* DUMMY STAGE LOAD
 Xd9pa p9 d9pa vdd vss tap
 Xd9pb p9 d9pb vdd vss tap
 Xd9na n9 d9na vdd vss tap

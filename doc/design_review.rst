@@ -187,10 +187,12 @@ fix we carry and the bench or run that holds it.
      - Range and overlap were taken over 0.22 to 0.45 V, but the comparators hold Vctrl inside 0.25
        to 0.42 V, and at ff, 125 C, 0.665 V with passives at 0.8 band 7 reaches 8T/7 at 0.8 GHz with
        5 to 6 % of T to spare against the plan's 10 %.
-     - Not made. The supply part of the replica's current tried for L6 made the line 2.1 % faster at
-       0.22 V at tt and 3.2 % at ss, which would take a little more of the slow-side reach.
-     - The crossings run (``make crossings``, ``doc/crossings.md``) runs the line bench at that case;
-       the reach row of ``vcdl`` over the comparators' window is not built (``signoff/pending``).
+     - The line bench judges every band over the comparators' design window less three sigma of a
+       4 mV offset, on the running line. Band 0 at ss falls 1.17 % short of the rule; the band plan
+       of equal ratio is not made.
+     - Row ``band_reach`` (``vcdl``, the worst band's slow-side margin): 12.8, -2.97 and 26.5 % at
+       tt, ss and ff (open), in line bench runs outside CI. The crossings run (``make crossings``,
+       ``doc/crossings.md``) covers the hot, fast case.
    * - L6
      - medium
      - The line moved 0.29 %/% at ss (band 1, Vctrl held) against 0.2 budgeted. Our own runs of the
@@ -202,19 +204,20 @@ fix we carry and the bench or run that holds it.
        asked for; a larger supply part loads vbp and moves Kd by up to 13 % over corners. Three
        attempts are recorded in ``doc/failures.md``. A supply-set current with its own diode is the
        next step.
-     - ``vcdl`` prints ``supply_sens_pct_per_pct`` from the corner's supply and 10 mV each side. The
-       row ``supply_sens`` comes with the fix; the ripple run of ``outpath`` is not built.
+     - Row ``supply_sens``: t7 against the reference on the running line at the 1.2 GHz lock point,
+       0.467, 0.191 and 0.649 %/% at tt, ss and ff with the first cut's bias (open). A floor bias (M1) met it on
+       a scratch deck and at tt in the line bench, and was not landed (``doc/failures.md``). The
+       ripple run of ``outpath`` is not built.
    * - L7
      - medium
      - d0's input had no rail skew while the settled line carries 11 to 13 ps of it, so the stage
        delays alternate (stage 2 is 2.55 ps shorter than the longest at ss in CI run 7).
-     - Found, not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each loaded by the two
-       taps of a phase, bring the stage spread at the 1.2 GHz lock point to 0.10, 0.44 and 0.04 ps at
-       tt, ss and ff; one dummy only moved the short stage onto stage 1. The 140 transistors they add
-       would cost a CI run about 15 CPU-minutes of the 23 that CI run 7 left under the budget of 200,
-       where runs of the same benches have differed by 16.
-     - ``vcdl`` prints each stage and ``stage_spread_ps``. The row ``stage_spread`` comes with the
-       dummies; the four high times of ``outpath`` are not built.
+     - Not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each rail loaded by two taps
+       as a phase, brought the spread on the running line to 0.43, 0.33 and 0.52 ps at tt, ss and ff
+       (one dummy only moved the short stage onto stage 1), and the folded cells of N3 paid for them,
+       but they moved the loop's model agreement at ss to 24.2 % (``doc/failures.md``).
+     - Row ``stage_spread`` on the running line: 4.50, 4.58 and 4.24 ps at tt, ss and ff without the
+       dummies (open). The four high times of ``outpath`` are not built.
    * - L8
      - medium
      - With kit flip-flops up and dn overlap for about 105 ps at tt and 145 ps at ss, so 2.9 % of
@@ -259,8 +262,7 @@ Review of the revised plan
      - medium
      - The duty budget summed to 6.3 ps against ±6.25 ps at 4.8 GHz, and the alternating stage
        delays (L7) took 2 to 3 ps more from the first high time.
-     - The two dummy cells of L7, not landed. With them every odd stage, which sets a high time, lay
-       within 0.18 ps of the stage mean at ss and within 0.02 ps at tt and ff.
+     - The two dummy cells of L7, not landed.
      - ``vcdl`` prints ``stage_spread_ps``; the high times of ``outpath`` are not built.
    * - P3
      - medium
@@ -358,6 +360,27 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        lock. A separate counter in the status register, saturating at 7, keeps the history.
      - ``logic`` case ``three_losses``: three 20 ns reference stops, each relocking in about 388
        cycles, then a band step that relocks, with no ``cal_fail``.
+   * - M14
+     - high
+     - Every line figure came from the first edge after an operating point, a line at rest, which at
+       ss runs 87 to 116 ps slower than the running line at the same Vctrl: the 1.2 GHz lock point at
+       ss read 0.2913 V in band 0, where the running line needs 0.2627 V.
+     - The line bench holds Vctrl as a staircase in each band, clocked by the reference through
+       refbuf, and takes every figure from the last edges of each level; the lock points at 0.8, 1.0
+       and 1.2 GHz, Kd from ±10 mV and the supply points come from one six-level run a reference.
+     - ``vcdl`` rows ``fout_min``, ``fout_max``, ``band_overlap``, ``stage_spread``, ``supply_sens``
+       and ``band_reach``. The model's line table is still timed on the first edge (open).
+   * - M1
+     - high
+     - The line moved about 1 %/% with Vctrl held, because the replica holds the starving current
+       while the swing follows the supply; on the running line t7 moves 0.467, 0.191 and 0.649 %/%
+       against the reference at the 1.2 GHz lock points at tt, ss and ff.
+     - Not landed. A floor of (Vdd - 2Vgs)/Rsup through two stacked diodes, mirrored 1:2 into the P
+       diode, about a fifth of the current, moved t7 -0.116, +0.064 and +0.099 %/% at ss, tt and ff on
+       a scratch running-line deck and 0.104 %/% at tt in the line bench (with two dummy stages ahead
+       of d0), but stopped the line bench
+       at ss and ff and failed logic cases on its block runs (``doc/failures.md``).
+     - Row ``supply_sens`` (open).
    * - N1
      - high
      - The comparators' offset, about 10 mV sigma at vt_sigma a device (11.5 mV in the plan's

@@ -128,8 +128,17 @@ the seeds. It misses its row: the taps' single inverters and the delay cells tak
 
 The lock transient at tt (`doc/lock_transient.png`) was drawn by `tools/plot_lock.py` from the tt loop
 run of the signoff run named above the table. The tuning curves of every band (`doc/tuning.png`) were
-drawn by `tools/plot_tuning.py` from the line bench of the first loop's signoff run (commit ec7281f),
-whose line is unchanged since.
+drawn by `tools/plot_tuning.py` from hand runs of the line bench's sweep on the running line at five
+Vctrl levels a band over the comparators' window less three sigma: tt and ss at commit c9389c9 (read
+back from the runs' waveforms after the bench's time-out stopped them in their lock runs) and ff at
+commit fe88c64, on the first cut's bias with two dummy stages ahead of d0 that are not landed, which
+do not enter the delay from φ0 to φ8.
+
+The line bench takes every figure from the running line. Each band runs one transient with Vctrl
+held as a staircase at the window's ends and Vmid, clocked through refbuf, and each figure comes from
+the last edges of a level. The lock points at 0.8, 1.0 and 1.2 GHz come from one run a reference in
+the band that the search would pick, with Kd from ±10 mV around each and the line's supply
+sensitivity, taken as the movement of t7 against the reference over three static supplies.
 
 ![lock transient](doc/lock_transient.png)
 

@@ -678,3 +678,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the floor bias merged, the line bench met `supply_sens` at tt (0.104 %/% on the running line) but stopped at ss, where its 1.0 GHz lock search moved 8.1 mV from its last guess after three runs, and at ff, where the reference buffer's deck found no operating point ("trouble with node xbias.enb"). The logic bench on the block runs of the new bias failed 8 checks outside its listed miss, in `override_band`, `search_0`, `cal_fail_opposite`, `registers` and `trim_timeout`, and the model bench's trim clamped at two references at ss. Runs of commit ff354a2 outside CI, beside seven other simulations.
 - Cause: not traced in full. The floor's diodes hang from the enable's inverter output, the node on which the cold operating points of this deck already stalled, and the logic's cases and trim constants were set on the first cut's line, whose lock points, Kd and Vmid the floor moves.
 - Fix: none yet. The first cut's bias stays in the cell, and the floor bias waits for its line-bench stops and the logic's cases on its block runs to be mended.
+
+### Dummy stages and the loop's model agreement
+- Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
+- Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
+- Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
