@@ -327,7 +327,10 @@ checks and failures. On the hand-written tt parameters (`benches/logic.py --para
 the same commit and 415a71a) every check passed, in 36 to 54 s on two workers. A third run at commit
 79b5cd6, with the trim's current bent above the mid code (out folder `logic_tt_b`, 344 s), gave the
 same checks and the same figures but for the gain sweep, and `cal_fail_rail` as its only miss. The
-hand-written parameters again passed every check (41 s).
+hand-written parameters again passed every check (41 s). The miss stands in `signoff/pending` under
+the key `logic_miss_cal_fail_rail`, and the bench prints its failures and counts them apart from
+`failures`, so that every other case still holds the row `logic_bench`. In CI run 9 (commit b51e46d)
+the bench ran 358 checks with no other failure.
 
 | case | figure |
 |---|---|
