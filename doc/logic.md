@@ -330,7 +330,7 @@ same checks and the same figures but for the gain sweep, and `cal_fail_rail` as 
 hand-written parameters again passed every check (41 s). The miss stands in `signoff/pending` under
 the key `logic_miss_cal_fail_rail`, and the bench prints its failures and counts them apart from
 `failures`, so that every other case still holds the row `logic_bench`. In CI run 9 (commit b51e46d)
-the bench ran 358 checks with no other failure.
+the bench ran 358 checks, with the five of `cal_fail_rail` failing and no other.
 
 | case | figure |
 |---|---|
