@@ -646,22 +646,7 @@ module logic_tb;
         n      = expected_band(period);
         for (at = 20; at <= 60; at++) begin
           g_want = at / 100.0;
-          s      = 1.0;
-          repeat (6) begin
-            dut.u_line.gain_scale = s;
-            lo = 0.0;
-            hi = 1.0;
-            repeat (40) begin
-              v_lock = 0.5 * (lo + hi);
-              if (dut.u_line.line_delay(n, v_lock) > period) lo = v_lock;
-              else                                              hi = v_lock;
-            end
-            g_true = dut.u_pump.pulse_gain * dut.u_pump.current_mean(16) * dut.u_line.line_gain(n, v_lock)
-                     / dut.u_pump.cf;
-            s = s * g_want / g_true;
-          end
-          dut.u_line.gain_scale = s;
-          dut.gain_scale        = s;
+          set_gain(n, g_want, g_true);
           start(period, 0.5);
           wait_lock(700, drops);
           g      = gain_at(trim);
