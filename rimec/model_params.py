@@ -192,8 +192,8 @@ def line_start(env, folder):
     """Operating point of refbuf, replica bias and line at band 3 and 0.335 V: Vmid and a nodeset.
 
     At ff and -40 C the operating point of a line with two more stages ahead of d0 failed every
-    stepping method at the reference input; a 1 TOhm shunt on every node, a leak of under a picoampere, lets it
-    converge, so a failed first try runs once more with it.
+    stepping method at the reference input. A 1 TOhm shunt on every node, a leak of under a
+    picoampere, lets it converge, so a failed first try runs once more with it.
     """
     deck = head(env, "rimec line at rest") + line_circuit(env, 3, 0.335)
     deck += [".control", "op", "print all", ".endc", ".end"]
