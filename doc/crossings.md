@@ -77,7 +77,18 @@ Every finding below is open in `signoff/pending` (last section).
 - At ff models with the passives at 1.2 the line bench stops the same way as at ss and -40 C, in
   band 7.
 - The plain decks of the window, monitor, divider and pump-leak benches are not run with the passives
-  moved. `signoff sim` refuses a setting that the deck's own text does not use, although their cells
-  use it. This is a `tool:` row.
+  moved. `signoff sim` refuses a setting that the deck's own text does not use, although the window
+  and monitor cells use both. This is a `tool:` row. The divider has no passive to move, and the
+  pump-leak deck is an operating point, which only `res_scale` can move.
+- In their place we ran the decks that CI run 9 (commit b51e46d) wrote for ss and ff by hand in
+  ngspice, with the passives of the other corner set in their corner lines:
+
+  | deck | ss models, passives at 0.8 | ff models, passives at 1.2 |
+  |---|---|---|
+  | window | 0.2362 and 0.3977 V (0.22 to 0.28, 0.39 to 0.45) | 0.2596 and 0.4382 V |
+  | monitor | trip 2.86 ns, no false trip (at most 10 ns) | trip 5.37 ns, no false trip |
+  | pump leak (`res_scale` only) | 7,811 pA (at most 10,000) | -10.3 pA |
+
+  Every figure holds its row. The thresholds move by 0.3 mV or less against the corners' own.
 - The line's band reach over the comparators' window (finding L5) has no figure yet. The line bench's
   range and overlap rows hold at ff, 125 C and 0.665 V.
