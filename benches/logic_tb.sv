@@ -165,6 +165,18 @@ module logic_tb;
     hold = 1'b0;
   endtask
 
+  // REFERENCE STOPPED, THEN LOCK AGAIN
+  task automatic stop_and_relock();
+    int cycles;
+    stop_reference();
+    cycles = 0;
+    while (!locked && cycles < 600) begin
+      #(period);
+      cycles = cycles + 1;
+    end
+    check(locked, $sformatf("locked again %0d cycles after the reference returned", cycles));
+  endtask
+
   // LOOP GAIN AT THE LOCK POINT
   // Scales the line's gain so that g at the mid code, where the loop will
   // lock in band b, is g_want.
@@ -726,13 +738,7 @@ module logic_tb;
         lock_case(1.0e9, 0.5, 0);
         reg_read(4'h4, value);
         check(value == 8'h01, $sformatf("status before the loss 0x%02h", value));
-        stop_reference();
-        n = 0;
-        while (!locked && n < 600) begin
-          #(period);
-          n = n + 1;
-        end
-        check(locked, $sformatf("locked again %0d cycles after the reference returned", n));
+        stop_and_relock();
         reg_read(4'h4, value);
         check(value[3] && value[0] && !value[1], $sformatf("status reads the lost reference and locked (0x%02h)", value));
         reg_write(4'h4, 8'h00);
@@ -761,13 +767,7 @@ module logic_tb;
         reg_read(4'h4, value);
         check(value[7:5] == 3'd5 && value[1] && !value[0], $sformatf("status reads five tries and cal_fail (0x%02h)", value));
         dut.extra_offset = 0.0;
-        stop_reference();
-        n = 0;
-        while (!locked && n < 600) begin
-          #(period);
-          n = n + 1;
-        end
-        check(locked, $sformatf("locked again %0d cycles after the reference returned", n));
+        stop_and_relock();
         reg_read(4'h4, value);
         check(value[1] && value[3] && value[0], $sformatf("cal_fail and the lost reference stay set (0x%02h)", value));
         reg_write(4'h4, 8'h00);
