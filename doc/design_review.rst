@@ -191,7 +191,7 @@ fix we carry and the bench or run that holds it.
        4 mV offset, on the running line. Band 0 at ss falls 1.17 % short of the rule; the band plan
        of equal ratio is not made.
      - Row ``band_reach`` (``vcdl``, the worst band's slow-side margin): 12.8, -2.97 and 26.5 % at
-       tt, ss and ff (open), in line bench runs outside CI. The crossings run (``make crossings``,
+       tt, ss and ff (open), in CI run 9 (commit b51e46d). The crossings run (``make crossings``,
        ``doc/crossings.md``) covers the hot, fast case.
    * - L6
      - medium
@@ -205,7 +205,7 @@ fix we carry and the bench or run that holds it.
        attempts are recorded in ``doc/failures.md``. A supply-set current with its own diode is the
        next step.
      - Row ``supply_sens``: t7 against the reference on the running line at the 1.2 GHz lock point,
-       0.467, 0.191 and 0.649 %/% at tt, ss and ff with the first cut's bias (open). A floor bias (M1) met it on
+       0.467, 0.191 and 0.649 %/% at tt, ss and ff with the first cut's bias in CI run 9 (open). A floor bias (M1) met it on
        a scratch deck and at tt in the line bench, and was not landed (``doc/failures.md``). The
        ripple run of ``outpath`` is not built.
    * - L7
@@ -217,7 +217,7 @@ fix we carry and the bench or run that holds it.
        (one dummy only moved the short stage onto stage 1), and the folded cells of N3 paid for them,
        but they moved the loop's model agreement at ss to 24.2 % (``doc/failures.md``).
      - Row ``stage_spread`` on the running line: 4.50, 4.58 and 4.24 ps at tt, ss and ff without the
-       dummies (open). The four high times of ``outpath`` are not built.
+       dummies in CI run 9 (open). The four high times of ``outpath`` are not built.
    * - L8
      - medium
      - With kit flip-flops up and dn overlap for about 105 ps at tt and 145 ps at ss, so 2.9 % of
