@@ -683,3 +683,10 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
 - Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
 - Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
+
+## Control logic through the OpenROAD flow
+
+### The window gate's port in the first flow run
+- Symptom: the first run of the flow bench, outside sign-off, ended with a setup slack of -14.0 ps at the slow corner on the path from the window counter's falling-edge `cal` flop to the `cal` port. The port's output delay was then 20 % of the clk_ref period (167 ps). Every register-to-register path met, and the count's own paths had over 200 ps to spare.
+- Cause: the path has half a clk_ref period, less the 95 ps of clock tree ahead of the falling-edge flop, which the port's edge does not share. The 167 ps was a first guess, not what the pump needs.
+- Fix: the output delay is now what the pump's calibration gate needs. `cal` passes one inverter in the pump before it gates the window, and must settle before t0 rises, so 100 ps covers the inverter and its wire at ss. The next two runs met the path by 49.3 ps.
