@@ -11,7 +11,8 @@ module model_step;
   localparam real    STEP         = 3e-12;   // offset at the PFD input, inside the fine window
 
   real    fref, half;
-  integer lock_cycle, k, drops, pin;
+  integer lock_cycle, k, drops, pin, trims;
+  string  step_at;
   logic   ref_clk, rst_n, wr, rd;
   logic [3:0] addr;
   logic [7:0] wdata;
@@ -37,6 +38,36 @@ module model_step;
   // LOCKED DROPS AFTER LOCK
   initial drops = 0;
   always @(negedge locked) if (lock_cycle >= 0) drops = drops + 1;
+
+  // TRIMS RUN
+  initial trims = 0;
+  always @(posedge dut.u_ctrl.u_seq.trim_start) trims = trims + 1;
+
+  // REFERENCE STEPS
+  // A start state that takes the logic through a band step in acquisition, a
+  // restart with a second trim, or both: when the sequence first enters the
+  // named state the reference moves 2 % past what the band reaches at the high
+  // comparator, so the loop runs Vctrl into it.
+  localparam logic [2:0] ACQUIRE = 3'd2;
+  localparam logic [2:0] TRACK   = 3'd6;
+
+  task automatic step_reference(input logic [2:0] state, input string name);
+    real new_period;
+    wait (dut.u_ctrl.u_seq.state == state);
+    new_period = 0.98 * dut.u_line.table_delay(band, dut.u_window.threshold_hi);
+    @(posedge ref_clk);
+    half = 0.5 * new_period;
+    $display("reference_step %s cycle %0d band %0d to %.6e Hz", name, dut.cycle, band, 1.0 / new_period);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("ref_step=%s", step_at)) step_at = "none";
+    if (step_at != "none" && step_at != "acquire" && step_at != "track" && step_at != "both")
+      $fatal(1, "model_step: +ref_step=%s is not none, acquire, track or both", step_at);
+    wait (rst_n === 1'b1);
+    if (step_at == "acquire" || step_at == "both") step_reference(ACQUIRE, "acquire");
+    if (step_at == "track" || step_at == "both") step_reference(TRACK, "track");
+  end
 
   // SEQUENCE
   initial begin
@@ -70,6 +101,19 @@ module model_step;
     // TRIM OUTCOME
     $display("trim_timeout = %0d", trim_timeout);
     $display("trim_clamp = %0d", dut.u_ctrl.trim_clamp);
+    $display("trims = %0d", trims);
+    $display("tries = %0d", dut.u_ctrl.u_regs.history);
+
+    // LOCK ONLY
+    if ($test$plusargs("lock_only")) begin
+      $display("band = %0d", band);
+      $display("trim = %0d", trim);
+      $display("kd_s_per_v = %.6e", dut.kd);
+      $display("locked_drops = %0d", drops);
+      $display("range_errors = %0d", dut.range_errors);
+      $display("model_step: done");
+      $finish;
+    end
 
     // TRIM PINNED BY REGISTER
     // The write restarts the sequence from the bias step, which then runs

@@ -54,7 +54,7 @@ module delay_line (
     v_max = -1.0;
     for (b = 0; b < 8; b++) begin
       if (count[b] == 0) continue;
-      if (count[b] < 5) $fatal(1, "delay_line: band %0d has %0d points, 5 needed", b, count[b]);
+      if (count[b] < 4) $fatal(1, "delay_line: band %0d has %0d points, 4 needed", b, count[b]);
       if (v_min < 0.0 || vctrl_point[b*POINTS] > v_min) v_min = vctrl_point[b*POINTS];
       if (v_max < 0.0 || vctrl_point[b*POINTS + count[b] - 1] < v_max) v_max = vctrl_point[b*POINTS + count[b] - 1];
       monotone_slopes(b);

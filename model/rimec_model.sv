@@ -40,6 +40,7 @@ module rimec_model (
   logic       ref_lost;
   logic       cp_en, preset, cal, pfd_arm;
   logic       win;
+  logic       combined;
   real        vbias;
   real        line_delay;
   real        pfd_error;
@@ -92,7 +93,11 @@ module rimec_model (
 
   vctrl_window u_window (.vctrl(vctrl), .lo(vctrl_lo), .hi(vctrl_hi));
 
-  combiner u_combiner (.tap(tap[7:0]), .clk_out(clk_out));
+  combiner u_combiner (.tap(tap[7:0]), .clk_out(combined));
+
+  // The buffer's range is checked while the loop is locked inside the fine window,
+  // where clk_out is the product of a line at T.
+  out_buffer u_buffer (.in(combined), .check(locked && !upl && !dnl), .out(clk_out));
 
   phase_sampler u_sampler (
     .t0  (tap[0]),
@@ -185,6 +190,6 @@ module rimec_model (
     end
   end
 
-  assign range_errors = u_line.range_errors + u_pump.range_errors + clock_errors;
+  assign range_errors = u_line.range_errors + u_pump.range_errors + u_buffer.range_errors + clock_errors;
 
 endmodule

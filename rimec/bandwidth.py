@@ -136,3 +136,73 @@ def trimmed_gain(table, code, kd, cf):
     if not (math.isfinite(kd) and kd != 0):
         raise ValueError(f"kd {kd} is not a gain")
     return pump_current_at(table, code) * abs(kd) / cf
+
+
+def read_lock_run(text):
+    """Figures of a model run that stops at lock, and the reference steps it printed.
+
+    Returns (figures, steps): figures maps each `name = number` line, steps lists
+    (state, cycle, band, frequency) of each `reference_step` line. A run that did not
+    reach its end, or printed no lock, fails.
+    """
+    figures, steps = {}, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if words[:1] == ["reference_step"]:
+            if len(words) != 9 or words[2] != "cycle" or words[4] != "band" or words[6] != "to" \
+                    or words[8] != "Hz":
+                raise ValueError(f"line {number}: unparsed reference step {line.strip()!r}")
+            try:
+                step = (words[1], int(words[3]), int(words[5]), float(words[7]))
+            except ValueError:
+                raise ValueError(f"line {number}: unparsed reference step {line.strip()!r}") from None
+            if not (math.isfinite(step[3]) and step[3] > 0):
+                raise ValueError(f"line {number}: reference step to {step[3]} Hz")
+            steps.append(step)
+        elif len(words) == 3 and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
+            if words[0] in figures:
+                raise ValueError(f"line {number}: {words[0]} printed twice")
+            figures[words[0]] = value
+    if "model_step: done" not in text:
+        raise ValueError("the model run did not reach its end")
+    for name in ("lock_cycles", "trim", "band", "trim_clamp", "trim_timeout", "trims", "tries", "locked_drops",
+                 "range_errors"):
+        if name not in figures:
+            raise ValueError(f"the model run printed no {name}")
+    return figures, steps
+
+
+def boundary_references(vmid_delays, low, high, sides=(0.995, 1.005)):
+    """References just inside each band boundary: T at each side times D(b, Vmid), b from 0 to the
+    second slowest band.
+
+    Returns (band, side, frequency, inside) for each, inside when low <= frequency <= high.
+    """
+    delays = np.asarray(vmid_delays, dtype=float)
+    if delays.ndim != 1 or len(delays) < 2 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError("delays at Vmid must be a list of at least two positive numbers")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("delays at Vmid must rise with the band")
+    if not 0 < low < high:
+        raise ValueError(f"need 0 < low < high, not {low} and {high}")
+    found = []
+    for band, delay in enumerate(delays[:-1]):
+        for side in sides:
+            frequency = 1 / (side * delay)
+            found.append((band, side, float(frequency), bool(low <= frequency <= high)))
+    return found
+
+
+def worst_lock(cases):
+    """(name, cycles) of the case that took longest to lock; cases maps names to cycles."""
+    if not cases:
+        raise ValueError("no lock cases")
+    for name, cycles in cases.items():
+        if not (math.isfinite(cycles) and cycles >= 0):
+            raise ValueError(f"case {name}: lock cycles {cycles}")
+    name = max(cases, key=lambda key: (cases[key], key))
+    return name, cases[name]

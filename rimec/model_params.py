@@ -16,8 +16,6 @@ WINDOW = (0.22, 0.45)          # pump's Vctrl range (V)
 BANDS = range(8)
 ICP_CODES = (0, 8, 16, 24, 31)
 CAL_CODE = 16
-LINE_STEPS = ("5p", "2p", "1p")  # a line point that stalls runs again at the next step
-LINE_STOP = "8n"
 BIAS_STEP = 0.010              # Vctrl step for the replica-bias pole (V)
 BIAS_STEPS = ("10p", "4p")
 REFMON_STEPS = ("5p", "2p")  # 10 ps stalled at tt
@@ -36,11 +34,11 @@ FIRST_STEP = "0.1p"            # a uic start stalled at a 4 ps step unless its f
 
 KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
         "preset_tau", "vmid", "window_lo", "window_hi", "sampler_dnl", "sampler_upl", "combiner_skew",
-        "refmon_trip", "pump_pulse_gain", "cal_window_gain")
+        "refmon_trip", "pump_pulse_gain", "cal_window_gain", "buffer_rise", "buffer_fall")
 # what the loop bench's model reads: the line, pump, PFD and bias, not the monitors
 LOOP_KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
              "preset_tau", "vmid", "pump_pulse_gain", "cal_window_gain")
-MARK = "@@"
+LINE_MIN_POINTS = 4           # both ends of the pump's range, Vmid and a point between below it
 
 
 class ExtractionError(Exception):
@@ -162,6 +160,14 @@ def printed(text, name):
     return values
 
 
+def spice_number(text):
+    """A number with an ngspice scale suffix of time (f, p, n, u)."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    if text and text[-1].lower() in scales:
+        return float(text[:-1]) * scales[text[-1].lower()]
+    return float(text)
+
+
 def operating_point(text):
     """Node voltages of a `print all` after an op, source currents left out."""
     nodes = {}
@@ -176,12 +182,43 @@ def operating_point(text):
 
 
 # LINE
+# The table comes from the running line, as the line bench takes its figures: one run a band
+# holds Vctrl as a staircase of levels, clocked by the reference through refbuf, and each level
+# gives D as the sum of every stage's last rising pair after the level has settled. The first
+# edge after an operating point runs slow (5 % at tt, 87 to 116 ps at ss, where the band
+# capacitors' switched-off nodes have leaked to rest), so the first level waits LEAD_CYCLES
+# references. Each level runs at a reference period near its own D, as the loop does at lock:
+# at tt in band 3 D moved by up to 0.5 % with the period between 0.875 and 1.75 of D, and by
+# 0.9 % at the slow end.
+LINE_STEPS = ("4p", "2p", "1p")  # a run that stalls runs again at the next step
+LEAD_CYCLES = 1
+SETTLE = 0.3e-9                # a step of 57 mV from 0.22 V settled to 1 ps in it at tt
+SPAN = 1.2                     # periods a level lasts after SETTLE: one pair through every stage
+LEVEL_RAMP = 20e-12
+REF_START = 50e-12
+PERIOD_FIT = (0.87, 1.15)      # reference period over D that a level accepts
+PERIOD_LONGER = 1.5            # a run that lost an edge runs again with its periods this much longer
+LINE_ATTEMPTS = 3
+KD_STEP = 0.010                # each lock point's Kd from its band's runs this far either side (V)
+# Guessed delays at the four levels, from a run at tt (ns). Band 0 starts from its own, and
+# every later band from the band before, measured, times the guess's step between the two.
+LINE_GUESS = ((1.207, 0.769, 0.562, 0.385), (1.635, 1.039, 0.751, 0.504), (2.096, 1.326, 0.961, 0.644),
+              (2.542, 1.604, 1.166, 0.784), (3.027, 1.912, 1.388, 0.937), (3.477, 2.197, 1.594, 1.079),
+              (3.944, 2.494, 1.804, 1.226), (4.394, 2.780, 2.012, 1.368))
+LOCK_REFERENCES = (0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
+PHASES = tuple(f"v(xline.p{k})" for k in range(9))
+
+
+class LostEdge(ExtractionError):
+    pass
+
+
 def line_circuit(env, band, vctrl):
     return bits("band", band, 3) + [
         "Vdd vdd 0 {vdd}",
         "Ven en 0 {vdd}",
         f"Vctrl vctrl 0 {vctrl:.6f}",
-        "Vref refsrc 0 pulse(0 {vdd} 50p 25p 25p 5n 10n)",
+        "Vref refsrc 0 0",
         "Rref refsrc ref 1k",
         "Xrefbuf ref inp inn vdd 0 refbuf",
         "Xbias vctrl vbn vbp vmid en vdd 0 replica_bias",
@@ -210,52 +247,221 @@ def line_start(env, folder):
     return nodes
 
 
-def line_levels(vmid, count=5):
-    """Vctrl levels of every band: both ends of the pump's range, Vmid, and evenly between."""
+def line_levels(vmid):
+    """Vctrl levels of every band: both ends of the pump's range, Vmid, and halfway below it.
+
+    The step up from 0.22 V must go through the point between, since the bias settles
+    slowly out of its lowest current. Above Vmid, where the loop locks, each band in use
+    has its lock points' runs, and a band without them misses a point at 0.39 V by 0.2 to
+    0.5 % at tt.
+    """
     if not WINDOW[0] < vmid < WINDOW[1]:
         raise ExtractionError(f"Vmid = {vmid:.4f} V lies outside {WINDOW[0]} to {WINDOW[1]} V")
-    if count < 5 or count % 2 == 0:
-        raise ValueError("an odd count of at least 5 levels keeps Vmid among them")
-    half = count // 2
-    low = np.linspace(WINDOW[0], vmid, half + 1)
-    high = np.linspace(vmid, WINDOW[1], half + 1)[1:]
-    return [float(v) for v in np.concatenate((low, high))]
+    return [WINDOW[0], 0.5 * (WINDOW[0] + vmid), vmid, WINDOW[1]]
 
 
-def line_deck(env, points, tag, step, nodeset):
-    deck = head(env, "rimec line delay over bands and Vctrl") + line_circuit(env, 0, points[0][1])
+def level_schedule(periods, settle=SETTLE, span=SPAN, lead=LEAD_CYCLES):
+    """Start of every level and the run's stop: the first after lead periods of its own."""
+    periods = [float(p) for p in periods]
+    if not periods or not all(math.isfinite(p) and p > 0 for p in periods):
+        raise ExtractionError("every level needs a positive period")
+    starts = [lead * periods[0]]
+    for period in periods[:-1]:
+        starts.append(starts[-1] + settle + span * period)
+    return starts, starts[-1] + settle + span * periods[-1]
+
+
+def reference_rises(starts, periods, stop, first=REF_START):
+    """Rising edges of the reference: each level's own period, taken up at the level's start.
+
+    The edge after one that falls short of the next level comes a new period after it, and
+    never before that level starts, so each level sees its own period from its first edge.
+    """
+    if len(starts) != len(periods) or not starts or first < 0:
+        raise ExtractionError("one period a level, and a first edge at zero or later")
+    rises, at = [], first
+    while at < stop:
+        rises.append(at)
+        k = max([0] + [i for i, begin in enumerate(starts) if begin <= at])
+        following = at + periods[k]
+        if k + 1 < len(starts) and following > starts[k + 1]:
+            following = max(starts[k + 1], at + periods[k + 1])
+        at = following
+    return rises
+
+
+def staircase(values, starts, ramp=LEVEL_RAMP):
+    """PWL points holding values[k] from starts[k], each step a short ramp."""
+    points = [(0.0, values[0])]
+    for value, at in zip(values[1:], starts[1:]):
+        points += [(at - ramp, points[-1][1]), (at, value)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def running_deck(env, band, vctrls, periods, nodeset, name, step):
+    """One transient of the running line at one band, Vctrl held at each level in turn."""
+    vdd = env["vdd"]
+    starts, stop = level_schedule(periods)
+    rises = reference_rises(starts, periods, stop)
+    points = [(0.0, 0.0)]
+    for k, rise in enumerate(rises):
+        high = 0.5 * ((rises[k + 1] if k + 1 < len(rises) else rise + periods[-1]) - rise)
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    deck = head(env, f"rimec running line, band {band}") + line_circuit(env, band, vctrls[0])
+    deck[deck.index(f"Vctrl vctrl 0 {vctrls[0]:.6f}")] = f"Vctrl vctrl 0 pwl({staircase(vctrls, starts)})"
+    deck[deck.index("Vref refsrc 0 0")] = "Vref refsrc 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
     deck += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodeset.items())
              if node.startswith(("xline.", "xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "inp", "inn")]
-    deck += [".save v(xline.p0) v(xline.p8)", ".control", "set wr_singlescale", "set wr_vecnames",
-             "set numdgt=15"]
-    for index, (band, vctrl) in enumerate(points):
-        deck += [f"echo {MARK} point {index}"]
-        deck += [f"alter Vband{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(3)]
-        deck += [f"alter Vctrl dc={vctrl:.6f}", "delete all", f"stop when v(xline.p8) > {0.8 * env['vdd']:.4f}",
-                 f"tran 1p {LINE_STOP} 0 {step}", f"wrdata {tag}{index}.txt v(xline.p0) v(xline.p8)",
-                 "destroy all"]
-    deck += [".endc", ".end"]
-    return deck
+    deck += [f".save {' '.join(PHASES)}", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran 1p {stop:.6e} 0 {step}", f"wrdata {name}.txt {' '.join(PHASES)}", ".endc", ".end"]
+    return deck, starts, stop
 
 
-def spice_number(text):
-    """A number with an ngspice scale suffix of time (f, p, n, u)."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    if text and text[-1].lower() in scales:
-        return float(text[:-1]) * scales[text[-1].lower()]
-    return float(text)
+def level_delays(t, phases, starts, stop, periods, level, settle=SETTLE):
+    """φ0 to φ8 delay of every level, the sum of each stage's last rising pair after settle."""
+    from rimec.line import pair_delays
+
+    ends = list(starts[1:]) + [stop]
+    delays = []
+    for begin, end, period in zip(starts, ends, periods):
+        inside = (t >= begin) & (t < end)
+        if np.count_nonzero(inside) < 10:
+            raise ExtractionError(f"the level from {begin * 1e9:.3f} ns holds no waveform")
+        rises = [crossings(t[inside], v[inside], level, "rise") for v in phases]
+        try:
+            delays.append(float(pair_delays(rises, begin + settle, end, period).sum()))
+        except ValueError as error:
+            raise LostEdge(f"level from {begin * 1e9:.3f} ns: {error}") from None
+    return delays
 
 
-def line_delay(t, p0, p8, level):
-    """φ0 to φ8 delay of the one edge sent through the line."""
-    first = crossings(t, p0, level, "rise")
-    last = crossings(t, p8, level, "rise")
-    if len(first) != 1:
-        raise ExtractionError(f"φ0 rose {len(first)} times, expected once")
-    later = last[last > first[0]]
-    if len(later) != 1:
-        raise ExtractionError(f"φ8 rose {len(later)} times after φ0, expected once")
-    return float(later[0] - first[0])
+def run_levels(env, folder, band, vctrls, periods, nodeset, tag):
+    """D at each level of one run, the run repeated at the next step of the ladder if it stalls.
+
+    Returns (delays, count of runs made again).
+    """
+    ladder = steps_for(env, "line", LINE_STEPS)
+    for index, step in enumerate(ladder):
+        name = f"{tag}_{step}"
+        deck, starts, stop = running_deck(env, band, vctrls, periods, nodeset, name, step)
+        text = run_deck(folder, name, deck, check=False)
+        bad = log_failure(text)
+        if bad and re.search(r"timestep too small", bad, re.I) and index < len(ladder) - 1:
+            continue
+        if bad or not (Path(folder) / f"{name}.txt").exists():
+            raise ExtractionError(f"{name}: {bad or 'no waveform written'}; see {name}.log")
+        data = read_wrdata(Path(folder) / f"{name}.txt")
+        try:
+            return level_delays(data["time"], [data[v] for v in PHASES], starts, stop, periods,
+                                env["vdd"] / 2), index
+        except LostEdge as error:
+            raise LostEdge(f"{name}, band {band}: {error}") from None
+    raise ExtractionError(f"{tag} has no step to run at")
+
+
+def periods_fit(periods, delays, fit=PERIOD_FIT):
+    """True when every level's reference period lies within fit of its own D."""
+    return all(fit[0] <= p / d <= fit[1] for p, d in zip(periods, delays))
+
+
+def measured_levels(env, folder, band, vctrls, guesses, nodeset, tag):
+    """D at each level with the reference at that level's D, from guessed periods on.
+
+    A run whose periods miss their delays runs again at the delays it measured, and one
+    that lost an edge runs again with longer periods. Returns (delays, runs made again).
+    """
+    periods, again = list(guesses), 0
+    for attempt in range(LINE_ATTEMPTS):
+        try:
+            delays, stalled = run_levels(env, folder, band, vctrls, periods, nodeset, f"{tag}_{attempt}")
+        except LostEdge:
+            if attempt == LINE_ATTEMPTS - 1:
+                raise
+            periods, again = [PERIOD_LONGER * p for p in periods], again + 1
+            continue
+        again += stalled
+        if periods_fit(periods, delays):
+            return delays, again
+        periods, again = delays, again + 1
+    raise ExtractionError(f"{tag}: the reference periods never came within {PERIOD_FIT} of D")
+
+
+def band_guess(table, band, levels):
+    """Guessed delays of a band at the levels: band 0 from LINE_GUESS, every later band from
+    the band before as measured, times LINE_GUESS's step between the two at each level."""
+    if len(levels) != len(LINE_GUESS[0]) or band >= len(LINE_GUESS):
+        raise ExtractionError(f"no guess of band {band} at {len(levels)} levels")
+    if band == 0:
+        return [1e-9 * d for d in LINE_GUESS[0]]
+    rows = dict(table[band - 1])
+    return [rows[v] * new / old for v, new, old in zip(levels, LINE_GUESS[band], LINE_GUESS[band - 1])]
+
+
+def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):
+    """Lock points that the search gives this band, and their Kd levels, from its delays at levels.
+
+    A reference belongs to the band when its period lies above below, the band before's D at
+    Vmid (None for band 0), and at or under the band's own D at Vmid. Returns
+    [(fref, vctrl, (low, high))], each level step from the lock point and inside the pump's range.
+    """
+    from rimec.line import interpolated_vctrl, points_around
+
+    middle = delays[levels.index(vmid)]
+    plan = []
+    for fref in references:
+        period = 1 / fref
+        if period > middle or (below is not None and period <= below):
+            continue
+        try:
+            vctrl = interpolated_vctrl(levels, delays, period)
+        except ValueError as error:
+            raise ExtractionError(f"no lock point at {fref / 1e9:.2f} GHz: {error}") from None
+        low, _, high = points_around(vctrl, WINDOW, step)
+        plan.append((fref, vctrl, (low, high)))
+    return plan
+
+
+def band_levels(levels, plan, guesses, spacing=0.1 * KD_STEP):
+    """The run's levels in rising Vctrl with their reference periods: the sweep's own at their
+    guessed delays and each lock point's pair at its period; a pair level within spacing of
+    another level is left out."""
+    chosen = list(zip(levels, guesses))
+    for fref, _, pair in plan:
+        for vctrl in pair:
+            if all(abs(vctrl - v) > spacing for v, _ in chosen):
+                chosen.append((vctrl, 1 / fref))
+    chosen.sort()
+    return [v for v, _ in chosen], [p for _, p in chosen]
+
+
+def lock_gains(table, vmid, references=LOCK_REFERENCES, step=KD_STEP, tolerance=0.5 * KD_STEP):
+    """Each reference's band, lock point and Kd from its band's runs nearest step either side.
+
+    The runs were placed on the band's guessed delays, whose lock points lie within a few
+    millivolts of the measured ones, so each run may sit up to tolerance from its place.
+    Returns the gains found, and the lock points whose band has no run within tolerance of
+    step on either side, as (fref, band, vctrl).
+    """
+    from rimec.line import interpolated_vctrl, search_band
+
+    bands = sorted(table)
+    gains, missing = [], []
+    for fref in references:
+        period = 1 / fref
+        try:
+            band = bands[search_band([dict(table[b])[vmid] for b in bands], period)]
+            rows = table[band]
+            vctrl = interpolated_vctrl([v for v, _ in rows], [d for _, d in rows], period)
+        except (ValueError, KeyError) as error:
+            raise ExtractionError(f"no lock point at {fref / 1e9:.2f} GHz: {error}") from None
+        below = min(rows, key=lambda row: abs(row[0] - (vctrl - step)))
+        above = min(rows, key=lambda row: abs(row[0] - (vctrl + step)))
+        if abs(below[0] - (vctrl - step)) > tolerance or abs(above[0] - (vctrl + step)) > tolerance:
+            missing.append((fref, band, vctrl))
+            continue
+        gains.append({"fref": fref, "band": band, "vctrl": vctrl, "low": below[0], "high": above[0],
+                      "kd": (above[1] - below[1]) / (above[0] - below[0])})
+    return gains, missing
 
 
 def check_line(points, delays):
@@ -269,8 +475,8 @@ def check_line(points, delays):
         table.setdefault(band, []).append((vctrl, delay))
     for band, rows in table.items():
         rows.sort()
-        if len(rows) < 5:
-            raise ExtractionError(f"band {band} has {len(rows)} points, the model needs 5 or more")
+        if len(rows) < LINE_MIN_POINTS:
+            raise ExtractionError(f"band {band} has {len(rows)} points, the model needs {LINE_MIN_POINTS} or more")
         for (v1, d1), (v2, d2) in zip(rows, rows[1:]):
             if v2 == v1:
                 raise ExtractionError(f"band {band} has two points at {v1:.4f} V")
@@ -280,90 +486,45 @@ def check_line(points, delays):
     return table
 
 
-# Bands whose delay is run at every level; the others run at Vmid only. In CI run 5 (476d60d) the
-# full sweeps of 40 points gave D(b, V)/D(b, Vmid) smooth in the band's own 1/D(b, Vmid), as a
-# fixed delay plus a load over the starved current makes it: a quadratic through bands 0, 3 and 7
-# met the other 20 points within 0.11, 0.16 and 0.15 % at tt, ss and ff (0.43 % in D itself). The
-# run then costs 30 of the 64 ns of edges at tt.
-SHAPE_BANDS = (0, 3, 7)
+def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS, references=LOCK_REFERENCES):
+    """The line table of every band on the running line, each lock point's Kd runs among its band's.
 
+    Each band runs once at the levels and at ±KD_STEP around the lock points that the search
+    gives it, placed on its guessed delays. A lock point that lands elsewhere on the measured
+    table runs again on its own. Returns (table as check_line gives it, the lock points'
+    gains, the count of runs made again).
+    """
+    from rimec.line import merged_points
 
-def line_plan(levels, vmid, bands=BANDS):
-    """The (band, Vctrl) points that the sweep runs: shape bands at every level, the rest at Vmid."""
     if vmid not in levels:
         raise ExtractionError(f"Vmid = {vmid:.4f} V is not among the sweep's levels")
-    return [(band, v) for band in bands for v in levels if band in SHAPE_BANDS or v == vmid]
+    table, again, below = {}, 0, None
+    for band in bands:
+        guesses = band_guess(table, band, levels)
+        plan = lock_plan(levels, guesses, vmid, references, below)
+        vctrls, periods = band_levels(levels, plan, guesses)
+        delays, more = measured_levels(env, folder, band, vctrls, periods, nodeset, f"line_b{band}")
+        again += more
+        table[band] = list(zip(vctrls, delays))
+        check_line([(band, v) for v in vctrls], delays)
+        below = dict(table[band])[vmid]
 
+    gains, missing = lock_gains(table, vmid, references)
+    for fref, band, vctrl in missing:
+        from rimec.line import points_around
 
-def line_from_shape(measured, levels, vmid, bands=BANDS):
-    """Fills each band's D over the levels from its own D at Vmid and the shape bands' ratios.
-
-    measured is {(band, vctrl): D}. At each level the ratio D(b, V)/D(b, Vmid) of the shape
-    bands is fitted as a quadratic in 1/D(b, Vmid) and read at the band's own D(b, Vmid).
-    Returns ({(band, vctrl): D} for every band and level, the set of derived points).
-    """
-    for point in [(band, v) for band in SHAPE_BANDS for v in levels] + [(band, vmid) for band in bands]:
-        if point not in measured:
-            raise ExtractionError(f"line point band {point[0]} at {point[1]:.3f} V was not run")
-    shape_load = np.array([measured[(band, vmid)] for band in SHAPE_BANDS])
-    full, derived = dict(measured), set()
-    for v in levels:
-        ratios = np.array([measured[(band, v)] for band in SHAPE_BANDS]) / shape_load
-        fit = np.polyfit(1 / shape_load, ratios, len(SHAPE_BANDS) - 1)
-        for band in bands:
-            if (band, v) not in measured:
-                load = measured[(band, vmid)]
-                full[(band, v)] = float(np.polyval(fit, 1 / load) * load)
-                derived.add((band, v))
-    return full, derived
-
-
-def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS):
-    """The line table of every band, shape bands at every level and the rest from their shape.
-
-    Returns (table as check_line gives it, the derived points, the count of points run again).
-    """
-    points = line_plan(levels, vmid, bands)
-    results, todo, retried = {}, list(range(len(points))), 0
-    ladder = steps_for(env, "line", LINE_STEPS)
-    for attempt, step in enumerate(ladder):
-        name = f"line_{step}"
-        deck = line_deck(env, [points[i] for i in todo], name, step, nodeset)
-        text = run_deck(folder, name, deck, check=False)
-        parts = re.split(rf"(?m)^{MARK} point (\d+)\s*$", text)
-        if len(parts) != 2 * len(todo) + 1:
-            raise ExtractionError(f"{name}: {(len(parts) - 1) // 2} of {len(todo)} points ran; see {name}.log")
-        bad = log_failure(parts[0])
-        if bad:
-            raise ExtractionError(f"{name}: {bad}; see {name}.log")
-        stalled = []
-        for position, index in enumerate(todo):
-            segment = parts[2 * position + 2]
-            bad = log_failure(segment)
-            if bad and re.search(r"timestep too small", bad, re.I) and attempt < len(ladder) - 1:
-                stalled.append(index)
-                continue
-            if bad:
-                raise ExtractionError(f"{name}, band {points[index][0]} at {points[index][1]:.3f} V: {bad}")
-            data = read_wrdata(Path(folder) / f"{name}{position}.txt")
-            try:
-                results[index] = line_delay(data["time"], data["v(xline.p0)"], data["v(xline.p8)"],
-                                            env["vdd"] / 2)
-            except ExtractionError as error:
-                # At ff one point's transient once ended, with no message, before φ8 rose; such a
-                # point runs again at the next step like a stalled one.
-                if data["time"][-1] < 0.99 * spice_number(LINE_STOP) and attempt < len(ladder) - 1:
-                    stalled.append(index)
-                    continue
-                raise ExtractionError(f"{name}, band {points[index][0]} at {points[index][1]:.3f} V: {error}") \
-                    from None
-        if not stalled:
-            break
-        retried += len(stalled)
-        todo = stalled
-    full, derived = line_from_shape({points[i]: results[i] for i in range(len(points))}, levels, vmid, bands)
-    ordered = sorted(full)
-    return check_line(ordered, [full[point] for point in ordered]), derived, retried
+        low, _, high = points_around(vctrl, WINDOW, KD_STEP)
+        delays, more = measured_levels(env, folder, band, [low, high], [1 / fref] * 2, nodeset,
+                                       f"lock_{fref / 1e9:.1f}ghz")
+        again += more + 1
+        table[band] = merged_points(table[band], list(zip([low, high], delays)), 0.1 * KD_STEP)
+    if missing:
+        gains, missing = lock_gains(table, vmid, references)
+        if missing:
+            raise ExtractionError(f"no Kd runs around the lock point at {missing[0][0] / 1e9:.2f} GHz")
+    points = sorted((band, v) for band, rows in table.items() for v, _ in rows)
+    delays = [dict(table[band])[v] for band, v in points]
+    return check_line(points, delays), gains, again
 
 
 # PUMP
@@ -964,7 +1125,8 @@ def combiner_deck(bench, env, stop):
 
 
 def combiner(env, folder):
-    """Set less reset delay of the combiner, worst of its products, on the combiner bench's deck."""
+    """Set less reset delay of the combiner, worst of its products, and the output buffer's rising
+    and falling delays, mean of the products, on the combiner bench's deck."""
     bench = bench_module("combiner")
     from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products
 
@@ -979,7 +1141,12 @@ def combiner(env, folder):
     t, half = waves["time"], env["vdd"] / 2
     rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
     falls = {net: crossings(t, waves[f"v({net})"], half, "fall") for net in COMBINER_NETS}
-    return combiner_figures(combiner_products(rises, falls, first, bench.PERIOD))["combiner_skew"]
+    products = combiner_products(rises, falls, first, bench.PERIOD)
+    buffer_rise = float(np.mean([product["buffer_rise"] for product in products]))
+    buffer_fall = float(np.mean([product["buffer_fall"] for product in products]))
+    if not (buffer_rise > 0 and buffer_fall > 0):
+        raise ExtractionError(f"output buffer delays {buffer_rise:.3e} and {buffer_fall:.3e} s are not positive")
+    return combiner_figures(products)["combiner_skew"], buffer_rise, buffer_fall
 
 
 # REFERENCE MONITOR
@@ -1041,11 +1208,13 @@ def format_params(params, keys=KEYS):
     if missing:
         raise ExtractionError(f"parameters missing: {', '.join(missing)}")
     lines = [f"vdd            {params['vdd']:.6g}"]
-    derived = params.get("line_derived", set())
+    marks = {}
+    for gain in params.get("line_gains", []):
+        for side in ("low", "high"):
+            marks[(gain["band"], gain[side])] = f"  # Kd run of the {gain['fref'] / 1e9:.1f} GHz lock point"
     for band in sorted(params["line"]):
         for vctrl, delay in params["line"][band]:
-            shape = f"  # from its D at Vmid and the shape of bands {SHAPE_BANDS}" if (band, vctrl) in derived else ""
-            lines.append(f"line           {band} {vctrl:.6f} {delay:.6e}{shape}")
+            lines.append(f"line           {band} {vctrl:.6f} {delay:.6e}{marks.get((band, vctrl), '')}")
     for code in sorted(params["icp"]):
         up, dn = params["icp"][code]
         lines.append(f"icp            {code} {up:.6e} {dn:.6e}")
@@ -1144,15 +1313,16 @@ def block_runs(env, folder, log, loop_line=None):
     params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
     params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
     if whole:
-        params["combiner_skew"] = timed("combiner", combiner, env, folder)
+        params["combiner_skew"], params["buffer_rise"], params["buffer_fall"] = timed("combiner", combiner, env,
+                                                                                      folder)
     params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
         "pfd", pfd_figures, env, start, params["icp"], log)
 
     if whole:
         params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
         params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
-        params["line"], params["line_derived"], retried = timed("line", line_sweep, env, folder,
-                                                                line_levels(vmid), nodes, vmid)
+        params["line"], params["line_gains"], retried = timed("line", line_sweep, env, folder,
+                                                              line_levels(vmid), nodes, vmid)
         seconds["line_retried_points"] = retried
         keys, path = KEYS, folder / "model_params.txt"
     else:

@@ -210,3 +210,66 @@ def test_trimmed_gain_known_answer():
         trimmed_gain(TABLE, 16, 0.0, 750e-15)
     with pytest.raises(ValueError):
         trimmed_gain(TABLE, 16, 5.0e-9, 0.0)
+
+
+# LOCK RUNS AND BOUNDARY CASES
+from rimec.bandwidth import boundary_references, read_lock_run, worst_lock  # noqa: E402
+
+LOCK_RUN = """reference_step acquire cycle 166 band 4 to 9.760606e+08 Hz
+reference_step track cycle 314 band 3 to 1.146160e+09 Hz
+lock_cycles = 782
+trim_timeout = 0
+trim_clamp = 0
+trims = 2
+tries = 2
+band = 2
+trim = 10
+kd_s_per_v = 3.362360e-09
+locked_drops = 0
+range_errors = 0
+model_step: done
+"""
+
+
+def test_lock_run_reads_figures_and_steps():
+    figures, steps = read_lock_run(LOCK_RUN)
+    assert figures["lock_cycles"] == 782 and figures["trims"] == 2 and figures["tries"] == 2
+    assert steps == [("acquire", 166, 4, pytest.approx(9.760606e8)), ("track", 314, 3, pytest.approx(1.14616e9))]
+
+
+@pytest.mark.parametrize("text,message", [
+    (LOCK_RUN.replace("model_step: done\n", ""), "end"),
+    (LOCK_RUN.replace("trims = 2\n", ""), "trims"),
+    (LOCK_RUN.replace("cycle 166", "cycle x"), "unparsed reference step"),
+    (LOCK_RUN.replace("9.760606e+08 Hz", "9.760606e+08"), "unparsed reference step"),
+    (LOCK_RUN.replace("1.146160e+09", "-1.146160e+09"), "reference step to"),
+    (LOCK_RUN + "band = 2\n", "twice"),
+])
+def test_garbled_lock_run_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_lock_run(text)
+
+
+def test_boundary_references_either_side_of_each_band():
+    found = boundary_references([0.6e-9, 1.0e-9, 1.25e-9], 0.8e9, 1.2e9)
+    assert [(band, side) for band, side, _, _ in found] == [(0, 0.995), (0, 1.005), (1, 0.995), (1, 1.005)]
+    assert [frequency for _, _, frequency, _ in found] == pytest.approx(
+        [1 / 0.597e-9, 1 / 0.603e-9, 1 / 0.995e-9, 1 / 1.005e-9])
+    # T just under D(b, Vmid) is the faster reference and ends in band b
+    assert found[0][2] > found[1][2]
+    assert [inside for _, _, _, inside in found] == [False, False, True, True]
+
+
+@pytest.mark.parametrize("delays", [[1.0e-9], [1.0e-9, 0.9e-9], [1.0e-9, math.nan], [0.0, 1.0e-9]])
+def test_bad_boundary_delays_fail(delays):
+    with pytest.raises(ValueError):
+        boundary_references(delays, 0.8e9, 1.2e9)
+
+
+def test_worst_lock_in_either_order():
+    assert worst_lock({"a": 394, "b": 782}) == ("b", 782)
+    assert worst_lock({"b": 782, "a": 394}) == ("b", 782)
+    with pytest.raises(ValueError):
+        worst_lock({})
+    with pytest.raises(ValueError):
+        worst_lock({"a": math.nan})

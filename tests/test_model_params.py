@@ -83,43 +83,13 @@ def test_printed_values_and_operating_point():
 
 def test_levels_span_the_window_through_vmid():
     levels = mp.line_levels(0.335)
-    assert levels[0] == pytest.approx(0.22) and levels[-1] == pytest.approx(0.45)
-    assert 0.335 in levels
-    assert len(levels) == 5 and levels == sorted(levels)
-    assert len(mp.line_levels(0.335, 7)) == 7
+    assert levels == pytest.approx([0.22, 0.2775, 0.335, 0.45])
 
 
 @pytest.mark.parametrize("vmid", [0.20, 0.45, 0.5])
 def test_vmid_outside_the_window_fails(vmid):
     with pytest.raises(ExtractionError, match="Vmid"):
         mp.line_levels(vmid)
-
-
-def test_line_delay_of_one_edge():
-    t = np.arange(0, 3 * NS, 1 * PS)
-    p0, p8 = ramp(t, 0.2 * NS), ramp(t, 1.4 * NS)
-    assert mp.line_delay(t, p0, p8, VDD / 2) == pytest.approx(1.2 * NS, abs=0.01 * PS)
-    # half the delay is not taken for it
-    assert mp.line_delay(t, p0, ramp(t, 0.8 * NS), VDD / 2) == pytest.approx(0.6 * NS, abs=0.01 * PS)
-
-
-def test_line_delay_with_phases_swapped_fails():
-    t = np.arange(0, 3 * NS, 1 * PS)
-    with pytest.raises(ExtractionError, match="φ8"):
-        mp.line_delay(t, ramp(t, 1.4 * NS), ramp(t, 0.2 * NS), VDD / 2)
-
-
-def test_line_delay_without_an_arrival_fails():
-    t = np.arange(0, 3 * NS, 1 * PS)
-    with pytest.raises(ExtractionError, match="φ8 rose 0"):
-        mp.line_delay(t, ramp(t, 0.2 * NS), np.zeros_like(t), VDD / 2)
-
-
-def test_line_delay_with_two_edges_fails():
-    t = np.arange(0, 3 * NS, 1 * PS)
-    twice = ramp(t, 0.2 * NS) - ramp(t, 0.5 * NS) + ramp(t, 0.8 * NS)
-    with pytest.raises(ExtractionError, match="φ0 rose 2"):
-        mp.line_delay(t, twice, ramp(t, 1.4 * NS), VDD / 2)
 
 
 def line_points(delays_by_band, levels=(0.22, 0.28, 0.335, 0.39, 0.45)):
@@ -145,53 +115,9 @@ def test_delay_rising_with_vctrl_fails():
 
 
 def test_too_few_points_fail():
-    points, delays = line_points({2: [2.2e-9, 1.4e-9, 1.0e-9, 0.8e-9]})
-    with pytest.raises(ExtractionError, match="5 or more"):
+    points, delays = line_points({2: [2.2e-9, 1.4e-9, 1.0e-9]})
+    with pytest.raises(ExtractionError, match="4 or more"):
         mp.check_line(points, delays)
-
-
-LEVELS = (0.22, 0.2775, 0.335, 0.3925, 0.45)
-
-
-def made_up_line(band, v):
-    """A starved line: load over a square-law current, plus a fixed part that the band does not scale."""
-    return (0.6e-9 + 0.2e-9 * band) * (0.335 - 0.12) ** 2 / (v - 0.12) ** 2 + 0.05e-9
-
-
-def test_line_plan_runs_shape_bands_at_every_level_and_the_rest_at_vmid():
-    plan = mp.line_plan(LEVELS, 0.335)
-    assert len(plan) == 3 * 5 + 5
-    assert {band for band, v in plan if v != 0.335} == set(mp.SHAPE_BANDS)
-    assert sorted(band for band, v in plan if v == 0.335) == list(mp.BANDS)
-    with pytest.raises(ExtractionError, match="Vmid"):
-        mp.line_plan(LEVELS, 0.34)
-
-
-def test_line_from_shape_keeps_run_points_and_fills_the_rest():
-    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
-    full, derived = mp.line_from_shape(measured, LEVELS, 0.335)
-    assert len(full) == 40 and len(derived) == 20
-    assert all(full[point] == measured[point] for point in measured)
-    for band, v in derived:
-        assert band not in mp.SHAPE_BANDS and v != 0.335
-        assert full[(band, v)] == pytest.approx(made_up_line(band, v), rel=2e-3)
-
-
-def test_line_from_shape_without_a_shape_point_fails():
-    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
-    del measured[(7, 0.22)]
-    with pytest.raises(ExtractionError, match="band 7 at 0.220 V was not run"):
-        mp.line_from_shape(measured, LEVELS, 0.335)
-
-
-def test_derived_line_points_are_marked_in_the_file(tmp_path):
-    measured = {point: made_up_line(*point) for point in mp.line_plan(LEVELS, 0.335)}
-    full, derived = mp.line_from_shape(measured, LEVELS, 0.335)
-    table = mp.check_line(sorted(full), [full[point] for point in sorted(full)])
-    text = mp.format_params({"vdd": 0.7, "line": table, "line_derived": derived, "icp": {0: (1e-5, 1e-5)}},
-                            keys=("vdd", "line", "icp"))
-    marked = [line for line in text.splitlines() if "shape of bands" in line]
-    assert len(marked) == 20 and all(line.split()[1] not in "037" for line in marked)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -1e-9, 0.0])
@@ -199,6 +125,138 @@ def test_bad_delay_fails(bad):
     points, delays = line_points({0: [1.4e-9, 0.86e-9, bad, 0.49e-9, 0.42e-9]})
     with pytest.raises(ExtractionError):
         mp.check_line(points, delays)
+
+
+# RUNNING LINE
+
+def test_levels_follow_each_other_after_the_lead():
+    starts, stop = mp.level_schedule([1 * NS, 2 * NS], settle=0.3 * NS, span=1.2, lead=1)
+    assert starts == pytest.approx([1.0 * NS, 2.5 * NS])
+    assert stop == pytest.approx(5.2 * NS)
+    with pytest.raises(ExtractionError, match="positive period"):
+        mp.level_schedule([1 * NS, 0.0])
+
+
+def test_reference_takes_up_each_level_period_at_its_start():
+    # a shorter period starts at the level, never before it
+    rises = mp.reference_rises([1.0 * NS, 2.5 * NS], [1.0 * NS, 0.5 * NS], 3.6 * NS, first=0.05 * NS)
+    assert np.array(rises) / NS == pytest.approx([0.05, 1.05, 2.05, 2.55, 3.05, 3.55])
+    # a longer one follows the last edge of the level before by its own length
+    rises = mp.reference_rises([1.0 * NS, 2.5 * NS], [0.5 * NS, 1.5 * NS], 5.0 * NS, first=0.05 * NS)
+    assert np.array(rises) / NS == pytest.approx([0.05, 0.55, 1.05, 1.55, 2.05, 3.55])
+
+
+def running_phases(t, entries, hops):
+    """Nine phases; edge k enters at entries[k] and takes hops[k] a stage."""
+    phases = []
+    for stage in range(9):
+        v = np.zeros_like(t)
+        for k, (enter, hop) in enumerate(zip(entries, hops)):
+            rise = enter + stage * hop
+            fall = rise + 0.3 * NS
+            v = v + ramp(t, rise) - ramp(t, fall)
+        phases.append(np.clip(v, 0, VDD))
+    return phases
+
+
+def test_level_delay_from_each_stage_last_pair():
+    t = np.arange(0, 8 * NS, 1 * PS)
+    # level 0 from 1 ns at 100 ps a stage, level 1 from 3 ns at 150 ps a stage
+    entries = [0.05 * NS, 1.05 * NS, 2.05 * NS, 3.05 * NS, 4.55 * NS, 6.05 * NS]
+    hops = [100 * PS, 100 * PS, 100 * PS, 150 * PS, 150 * PS, 150 * PS]
+    delays = mp.level_delays(t, running_phases(t, entries, hops), [1.0 * NS, 3.0 * NS], 8 * NS,
+                             [1.0 * NS, 1.5 * NS], VDD / 2, settle=0.3 * NS)
+    assert delays == pytest.approx([800 * PS, 1200 * PS], abs=0.05 * PS)
+
+
+def test_level_with_phases_in_reverse_order_fails():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    phases = running_phases(t, [0.05 * NS, 1.05 * NS, 2.05 * NS], [100 * PS] * 3)[::-1]
+    with pytest.raises(mp.LostEdge):
+        mp.level_delays(t, phases, [1.0 * NS], 4 * NS, [1.0 * NS], VDD / 2, settle=0.3 * NS)
+
+
+def test_level_that_lost_an_edge_fails():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    phases = running_phases(t, [0.05 * NS, 1.05 * NS, 2.05 * NS], [100 * PS] * 3)
+    phases[8] = np.zeros_like(t)
+    with pytest.raises(mp.LostEdge, match="node 8"):
+        mp.level_delays(t, phases, [1.0 * NS], 4 * NS, [1.0 * NS], VDD / 2, settle=0.3 * NS)
+
+
+def test_periods_fit_their_delays():
+    assert mp.periods_fit([1.0 * NS, 1.1 * NS], [1.05 * NS, 1.0 * NS])
+    assert not mp.periods_fit([1.0 * NS, 0.8 * NS], [1.0 * NS, 1.0 * NS])
+    assert not mp.periods_fit([1.2 * NS], [1.0 * NS])
+
+
+LEVELS = (0.22, 0.2775, 0.335, 0.45)
+
+
+def made_up_line(band, v):
+    """A starved line: load over a square-law current, plus a fixed part that the band does not scale."""
+    return (0.6e-9 + 0.2e-9 * band) * (0.335 - 0.12) ** 2 / (v - 0.12) ** 2 + 0.05e-9
+
+
+def test_band_guess_scales_the_band_before_by_the_guess_step():
+    assert mp.band_guess({}, 0, LEVELS) == pytest.approx([1e-9 * d for d in mp.LINE_GUESS[0]])
+    table = {2: [(v, 2 * d * 1e-9) for v, d in zip(LEVELS, mp.LINE_GUESS[2])]}
+    assert mp.band_guess(table, 3, LEVELS) == pytest.approx([2e-9 * d for d in mp.LINE_GUESS[3]])
+    with pytest.raises(ExtractionError, match="no guess"):
+        mp.band_guess({}, 0, LEVELS[:3])
+
+
+def test_lock_plan_takes_the_references_of_its_band():
+    delays = [made_up_line(2, v) for v in LEVELS]
+    below = made_up_line(1, 0.335)
+    # band 2 serves 0.85 to 1.05 ns at Vmid: 1.2 GHz belongs to band 1, 0.8 GHz to a slower band
+    plan = mp.lock_plan(list(LEVELS), delays, 0.335, [0.8e9, 1.0e9, 1.2e9], below)
+    assert [fref for fref, _, _ in plan] == [1.0e9]
+    fref, vctrl, (low, high) = plan[0]
+    assert 0.335 < vctrl < 0.45
+    assert (low, high) == pytest.approx((vctrl - 0.01, vctrl + 0.01))
+    # band 0 takes every reference up to its D at Vmid
+    assert mp.lock_plan(list(LEVELS), delays, 0.335, [1.2e9], None)[0][0] == 1.2e9
+
+
+def test_band_levels_merge_a_pair_level_onto_a_sweep_level():
+    plan = [(1.0e9, 0.3445, (0.3345, 0.3545))]
+    vctrls, periods = mp.band_levels([0.22, 0.2775, 0.335, 0.45], plan, [2e-9, 1.3e-9, 1e-9, 0.7e-9])
+    assert vctrls == pytest.approx([0.22, 0.2775, 0.335, 0.3545, 0.45])
+    assert periods == pytest.approx([2e-9, 1.3e-9, 1e-9, 1e-9, 0.7e-9])
+
+
+def test_lock_gain_from_the_runs_either_side():
+    # D falls 4 ns a volt around the lock point at 1 GHz
+    rows = [(0.22, 1.6e-9), (0.2775, 1.25e-9), (0.335, 1.1e-9), (0.35, 1.04e-9), (0.37, 0.96e-9), (0.45, 0.7e-9)]
+    table = {0: [(v, 0.5 * d) for v, d in rows], 1: rows}
+    gains, missing = mp.lock_gains(table, 0.335, [1.0e9])
+    assert missing == []
+    assert gains[0]["band"] == 1 and gains[0]["vctrl"] == pytest.approx(0.36, abs=1e-3)
+    assert gains[0]["kd"] == pytest.approx(-4e-9, rel=1e-6)
+    assert (gains[0]["low"], gains[0]["high"]) == (0.35, 0.37)
+
+
+def test_lock_point_without_runs_either_side_is_missing():
+    rows = [(0.22, 1.6e-9), (0.2775, 1.25e-9), (0.335, 1.1e-9), (0.45, 0.7e-9)]
+    table = {0: [(v, 0.5 * d) for v, d in rows], 1: rows}
+    gains, missing = mp.lock_gains(table, 0.335, [1.0e9])
+    assert gains == [] and missing[0][:2] == (1.0e9, 1)
+
+
+def test_reference_beyond_every_band_fails():
+    rows = [(0.22, 1.6e-9), (0.2775, 1.25e-9), (0.335, 1.1e-9), (0.45, 0.7e-9)]
+    with pytest.raises(ExtractionError, match="0.50 GHz"):
+        mp.lock_gains({0: [(v, 0.5 * d) for v, d in rows], 1: rows}, 0.335, [0.5e9])
+
+
+def test_kd_runs_are_marked_in_the_file():
+    rows = [(0.22, 1.6e-9), (0.2775, 1.25e-9), (0.335, 1.1e-9), (0.35, 1.04e-9), (0.37, 0.96e-9), (0.45, 0.7e-9)]
+    gains, _ = mp.lock_gains({0: [(v, 0.5 * d) for v, d in rows], 1: rows}, 0.335, [1.0e9])
+    text = mp.format_params({"vdd": 0.7, "line": {1: rows}, "line_gains": gains, "icp": {0: (1e-5, 1e-5)}},
+                            keys=("vdd", "line", "icp"))
+    marked = [line for line in text.splitlines() if "Kd run of the 1.0 GHz lock point" in line]
+    assert [line.split()[2] for line in marked] == ["0.350000", "0.370000"]
 
 
 # PUMP
