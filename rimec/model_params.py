@@ -364,26 +364,51 @@ def periods_fit(periods, delays, fit=PERIOD_FIT):
     return all(fit[0] <= p / d <= fit[1] for p, d in zip(periods, delays))
 
 
-def measured_levels(env, folder, band, vctrls, guesses, nodeset, tag):
-    """D at each level with the reference at that level's D, from guessed periods on.
+def measured_levels(env, folder, band, plan, guesses, nodeset, tag):
+    """Levels and their D, the reference at each level's D, from guessed delays on.
 
-    A run whose periods miss their delays runs again at the delays it measured, and one
-    that lost an edge runs again with longer periods. Returns (delays, runs made again).
+    plan(guesses) gives the run's levels and periods from guesses at plan.levels. A run
+    whose periods miss their delays runs again from the delays it measured, and one that
+    lost an edge runs again from longer guesses. Returns (levels, delays, runs made again).
     """
-    periods, again = list(guesses), 0
+    again = 0
     for attempt in range(LINE_ATTEMPTS):
+        vctrls, periods = plan(guesses)
         try:
             delays, stalled = run_levels(env, folder, band, vctrls, periods, nodeset, f"{tag}_{attempt}")
         except LostEdge:
             if attempt == LINE_ATTEMPTS - 1:
                 raise
-            periods, again = [PERIOD_LONGER * p for p in periods], again + 1
+            guesses, again = [PERIOD_LONGER * g for g in guesses], again + 1
             continue
         again += stalled
         if periods_fit(periods, delays):
-            return delays, again
-        periods, again = delays, again + 1
+            return vctrls, delays, again
+        measured = dict(zip(vctrls, delays))
+        guesses, again = [measured.get(v, g) for v, g in zip(plan.levels, guesses)], again + 1
     raise ExtractionError(f"{tag}: the reference periods never came within {PERIOD_FIT} of D")
+
+
+class LevelPlan:
+    """The levels of one band's run from guessed delays at the sweep's own levels: those levels
+    and the Kd pairs of the lock points that the guesses place in the band."""
+
+    def __init__(self, levels, vmid, references, below):
+        self.levels, self.vmid, self.references, self.below = list(levels), vmid, references, below
+
+    def __call__(self, guesses):
+        return band_levels(self.levels, lock_plan(self.levels, guesses, self.vmid, self.references, self.below),
+                           guesses)
+
+
+class FixedLevels:
+    """Given levels, each at its guessed delay as its period."""
+
+    def __init__(self, vctrls):
+        self.levels = list(vctrls)
+
+    def __call__(self, guesses):
+        return list(self.levels), list(guesses)
 
 
 def band_guess(table, band, levels):
@@ -500,10 +525,8 @@ def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS, references=LOCK_
         raise ExtractionError(f"Vmid = {vmid:.4f} V is not among the sweep's levels")
     table, again, below = {}, 0, None
     for band in bands:
-        guesses = band_guess(table, band, levels)
-        plan = lock_plan(levels, guesses, vmid, references, below)
-        vctrls, periods = band_levels(levels, plan, guesses)
-        delays, more = measured_levels(env, folder, band, vctrls, periods, nodeset, f"line_b{band}")
+        vctrls, delays, more = measured_levels(env, folder, band, LevelPlan(levels, vmid, references, below),
+                                               band_guess(table, band, levels), nodeset, f"line_b{band}")
         again += more
         table[band] = list(zip(vctrls, delays))
         check_line([(band, v) for v in vctrls], delays)
@@ -514,8 +537,8 @@ def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS, references=LOCK_
         from rimec.line import points_around
 
         low, _, high = points_around(vctrl, WINDOW, KD_STEP)
-        delays, more = measured_levels(env, folder, band, [low, high], [1 / fref] * 2, nodeset,
-                                       f"lock_{fref / 1e9:.1f}ghz")
+        _, delays, more = measured_levels(env, folder, band, FixedLevels([low, high]), [1 / fref] * 2,
+                                          nodeset, f"lock_{fref / 1e9:.1f}ghz")
         again += more + 1
         table[band] = merged_points(table[band], list(zip([low, high], delays)), 0.1 * KD_STEP)
     if missing:

@@ -745,3 +745,34 @@ def test_cold_corner_starts_one_rung_down():
 def test_temperature_that_is_no_number_fails():
     with pytest.raises(ExtractionError, match="SIGNOFF_TEMP"):
         mp.environment(signoff_variables(SIGNOFF_TEMP="hot"))
+
+
+def test_levels_run_again_at_their_own_delays(monkeypatch):
+    calls = []
+
+    def fake_run(env, folder, band, vctrls, periods, nodeset, tag):
+        calls.append(list(periods))
+        return [made_up_line(2, v) for v in vctrls], 0
+
+    monkeypatch.setattr(mp, "run_levels", fake_run)
+    plan = mp.LevelPlan(LEVELS, 0.335, [1.0e9], made_up_line(1, 0.335))
+    guesses = [0.7 * made_up_line(2, v) for v in LEVELS]
+    vctrls, delays, again = mp.measured_levels({}, ".", 2, plan, guesses, {}, "t")
+    # the guesses 30 % short miss; the second run takes the measured delays and its lock pair
+    assert len(calls) == 2 and again == 1
+    assert len(vctrls) == len(LEVELS) + 2
+    assert mp.periods_fit(calls[1], delays)
+
+
+def test_levels_that_lose_edges_run_longer_then_fail(monkeypatch):
+    calls = []
+
+    def lost(env, folder, band, vctrls, periods, nodeset, tag):
+        calls.append(list(periods))
+        raise mp.LostEdge("node 3 did not rise in the level")
+
+    monkeypatch.setattr(mp, "run_levels", lost)
+    with pytest.raises(mp.LostEdge):
+        mp.measured_levels({}, ".", 0, mp.FixedLevels([0.3, 0.32]), [1e-9, 1e-9], {}, "t")
+    assert len(calls) == mp.LINE_ATTEMPTS
+    assert calls[1] == pytest.approx([mp.PERIOD_LONGER * 1e-9] * 2)

@@ -233,28 +233,30 @@ registers are meant to be written from the corner's fit.
 ## Model
 
 Each analog block has a real-number model in `model/` (`refbuf`, `delay_line`, `replica_bias`, `pfd`,
-`charge_pump`, `vctrl_window`, `combiner`, `phase_sampler`, `ref_monitor`, `div4`), and `rimec_model`
-wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the file named by
-`+params=FILE`; a missing file, key or value stops the run. The model needs the keys `refmon_trip`
-(the reference monitor's trip time), `pump_pulse_gain` (the pump's charge per second of error in a
-loop-width pulse over its DC current) and `cal_window_gain` (the same for the calibration sink's
-windows) besides those of the parameter file's list.
+`charge_pump`, `vctrl_window`, `combiner`, `out_buffer`, `phase_sampler`, `ref_monitor`, `div4`), and
+`rimec_model` wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the
+file named by `+params=FILE`; a missing file, key or value stops the run. The model needs the keys
+`refmon_trip` (the reference monitor's trip time), `pump_pulse_gain` (the pump's charge per second of
+error in a loop-width pulse over its DC current), `cal_window_gain` (the same for the calibration
+sink's windows) and `buffer_rise` and `buffer_fall` (the output buffer's delays) besides those of the
+parameter file's list.
 
 - The line passes each edge stage by stage, D/8 a stage at the bias that the stage sees when the
   edge enters it. The bias follows Vctrl through the replica's pole. Between the measured points the
   line follows a monotone cubic in 1/D, since the stage frequency is close to linear in Vctrl and the
   trim reads Kd, which must have no step at a point. A band left out of the file stops the run when
   it is selected.
-- The block runs time one edge through refbuf, replica bias and line at rest, at five control
-  voltages from 0.22 V through Vmid to 0.45 V. Bands 0, 3 and 7 run at all five, the other bands at
-  Vmid only (`rimec.model_params.line_plan`). At each other voltage a band's D is its own D at Vmid
-  times the ratio D(V)/D(Vmid) of bands 0, 3 and 7, fitted as a quadratic in 1/D(Vmid)
-  (`line_from_shape`); a fixed delay plus a load over the starved current gives that form. On the
-  full sweeps of 40 points of CI run 5 (commit 476d60d) this met the other 20 points within 0.11,
-  0.16 and 0.15 % at tt, ss and ff. The parameter file marks each point so made. The sweep then times
-  20 edges instead of 40 and about half the edge time (30 of 64 ns at tt). In a `signoff sim` run
-  of commit be1ccba alone on the machine, the model bench at tt took 364 s instead of about 700 s,
-  with lock_cycles, bw_min, bw_max and bw_ratio unchanged to the printed digit.
+- The block runs take the line from the running line, as the line bench does: one transient a
+  band holds Vctrl as a staircase, clocked by the reference through refbuf, and each level gives D
+  as the sum of every stage's last rising pair once the level has settled
+  (`rimec.model_params.line_sweep`). The first edge after an operating point is left out, since it
+  runs slow while the band capacitors' switched-off nodes are at rest. Every band runs at 0.22 V,
+  halfway to Vmid, Vmid and 0.45 V, each level at a reference period near its own D, as at lock. The
+  band of each of the five references also runs 10 mV either side of that reference's lock point,
+  placed on the band's guessed delays, so its Kd at the lock point comes from its own runs
+  (`lock_gains`) and never from another band. The parameter file marks those points. A band with no
+  lock point has no point between Vmid and 0.45 V, where a point at 0.39 V is met within 0.2 to
+  0.5 % at tt.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
   toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
   scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
@@ -270,8 +272,9 @@ windows) besides those of the parameter file's list.
   within six reference edges while the reference runs. Each failed assertion adds to
   `range_errors`, which the model bench requires at 0 and the logic bench checks in every case but
   the eight that drive the blocks out of range on purpose, where it prints the count as a note. The
-  output buffer has no model of its own yet: it needs a `buffer_skew` key from the model's combiner
-  run.
+  output buffer (`out_buffer`) passes the combiner's output with the rising and falling delays of
+  the combiner block run (`buffer_rise`, `buffer_fall`), and asserts that each pulse outlasts them
+  while the loop is locked inside the fine window.
 
 The benches may set three stimuli hierarchically. `gain_scale` multiplies Kd at every D and keeps
 its curvature, `u_line.delay_scale` multiplies the whole line delay (a line that drifts, or one stuck
