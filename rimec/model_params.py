@@ -28,8 +28,10 @@ SAMPLER_STEPS = ("4p", "2p", "1p")  # 4 ps moved upl and dnl by 0.5 ps against a
 COMBINER_STEPS = ("2p", "1p")  # 2 ps moved the skew by 0.04 ps against the bench's 0.5 ps
 PFD_STEPS = ["4p", "2p"]       # 4 ps moved the offset by 0.09 ps and the overlap by 0.5 ps against 2 ps
 # Below 0 C the line, sampler, monitor and PFD runs stalled at their first step (ff, CI run 3), so
-# there each starts one rung down and skips the stalled run.
-COLD_STEPS = {"line": ("4p", "2p", "1p"), "sampler": ("2p", "1p"), "refmon": ("2p",), "pfd": ["2p"]}
+# there each starts one rung down and skips the stalled run. Every band's running line stalled at
+# ff at 4 ps a fifth of a nanosecond after its first Vctrl step, and bands 0, 4 and 7 ran through
+# at 3 ps.
+COLD_STEPS = {"line": ("3p", "2p", "1p"), "sampler": ("2p", "1p"), "refmon": ("2p",), "pfd": ["2p"]}
 FIRST_STEP = "0.1p"            # a uic start stalled at a 4 ps step unless its first step is short
 
 KEYS = ("vdd", "line", "icp", "cf", "cal_fraction", "pfd_overlap", "pfd_offset", "bias_tau",
@@ -413,13 +415,21 @@ class FixedLevels:
 
 def band_guess(table, band, levels):
     """Guessed delays of a band at the levels: band 0 from LINE_GUESS, every later band from
-    the band before as measured, times LINE_GUESS's step between the two at each level."""
+    the band before as measured, times LINE_GUESS's step between the two at each level, and
+    from band 2 on times the last measured step over the guess's. The band steps of one
+    corner lie off the guess's alike (about 0.9 % larger at ss than at tt from band 2 on),
+    so the lock pairs placed on the guess land within a millivolt or two."""
     if len(levels) != len(LINE_GUESS[0]) or band >= len(LINE_GUESS):
         raise ExtractionError(f"no guess of band {band} at {len(levels)} levels")
     if band == 0:
         return [1e-9 * d for d in LINE_GUESS[0]]
     rows = dict(table[band - 1])
-    return [rows[v] * new / old for v, new, old in zip(levels, LINE_GUESS[band], LINE_GUESS[band - 1])]
+    guesses = [rows[v] * new / old for v, new, old in zip(levels, LINE_GUESS[band], LINE_GUESS[band - 1])]
+    if band >= 2:
+        before = dict(table[band - 2])
+        guesses = [g * (rows[v] / before[v]) / (old / older)
+                   for g, v, old, older in zip(guesses, levels, LINE_GUESS[band - 1], LINE_GUESS[band - 2])]
+    return guesses
 
 
 def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):

@@ -200,8 +200,14 @@ def made_up_line(band, v):
 
 def test_band_guess_scales_the_band_before_by_the_guess_step():
     assert mp.band_guess({}, 0, LEVELS) == pytest.approx([1e-9 * d for d in mp.LINE_GUESS[0]])
-    table = {2: [(v, 2 * d * 1e-9) for v, d in zip(LEVELS, mp.LINE_GUESS[2])]}
+    table = {1: [(v, 2 * d * 1e-9) for v, d in zip(LEVELS, mp.LINE_GUESS[1])],
+             2: [(v, 2 * d * 1e-9) for v, d in zip(LEVELS, mp.LINE_GUESS[2])]}
     assert mp.band_guess(table, 3, LEVELS) == pytest.approx([2e-9 * d for d in mp.LINE_GUESS[3]])
+    assert mp.band_guess({0: table[1]}, 1, LEVELS) == pytest.approx(
+        [2e-9 * d * n / o for d, n, o in zip(mp.LINE_GUESS[1], mp.LINE_GUESS[1], mp.LINE_GUESS[0])])
+    # a last step 1 % above the guess's carries over to the next
+    table[2] = [(v, 1.01 * d) for v, d in table[2]]
+    assert mp.band_guess(table, 3, LEVELS) == pytest.approx([1.01 ** 2 * 2e-9 * d for d in mp.LINE_GUESS[3]])
     with pytest.raises(ExtractionError, match="no guess"):
         mp.band_guess({}, 0, LEVELS[:3])
 
