@@ -743,7 +743,7 @@ def test_cold_corner_starts_one_rung_down():
     cold = mp.environment(signoff_variables(SIGNOFF_TEMP="-40"))
     warm = mp.environment(signoff_variables(SIGNOFF_TEMP="25"))
     assert cold["temp"] == -40.0
-    assert mp.steps_for(cold, "line", mp.LINE_STEPS) == ("4p", "2p", "1p")
+    assert mp.steps_for(cold, "line", mp.LINE_STEPS) == ("3p", "2p", "1p")
     assert mp.steps_for(warm, "line", mp.LINE_STEPS) == mp.LINE_STEPS
     assert mp.steps_for(cold, "sampler", mp.SAMPLER_STEPS)[0] == "2p"
 
