@@ -432,6 +432,25 @@ def band_guess(table, band, levels):
     return guesses
 
 
+def guessed_lock_point(levels, delays, period):
+    """Vctrl where a band's guessed delays give period: 1/D as a quadratic through the last three
+    levels where the period lies among them, else linear in 1/D between levels.
+
+    Between Vmid and 0.45 V 1/D bends, and a straight line in 1/D placed the lock points at tt
+    3.5 to 4 mV high where the quadratic missed by 0.6 to 1.8 mV.
+    """
+    from rimec.line import interpolated_vctrl
+
+    straight = interpolated_vctrl(levels, delays, period)
+    upper = levels[-3:]
+    if not delays[-1] <= period <= delays[-3]:
+        return straight
+    fit = np.polyfit(upper, [1 / d for d in delays[-3:]], 2)
+    fit[-1] -= 1 / period
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and upper[0] - 1e-9 <= r.real <= upper[-1] + 1e-9]
+    return min(roots, key=lambda r: abs(r - straight)) if roots else straight
+
+
 def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):
     """Lock points that the search gives this band, and their Kd levels, from its delays at levels.
 
@@ -439,7 +458,7 @@ def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):
     Vmid (None for band 0), and at or under the band's own D at Vmid. Returns
     [(fref, vctrl, (low, high))], each level step from the lock point and inside the pump's range.
     """
-    from rimec.line import interpolated_vctrl, points_around
+    from rimec.line import points_around
 
     middle = delays[levels.index(vmid)]
     plan = []
@@ -448,7 +467,7 @@ def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):
         if period > middle or (below is not None and period <= below):
             continue
         try:
-            vctrl = interpolated_vctrl(levels, delays, period)
+            vctrl = guessed_lock_point(levels, delays, period)
         except ValueError as error:
             raise ExtractionError(f"no lock point at {fref / 1e9:.2f} GHz: {error}") from None
         low, _, high = points_around(vctrl, WINDOW, step)

@@ -782,3 +782,15 @@ def test_levels_that_lose_edges_run_longer_then_fail(monkeypatch):
         mp.measured_levels({}, ".", 0, mp.FixedLevels([0.3, 0.32]), [1e-9, 1e-9], {}, "t")
     assert len(calls) == mp.LINE_ATTEMPTS
     assert calls[1] == pytest.approx([mp.PERIOD_LONGER * 1e-9] * 2)
+
+
+def test_guessed_lock_point_follows_the_bend_above_vmid():
+    levels = [0.22, 0.2775, 0.3351, 0.45]
+    delays = [2547.2e-12, 1604.1e-12, 1166.8e-12, 785.6e-12]
+    # the running line of band 3 at tt reached 1.0 ns at 0.3711 V
+    assert mp.guessed_lock_point(levels, delays, 1.0e-9) == pytest.approx(0.3711, abs=0.002)
+    # below the upper levels the guess is linear in 1/D
+    assert mp.guessed_lock_point(levels, delays, 2.0e-9) == pytest.approx(
+        float(np.interp(0.5e9, [1 / 2547.2e-12, 1 / 1604.1e-12], [0.22, 0.2775])))
+    with pytest.raises(ValueError):
+        mp.guessed_lock_point(levels, delays, 3.0e-9)

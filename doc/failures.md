@@ -683,3 +683,18 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
 - Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
 - Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
+
+### The model's running line out of its lowest level
+- Symptom: in a scratch run of band 3 at tt, Vctrl held at 0.22 V and then stepped to Vmid, the edges of the Vmid level took 1.83 ns from φ0 to φ7 where the settled line takes 1.02 ns, and the level's measurement lost an edge. A step of 57 mV from 0.22 V, to the point halfway to Vmid, read 1593.1 ps and the same level repeated 1594.1 ps. Steps down to 0.22 V from Vmid, or from 0.45 V, lost edges the same way.
+- Cause: the replica bias settles in about 115 ps at Vmid, but its time constant grows as the starving current falls, and at 0.22 V the current is less than half of Vmid's.
+- Fix: each band's run climbs from 0.22 V through the point halfway to Vmid, and the first level, at 0.22 V, waits one reference period for the line's first edge.
+
+### The model's running line stalls at ff
+- Symptom: in the model bench at ff (-40 C) every band's running-line run stopped with "timestep too small" at a 4 ps step about 0.2 ns after its first Vctrl step, and ran again at 2 ps (band 4 at 1 ps); the line block took 437 s, where tt took 161 s. A flat Vctrl ran through; a 100 ps ramp, a series RC on Vctrl, gear integration, a capacitor on each tap output or on the reference input did not help.
+- Cause: not traced beyond the Vctrl step at -40 C; the line bench reports the same stall on the bias's enable node.
+- Fix: below 0 C the line's runs start at 3 ps, at which bands 0, 4 and 7 ran through at ff.
+
+### Lock with a second trim takes past 500 cycles
+- Symptom: the model bench's start states that restart the sequence after the first trim lock 766 and 782 reference cycles from reset release at tt (reference moved 2 % past band 4's reach when the sequence first reached tracking, and also at acquisition), 790 and 814 at ss and 746 and 754 at ff, against the specification's 500. A band step in acquisition alone locks in 398, 414 and 382 cycles.
+- Cause: a restart from tracking runs the whole sequence again, the bias step (64 cycles), the search (96), acquisition, the trim and the lock count, about 460 cycles, after a first try that had already taken about 300.
+- Fix: none in the model. The row `lock_cycles` is open with these figures; a restart that keeps the band when the search would find it again, or a shorter bias step on a restart, belongs to the logic.
