@@ -202,6 +202,9 @@ PERIOD_FIT = (0.87, 1.15)      # reference period over D that a level accepts
 PERIOD_LONGER = 1.5            # a run that lost an edge runs again with its periods this much longer
 LINE_ATTEMPTS = 3
 KD_STEP = 0.010                # each lock point's Kd from its band's runs this far either side (V)
+# Closer points let a picosecond of difference between runs tilt the model's slope between them
+# by a third of Kd, so no two of a band's points lie closer than this.
+LEVEL_SPACING = 0.005
 # Guessed delays at the four levels, from a run at tt (ns). Band 0 starts from its own, and
 # every later band from the band before, measured, times the guess's step between the two.
 LINE_GUESS = ((1.207, 0.769, 0.562, 0.385), (1.635, 1.039, 0.751, 0.504), (2.096, 1.326, 0.961, 0.644),
@@ -475,7 +478,7 @@ def lock_plan(levels, delays, vmid, references, below, step=KD_STEP):
     return plan
 
 
-def band_levels(levels, plan, guesses, spacing=0.1 * KD_STEP):
+def band_levels(levels, plan, guesses, spacing=LEVEL_SPACING):
     """The run's levels in rising Vctrl with their reference periods: the sweep's own at their
     guessed delays and each lock point's pair at its period; a pair level within spacing of
     another level is left out."""
@@ -488,13 +491,12 @@ def band_levels(levels, plan, guesses, spacing=0.1 * KD_STEP):
     return [v for v, _ in chosen], [p for _, p in chosen]
 
 
-def lock_gains(table, vmid, references=LOCK_REFERENCES, step=KD_STEP, tolerance=0.5 * KD_STEP):
+def lock_gains(table, vmid, references=LOCK_REFERENCES, step=KD_STEP, tolerance=LEVEL_SPACING):
     """Each reference's band, lock point and Kd from its band's runs nearest step either side.
 
-    The runs were placed on the band's guessed delays, whose lock points lie within a few
-    millivolts of the measured ones, so each run may sit up to tolerance from its place.
-    Returns the gains found, and the lock points whose band has no run within tolerance of
-    step on either side, as (fref, band, vctrl).
+    The runs were placed on the band's guessed delays, so each may sit up to tolerance from
+    its place. Returns the gains found, and for each lock point whose band has no run within
+    tolerance of a side, (fref, band, vctrl, [the places of the missing sides]).
     """
     from rimec.line import interpolated_vctrl, search_band
 
@@ -508,14 +510,24 @@ def lock_gains(table, vmid, references=LOCK_REFERENCES, step=KD_STEP, tolerance=
             vctrl = interpolated_vctrl([v for v, _ in rows], [d for _, d in rows], period)
         except (ValueError, KeyError) as error:
             raise ExtractionError(f"no lock point at {fref / 1e9:.2f} GHz: {error}") from None
-        below = min(rows, key=lambda row: abs(row[0] - (vctrl - step)))
-        above = min(rows, key=lambda row: abs(row[0] - (vctrl + step)))
-        if abs(below[0] - (vctrl - step)) > tolerance or abs(above[0] - (vctrl + step)) > tolerance:
-            missing.append((fref, band, vctrl))
+        nearest = [min(rows, key=lambda row: abs(row[0] - place)) for place in (vctrl - step, vctrl + step)]
+        lacking = [place for place, row in zip((vctrl - step, vctrl + step), nearest)
+                   if abs(row[0] - place) > tolerance]
+        if lacking:
+            missing.append((fref, band, vctrl, lacking))
             continue
+        below, above = nearest
         gains.append({"fref": fref, "band": band, "vctrl": vctrl, "low": below[0], "high": above[0],
                       "kd": (above[1] - below[1]) / (above[0] - below[0])})
     return gains, missing
+
+
+def added_points(rows, new, keep, spacing=LEVEL_SPACING):
+    """A band's points with new ones added; an old point within spacing of a new one goes,
+    unless it is one of keep (the sweep's own levels), in which case the new one goes."""
+    kept = [(v, d) for v, d in new if all(abs(v - k) > spacing for k in keep)]
+    old = [(v, d) for v, d in rows if v in keep or all(abs(v - n) > spacing for n, _ in kept)]
+    return sorted(old + kept)
 
 
 def check_line(points, delays):
@@ -548,8 +560,6 @@ def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS, references=LOCK_
     table runs again on its own. Returns (table as check_line gives it, the lock points'
     gains, the count of runs made again).
     """
-    from rimec.line import merged_points
-
     if vmid not in levels:
         raise ExtractionError(f"Vmid = {vmid:.4f} V is not among the sweep's levels")
     table, again, below = {}, 0, None
@@ -562,14 +572,12 @@ def line_sweep(env, folder, levels, nodeset, vmid, bands=BANDS, references=LOCK_
         below = dict(table[band])[vmid]
 
     gains, missing = lock_gains(table, vmid, references)
-    for fref, band, vctrl in missing:
-        from rimec.line import points_around
-
-        low, _, high = points_around(vctrl, WINDOW, KD_STEP)
-        _, delays, more = measured_levels(env, folder, band, FixedLevels([low, high]), [1 / fref] * 2,
+    for fref, band, vctrl, places in missing:
+        places = [min(max(place, WINDOW[0]), WINDOW[1]) for place in places]
+        _, delays, more = measured_levels(env, folder, band, FixedLevels(places), [1 / fref] * len(places),
                                           nodeset, f"lock_{fref / 1e9:.1f}ghz")
         again += more + 1
-        table[band] = merged_points(table[band], list(zip([low, high], delays)), 0.1 * KD_STEP)
+        table[band] = added_points(table[band], list(zip(places, delays)), levels)
     if missing:
         gains, missing = lock_gains(table, vmid, references)
         if missing:

@@ -226,10 +226,17 @@ def test_lock_plan_takes_the_references_of_its_band():
 
 
 def test_band_levels_merge_a_pair_level_onto_a_sweep_level():
-    plan = [(1.0e9, 0.3445, (0.3345, 0.3545))]
+    plan = [(1.0e9, 0.3415, (0.3315, 0.3515)), (0.95e9, 0.3445, (0.3345, 0.3545))]
     vctrls, periods = mp.band_levels([0.22, 0.2775, 0.335, 0.45], plan, [2e-9, 1.3e-9, 1e-9, 0.7e-9])
-    assert vctrls == pytest.approx([0.22, 0.2775, 0.335, 0.3545, 0.45])
+    # 0.3315 and 0.3345 lie within 5 mV of Vmid, and 0.3545 within 5 mV of 0.3515
+    assert vctrls == pytest.approx([0.22, 0.2775, 0.335, 0.3515, 0.45])
     assert periods == pytest.approx([2e-9, 1.3e-9, 1e-9, 1e-9, 0.7e-9])
+
+
+def test_added_points_replace_close_ones_but_keep_the_sweep_levels():
+    rows = [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.357, 0.92), (0.45, 0.7)]
+    added = mp.added_points(rows, [(0.354, 0.93), (0.338, 0.99)], [0.22, 0.2775, 0.335, 0.45])
+    assert added == [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.354, 0.93), (0.45, 0.7)]
 
 
 def test_lock_gain_from_the_runs_either_side():
@@ -248,6 +255,11 @@ def test_lock_point_without_runs_either_side_is_missing():
     table = {0: [(v, 0.5 * d) for v, d in rows], 1: rows}
     gains, missing = mp.lock_gains(table, 0.335, [1.0e9])
     assert gains == [] and missing[0][:2] == (1.0e9, 1)
+    assert missing[0][3] == pytest.approx([missing[0][2] - 0.01, missing[0][2] + 0.01])
+    # with a run near the upper side only the lower one is missing
+    table[1] = sorted(rows + [(0.366, 0.95e-9)])
+    _, missing = mp.lock_gains(table, 0.335, [1.0e9])
+    assert missing[0][3] == pytest.approx([missing[0][2] - 0.01])
 
 
 def test_reference_beyond_every_band_fails():
@@ -766,7 +778,8 @@ def test_levels_run_again_at_their_own_delays(monkeypatch):
     vctrls, delays, again = mp.measured_levels({}, ".", 2, plan, guesses, {}, "t")
     # the guesses 30 % short miss; the second run takes the measured delays and its lock pair
     assert len(calls) == 2 and again == 1
-    assert len(vctrls) == len(LEVELS) + 2
+    # the pair's lower level falls within 5 mV of Vmid, which serves for it
+    assert len(vctrls) == len(LEVELS) + 1 and min(np.diff(vctrls)) > mp.LEVEL_SPACING
     assert mp.periods_fit(calls[1], delays)
 
 
