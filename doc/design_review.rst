@@ -369,7 +369,39 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        refbuf, and takes every figure from the last edges of each level; the lock points at 0.8, 1.0
        and 1.2 GHz, Kd from ±10 mV and the supply points come from one six-level run a reference.
      - ``vcdl`` rows ``fout_min``, ``fout_max``, ``band_overlap``, ``stage_spread``, ``supply_sens``
-       and ``band_reach``. The model's line table is still timed on the first edge (open).
+       and ``band_reach``. The model's line table is the next row.
+   * - M14, model
+     - high
+     - The model's line table timed one edge through a line at rest (at tt D at Vmid read 618 ps in
+       band 0 where the running line gives 562 ps, and 1,217 ps in band 3 against 1,166 ps), and the
+       Kd of every band but 0, 3 and 7 came from the shape of those three (M12).
+     - Each band runs once on the running line, clocked through refbuf, at 0.22 V, halfway to Vmid,
+       Vmid and 0.45 V, each level at a reference period near its own D, the first edge left out. The
+       band of each of the five references also runs 10 mV either side of that reference's lock
+       point, placed on the band's guessed delays, so Kd at the lock point comes from the band's own
+       runs. No two points of a band lie closer than 5 mV.
+     - ``model`` runs of commit d3db4f2 (out folders ``final_model_tt``, ``final_model_ss`` and
+       ``final_model_ff``): Kd at the five lock points 3.29 to 4.99 ns/V at tt, 2.54 to 3.35 at ss and
+       4.16 to 6.16 at ff, each from runs 7.1 to 12.9 mV either side of its lock point. The line block
+       took 165, 182 and 216 s, against 41 s at tt for the first-edge table on the same machine, and the
+       bench 253, 277 and 372 s (136 s at tt before). With this table ``trim_failures`` reads 0, 0 and 3
+       (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at 1.2 GHz (code 11), where it read 56.5
+       MHz.
+   * - M9
+     - medium
+     - ``lock_cycles`` (402, 422, 370 against 500) came from one start: Vctrl at Vmid, one reset
+       phase, five references; no band step during acquisition, no re-trim, no boundary case.
+     - The model bench also starts at T = 0.995 and 1.005 of D(b, Vmid) for each band boundary that
+       falls inside 0.8 to 1.2 GHz, and from 0.8 GHz with the reference moved 2 % past what its band
+       reaches at the high comparator when the sequence first enters acquisition (a band step),
+       tracking (a restart with a second trim), or both. The row takes the worst, counted from reset
+       release.
+     - ``model`` runs named in the row above. The boundary starts lock in 378 to 390 cycles at tt (bands
+       2 and 3; those of bands 0, 1 and 4 to 6 fall outside the range), 394 to 430 at ss and 370 to 378
+       at ff, and the band step in 398, 414 and 382. A start that restarts with a second trim locks in
+       766 and 782 cycles at tt, 790 and 814 at ss and 746 and 754 at ff (the second step at ff lands at
+       1.263 GHz, outside the range), past 500: a restart runs the whole sequence again, about 460
+       cycles (``doc/failures.md``). Row ``lock_cycles`` open.
    * - M1
      - high
      - The line moved about 1 %/% with Vctrl held, because the replica holds the starving current

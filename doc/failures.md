@@ -690,11 +690,16 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Fix: each band's run climbs from 0.22 V through the point halfway to Vmid, and the first level, at 0.22 V, waits one reference period for the line's first edge.
 
 ### The model's running line stalls at ff
-- Symptom: in the model bench at ff (-40 C) every band's running-line run stopped with "timestep too small" at a 4 ps step about 0.2 ns after its first Vctrl step, and ran again at 2 ps (band 4 at 1 ps); the line block took 437 s, where tt took 161 s. A flat Vctrl ran through; a 100 ps ramp, a series RC on Vctrl, gear integration, a capacitor on each tap output or on the reference input did not help.
+- Symptom: in the model bench at ff (-40 C, commit 4cf9bab outside CI) every band's running-line run stopped with "timestep too small" at a 4 ps step about 0.2 ns after its first Vctrl step, and ran again at 2 ps (band 4 at 1 ps); the line block took 437 s, where tt took 161 s. A flat Vctrl ran through; a 100 ps ramp, a series RC on Vctrl, gear integration, a capacitor on each tap output or on the reference input did not help.
 - Cause: not traced beyond the Vctrl step at -40 C; the line bench reports the same stall on the bias's enable node.
 - Fix: below 0 C the line's runs start at 3 ps, at which bands 0, 4 and 7 ran through at ff.
 
 ### Lock with a second trim takes past 500 cycles
-- Symptom: the model bench's start states that restart the sequence after the first trim lock 766 and 782 reference cycles from reset release at tt (reference moved 2 % past band 4's reach when the sequence first reached tracking, and also at acquisition), 790 and 814 at ss and 746 and 754 at ff, against the specification's 500. A band step in acquisition alone locks in 398, 414 and 382 cycles.
+- Symptom: in model bench runs of commit d3db4f2 outside CI, the start states that restart the sequence after the first trim lock 766 and 782 reference cycles from reset release at tt (reference moved 2 % past band 4's reach when the sequence first reached tracking, and also at acquisition), 790 and 814 at ss and 746 and 754 at ff, against the specification's 500. A band step in acquisition alone locks in 398, 414 and 382 cycles.
 - Cause: a restart from tracking runs the whole sequence again, the bias step (64 cycles), the search (96), acquisition, the trim and the lock count, about 460 cycles, after a first try that had already taken about 300.
 - Fix: none in the model. The row `lock_cycles` is open with these figures; a restart that keeps the band when the search would find it again, or a shorter bias step on a restart, belongs to the logic.
+
+### Logic cases on the running line's table
+- Symptom: the logic bench at tt on its block runs (commit d3db4f2, out folder `final_logic`, outside CI) failed 7 checks besides its listed miss, where CI run 9 failed none: `lock_0p8` trimmed g 7.0 % under its target (code 5), `override_band` did not lock again after band 4 was written at 1.0 GHz, `trim_timeout` never trimmed in band 1 at 0.78 GHz, and `three_losses` and `cal_fail_opposite` fired 2 and 27 range assertions (D under 0.5T, Vctrl up to 0.455 V). The same cases on the first-edge tt table of the same model code passed.
+- Cause: the running line is faster than the first edge in the fast bands (D at Vmid 562 against 618 ps in band 0, 961 against 1,019 ps in band 2), so 1.0 GHz now lies in band 3, where the next slower band reaches it only above the high comparator; band 1 reaches 0.78 GHz just at the low comparator (0.2477 V), so the acquisition ends on it before any trim; and the Kd at the lock points, now from runs on either side, differs from the shape-derived one that the trim's curvature register (127) was fitted on.
+- Fix: none in the model. The cases' references and the curvature register belong to the logic bench and the logic; the row `logic_bench` is open with these figures.

@@ -364,18 +364,21 @@ excursion grows on the block figures, 2.5 % of gain at 44 windows, which the han
 not show. The sweep's high end (+3.9 % at g 0.60, count 17, code 1) is set by the count's step
 against the code's step, and in steps of 0.004 the sweep reaches +4.6 % at g 0.568.
 
-The model bench (`signoff sim signoff/rimec.toml model` at commit 9edc5b1, out folders `model_tt2`,
-`model_ss2` and `model_ff2`) printed the trim's outcome at each reference. At commit 79b5cd6 the tt
-run (out folder `model_tt_b`, 312 s) printed the same codes, lock cycles and bandwidths; ss and ff
-were not run again.
+The model bench (`signoff sim signoff/rimec.toml model` at commit d3db4f2, out folders
+`final_model_tt`, `final_model_ss` and `final_model_ff`, on a machine shared with other
+simulations) printed the trim's outcome at each reference, on the line table of the running line.
 
 | corner | 0.8 GHz | 0.9 GHz | 1.0 GHz | 1.1 GHz | 1.2 GHz | trim_failures | lock_cycles | bandwidth (MHz) | wall_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | band 4, code 7 | band 3, code 6 | band 2, code 3 | band 2, code 7 | band 2, code 12 | 0 | 394 | 48.4 to 56.5 | 397 |
-| ss | band 2, code 11 | band 2, code 21 | band 1, code 14 | band 1, code 24 | band 1, code 31, clamped | 1 | 426 | 36.5 to 46.9 | 422 |
-| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 2 | band 3, code 1 | 3 | 378 | 72.6 to 76.8 | 644 |
+| tt | band 4, code 5 | band 3, code 5 | band 3, code 10 | band 2, code 6 | band 2, code 11 | 0 | 782 | 49.1 to 61.0 | 253 |
+| ss | band 3, code 26 | band 2, code 16 | band 2, code 28 | band 1, code 16 | band 1, code 25 | 0 | 814 | 40.7 to 59.1 | 277 |
+| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 1 | band 3, code 1 | 3 | 754 | 70.6 to 79.2 | 372 |
 
-No trim timed out. The clamps at ss and ff are the trim range of the first cut, 0.48 to 1.48 times
-the mid code's current, which the bias and pump redesign is to widen (M2). The lock cycles exceed the
-plan's budget of 344 by 30 to 82 cycles, inside the specification's 500. The bias step and the search
-take 160 of them, the trim at the mid code 21 to 33 windows at tt, and the lock detector 64.
+No trim timed out. The clamps at ff are the trim range of the first cut, 0.48 to 1.48 times the mid
+code's current, which the bias and pump redesign is to widen (M2). The five references lock in 370
+to 410 cycles and the starts just inside each band boundary in 370 to 430. The row's figure is the
+start that restarts after its first trim: a restart runs the bias step, the search, acquisition and
+the trim again, about 460 cycles, so it ends past 500 at every corner. In the first-edge table of
+commit 9edc5b1 the worst of the five references read 394, 426 and 378 cycles, and the bandwidth
+48.4 to 56.5, 36.5 to 46.9 and 72.6 to 76.8 MHz.
+
