@@ -385,8 +385,10 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        4.16 to 6.16 at ff, each from runs 7.1 to 12.9 mV either side of its lock point. The line block
        took 165, 182 and 216 s, against 41 s at tt for the first-edge table on the same machine, and the
        bench 253, 277 and 372 s (136 s at tt before). With this table ``trim_failures`` reads 0, 0 and 3
-       (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at 1.2 GHz (code 11), where it read 56.5
-       MHz.
+       (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at 1.2 GHz (code 11), where it read
+       56.5 MHz. On this table the logic bench at tt (out folder ``final_logic``) fails 7 checks
+       outside its listed miss, whose references and trim constant were set on the first-edge table
+       (``doc/failures.md``).
    * - M9
      - medium
      - ``lock_cycles`` (402, 422, 370 against 500) came from one start: Vctrl at Vmid, one reset
