@@ -134,12 +134,14 @@ def main():
         locks[name] = figures["lock_cycles"]
 
     # BAND STEP AND SECOND TRIM
+    # a case whose reference steps out of the range is printed but does not count
     stepped = []
     for case in STEP_CASES:
         name = f"step_{case}"
         figures, steps = run_lock(folder, target, path, name, STEP_START, case)
         stepped.append((name, figures, steps))
-        locks[name] = figures["lock_cycles"]
+        if all(FREFS[0] <= hz <= FREFS[-1] for _, _, _, hz in steps):
+            locks[name] = figures["lock_cycles"]
 
     # TRIM PINNED AT ITS LIMITS
     # not a row: how far the bandwidth could move if the trim went wrong
@@ -187,6 +189,8 @@ def main():
               f"{'timed out' if figures['trim_timeout'] else 'no timeout'}")
         print(f"lock_cycles_{name} = {figures['lock_cycles']:.0f}")
         print(f"lock_after_step_{name} = {figures['lock_cycles'] - steps[-1][1]:.0f}")
+        if name not in locks:
+            print(f"{name} is not counted in lock_cycles: its reference leaves the range")
     worst_name, worst_cycles = worst_lock(locks)
     bandwidths = [bandwidth for _, bandwidth, _ in results.values()]
     print(f"worst lock: {worst_name}")
