@@ -380,15 +380,15 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        band of each of the five references also runs 10 mV either side of that reference's lock
        point, placed on the band's guessed delays, so Kd at the lock point comes from the band's own
        runs. No two points of a band lie closer than 5 mV.
-     - ``model`` runs of commit d3db4f2 (out folders ``final_model_tt``, ``final_model_ss`` and
-       ``final_model_ff``): Kd at the five lock points 3.29 to 4.99 ns/V at tt, 2.54 to 3.35 at ss and
-       4.16 to 6.16 at ff, each from runs 7.1 to 12.9 mV either side of its lock point. The line block
-       took 165, 182 and 216 s, against 41 s at tt for the first-edge table on the same machine, and the
-       bench 253, 277 and 372 s (136 s at tt before). With this table ``trim_failures`` reads 0, 0 and 3
-       (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at 1.2 GHz (code 11), where it read
-       56.5 MHz. On this table the logic bench at tt (out folder ``final_logic``) fails 7 checks
-       outside its listed miss, whose references and trim constant were set on the first-edge table
-       (``doc/failures.md``).
+     - ``model`` runs of commit d3db4f2 at tt and ss and 7a303ae at ff (out folders ``final_model_tt``,
+       ``final_model_ss`` and ``final2_model_ff``): Kd at the five lock points 3.29 to 4.99 ns/V at tt,
+       2.54 to 3.35 at ss and 4.16 to 6.16 at ff, each from runs 7.1 to 12.9 mV either side of its lock
+       point. The line block took 165, 182 and 198 s, against 41 s at tt for the first-edge table on the
+       same machine, and the bench 253, 277 and 346 s (136 s at tt before). With this table
+       ``trim_failures`` reads 0, 0 and 3 (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at
+       1.2 GHz (code 11), where it read 56.5 MHz. On this table the logic bench at tt (out folder
+       ``final_logic``) fails 7 checks outside its listed miss, whose references and trim constant were
+       set on the first-edge table (``doc/failures.md``).
    * - M9
      - medium
      - ``lock_cycles`` (402, 422, 370 against 500) came from one start: Vctrl at Vmid, one reset
@@ -401,9 +401,10 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
      - ``model`` runs named in the row above. The boundary starts lock in 378 to 390 cycles at tt (bands
        2 and 3; those of bands 0, 1 and 4 to 6 fall outside the range), 394 to 430 at ss and 370 to 378
        at ff, and the band step in 398, 414 and 382. A start that restarts with a second trim locks in
-       766 and 782 cycles at tt, 790 and 814 at ss and 746 and 754 at ff (the second step at ff lands at
-       1.263 GHz, outside the range), past 500: a restart runs the whole sequence again, about 460
-       cycles (``doc/failures.md``). Row ``lock_cycles`` open.
+       766 and 782 cycles at tt, 790 and 814 at ss and 746 at ff, past 500: a restart runs the whole
+       sequence again, about 460 cycles (``doc/failures.md``). At ff the second step of the start with
+       both lands at 1.263 GHz, outside the range, and is printed (754 cycles) but not counted. Row
+       ``lock_cycles`` open.
    * - M1
      - high
      - The line moved about 1 %/% with Vctrl held, because the replica holds the starving current

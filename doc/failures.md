@@ -695,7 +695,7 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Fix: below 0 C the line's runs start at 3 ps, at which bands 0, 4 and 7 ran through at ff.
 
 ### Lock with a second trim takes past 500 cycles
-- Symptom: in model bench runs of commit d3db4f2 outside CI, the start states that restart the sequence after the first trim lock 766 and 782 reference cycles from reset release at tt (reference moved 2 % past band 4's reach when the sequence first reached tracking, and also at acquisition), 790 and 814 at ss and 746 and 754 at ff, against the specification's 500. A band step in acquisition alone locks in 398, 414 and 382 cycles.
+- Symptom: in model bench runs of commits d3db4f2 and 7a303ae (ff) outside CI, the start states that restart the sequence after the first trim lock 766 and 782 reference cycles from reset release at tt (reference moved 2 % past band 4's reach when the sequence first reached tracking, and also at acquisition), 790 and 814 at ss and 746 and 754 at ff (the second step at ff lands at 1.263 GHz, outside the range, so the row counts 746), against the specification's 500. A band step in acquisition alone locks in 398, 414 and 382 cycles.
 - Cause: a restart from tracking runs the whole sequence again, the bias step (64 cycles), the search (96), acquisition, the trim and the lock count, about 460 cycles, after a first try that had already taken about 300.
 - Fix: none in the model. The row `lock_cycles` is open with these figures; a restart that keeps the band when the search would find it again, or a shorter bias step on a restart, belongs to the logic.
 

@@ -364,15 +364,16 @@ excursion grows on the block figures, 2.5 % of gain at 44 windows, which the han
 not show. The sweep's high end (+3.9 % at g 0.60, count 17, code 1) is set by the count's step
 against the code's step, and in steps of 0.004 the sweep reaches +4.6 % at g 0.568.
 
-The model bench (`signoff sim signoff/rimec.toml model` at commit d3db4f2, out folders
-`final_model_tt`, `final_model_ss` and `final_model_ff`, on a machine shared with other
-simulations) printed the trim's outcome at each reference, on the line table of the running line.
+The model bench (`signoff sim signoff/rimec.toml model` at commit d3db4f2 at tt and ss and 7a303ae at
+ff, out folders `final_model_tt`, `final_model_ss` and `final2_model_ff`, on a machine shared with
+other simulations) printed the trim's outcome at each reference, on the line table of the running
+line.
 
 | corner | 0.8 GHz | 0.9 GHz | 1.0 GHz | 1.1 GHz | 1.2 GHz | trim_failures | lock_cycles | bandwidth (MHz) | wall_s |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | band 4, code 5 | band 3, code 5 | band 3, code 10 | band 2, code 6 | band 2, code 11 | 0 | 782 | 49.1 to 61.0 | 253 |
 | ss | band 3, code 26 | band 2, code 16 | band 2, code 28 | band 1, code 16 | band 1, code 25 | 0 | 814 | 40.7 to 59.1 | 277 |
-| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 1 | band 3, code 1 | 3 | 754 | 70.6 to 79.2 | 372 |
+| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 1 | band 3, code 1 | 3 | 746 | 70.6 to 79.2 | 346 |
 
 No trim timed out. The clamps at ff are the trim range of the first cut, 0.48 to 1.48 times the mid
 code's current, which the bias and pump redesign is to widen (M2). The five references lock in 370
