@@ -373,8 +373,9 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
    * - M14, model
      - high
      - The model's line table timed one edge through a line at rest (at tt D at Vmid read 618 ps in
-       band 0 where the running line gives 562 ps, and 1,217 ps in band 3 against 1,166 ps), and the
-       Kd of every band but 0, 3 and 7 came from the shape of those three (M12).
+       band 0 where the running line gives 562 ps, and 1,217 ps in band 3 against 1,166 ps, in the
+       ``model`` run ``base_tt`` of commit ba6e721), and the Kd of every band but 0, 3 and 7 came from
+       the shape of those three (M12).
      - Each band runs once on the running line, clocked through refbuf, at 0.22 V, halfway to Vmid,
        Vmid and 0.45 V, each level at a reference period near its own D, the first edge left out. The
        band of each of the five references also runs 10 mV either side of that reference's lock
@@ -383,8 +384,8 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
      - ``model`` runs of commit d3db4f2 at tt and ss and 7a303ae at ff (out folders ``final_model_tt``,
        ``final_model_ss`` and ``final2_model_ff``): Kd at the five lock points 3.29 to 4.99 ns/V at tt,
        2.54 to 3.35 at ss and 4.16 to 6.16 at ff, each from runs 7.1 to 12.9 mV either side of its lock
-       point. The line block took 165, 182 and 198 s, against 41 s at tt for the first-edge table on the
-       same machine, and the bench 253, 277 and 346 s (136 s at tt before). With this table
+       point. The line block took 165, 182 and 198 s, against 41 s at tt for the first-edge table in
+       ``base_tt``, and the bench 253, 277 and 346 s (136 s at tt before). With this table
        ``trim_failures`` reads 0, 0 and 3 (0, 1 and 3 before), and ``bw_max`` at tt reads 61.0 MHz at
        1.2 GHz (code 11), where it read 56.5 MHz. On this table the logic bench at tt (out folder
        ``final_logic``) fails 7 checks outside its listed miss, whose references and trim constant were
