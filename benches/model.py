@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rimec import model_params  # noqa: E402
-from rimec.bandwidth import (bandwidth_3db_hz, boundary_references, read_lock_run, read_step_run,  # noqa: E402
-                             trimmed_gain, worst_lock)
+from rimec.bandwidth import (bandwidth_3db_hz, boundary_references, counted_lock, read_lock_run,  # noqa: E402
+                             read_step_run, trimmed_gain, worst_lock)
 
 FREFS = (0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)  # the reference range in 0.1 GHz steps
 BENCH = ROOT / "benches" / "model_step.sv"
@@ -141,7 +141,7 @@ def main():
         figures, steps = run_lock(folder, target, path, name, STEP_START, case)
         stepped.append((name, figures, steps))
         if all(FREFS[0] <= hz <= FREFS[-1] for _, _, _, hz in steps):
-            locks[name] = figures["lock_cycles"]
+            locks[name] = counted_lock(figures["lock_cycles"], steps)
 
     # TRIM PINNED AT ITS LIMITS
     # not a row: how far the bandwidth could move if the trim went wrong
@@ -189,6 +189,7 @@ def main():
               f"{'timed out' if figures['trim_timeout'] else 'no timeout'}")
         print(f"lock_cycles_{name} = {figures['lock_cycles']:.0f}")
         print(f"lock_after_step_{name} = {figures['lock_cycles'] - steps[-1][1]:.0f}")
+        print(f"lock_counted_{name} = {counted_lock(figures['lock_cycles'], steps):.0f}")
         if name not in locks:
             print(f"{name} is not counted in lock_cycles: its reference leaves the range")
     worst_name, worst_cycles = worst_lock(locks)

@@ -206,3 +206,24 @@ def worst_lock(cases):
             raise ValueError(f"case {name}: lock cycles {cycles}")
     name = max(cases, key=lambda key: (cases[key], key))
     return name, cases[name]
+
+
+def counted_lock(lock_cycle, steps):
+    """Cycles that a stepped start counts toward lock_cycles.
+
+    steps are (state, cycle, band, hz) in order. A reference that moves while the loop
+    acquires, before its first trim, still times the lock from reset release. One that
+    moves once tracking has begun leaves a loop trimmed for a reference that is gone, so
+    the lock is timed from that step, as a new start.
+    """
+    if lock_cycle < 0 or not math.isfinite(lock_cycle):
+        raise ValueError(f"lock cycle {lock_cycle}")
+    start = 0
+    for state, cycle, _, _ in steps:
+        if state not in ("acquire", "track"):
+            raise ValueError(f"reference step in state {state!r}")
+        if not 0 <= cycle <= lock_cycle:
+            raise ValueError(f"reference step at cycle {cycle}, lock at {lock_cycle}")
+        if state == "track":
+            start = cycle
+    return lock_cycle - start

@@ -213,7 +213,7 @@ def test_trimmed_gain_known_answer():
 
 
 # LOCK RUNS AND BOUNDARY CASES
-from rimec.bandwidth import boundary_references, read_lock_run, worst_lock  # noqa: E402
+from rimec.bandwidth import boundary_references, counted_lock, read_lock_run, worst_lock  # noqa: E402
 
 LOCK_RUN = """reference_step acquire cycle 166 band 4 to 9.760606e+08 Hz
 reference_step track cycle 314 band 3 to 1.146160e+09 Hz
@@ -273,3 +273,19 @@ def test_worst_lock_in_either_order():
         worst_lock({})
     with pytest.raises(ValueError):
         worst_lock({"a": math.nan})
+
+
+def test_a_step_in_acquisition_counts_from_reset_release():
+    assert counted_lock(398, [("acquire", 166, 4, 1.0e9)]) == 398
+
+
+def test_a_step_in_tracking_counts_from_the_step():
+    assert counted_lock(782, [("acquire", 166, 4, 1.0e9), ("track", 314, 3, 1.2e9)]) == 468
+    assert counted_lock(766, [("track", 298, 4, 1.0e9)]) == 468
+
+
+def test_a_step_after_lock_or_in_another_state_fails():
+    with pytest.raises(ValueError, match="cycle"):
+        counted_lock(300, [("track", 314, 3, 1.2e9)])
+    with pytest.raises(ValueError, match="state"):
+        counted_lock(700, [("bias", 100, 3, 1.2e9)])
