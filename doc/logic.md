@@ -233,28 +233,30 @@ registers are meant to be written from the corner's fit.
 ## Model
 
 Each analog block has a real-number model in `model/` (`refbuf`, `delay_line`, `replica_bias`, `pfd`,
-`charge_pump`, `vctrl_window`, `combiner`, `phase_sampler`, `ref_monitor`, `div4`), and `rimec_model`
-wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the file named by
-`+params=FILE`; a missing file, key or value stops the run. The model needs the keys `refmon_trip`
-(the reference monitor's trip time), `pump_pulse_gain` (the pump's charge per second of error in a
-loop-width pulse over its DC current) and `cal_window_gain` (the same for the calibration sink's
-windows) besides those of the parameter file's list.
+`charge_pump`, `vctrl_window`, `combiner`, `out_buffer`, `phase_sampler`, `ref_monitor`, `div4`), and
+`rimec_model` wraps them around the real `rimec_ctrl`. Every parameter is read at time 0 from the
+file named by `+params=FILE`; a missing file, key or value stops the run. The model needs the keys
+`refmon_trip` (the reference monitor's trip time), `pump_pulse_gain` (the pump's charge per second of
+error in a loop-width pulse over its DC current), `cal_window_gain` (the same for the calibration
+sink's windows) and `buffer_rise` and `buffer_fall` (the output buffer's delays) besides those of the
+parameter file's list.
 
 - The line passes each edge stage by stage, D/8 a stage at the bias that the stage sees when the
   edge enters it. The bias follows Vctrl through the replica's pole. Between the measured points the
   line follows a monotone cubic in 1/D, since the stage frequency is close to linear in Vctrl and the
   trim reads Kd, which must have no step at a point. A band left out of the file stops the run when
   it is selected.
-- The block runs time one edge through refbuf, replica bias and line at rest, at five control
-  voltages from 0.22 V through Vmid to 0.45 V. Bands 0, 3 and 7 run at all five, the other bands at
-  Vmid only (`rimec.model_params.line_plan`). At each other voltage a band's D is its own D at Vmid
-  times the ratio D(V)/D(Vmid) of bands 0, 3 and 7, fitted as a quadratic in 1/D(Vmid)
-  (`line_from_shape`); a fixed delay plus a load over the starved current gives that form. On the
-  full sweeps of 40 points of CI run 5 (commit 476d60d) this met the other 20 points within 0.11,
-  0.16 and 0.15 % at tt, ss and ff. The parameter file marks each point so made. The sweep then times
-  20 edges instead of 40 and about half the edge time (30 of 64 ns at tt). In a `signoff sim` run
-  of commit be1ccba alone on the machine, the model bench at tt took 364 s instead of about 700 s,
-  with lock_cycles, bw_min, bw_max and bw_ratio unchanged to the printed digit.
+- The block runs take the line from the running line, as the line bench does: one transient a
+  band holds Vctrl as a staircase, clocked by the reference through refbuf, and each level gives D
+  as the sum of every stage's last rising pair once the level has settled
+  (`rimec.model_params.line_sweep`). The first edge after an operating point is left out, since it
+  runs slow while the band capacitors' switched-off nodes are at rest. Every band runs at 0.22 V,
+  halfway to Vmid, Vmid and 0.45 V, each level at a reference period near its own D, as at lock. The
+  band of each of the five references also runs 10 mV either side of that reference's lock point,
+  placed on the band's guessed delays, so its Kd at the lock point comes from its own runs
+  (`lock_gains`) and never from another band. The parameter file marks those points. A band with no
+  lock point has no point between Vmid and 0.45 V, where a point at 0.39 V is met within 0.2 to
+  0.5 % at tt.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
   toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
   scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
@@ -270,8 +272,9 @@ windows) besides those of the parameter file's list.
   within six reference edges while the reference runs. Each failed assertion adds to
   `range_errors`, which the model bench requires at 0 and the logic bench checks in every case but
   the eight that drive the blocks out of range on purpose, where it prints the count as a note. The
-  output buffer has no model of its own yet: it needs a `buffer_skew` key from the model's combiner
-  run.
+  output buffer (`out_buffer`) passes the combiner's output with the rising and falling delays of
+  the combiner block run (`buffer_rise`, `buffer_fall`), and asserts that each pulse outlasts them
+  while the loop is locked inside the fine window.
 
 The benches may set three stimuli hierarchically. `gain_scale` multiplies Kd at every D and keeps
 its curvature, `u_line.delay_scale` multiplies the whole line delay (a line that drifts, or one stuck
@@ -361,18 +364,22 @@ excursion grows on the block figures, 2.5 % of gain at 44 windows, which the han
 not show. The sweep's high end (+3.9 % at g 0.60, count 17, code 1) is set by the count's step
 against the code's step, and in steps of 0.004 the sweep reaches +4.6 % at g 0.568.
 
-The model bench (`signoff sim signoff/rimec.toml model` at commit 9edc5b1, out folders `model_tt2`,
-`model_ss2` and `model_ff2`) printed the trim's outcome at each reference. At commit 79b5cd6 the tt
-run (out folder `model_tt_b`, 312 s) printed the same codes, lock cycles and bandwidths; ss and ff
-were not run again.
+The model bench (`signoff sim signoff/rimec.toml model` at commit d3db4f2 at tt and ss and 7a303ae at
+ff, out folders `final_model_tt`, `final_model_ss` and `final2_model_ff`, on a machine shared with
+other simulations) printed the trim's outcome at each reference, on the line table of the running
+line.
 
 | corner | 0.8 GHz | 0.9 GHz | 1.0 GHz | 1.1 GHz | 1.2 GHz | trim_failures | lock_cycles | bandwidth (MHz) | wall_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | band 4, code 7 | band 3, code 6 | band 2, code 3 | band 2, code 7 | band 2, code 12 | 0 | 394 | 48.4 to 56.5 | 397 |
-| ss | band 2, code 11 | band 2, code 21 | band 1, code 14 | band 1, code 24 | band 1, code 31, clamped | 1 | 426 | 36.5 to 46.9 | 422 |
-| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 2 | band 3, code 1 | 3 | 378 | 72.6 to 76.8 | 644 |
+| tt | band 4, code 5 | band 3, code 5 | band 3, code 10 | band 2, code 6 | band 2, code 11 | 0 | 782 | 49.1 to 61.0 | 253 |
+| ss | band 3, code 26 | band 2, code 16 | band 2, code 28 | band 1, code 16 | band 1, code 25 | 0 | 814 | 40.7 to 59.1 | 277 |
+| ff | band 6, code 0, clamped | band 5, code 0, clamped | band 4, code 0, clamped | band 4, code 1 | band 3, code 1 | 3 | 746 | 70.6 to 79.2 | 346 |
 
-No trim timed out. The clamps at ss and ff are the trim range of the first cut, 0.48 to 1.48 times
-the mid code's current, which the bias and pump redesign is to widen (M2). The lock cycles exceed the
-plan's budget of 344 by 30 to 82 cycles, inside the specification's 500. The bias step and the search
-take 160 of them, the trim at the mid code 21 to 33 windows at tt, and the lock detector 64.
+No trim timed out. The clamps at ff are the trim range of the first cut, 0.48 to 1.48 times the mid
+code's current, which the bias and pump redesign is to widen (M2). The five references lock in 370
+to 410 cycles and the starts just inside each band boundary in 370 to 430. The row's figure is the
+start that restarts after its first trim: a restart runs the bias step, the search, acquisition and
+the trim again, about 460 cycles, so it ends past 500 at every corner. In the first-edge table of
+commit 9edc5b1 the worst of the five references read 394, 426 and 378 cycles, and the bandwidth
+48.4 to 56.5, 36.5 to 46.9 and 72.6 to 76.8 MHz.
+
