@@ -15,16 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rimec import line, measure, model_params, netlist, waves  # noqa: E402
-from rimec.settle import read_settle_run  # noqa: E402
+from rimec.settle import read_choice, read_settle_run  # noqa: E402
 
 FREF = 1.2e9
 PERIOD = 1 / FREF
 CYCLES = 34  # 14 to settle within 1 ps and the spur's 20 settled cycles
 HOLD = 10
-WINDOW = (0.25, 0.42)
-TRIM_CODES = range(32)
-TARGET_GAIN = 1 - math.exp(-2 * math.pi * 50e6 * (1 / 1.2e9))  # the trim's target at 1.2 GHz, 0.230
-PRESET_BAND = {"tt": 2, "ss": 1, "ff": 2}  # first band tried; the line runs below confirm or step it
 START_ERROR = (22e-12, 40e-12)  # D - T that the run must start from
 KD_SPAN = 0.010  # Kd from Vctrl 10 mV either side of the lock point
 ARM_AT = 1.5e-9
@@ -35,7 +31,7 @@ PFD_INPUTS = ("xcore.t0", "xcore.t8")
 ARMED = "xcore.xpfd.armed_n"
 SPUR_PERIODS = 20
 MODEL_FILES = ("refbuf", "replica_bias", "delay_line", "pfd", "charge_pump")
-MODEL_LIMIT = 300  # seconds for the model run
+MODEL_LIMIT = 300  # seconds for each model run
 LAST_POINT = {}  # nodes of the last bias point that converged, the next one's first guess
 CORE_PORTS = ("ref clk_out band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en cal preset arm rst_n "
               "smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 upl dnl lo hi ref_lost clk_logic clk_ref vctrl vdd 0")
@@ -211,33 +207,6 @@ def pump_current(env, folder, vctrl, trim):
     return {"up": source, "dn": -sink}
 
 
-def trimmed_code(env, folder, vctrl, kd, cf):
-    """The code whose g = Icp * Kd / C_f lies closest to the trim's target, by bisection over the codes.
-
-    This stands in for the trim of the control logic, which the preset codes of this
-    bench leave out. g rises with the code.
-    """
-    gains = {}
-
-    def gain(code):
-        if code not in gains:
-            icp = pump_current(env, folder, vctrl, code)
-            gains[code] = (measure.loop_gain((icp["up"] + icp["dn"]) / 2, kd, cf), icp)
-        return gains[code][0]
-
-    low, high = TRIM_CODES[0], TRIM_CODES[-1]
-    if gain(high) <= TARGET_GAIN:
-        code = high
-    elif gain(low) >= TARGET_GAIN:
-        code = low
-    else:
-        while high - low > 1:
-            middle = (low + high) // 2
-            low, high = (middle, high) if gain(middle) < TARGET_GAIN else (low, middle)
-        code = min((low, high), key=lambda each: abs(gain(each) - TARGET_GAIN))
-    return code, gains[code][0], gains[code][1]
-
-
 def pump_capacitor(cap_scale):
     """C_f as the core sets it on the pump (or the cell's default), times the corner's cap_scale."""
     core = re.sub(r"\n\+", " ", (ROOT / "core/rimec_core.sp").read_text())
@@ -291,7 +260,7 @@ def devices(env):
     return netlist.count_transistors(text, "rimec_core")
 
 
-def plot(path, data, arrivals, errors, corner, model_errors=None):
+def plot(path, data, arrivals, errors, corner, model_errors=None, whole_errors=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -303,7 +272,11 @@ def plot(path, data, arrivals, errors, corner, model_errors=None):
     lower.plot(arrivals * 1e9, errors * 1e12, "o-", markersize=3, label="transistors")
     if model_errors is not None:
         lower.plot(arrivals * 1e9, np.asarray(model_errors) * 1e12, "s--", markersize=3,
-                   label="model from the same first error")
+                   label="loop's models from the same first error")
+    if whole_errors is not None:
+        lower.plot(arrivals * 1e9, np.asarray(whole_errors) * 1e12, "^:", markersize=3,
+                   label="rimec_model at the same band and code")
+    if model_errors is not None or whole_errors is not None:
         lower.legend()
     lower.axhline(0, color="gray", linewidth=0.8)
     lower.set_ylabel("D - T, φ0 to φ8 (ps)")
@@ -314,31 +287,81 @@ def plot(path, data, arrivals, errors, corner, model_errors=None):
     figure.savefig(path, dpi=90)
 
 
-# MODEL FROM THE SAME START
-def model_settle(folder, params, band, trim, start_error, cycles):
-    """The loop's blocks as models, armed as the deck arms them, from the same first error."""
-    sources = [ROOT / "model" / f"{name}.sv" for name in MODEL_FILES] + [ROOT / "benches" / "loop_model.sv"]
-    target = folder / "loop_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "loop_model", "-o", str(target)]
+# MODELS
+def compile_model(folder, top, sources):
+    target = folder / f"{top}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", top, "-o", str(target)]
                           + [str(path) for path in sources], capture_output=True, text=True)
-    (folder / "loop_model_iverilog.log").write_text(done.stdout + done.stderr)
+    (folder / f"{top}_iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not target.exists():
-        raise BenchError(f"iverilog failed on the loop's model: {(done.stdout + done.stderr).strip()[:400]}")
-    arguments = [f"+params={params}", f"+fref={FREF:.6e}", f"+band={band}", f"+trim={trim}",
-                 f"+start_error={start_error:.6e}", f"+arm_at={ARM_AT:.6e}", f"+cycles={cycles}"]
+        raise BenchError(f"iverilog failed on {top}: {(done.stdout + done.stderr).strip()[:400]}")
+    return target
+
+
+def run_model(folder, target, name, arguments):
+    """One Icarus run; its log goes to name.log, and an error or a non-zero exit stops the bench."""
     try:
         done = subprocess.run(["vvp", "-n", str(target)] + arguments, cwd=folder, capture_output=True, text=True,
                               timeout=MODEL_LIMIT)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"the loop's model ran past {MODEL_LIMIT} s") from None
+        raise BenchError(f"the model run {name} ran past {MODEL_LIMIT} s") from None
     text = done.stdout + done.stderr
-    (folder / "loop_model.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     if done.returncode != 0 or re.search(r"(?m)^\s*(ERROR|FATAL)\b", text):
-        raise BenchError(f"the loop's model stopped (exit {done.returncode}); see loop_model.log")
+        raise BenchError(f"the model run {name} stopped (exit {done.returncode}); see {name}.log")
+    return text
+
+
+def whole_model(folder):
+    sources = (sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+               + [ROOT / "benches" / "loop_rimec.sv"])
+    return compile_model(folder, "loop_rimec", sources)
+
+
+def logic_choice(folder, params):
+    """Band and code that the control logic picks at FREF, with the model around it."""
+    text = run_model(folder, whole_model(folder), "logic_choice", [f"+params={params}", f"+fref={FREF:.6e}", "+choose"])
+    try:
+        return read_choice(text)
+    except ValueError as error:
+        raise BenchError(f"logic's choice: {error}; see logic_choice.log") from None
+
+
+def loop_params_file(folder, params, band, table):
+    """The loop's own model's parameters: the model bench's blocks, with this band's running line."""
+    loop = {key: params[key] for key in model_params.LOOP_KEYS if key != "line"}
+    loop["line"] = {band: table}
+    path = folder / "loop_params.txt"
+    try:
+        path.write_text(model_params.format_params(loop, model_params.LOOP_KEYS))
+        model_params.read_params(path, model_params.LOOP_KEYS)
+    except model_params.ExtractionError as error:
+        raise BenchError(f"the loop's model parameters: {error}") from None
+    return path
+
+
+def model_settle(folder, params, band, trim, start_error, cycles):
+    """The loop's blocks as models, armed as the deck arms them, from the same first error."""
+    sources = [ROOT / "model" / f"{name}.sv" for name in MODEL_FILES] + [ROOT / "benches" / "loop_model.sv"]
+    target = compile_model(folder, "loop_model", sources)
+    arguments = [f"+params={params}", f"+fref={FREF:.6e}", f"+band={band}", f"+trim={trim}",
+                 f"+start_error={start_error:.6e}", f"+arm_at={ARM_AT:.6e}", f"+cycles={cycles}"]
+    text = run_model(folder, target, "loop_model", arguments)
     try:
         return read_settle_run(text, cycles)
     except ValueError as error:
         raise BenchError(f"loop model: {error}") from None
+
+
+def whole_settle(folder, params, band, trim, start_error, cycles):
+    """rimec_model with its logic held at the band and code by register, from the same first error."""
+    arguments = [f"+params={params}", f"+fref={FREF:.6e}", f"+band={band}", f"+trim={trim}",
+                 f"+start_error={start_error:.6e}", f"+cycles={cycles}"]
+    text = run_model(folder, whole_model(folder), "loop_rimec", arguments)
+    try:
+        return read_settle_run(text, cycles, done="loop_rimec: done")
+    except ValueError as error:
+        raise BenchError(f"whole model: {error}") from None
 
 
 def main():
@@ -347,28 +370,34 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    # BAND
-    levels = [0.30, 0.36, 0.42]
-    band = PRESET_BAND.get(env["SIGNOFF_CORNER"], 2)
-    line_seconds = 0.0
-    for attempt in range(4):
-        delays, seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
-        line_seconds += seconds
-        band_points = list(zip(levels, delays))
-        vlock = None
-        if all(math.isfinite(delay) for delay in delays):
-            vlock = line.vctrl_for(levels, delays, PERIOD, WINDOW)
-        if vlock is not None:
-            break
-        # too slow everywhere: fewer capacitors; too fast: more
-        band += -1 if min(delays) > PERIOD else 1
-        if not 0 <= band <= 7:
-            raise BenchError(f"no band reaches T = {PERIOD * 1e12:.1f} ps inside the Vctrl window")
-    else:
-        raise BenchError("no band found for the lock point after 4 tries")
+    # MODEL'S BLOCK RUNS
+    # every block the logic's model needs, as the model bench runs them at this corner
+    params, params_path, _ = model_params.extract(model_params.environment(), folder / "blocks",
+                                                  log=lambda text: print(text, flush=True))
+    model_block_seconds = time.monotonic() - started
+
+    # BAND AND CODE
+    # the real control logic around the models, from reset release to lock at FREF
+    choice = logic_choice(folder, params_path)
+    band, trim = choice["band"], choice["trim"]
+    print(f"logic's choice at {FREF / 1e9:.1f} GHz: band {band}, code {trim}, lock in {choice['lock_cycles']} cycles, "
+          f"{'clamped' if choice['trim_clamp'] else 'no clamp'}, {'timed out' if choice['trim_timeout'] else 'no timeout'}")
+
+    # LOCK POINT IN THAT BAND
+    window = (params["window_lo"], params["window_hi"])
+    levels = [window[0], (window[0] + window[1]) / 2, window[1]]
+    delays, line_seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
+    band_points = list(zip(levels, delays))
+    vlock = None
+    if all(math.isfinite(delay) for delay in delays):
+        vlock = line.vctrl_for(levels, delays, PERIOD, window)
+    if vlock is None:
+        raise BenchError(f"the logic's band {band} does not reach T = {PERIOD * 1e12:.1f} ps on the transistors' "
+                         f"running line between the comparators' {window[0]:.4f} and {window[1]:.4f} V: D = "
+                         + ", ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
 
     # LOCK POINT AND LOCAL GAIN, AT THE LOOP'S STEP
-    near = line.points_around(vlock, WINDOW, KD_SPAN)
+    near = line.points_around(vlock, window, KD_SPAN)
     delays, seconds = line_points(env, folder, "gain", band, near, STEPS, dwell=2.5e-9)
     line_seconds += seconds
     if not all(math.isfinite(delay) for delay in delays):
@@ -397,20 +426,17 @@ def main():
             raise BenchError(f"no start point with D - T in {START_ERROR} ps after 3 tries: "
                              f"{start_error * 1e12:.1f} ps")
 
-    # MODEL'S BLOCK RUNS
-    # The model's line in this band is the running line of the band and gain runs above;
-    # a line at rest, as the model bench times it, is slower (doc/failures.md).
-    model_started = time.monotonic()
+    # LOOP'S OWN MODEL
+    # the model bench's blocks with this band's line from the runs above
     table = line.merged_points(band_points, list(zip(near, delays)), KD_SPAN / 2)
-    _, params_path, _ = model_params.extract_loop(model_params.environment(), folder / "blocks", band, table,
-                                                  log=lambda text: print(text, flush=True))
-    model_block_seconds = time.monotonic() - model_started
+    loop_params = loop_params_file(folder, params, band, table)
 
-    # PUMP TRIM
+    # PUMP AT THE LOGIC'S CODE
     cf = pump_capacitor(float(env["SIGNOFF_CAP_SCALE"]))
-    trim, gain, icp = trimmed_code(env, folder, vlock, kd, cf)
+    icp = pump_current(env, folder, vlock, trim)
+    gain = measure.loop_gain((icp["up"] + icp["dn"]) / 2, kd, cf)
     if not 0 < gain < 1:
-        raise BenchError(f"loop gain g = {gain:.3f} per cycle is outside (0, 1): the loop would not settle")
+        raise BenchError(f"loop gain g = {gain:.3f} per cycle at code {trim} is outside (0, 1): the loop would not settle")
     # The idle pump (both switches off) is the state before the first pulse. At ff and
     # the lowest codes its switch nodes, held only by leakage at -40 C, find no operating
     # point; the pump with both switches on, as during the up/dn overlap, stands in there.
@@ -455,22 +481,30 @@ def main():
     else:
         print(f"loop bench: fewer than {SPUR_PERIODS} cycles settled within 1 ps (from cycle {settle} of "
               f"{len(errors)}), so no spur", file=sys.stderr)
-    # MODEL
+    # MODELS
+    # the loop's own models and the whole model with its logic, from the same first error
     model_started = time.monotonic()
-    model_figures, model_errors = model_settle(folder, params_path, band, trim, errors[0], len(errors))
+    model_figures, model_errors = model_settle(folder, loop_params, band, trim, errors[0], len(errors))
+    whole_figures, whole_errors = whole_settle(folder, params_path, band, trim, errors[0], len(errors))
     try:
         loop_settle = measure.settling_time(errors)
         model_settle_time = measure.settling_time(model_errors)
+        whole_settle_time = measure.settling_time(whole_errors)
     except ValueError as error:
         raise BenchError(f"settling time: {error}") from None
     model_seconds = time.monotonic() - model_started
+    model_error = measure.model_error_pct(loop_settle, model_settle_time)
+    whole_error = measure.model_error_pct(loop_settle, whole_settle_time)
 
     if os.environ.get("RIMEC_PLOT"):
-        plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"], model_errors)
+        plot(os.environ["RIMEC_PLOT"], data, arrivals, errors, env["SIGNOFF_CORNER"], model_errors, whole_errors)
 
     figures = {
         "band_lock": band,
         "trim_code": trim,
+        "logic_lock_cycles": choice["lock_cycles"],
+        "logic_trim_clamp": choice["trim_clamp"],
+        "logic_trim_timeout": choice["trim_timeout"],
         "start_switches_on": switches_on,
         "vctrl_lock_v": vlock,
         "vctrl_start_v": vstart,
@@ -489,17 +523,23 @@ def main():
         "first_correction_ratio": first_ratio,
         "settle_cycles": -1 if settle is None else settle,
         "locked": int(state.locked),
-        "phase_error_ps": abs(state.error) * 1e12,
-        "phase_error_signed_ps": state.error * 1e12,
+        # the worse of φ0 to φ8 inside the line and t0 to t8, where the PFD and the output read
+        "phase_error_ps": max(abs(state.error), abs(pfd_error)) * 1e12,
+        "phase_error_line_ps": state.error * 1e12,
         "phase_error_pfd_ps": pfd_error * 1e12,
         "error_spread_ps": state.spread * 1e12,
         "power_mw": power * 1e3,
         "spur_dbc": spur,
         "settling_time_cycles": loop_settle,
         "model_settling_time_cycles": model_settle_time,
-        "model_error_pct": measure.model_error_pct(loop_settle, model_settle_time),
+        "whole_settling_time_cycles": whole_settle_time,
+        "model_error_loop_pct": model_error,
+        "model_error_whole_pct": whole_error,
+        "model_error_pct": max(model_error, whole_error),
         "model_vctrl_start_v": model_figures["vctrl_start_v"],
         "model_vctrl_end_v": model_figures["vctrl_end_v"],
+        "whole_vctrl_start_v": whole_figures["vctrl_start_v"],
+        "whole_vctrl_end_v": whole_figures["vctrl_end_v"],
         "devices": devices(env),
         "loop_steps": len(time_axis),
         "loop_step_ps": float(loop_step[:-1]),
@@ -514,6 +554,7 @@ def main():
         print(f"loop bench: not locked: {reason}", file=sys.stderr)
     print("cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in errors))
     print("model cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in model_errors))
+    print("whole model cycle errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in whole_errors))
     if spur is None:
         del figures["spur_dbc"]
     for name, value in figures.items():

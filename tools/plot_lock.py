@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the lock transient of a finished loop bench run, and its model run where there is one, with the loop bench's own plot."""
+"""Draws the lock transient of a finished loop bench run, and its model runs where there are any, with the loop bench's own plot."""
 
 import argparse
 import importlib.util
@@ -29,7 +29,10 @@ def main():
     arrivals, errors = bench.cycle_errors(data, arguments.vdd)
     model_log = Path(arguments.run) / "loop_model.log"
     model_errors = read_settle_run(model_log.read_text(), len(errors))[1] if model_log.exists() else None
-    bench.plot(arguments.png, data, arrivals, errors, arguments.corner, model_errors)
+    whole_log = Path(arguments.run) / "loop_rimec.log"
+    whole_errors = (read_settle_run(whole_log.read_text(), len(errors), done="loop_rimec: done")[1]
+                    if whole_log.exists() else None)
+    bench.plot(arguments.png, data, arrivals, errors, arguments.corner, model_errors, whole_errors)
 
 
 if __name__ == "__main__":
