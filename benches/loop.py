@@ -385,7 +385,8 @@ def main():
 
     # LOCK POINT IN THAT BAND
     window = (params["window_lo"], params["window_hi"])
-    levels = [window[0], (window[0] + window[1]) / 2, window[1]]
+    # the slow end stays at 0.30 V, where a level's 3 ns still holds an edge launched after it was set
+    levels = [max(0.30, window[0]), 0.36, min(0.42, window[1])]
     delays, line_seconds = line_points(env, folder, f"band{band}", band, levels, LINE_STEPS)
     band_points = list(zip(levels, delays))
     vlock = None
