@@ -30,7 +30,6 @@ PHASES = [f"xcore.xline.p{k}" for k in range(9)]
 PFD_INPUTS = ("xcore.t0", "xcore.t8")
 ARMED = "xcore.xpfd.armed_n"
 SPUR_PERIODS = 20
-SUPPLY_GROUPS = ("line", "loop", "output", "monitors")  # the core's ammeters, Vs<group>
 MODEL_FILES = ("refbuf", "replica_bias", "delay_line", "pfd", "charge_pump")
 MODEL_LIMIT = 300  # seconds for each model run
 LAST_POINT = {}  # nodes of the last bias point that converged, the next one's first guess
@@ -226,7 +225,7 @@ def pump_capacitor(cap_scale):
 def closed_loop(env, folder, band, trim, vctrl_start, start_nodes):
     stop = ARM_AT + (CYCLES + 1.5) * PERIOD
     vectors = [f"v({node})" for node in PHASES + list(PFD_INPUTS) + [ARMED]]
-    vectors += ["v(vctrl)", "v(clk_out)", "i(Vdd)"] + [f"i(v.xcore.vs{group})" for group in SUPPLY_GROUPS]
+    vectors += ["v(vctrl)", "v(clk_out)", "i(Vdd)"]
 
     def deck(step):
         lines = [head(env, "rimec closed loop on transistors"), ".options method=trap klu"]
@@ -235,7 +234,6 @@ def closed_loop(env, folder, band, trim, vctrl_start, start_nodes):
         lines += reference_source() + core_instance()
         # capacitors to vdd start right only if vdd starts at its value too
         lines += [".ic v(vdd)={vdd}", f".ic v(vctrl)={vctrl_start:.5f}"]
-        lines += [f".ic v(xcore.vdd_{group})={{vdd}}" for group in SUPPLY_GROUPS]
         lines += [f".ic v(xcore.{node})={volts:.6g}" for node, volts in sorted(start_nodes.items())]
         lines += [".save " + " ".join(vectors)]
         # a first step as long as the maximum stalls at the arm buffer's input under uic
@@ -477,9 +475,6 @@ def main():
     pfd_error = float(np.mean(pfd_errors[-HOLD:]))
     settle = measure.settling_index(errors, 1e-12)
     power = measure.average_power(time_axis, data["i(Vdd)"], vdd, stop - HOLD * PERIOD, stop)
-    # an ammeter's current flows into its group, the opposite sign of a supply's
-    group_power = {group: measure.average_power(time_axis, -data[f"i(v.xcore.vs{group})"], vdd,
-                                                stop - HOLD * PERIOD, stop) for group in SUPPLY_GROUPS}
     # the spur needs its periods settled; without them it is not printed, and its row fails
     spur = None
     if settle is not None and len(errors) - settle >= SPUR_PERIODS:
@@ -535,7 +530,6 @@ def main():
         "phase_error_pfd_ps": pfd_error * 1e12,
         "error_spread_ps": state.spread * 1e12,
         "power_mw": power * 1e3,
-        **{f"power_{group}_mw": value * 1e3 for group, value in group_power.items()},
         "spur_dbc": spur,
         "settling_time_cycles": loop_settle,
         "model_settling_time_cycles": model_settle_time,
