@@ -683,3 +683,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
 - Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
 - Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
+
+## Supply ammeters in the core
+- Symptom: with a zero-volt source on each of four supply groups in `rimec_core` (line, loop, output, monitors), to give the datasheet its power by block, the loop deck at tt stalled under its uic start ("timestep too small" at 0.28 ns, node `xarm_drive.n_y_1`) at both the 2.5 ps and the 1 ps step, and holding the group nodes at vdd by `.ic` did not help. The same deck with the core as before ran through at 2.5 ps (scratch runs `loopdev/tt3` and `loopdev/stall`, band 2, code 12).
+- Cause: not traced. The four added branch equations change the start from initial conditions, at the same arm buffer whose input already needs a short first step.
+- Fix: the ammeters are taken out again, and the power by block waits for a run of its own.
