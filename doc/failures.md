@@ -710,3 +710,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: the logic bench at tt on its block runs (commit d3db4f2, out folder `final_logic`, outside CI) failed 7 checks besides its listed miss, where CI run 9 failed none: `lock_0p8` trimmed g 7.0 % under its target (code 5), `override_band` did not lock again after band 4 was written at 1.0 GHz, `trim_timeout` never trimmed in band 1 at 0.78 GHz, and `three_losses` and `cal_fail_opposite` fired 2 and 27 range assertions (D under 0.5T, Vctrl up to 0.455 V). The same cases on the first-edge tt table of the same model code passed.
 - Cause: the running line is faster than the first edge in the fast bands (D at Vmid 562 against 618 ps in band 0, 961 against 1,019 ps in band 2), so 1.0 GHz now lies in band 3, where the next slower band reaches it only above the high comparator; band 1 reaches 0.78 GHz just at the low comparator (0.2477 V), so the acquisition ends on it before any trim; and the Kd at the lock points, now from runs on either side, differs from the shape-derived one that the trim's curvature register (127) was fitted on.
 - Fix: none in the model. The cases' references and the curvature register belong to the logic bench and the logic; the row `logic_bench` is open with these figures.
+
+## Supply ammeters in the core
+- Symptom: with a zero-volt source on each of four supply groups in `rimec_core` (line, loop, output, monitors), to give the datasheet its power by block, the loop deck at tt stalled under its uic start ("timestep too small" at 0.28 ns, node `xarm_drive.n_y_1`) at both the 2.5 ps and the 1 ps step, and holding the group nodes at vdd by `.ic` did not help. The same deck with the core as before ran through at 2.5 ps (scratch runs `loopdev/tt3` and `loopdev/stall`, band 2, code 12).
+- Cause: not traced. The four added branch equations change the start from initial conditions, at the same arm buffer whose input already needs a short first step.
+- Fix: the ammeters are taken out again, and the power by block waits for a run of its own.
