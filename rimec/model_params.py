@@ -1334,23 +1334,8 @@ def extract(env, folder, log=print):
 
     Returns (params, path, seconds per block).
     """
-    return block_runs(env, folder, log)
-
-
-def extract_loop(env, folder, band, line_points, log=print):
-    """The block runs of the loop's own blocks into loop_params.txt in folder.
-
-    The line comes from the caller as (vctrl, D) points of one band, measured on the
-    running line. Returns (params, path, seconds per block), as extract() does.
-    """
-    return block_runs(env, folder, log, (band, line_points))
-
-
-def block_runs(env, folder, log, loop_line=None):
-    """Every block run, or with loop_line = (band, points) only those of the loop's blocks."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    whole = loop_line is None
     seconds = {}
     params = {"vdd": env["vdd"]}
 
@@ -1368,27 +1353,18 @@ def block_runs(env, folder, log, loop_line=None):
     params["icp"], params["cal_fraction"] = timed("pump", pump_currents, env, folder, start, cf_cell)
     params["cal_window_gain"] = timed("cal_window", cal_window_gain, env, folder, start, cf_cell,
                                       params["cal_fraction"] * params["icp"][CAL_WINDOW_CODE][1], log)
-    if whole:
-        params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
+    params["window_lo"], params["window_hi"] = timed("window", window, env, folder)
     params["bias_tau"] = timed("bias", bias_tau, env, folder, vmid, nodes)
     params["preset_tau"] = timed("preset", preset_tau, env, folder, cf_cell, start)
-    if whole:
-        params["combiner_skew"], params["buffer_rise"], params["buffer_fall"] = timed("combiner", combiner, env,
-                                                                                      folder)
+    params["combiner_skew"], params["buffer_rise"], params["buffer_fall"] = timed("combiner", combiner, env, folder)
     params["pfd_overlap"], params["pfd_offset"], params["pump_pulse_gain"] = timed(
         "pfd", pfd_figures, env, start, params["icp"], log)
-
-    if whole:
-        params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
-        params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
-        params["line"], params["line_gains"], retried = timed("line", line_sweep, env, folder,
-                                                              line_levels(vmid), nodes, vmid)
-        seconds["line_retried_points"] = retried
-        keys, path = KEYS, folder / "model_params.txt"
-    else:
-        band, points = loop_line
-        params["line"] = check_line([(band, v) for v, _ in points], [d for _, d in points])
-        keys, path = LOOP_KEYS, folder / "loop_params.txt"
+    params["refmon_trip"] = timed("refmon", refmon_trip, env, folder)
+    params["sampler_dnl"], params["sampler_upl"] = timed("sampler", sampler_edges, env, folder, start)
+    params["line"], params["line_gains"], retried = timed("line", line_sweep, env, folder,
+                                                          line_levels(vmid), nodes, vmid)
+    seconds["line_retried_points"] = retried
+    keys, path = KEYS, folder / "model_params.txt"
     path.write_text(format_params(params, keys))
     read_params(path, keys)
     return params, path, seconds
