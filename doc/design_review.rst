@@ -406,6 +406,35 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        sequence again, about 460 cycles (``doc/failures.md``). At ff the second step of the start with
        both lands at 1.263 GHz, outside the range, and is printed (754 cycles) but not counted. Row
        ``lock_cycles`` open.
+   * - M7
+     - high
+     - The transistor loop ran at a code that its bench picked by bisecting Icp·Kd/C_f, not at the
+       band and code of the control logic, so ``phase_error`` and the lock rows were not taken at the
+       trimmed pump current.
+     - The loop bench makes the model bench's block runs at its corner, runs ``rimec_model`` with the
+       real logic from reset release to lock at 1.2 GHz, and closes the transistor loop at the band
+       and code that the logic holds 64 cycles after lock. It prints both. No stand-in search remains.
+     - ``loop`` prints ``band_lock``, ``trim_code`` and the logic's ``logic_lock_cycles``,
+       ``logic_trim_clamp`` and ``logic_trim_timeout``; rows ``phase_error``, ``lock_typical`` and
+       ``lock_corners``. A hand run at tt (band 2, code 12) locked with a phase error of 1.50 ps.
+   * - M8
+     - medium
+     - ``model_agreement`` compared the transistors with the loop bench's own small model only, not
+       with ``rimec_model``, which makes ``lock_cycles`` and the bandwidth rows.
+     - ``rimec_model`` runs at the loop's band and code, written through the override registers so
+       that the logic presets and arms the loop itself, with Vctrl held from the write to the arm
+       where the model's line gives the transistors' first error. The row takes the worse of its
+       settling time and that of the loop's own models against the transistors.
+     - ``loop`` prints ``model_error_loop_pct`` and ``model_error_whole_pct``, and row
+       ``model_agreement`` takes the worse. A hand run at tt gave 8.6 and 0.9 %.
+   * - M12
+     - medium
+     - ``phase_error`` was read between φ0 and φ8 inside the line, not at t0 and t8 where the PFD and
+       the output read. The range rows and Kd had the failings that M14 and N1 name.
+     - The row takes the worse of φ0 to φ8 and t0 to t8. The lock band's Kd comes from its own runs
+       at ±10 mV in the loop bench and in the model's line table (M14, model).
+     - ``loop`` prints ``phase_error_line_ps`` and ``phase_error_pfd_ps``; at tt in a hand run they
+       read -1.50 and -0.66 ps, and the row 1.50 ps.
    * - M1
      - high
      - The line moved about 1 %/% with Vctrl held, because the replica holds the starving current
