@@ -421,7 +421,9 @@ def kicked_cycles(env, band, vctrl, nodeset, clean):
     chains = {cycle: edge_chain(env, waves, edges[cycle]) for cycle in range(KICK_LEAD, total)}
     clean_set = list(range(KICK_LEAD, KICK_LEAD + CLEAN_BEFORE)) + list(range(total - CLEAN_AFTER, total))
     base = {net: np.mean([chains[c][net] - edges[c] for c in clean_set]) for net in chains[KICK_LEAD]}
-    drift = max(abs(chains[c][net] - edges[c] - base[net]) for c in clean_set for net in base)
+    # the floor is the largest wander of a measured edge over the clean cycles
+    measured = {v[key] for v in victims(env).values() for key in ("probe", "before") if v[key]}
+    drift = max(abs(chains[c][net] - edges[c] - base[net]) for c in clean_set for net in measured)
     shift = lambda cycle, net: 0.0 if net is None else chains[cycle][net] - edges[cycle] - base[net]  # noqa: E731
     results = {name: [] for name in victims(env)}
     for name, cycle, phase in plan:
