@@ -11,7 +11,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
 from rimec import rj  # noqa: E402
-from rimec.line import comparator_window, interpolated_vctrl, lock_point, pair_delays, points_around  # noqa: E402
+from rimec.line import comparator_window, interpolated_vctrl, pair_delays  # noqa: E402
 from rimec.model_params import spice_number  # noqa: E402
 from rimec.spicelog import RunError, environment, run  # noqa: E402
 from rimec.waves import operating_point  # noqa: E402
@@ -25,7 +25,6 @@ CORE = ROOT / "core" / "rimec_core.sp"
 FREF = 1.2e9
 PERIOD = 1 / FREF
 BANDWIDTH = 50e6           # the trim's target bandwidth
-KD_STEP = 0.010
 COMPARATORS = (0.25, 0.42)
 NOMINAL_VDD = 0.70
 COMPARATOR_SIGMA = 0.004
@@ -40,7 +39,6 @@ LEAD = 2
 KICK_LEAD = 3
 SETTLE = 0.3e-9
 LEVEL_SPAN = 2.2
-LAST_SPAN = 2.8
 LEVEL_RAMP = 20e-12
 # The replica bias's enable node stalls some runs ("timestep too small"), which run again at
 # the next step of the ladder.
@@ -57,8 +55,8 @@ DENSE, SPARSE = 14, 6
 # peak on the tap and combiner outputs.
 KICK_WIDTH = 3e-12
 KICK_SHAPE = (0.0, 0.5, 1.0, 0.5, 0.0)
-# Each kick moves its node by 5 to 30 mV, inside the linear range, and its edge by about 1 ps,
-# well above the 0.1 ps that a 4 ps step leaves on the fast edges.
+# Each kick moves its node by about 5 to 30 mV and its edge by about 1 ps, well above the
+# 0.1 ps or so by which a 4 ps step lets a clean edge wander.
 CHARGE = {"outp": 0.1e-15, "outn": 0.1e-15, "tap": 0.04e-15, "comb": 0.04e-15, "buffer": 0.3e-15,
           "inp": 0.1e-15, "inn": 0.1e-15}
 # Noise runs are made only where a kick moved its edge by more than this part of the largest.
@@ -128,7 +126,7 @@ SECTIONS = {"line": "* OUTPUT PATH", "output": "* PFD", "whole": "* CLEAN CYCLES
 
 
 def block_circuit(env, part="whole"):
-    """The block deck's circuit without its analysis: the line, the line and its output path, or whole."""
+    """The block deck's circuit without its analysis: the line, with its output path, or whole."""
     text = BLOCK.read_text()
     cut = text.find(SECTIONS[part])
     if cut < 0:
