@@ -48,9 +48,10 @@ def test_flicker_source_gives_hand_answer():
     expected = gamma * width * math.sqrt(k * math.log(1e4))
     assert rj.rms(band, psd) == pytest.approx(expected, rel=2e-3)
     # half the window gives half the jitter, not a quarter or the same
-    phases, sens = box_source(gamma, width / 2 + T / 40 / 2 * 0, count=80)
-    assert rj.rms(band, rj.edge_psd(phases, sens, np.zeros(len(phases)), np.tile(k / band, (len(phases), 1)), T)) \
-        == pytest.approx(expected / 2, rel=2e-3)
+    phases, sens = box_source(gamma, width / 2, count=80)
+    flicker = np.tile(k / band, (len(phases), 1))
+    half = rj.rms(band, rj.edge_psd(phases, sens, np.zeros(len(phases)), flicker, T))
+    assert half == pytest.approx(expected / 2, rel=2e-3)
 
 
 def test_negative_sensitivity_cancels_flicker_but_not_white():
