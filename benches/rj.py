@@ -568,13 +568,10 @@ def budget(env, kicks, spectra_at, bias, currents, kd, on_time):
     psd["buffer"] = edge["buffer"]
 
     # BIAS
-    referred = {}
-    for node in ("vbp", "vbn"):
-        out_f, out_d = bias[f"bias_{node}_out"]
-        in_f, in_d = bias[f"bias_{node}_in"]
-        gain = out_d[0] / in_d[0]
-        referred[node] = out_d / gain
-    worse = np.maximum(referred["vbp"], referred["vbn"])
+    referred = {node: rj.referred_bias(frequency, [(bias[f"bias_{node}_out"][1], bias[f"bias_{node}_in"][1])])
+                for node in ("vbp", "vbn")}
+    worse = rj.referred_bias(frequency, [(bias[f"bias_{node}_out"][1], bias[f"bias_{node}_in"][1])
+                                         for node in ("vbp", "vbn")])
     psd["bias"] = rj.bias_psd(frequency, worse, FREF, g, kd)
 
     # PUMP AND FILTER

@@ -227,6 +227,23 @@ def bias_psd(frequency, density, fref, g, kd):
     return total
 
 
+def referred_bias(frequency, spectra):
+    """Vctrl-referred bias noise (V/rtHz), the worse of the nodes at each frequency.
+
+    spectra holds (output density, input-referred density) of each bias node. Each
+    output is referred by its gain from Vctrl at the lowest frequency, so the bias's
+    own roll-off stays in the spectrum that the stages fold into the band.
+    """
+    frequency = _vector(frequency, "frequency")
+    worse = np.zeros(len(frequency))
+    for output, referred in spectra:
+        output, referred = _vector(output, "output density"), _vector(referred, "referred density")
+        if len(output) != len(frequency) or len(referred) != len(frequency) or not referred[0] > 0:
+            raise JitterError("each bias node needs both densities at every frequency")
+        worse = np.maximum(worse, output / (output[0] / referred[0]))
+    return worse
+
+
 def pump_weight(frequency, fref, g, icp):
     """Weight (s/C) of the charge noise into C_f: referred to time by Icp, low-passed by the loop."""
     if not icp > 0:

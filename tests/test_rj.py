@@ -132,7 +132,17 @@ def test_pump_charge_hand_answer():
 def test_shares_and_phase_noise():
     assert rj.shares({"a": 3.0, "b": 4.0}) == pytest.approx({"a": 36.0, "b": 64.0})
     # 1 ps² per Hz of time error at 4.8 GHz
-    assert rj.phase_noise_dbc([1e-24], 4.8e9)[0] == pytest.approx(10 * math.log10((2 * math.pi * 4.8e9) ** 2 * 1e-24 / 2))
+    expected = 10 * math.log10((2 * math.pi * 4.8e9) ** 2 * 1e-24 / 2)
+    assert rj.phase_noise_dbc([1e-24], 4.8e9)[0] == pytest.approx(expected)
+
+
+def test_referred_bias_takes_the_worse_node_in_either_order():
+    frequency = np.array([1e4, 1e6, 1e8])
+    vbp = (np.array([2.0, 1.0, 0.5]), np.array([4.0, 2.0, 1.0]))    # out, in: gain 0.5
+    vbn = (np.array([1.0, 3.0, 0.5]), np.array([1.0, 3.0, 0.5]))    # gain 1
+    for first, second in ((vbp, vbn), (vbn, vbp)):
+        worse = rj.referred_bias(frequency, [first, second])
+        assert np.allclose(worse, [4.0, 3.0, 1.0])
 
 
 # INPUTS THAT MUST FAIL
