@@ -17,8 +17,31 @@ Ndnb_n1 dnb dn dnb_x vss nmos_rvt l=20n nfin=2
 Ndnb_n2 dnb_x run vss vss nmos_rvt l=20n nfin=2
 Ndnb_p1 dnb dn vdd vdd pmos_rvt l=20n nfin=2
 Ndnb_p2 dnb run vdd vdd pmos_rvt l=20n nfin=2
-Ndng_n dng dnb vss vss nmos_rvt l=20n nfin=2
-Ndng_p dng dnb vdd vdd pmos_rvt l=20n nfin=2
+
+* COMPLEMENT SPLIT
+* An inverter and an always-on transmission gate give both polarities one stage after the
+* NAND, so the two gates of a steering pair start to move together.
+Nua_n ua upb vss vss nmos_rvt l=20n nfin=1
+Nua_p ua upb vdd vdd pmos_rvt l=20n nfin=1
+Nub_n upb vdd ub vss nmos_rvt l=20n nfin=1
+Nub_p upb vss ub vdd pmos_rvt l=20n nfin=1
+Nda_n da dnb vss vss nmos_rvt l=20n nfin=1
+Nda_p da dnb vdd vdd pmos_rvt l=20n nfin=1
+Ndb_n dnb vdd db vss nmos_rvt l=20n nfin=1
+Ndb_p dnb vss db vdd pmos_rvt l=20n nfin=1
+
+* MAKE-BEFORE-BREAK
+* Skewed drivers: each steering gate moves fast toward on and slowly toward off, so both
+* devices of a pair conduct while their gates cross. NOR or NAND gates of the same job left
+* the idle pump with no operating point at ff.
+Nupg_on_n upg_on ua vss vss nmos_rvt l=20n nfin=4 ; fast fall, 12 steering fins
+Nupg_on_p upg_on ua vdd vdd pmos_rvt l=20n nfin=1 ; slow rise
+Nupg_off_n upg_off ub vss vss nmos_rvt l=20n nfin=4 ; 12 steering and 6 dummy fins
+Nupg_off_p upg_off ub vdd vdd pmos_rvt l=20n nfin=1
+Ndng_on_p dng_on db vdd vdd pmos_rvt l=20n nfin=4 ; fast rise, 8 steering fins
+Ndng_on_n dng_on db vss vss nmos_rvt l=20n nfin=1 ; slow fall
+Ndng_off_p dng_off da vdd vdd pmos_rvt l=20n nfin=4 ; 8 steering and 4 dummy fins
+Ndng_off_n dng_off da vss vss nmos_rvt l=20n nfin=1
 
 * calibration window, open while cal, win and en are all high
 Ncalb_n1 calb cal calb_x vss nmos_rvt l=20n nfin=1
@@ -115,31 +138,28 @@ Ntrim4b_n trim4b trim4 vss vss nmos_rvt l=20n nfin=1
 Ntrim4b_p trim4b trim4 vdd vdd pmos_rvt l=20n nfin=1
 
 * SINK BIAS
-* The diode carries Icp/2 through half the sink's width. Its closed switch copies the sink
-* switch's drop, which would otherwise cost the sink a third of its current.
+* The diode carries Icp/2 through half the sink's width. Its bottom sits on vss, as the sink's does.
 Nvbn1 vbn vbn vbn_x vss nmos_rvt l=20n nfin=8
-Nvbn2 vbn_x vbn vbn_s vss nmos_rvt l=20n nfin=8
-Nvbn_sw vbn_s vdd vss vss nmos_rvt l=20n nfin=4 ; half the sink switch
+Nvbn2 vbn_x vbn vss vss nmos_rvt l=20n nfin=8
 Cvbn vbn vss {50f*cap_scale}
 
 * SOURCE BIAS
 * An open-loop Icp/4 into a quarter-size diode sets vbp, and the amplifiers trim it around that point.
 Nvbpd1 vbp vbp vbpd_x vdd pmos_rvt l=20n nfin=6
-Nvbpd2 vbpd_x vbp vbpd_s vdd pmos_rvt l=20n nfin=6
-Nvbpd_sw vbpd_s vss vdd vdd pmos_rvt l=20n nfin=3 ; quarter of the source switch
+Nvbpd2 vbpd_x vbp vdd vdd pmos_rvt l=20n nfin=6
 Nvbps1 vbp vbn vbps_x vss nmos_rvt l=20n nfin=4
-Nvbps2 vbps_x vbn vbps_s vss nmos_rvt l=20n nfin=4
-Nvbps_sw vbps_s vdd vss vss nmos_rvt l=20n nfin=2 ; quarter of the sink switch
+Nvbps2 vbps_x vbn vss vss nmos_rvt l=20n nfin=4
 Cvbp vbp vdd {50f*cap_scale} ; to vdd, so Iup follows supply ripple less
 
 * REPLICA
-* A quarter of the pump with its switches held on. The amplifiers hold its middle node at vctrl.
-Nrep_psw rep_ps vss vdd vdd pmos_rvt l=20n nfin=3
-Nrep_p1 rep_px vbp rep_ps vdd pmos_rvt l=20n nfin=6
-Nrep_p2 replica vbp rep_px vdd pmos_rvt l=20n nfin=6
-Nrep_n2 replica vbn rep_nx vss nmos_rvt l=20n nfin=4
-Nrep_n1 rep_nx vbn rep_ns vss nmos_rvt l=20n nfin=4
-Nrep_nsw rep_ns vdd vss vss nmos_rvt l=20n nfin=2
+* A quarter of the pump with both steering devices on the vctrl side held on. The amplifiers
+* hold its middle node at vctrl.
+Nrep_p1 rep_px vbp vdd vdd pmos_rvt l=20n nfin=6
+Nrep_p2 rep_ps vbp rep_px vdd pmos_rvt l=20n nfin=6
+Nrep_psw replica vss rep_ps vdd pmos_slvt l=20n nfin=3
+Nrep_nsw replica vdd rep_ns vss nmos_slvt l=20n nfin=2
+Nrep_n2 rep_ns vbn rep_nx vss nmos_rvt l=20n nfin=4
+Nrep_n1 rep_nx vbn vss vss nmos_rvt l=20n nfin=4
 Creplica replica vss {100f*cap_scale} ; dominant pole of the matching loop
 
 * MATCHING AMPLIFIER
@@ -167,15 +187,40 @@ Nota_nm1b ota_pmx ota_pm vss vss nmos_rvt l=20n nfin=2
 Nota_nm2a vbp ota_pm ota_pmy vss nmos_rvt l=20n nfin=2
 Nota_nm2b ota_pmy ota_pm vss vss nmos_rvt l=20n nfin=2
 
+* DUMMY BUFFER
+* A follower holds the dummy node at vctrl, so a source sees the same voltage in either
+* branch and its tail node does not move when it is steered. Idle, the source and sink
+* currents meet there and the buffer carries only their difference.
+Nbuf_ntail buf_ns vbn vss vss nmos_rvt l=20n nfin=4 ; Icp/8
+Nbuf_na buf_nm vctrl buf_ns vss nmos_slvt l=20n nfin=2 ; slvt for input down to about 0.3 V
+Nbuf_nb dummy dummy buf_ns vss nmos_slvt l=20n nfin=2
+Nbuf_pm1 buf_nm buf_nm vdd vdd pmos_rvt l=20n nfin=2
+Nbuf_pm2 dummy buf_nm vdd vdd pmos_rvt l=20n nfin=2
+Nbuf_ptail buf_ps legbias vdd vdd pmos_rvt l=20n nfin=8 ; eight leg units, about 5 uA
+Nbuf_pa buf_pm vctrl buf_ps vdd pmos_slvt l=20n nfin=2 ; slvt for input up to about 0.4 V
+Nbuf_pb dummy dummy buf_ps vdd pmos_slvt l=20n nfin=2
+Nbuf_nm1 buf_pm buf_pm vss vss nmos_rvt l=20n nfin=2
+Nbuf_nm2 dummy buf_pm vss vss nmos_rvt l=20n nfin=2
+Cdummy dummy vss {100f*cap_scale} ; about 10 mV for a one-sided 20 ps pulse at 50 uA
+
 * PUMP
-* Switches sit on the rail side of each current source, away from vctrl. Sources are two
-* stacked devices at about 1.7 uA a fin, sinks at 2.5 uA a fin, for a low knee at 0.665 V.
-Nup_sw up_s upb vdd vdd pmos_rvt l=20n nfin=12 ; about 20 mV at 40 uA
-Nup_1 up_x vbp up_s vdd pmos_rvt l=20n nfin=24
-Nup_2 vctrl vbp up_x vdd pmos_rvt l=20n nfin=24
-Ndn_2 vctrl vbn dn_x vss nmos_rvt l=20n nfin=16
-Ndn_1 dn_x vbn dn_s vss nmos_rvt l=20n nfin=16
-Ndn_sw dn_s dng vss vss nmos_rvt l=20n nfin=8 ; about 15 mV at 40 uA
+* Sources and sinks are two stacked devices, at about 1.7 uA a fin for the sources and
+* 2.5 uA a fin for the sinks, for a low knee at 0.665 V. Each always runs and a pair of
+* steering devices sends its current to vctrl or to the dummy node.
+Nup_1 up_x vbp vdd vdd pmos_rvt l=20n nfin=24
+Nup_2 up_s vbp up_x vdd pmos_rvt l=20n nfin=24
+Nup_on vctrl upg_on up_s vdd pmos_slvt l=20n nfin=12 ; slvt, its gate sees only vctrl at the top of the window
+Nup_off dummy upg_off up_s vdd pmos_slvt l=20n nfin=12 ; matches the vctrl branch
+Ndn_on vctrl dng_on dn_s vss nmos_slvt l=20n nfin=8 ; slvt, its gate sees only vdd less vctrl at the bottom
+Ndn_off dummy dng_off dn_s vss nmos_slvt l=20n nfin=8
+Ndn_2 dn_s vbn dn_x vss nmos_rvt l=20n nfin=16
+Ndn_1 dn_x vbn vss vss nmos_rvt l=20n nfin=16
+
+* INJECTION DUMMIES
+* Half-size devices shorted across vctrl on the opposite phase take back the channel charge
+* and gate feedthrough of the vctrl-side steering devices.
+Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=6
+Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4
 
 * CALIBRATION SINK
 * one eighth of the sink, switch included
@@ -200,7 +245,6 @@ Cw_upb upb vss {wire_cap}
 Cw_upb_x upb_x vss {wire_cap}
 Cw_dnb dnb vss {wire_cap}
 Cw_dnb_x dnb_x vss {wire_cap}
-Cw_dng dng vss {wire_cap}
 Cw_calb calb vss {wire_cap}
 Cw_calb_x calb_x vss {wire_cap}
 Cw_calb_y calb_y vss {wire_cap}
@@ -219,12 +263,9 @@ Cw_trim3b trim3b vss {wire_cap}
 Cw_trim4b trim4b vss {wire_cap}
 Cw_vbn vbn vss {wire_cap}
 Cw_vbn_x vbn_x vss {wire_cap}
-Cw_vbn_s vbn_s vss {wire_cap}
 Cw_vbp vbp vss {wire_cap}
 Cw_vbpd_x vbpd_x vss {wire_cap}
-Cw_vbpd_s vbpd_s vss {wire_cap}
 Cw_vbps_x vbps_x vss {wire_cap}
-Cw_vbps_s vbps_s vss {wire_cap}
 Cw_rep_ps rep_ps vss {wire_cap}
 Cw_rep_px rep_px vss {wire_cap}
 Cw_replica replica vss {wire_cap}
@@ -245,6 +286,19 @@ Cw_dn_x dn_x vss {wire_cap}
 Cw_dn_s dn_s vss {wire_cap}
 Cw_cal_x cal_x vss {wire_cap}
 Cw_cal_s cal_s vss {wire_cap}
+Cw_ua ua vss {wire_cap}
+Cw_ub ub vss {wire_cap}
+Cw_da da vss {wire_cap}
+Cw_db db vss {wire_cap}
+Cw_upg_on upg_on vss {wire_cap}
+Cw_upg_off upg_off vss {wire_cap}
+Cw_dng_on dng_on vss {wire_cap}
+Cw_dng_off dng_off vss {wire_cap}
+Cw_buf_ns buf_ns vss {wire_cap}
+Cw_buf_nm buf_nm vss {wire_cap}
+Cw_dummy dummy vss {wire_cap}
+Cw_buf_ps buf_ps vss {wire_cap}
+Cw_buf_pm buf_pm vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 
 .ends charge_pump
