@@ -25,7 +25,7 @@ Nua_n ua upb vss vss nmos_rvt l=20n nfin=1
 Nua_p ua upb vdd vdd pmos_rvt l=20n nfin=1
 Nub_n upb vdd ub vss nmos_rvt l=20n nfin=1
 Nub_p upb vss ub vdd pmos_rvt l=20n nfin=1
-Nda_n da dnb vss vss nmos_rvt l=20n nfin=1
+Nda_n da dnb vss vss nmos_rvt l=20n nfin=2 ; ends the dn pulse as early as the up pulse, 2 ps of offset at one fin
 Nda_p da dnb vdd vdd pmos_rvt l=20n nfin=1
 Ndb_n dnb vdd db vss nmos_rvt l=20n nfin=1
 Ndb_p dnb vss db vdd pmos_rvt l=20n nfin=1
