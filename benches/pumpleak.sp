@@ -16,9 +16,8 @@ Xpump 0 0 0 vdd 0 0 0 0 vdd 0 0 vmid hold vdd 0 charge_pump CF=500f
 Cwvmid vmid 0 {wire_cap}
 
 .control
-* The switch nodes that float when idle settle on leakage over microseconds, so the figure
-* comes from the operating point, not a transient. The first point gives Vmid and the second
-* holds the control node there. A gated pump (en low) finds no operating point at -40 C.
+* The figure comes from the operating point, not a transient. The first point gives Vmid and
+* the second holds the control node there.
 op
 let vmid_first = v(vmid)
 set vmid_v = "$&vmid_first"

@@ -57,7 +57,8 @@ Npresetb_n presetb preset vss vss nmos_rvt l=20n nfin=2 ; drives the 8-fin PMOS 
 Npresetb_p presetb preset vdd vdd pmos_rvt l=20n nfin=2
 
 * BIAS REFERENCE
-* The resistor sets about 6 uA through eight leg units, 0.7 uA a unit.
+* The resistor sets about 6 uA through eight leg units, 0.7 uA a unit. Every current of the
+* pump scales with that unit, so Rbias alone moves the whole trim range; the leg counts set its shape.
 Rbias legbias vss {66k*res_scale}
 Nref1 legbias legbias vdd vdd pmos_rvt l=20n nfin=1
 Nref2 legbias legbias vdd vdd pmos_rvt l=20n nfin=1

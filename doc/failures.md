@@ -683,3 +683,20 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
 - Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
 - Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
+
+## Steering pump
+
+### Latched make-before-break left no operating point at ff
+- Symptom: with a NAND latch driving the source pair and a NOR latch the sink pair, the pump-leak deck stopped at ff with "Transient op failed, timestep too small" after gmin and source stepping, every node NaN. tt and ss converged. Feed-forward NOR and NAND gates in place of the latches, each gate taking one polarity and the other polarity one inverter later, failed the same way at ff.
+- Cause: not traced to one node. The singular-matrix warnings named internal nodes of several devices. The same cell with plain inverters in place of the latches converged at ff, so the stacked gates were the difference.
+- Fix: skewed inverters drive the steering gates, a 4-fin device toward on and a 1-fin device toward off, so the gates of a pair cross near the on level and both devices conduct while they cross. The pump-leak deck now converges at tt, ss and ff (runs a3_leak_tt, a3_leak_ss and a3_leak_ff under /work/runs/pump).
+
+### Offset of the first steering pump
+- Symptom: `pfdcp` gave a zero-charge offset of 1.95 ps at tt and ss and 1.68 ps at ff against the row's 2 ps, where the switched pump had given 0.07, -1.57 and 0.94 ps (runs a3_pfdcp_tt, a3_pfdcp_ss, a3_pfdcp_ff and before_pfdcp_*).
+- Cause: at equal up and dn pulses the sink pair's gates crossed about 2 ps later at the end of the pulse than at its start, so dn delivered about 0.09 fC more than up. The injection dummies moved it by 0.007 fC only.
+- Fix: the split inverter that drives the sink pair's dummy-side gate has a 2-fin NMOS, which ends the dn pulse earlier. In the scratch deck at tt the net charge at zero offset went from 0.080 to 0.026 fC the other way, about -0.65 ps.
+
+### Pulse gain of the PFD and pump is the PFD's
+- Symptom: with the steering pump the PFD bench's charge slope over the DC current stayed at 1.20 at tt, 1.14 at ss and 1.22 at ff, as with the switched pump (1.22, 1.16 and 1.20).
+- Cause: the net pulse width, read from up and dn in the bench's own offset runs, grows 1.22 ps per ps of input offset at tt, 1.21 at ss and 1.23 at ff, for either pump. The charge per ps of net width is 39.3 uA at tt against 40.0 uA DC and 49.8 against 50.1 at ff. At ss the three points do not lie on one line (41 uA between -6 and 0 ps, 24 uA between 0 and +6 ps, with either pump), so its fit of 32.6 against 34.8 uA says little; the run measures two cycles per offset and may not have settled there. Through kit inverters in place of the delay cells the same PFD gave 1.08 ps per ps at tt, so part of the gain comes from the PFD's inputs and part from the PFD.
+- Fix: none in the pump. The loop's g takes the PFD's gain, which the block figures and the model do not yet carry.
