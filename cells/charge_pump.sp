@@ -34,9 +34,9 @@ Ndb_p dnb vss db vdd pmos_rvt l=20n nfin=1
 * Skewed drivers: each steering gate moves fast toward on and slowly toward off, so both
 * devices of a pair conduct while their gates cross. NOR or NAND gates of the same job left
 * the idle pump with no operating point at ff.
-Nupg_on_n upg_on ua vss vss nmos_rvt l=20n nfin=4 ; fast fall, 12 steering fins
+Nupg_on_n upg_on ua vss vss nmos_rvt l=20n nfin=4 ; fast fall, 16 steering fins
 Nupg_on_p upg_on ua vdd vdd pmos_rvt l=20n nfin=1 ; slow rise
-Nupg_off_n upg_off ub vss vss nmos_rvt l=20n nfin=4 ; 12 steering and 6 dummy fins
+Nupg_off_n upg_off ub vss vss nmos_rvt l=20n nfin=4 ; 16 steering and 8 dummy fins
 Nupg_off_p upg_off ub vdd vdd pmos_rvt l=20n nfin=1
 Ndng_on_p dng_on db vdd vdd pmos_rvt l=20n nfin=4 ; fast rise, 8 steering fins
 Ndng_on_n dng_on db vss vss nmos_rvt l=20n nfin=1 ; slow fall
@@ -157,7 +157,7 @@ Cvbp vbp vdd {50f*cap_scale} ; to vdd, so Iup follows supply ripple less
 * hold its middle node at vctrl.
 Nrep_p1 rep_px vbp vdd vdd pmos_rvt l=20n nfin=6
 Nrep_p2 rep_ps vbp rep_px vdd pmos_rvt l=20n nfin=6
-Nrep_psw replica vss rep_ps vdd pmos_slvt l=20n nfin=3
+Nrep_psw replica vss rep_ps vdd pmos_slvt l=20n nfin=4
 Nrep_nsw replica vdd rep_ns vss nmos_slvt l=20n nfin=2
 Nrep_n2 rep_ns vbn rep_nx vss nmos_rvt l=20n nfin=4
 Nrep_n1 rep_nx vbn vss vss nmos_rvt l=20n nfin=4
@@ -210,8 +210,8 @@ Cdummy dummy vss {100f*cap_scale} ; about 10 mV for a one-sided 20 ps pulse at 5
 * steering devices sends its current to vctrl or to the dummy node.
 Nup_1 up_x vbp vdd vdd pmos_rvt l=20n nfin=24
 Nup_2 up_s vbp up_x vdd pmos_rvt l=20n nfin=24
-Nup_on vctrl upg_on up_s vdd pmos_slvt l=20n nfin=12 ; slvt, its gate sees only vctrl at the top of the window
-Nup_off dummy upg_off up_s vdd pmos_slvt l=20n nfin=12 ; matches the vctrl branch
+Nup_on vctrl upg_on up_s vdd pmos_slvt l=20n nfin=16 ; slvt and 16 fins, its gate drive is only vctrl; 12 fins lost 1.5 % at 0.45 V at ss
+Nup_off dummy upg_off up_s vdd pmos_slvt l=20n nfin=16 ; matches the vctrl branch
 Ndn_on vctrl dng_on dn_s vss nmos_slvt l=20n nfin=8 ; slvt, its gate sees only vdd less vctrl at the bottom
 Ndn_off dummy dng_off dn_s vss nmos_slvt l=20n nfin=8
 Ndn_2 dn_s vbn dn_x vss nmos_rvt l=20n nfin=16
@@ -220,7 +220,7 @@ Ndn_1 dn_x vbn vss vss nmos_rvt l=20n nfin=16
 * INJECTION DUMMIES
 * Half-size devices shorted across vctrl on the opposite phase take back the channel charge
 * and gate feedthrough of the vctrl-side steering devices.
-Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=6
+Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=8
 Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4
 
 * CALIBRATION SINK
