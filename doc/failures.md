@@ -700,3 +700,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the steering pump the PFD bench's charge slope over the DC current stayed at 1.20 at tt, 1.14 at ss and 1.22 at ff, as with the switched pump (1.22, 1.16 and 1.20).
 - Cause: the net pulse width, read from up and dn in the bench's own offset runs, grows 1.22 ps per ps of input offset at tt, 1.21 at ss and 1.23 at ff, for either pump. The charge per ps of net width is 39.3 uA at tt against 40.0 uA DC and 49.8 against 50.1 at ff. At ss the three points do not lie on one line (41 uA between -6 and 0 ps, 24 uA between 0 and +6 ps, with either pump), so its fit of 32.6 against 34.8 uA says little; the run measures two cycles per offset and may not have settled there. Through kit inverters in place of the delay cells the same PFD gave 1.08 ps per ps at tt, so part of the gain comes from the PFD's inputs and part from the PFD.
 - Fix: none in the pump. The loop's g takes the PFD's gain, which the block figures and the model do not yet carry.
+
+### Source steering devices short of headroom at ss
+- Symptom: with 12-fin source steering devices the pump's mismatch at ss and code 16 rose to -0.70 % at 0.42 V and -1.52 % at 0.45 V, against -0.35 % and -0.73 % for the switched pump, and `mismatch_overlap` to 1.016 ps against 0.885 (runs a4_pfdcp_ss and before_pfdcp_ss).
+- Cause: the switched pump's source switch sat at vdd with its gate at vss, a drive of the whole supply. The steering device sits at vctrl, so its drive is only vctrl, and at 0.45 V its drop eats the source's headroom.
+- Fix: 16 fins for both source steering devices, 4 for the replica's and 8 for the injection dummy. In the scratch deck at ss the mismatch at code 16 went to -0.42 % at 0.42 V and -1.00 % at 0.45 V. At code 31 it is still -2.5 % at 0.42 V and -5.0 % at 0.45 V (the switched pump: -3.5 % and -6.4 %), which the rows, read at code 16, do not see.
