@@ -17,7 +17,7 @@ Cwvmid vmid 0 {wire_cap}
 
 .control
 * The figure comes from the operating point, not a transient. The first point gives Vmid and
-* the second holds the control node there.
+* the second holds the control node there. A gated pump (en low) finds no operating point at -40 C.
 op
 let vmid_first = v(vmid)
 set vmid_v = "$&vmid_first"
