@@ -697,7 +697,7 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Fix: the split inverter that drives the sink pair's dummy-side gate has a 2-fin NMOS, which ends the dn pulse earlier. In the scratch deck at tt the net charge at zero offset went from 0.080 to 0.026 fC the other way, about -0.65 ps.
 
 ### Pulse gain of the PFD and pump is the PFD's
-- Symptom: with the steering pump the PFD bench's charge slope over the DC current stayed at 1.20 at tt, 1.14 at ss and 1.22 at ff, as with the switched pump (1.22, 1.16 and 1.20).
+- Symptom: with the first steering pump the PFD bench's charge slope over the DC current stayed at 1.20 at tt, 1.14 at ss and 1.22 at ff (runs a3_pfdcp_tt, a3_pfdcp_ss and a3_pfdcp_ff under /work/runs/pump), as with the switched pump (1.22, 1.16 and 1.20, runs before_pfdcp_*).
 - Cause: the net pulse width, read from up and dn in the bench's own offset runs, grows 1.22 ps per ps of input offset at tt, 1.21 at ss and 1.23 at ff, for either pump. The charge per ps of net width is 39.3 uA at tt against 40.0 uA DC and 49.8 against 50.1 at ff. At ss the three points do not lie on one line (41 uA between -6 and 0 ps, 24 uA between 0 and +6 ps, with either pump), so its fit of 32.6 against 34.8 uA says little; the run measures two cycles per offset and may not have settled there. Through kit inverters in place of the delay cells the same PFD gave 1.08 ps per ps at tt, so part of the gain comes from the PFD's inputs and part from the PFD.
 - Fix: none in the pump. The loop's g takes the PFD's gain, which the block figures and the model do not yet carry.
 
@@ -705,3 +705,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with 12-fin source steering devices the pump's mismatch at ss and code 16 rose to -0.70 % at 0.42 V and -1.52 % at 0.45 V, against -0.35 % and -0.73 % for the switched pump, and `mismatch_overlap` to 1.016 ps against 0.885 (runs a4_pfdcp_ss and before_pfdcp_ss).
 - Cause: the switched pump's source switch sat at vdd with its gate at vss, a drive of the whole supply. The steering device sits at vctrl, so its drive is only vctrl, and at 0.45 V its drop eats the source's headroom.
 - Fix: 16 fins for both source steering devices, 4 for the replica's and 8 for the injection dummy. In the scratch deck at ss the mismatch at code 16 went to -0.42 % at 0.42 V and -1.00 % at 0.45 V. At code 31 it is still -2.5 % at 0.42 V and -5.0 % at 0.45 V (the switched pump: -3.5 % and -6.4 %), which the rows, read at code 16, do not see.
+
+### Dummy node off vctrl at the top of the window
+- Symptom: in the scratch deck (PFD through kit inverters, fb 30 ps late, Vctrl held, code 16) the net charge of a periodic pulse at 0.42 V was 6 % below that at 0.25 V at tt and 19 % below at ss, and at ss the first pulse after 25 ns of idle gave 1.04 to 1.06 of a periodic one where tt and ff gave 1.01 to 1.03 (runs scratch_a5_tt, scratch_a5_ss and scratch_a5_ff under /work/runs/pump).
+- Cause: the dummy buffer holds its node 10 mV below vctrl at 0.42 V at tt and 16 mV below at ss, 5 mV above at 0.25 V, and each one-sided pulse pulls it down by about 10 mV more, which it recovers over several cycles. A source then meets a different voltage in each branch, and its tail node jumps when it is steered. At 0.42 V the buffer's PMOS pair has lost its tail and the NMOS pair's single-device mirror sets the offset, as it once did in the matching amplifier.
+- Fix: not made yet. Stacked mirror devices as in the matching amplifier, and a larger tail, should bring the node within a few mV.
