@@ -195,12 +195,12 @@ Nota_nm2b ota_pmy ota_pm vss vss nmos_rvt l=20n nfin=2
 Nbuf_ntail buf_ns vbn vss vss nmos_rvt l=20n nfin=4 ; Icp/8
 Nbuf_na buf_nm vctrl buf_ns vss nmos_slvt l=20n nfin=2 ; slvt for input down to about 0.3 V
 Nbuf_nb dummy dummy buf_ns vss nmos_slvt l=20n nfin=2
-Nbuf_pm1 buf_nm buf_nm vdd vdd pmos_rvt l=20n nfin=2
+Nbuf_pm1 buf_nm buf_nm vdd vdd pmos_rvt l=20n nfin=2 ; single-device mirrors, the cause of its offset at 0.42 V
 Nbuf_pm2 dummy buf_nm vdd vdd pmos_rvt l=20n nfin=2
 Nbuf_ptail buf_ps legbias vdd vdd pmos_rvt l=20n nfin=8 ; eight leg units, about 5 uA
 Nbuf_pa buf_pm vctrl buf_ps vdd pmos_slvt l=20n nfin=2 ; slvt for input up to about 0.4 V
 Nbuf_pb dummy dummy buf_ps vdd pmos_slvt l=20n nfin=2
-Nbuf_nm1 buf_pm buf_pm vss vss nmos_rvt l=20n nfin=2
+Nbuf_nm1 buf_pm buf_pm vss vss nmos_rvt l=20n nfin=2 ; as above
 Nbuf_nm2 dummy buf_pm vss vss nmos_rvt l=20n nfin=2
 Cdummy dummy vss {100f*cap_scale} ; about 10 mV for a one-sided 20 ps pulse at 50 uA
 
@@ -220,8 +220,8 @@ Ndn_1 dn_x vbn vss vss nmos_rvt l=20n nfin=16
 * INJECTION DUMMIES
 * Half-size devices shorted across vctrl on the opposite phase take back the channel charge
 * and gate feedthrough of the vctrl-side steering devices.
-Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=8
-Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4
+Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=8 ; half of 16
+Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4 ; half of 8
 
 * CALIBRATION SINK
 * one eighth of the sink, switch included
