@@ -710,3 +710,9 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: in the scratch deck (PFD through kit inverters, fb 30 ps late, Vctrl held, code 16) the net charge of a periodic pulse at 0.42 V was 6 % below that at 0.25 V at tt and 19 % below at ss, and at ss the first pulse after 25 ns of idle gave 1.04 to 1.06 of a periodic one where tt and ff gave 1.01 to 1.03 (runs scratch_a5_tt, scratch_a5_ss and scratch_a5_ff under /work/runs/pump).
 - Cause: the dummy buffer holds its node 10 mV below vctrl at 0.42 V at tt and 16 mV below at ss, 5 mV above at 0.25 V, and each one-sided pulse pulls it down by about 10 mV more, which it recovers over several cycles. A source then meets a different voltage in each branch, and its tail node jumps when it is steered. At 0.42 V the buffer's PMOS pair has lost its tail and the NMOS pair's single-device mirror sets the offset, as it once did in the matching amplifier.
 - Fix: not made yet. Stacked mirror devices as in the matching amplifier, and a larger tail, should bring the node within a few mV.
+
+### Calibration sink at 1/11 of the dn current
+- Symptom: the PFD bench gave a calibration current of 3.62 uA at tt against 40.07 uA dn (1/11.1), 3.12 against 34.81 at ss and 4.49 against 50.17 at ff, where the switched pump had given 4.96 against 39.67 (1/8.0) (runs a5_pfdcp_* and before_pfdcp_*).
+- Cause: the calibration sink still has its 1-fin switch at vss, but the vbn diode lost the switch copy that the main sink no longer needs, so the switch's drop now costs the sink about a quarter of its current.
+- Attempt: a 7-fin switch beside it (8 fins in all) brought the sink to 4.80 uA at tt, but the idle pump then leaked 2.0 nA at ss and found no operating point at ff (runs a6_leak_ss and a6_leak_ff), so it was taken out.
+- Fix: not made yet. The calibration sink should lose its bottom switch like the main sink and be steered or switched on its vctrl side; the planted faults on its lines then need their patches redrawn.
