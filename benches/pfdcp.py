@@ -383,7 +383,7 @@ def pfd_deck(env, name, title, edges, arm_points, stop, state, vmid, period, max
     return "\n".join(lines) + "\n"
 
 
-def offset_search(env, vmid, state, period, bias_start):
+def offset_search(env, vmid, state, period, bias_start, current):
     vdd = env["vdd"]
     # cycle 0 arms the PFD; each offset then runs CYCLES_PER_OFFSET cycles and its last one is measured
     first = [1 + WARM_CYCLES + k * CYCLES_PER_OFFSET for k in range(len(OFFSETS_PS))]
@@ -418,6 +418,13 @@ def offset_search(env, vmid, state, period, bias_start):
         charges = [measure.charge(t, wave["i(vhold)"], ref_pin[n] - 0.3 * period, ref_pin[n] + 0.7 * period)
                    for n in measured]
         zero, slope = measure.zero_charge_offset([x * 1e-12 for x in OFFSETS_PS], charges)
+        nets = []
+        for n in measured:
+            _, up_net, dn_net, _ = measure.pulse_pair(t, wave["v(up)"], wave["v(dn)"], level,
+                                                      ref_pin[n] - 0.2 * period, ref_pin[n] + 0.5 * period,
+                                                      period / 2)
+            nets.append(up_net - dn_net)
+        pulse_ratio, width_gain = measure.pulse_ratio([x * 1e-12 for x in OFFSETS_PS], nets, charges, current)
 
         # overlap, reset delay and the window's delay at zero input error
         n = measured[OFFSETS_PS.index(0.0)]
@@ -440,6 +447,8 @@ def offset_search(env, vmid, state, period, bias_start):
         "pfd_output_fall_ps": worst(falls) * 1e12,
         "pump_charge_at_zero_fc": charges[OFFSETS_PS.index(0.0)] * 1e15,
         "pump_gain_fc_per_ps": slope * 1e15 * 1e-12,
+        "pump_pulse_ratio": pulse_ratio,
+        "pfd_width_gain": width_gain,
         "offset_step_ps": step,
     }, ref_delay, arm_delay
 
@@ -522,7 +531,9 @@ def main():
     vmid, bias_start = middle_voltage(env)
     states = pump_states(env, vmid)
     figures = pump_currents(env, vmid, states)
-    offset, ref_delay, arm_delay = offset_search(env, vmid, states["idle"], period, bias_start)
+    # the pump's charge per second of net pulse is judged against its mean DC current at Vmid
+    current = 0.5 * (figures["icp_up_ua"] + figures["icp_dn_ua"]) * 1e-6
+    offset, ref_delay, arm_delay = offset_search(env, vmid, states["idle"], period, bias_start, current)
     figures.update(offset)
     wrong, at_period, results, figures["cases_step_ps"] = arming_cases(env, vmid, states["idle"], ref_delay,
                                                                        arm_delay, period, bias_start)

@@ -191,18 +191,31 @@ Nota_nm2b ota_pmy ota_pm vss vss nmos_rvt l=20n nfin=2
 * DUMMY BUFFER
 * A follower holds the dummy node at vctrl, so a source sees the same voltage in either
 * branch and its tail node does not move when it is steered. Idle, the source and sink
-* currents meet there and the buffer carries only their difference.
-Nbuf_ntail buf_ns vbn vss vss nmos_rvt l=20n nfin=4 ; Icp/8
-Nbuf_na buf_nm vctrl buf_ns vss nmos_slvt l=20n nfin=2 ; slvt for input down to about 0.3 V
-Nbuf_nb dummy dummy buf_ns vss nmos_slvt l=20n nfin=2
-Nbuf_pm1 buf_nm buf_nm vdd vdd pmos_rvt l=20n nfin=2 ; single-device mirrors, the cause of its offset at 0.42 V
-Nbuf_pm2 dummy buf_nm vdd vdd pmos_rvt l=20n nfin=2
+* currents meet there and the buffer carries only their difference. The steering devices
+* run at a few tens of mV across, so each mV between the two branches costs charge.
+Nbuf_ntail2 buf_ns vbn buf_nx vss nmos_rvt l=20n nfin=4 ; stacked as the sink, Icp/4
+Nbuf_ntail1 buf_nx vbn vss vss nmos_rvt l=20n nfin=4
+* Each input is a stack of two. A single device moved the pair by several mV with the
+* 0.1 V between its two drains at the ends of the window.
+Nbuf_na2 buf_nm vctrl buf_na vss nmos_slvt l=20n nfin=4 ; slvt for input down to about 0.3 V
+Nbuf_na1 buf_na vctrl buf_ns vss nmos_slvt l=20n nfin=4
+Nbuf_nb2 dummy dummy buf_nb vss nmos_slvt l=20n nfin=4
+Nbuf_nb1 buf_nb dummy buf_ns vss nmos_slvt l=20n nfin=4
+* slvt mirrors put their diodes near the middle of the window, where the pair's drains then match
+Nbuf_pm1a buf_nm buf_nm buf_nmx vdd pmos_slvt l=20n nfin=4
+Nbuf_pm1b buf_nmx buf_nm vdd vdd pmos_slvt l=20n nfin=4
+Nbuf_pm2a dummy buf_nm buf_nmy vdd pmos_slvt l=20n nfin=4
+Nbuf_pm2b buf_nmy buf_nm vdd vdd pmos_slvt l=20n nfin=4
 Nbuf_ptail buf_ps legbias vdd vdd pmos_rvt l=20n nfin=8 ; eight leg units, about 5 uA
-Nbuf_pa buf_pm vctrl buf_ps vdd pmos_slvt l=20n nfin=2 ; slvt for input up to about 0.4 V
-Nbuf_pb dummy dummy buf_ps vdd pmos_slvt l=20n nfin=2
-Nbuf_nm1 buf_pm buf_pm vss vss nmos_rvt l=20n nfin=2 ; as above
-Nbuf_nm2 dummy buf_pm vss vss nmos_rvt l=20n nfin=2
-Cdummy dummy vss {100f*cap_scale} ; about 10 mV for a one-sided 20 ps pulse at 50 uA
+Nbuf_pa2 buf_pm vctrl buf_pa vdd pmos_slvt l=20n nfin=4 ; slvt for input up to about 0.4 V
+Nbuf_pa1 buf_pa vctrl buf_ps vdd pmos_slvt l=20n nfin=4
+Nbuf_pb2 dummy dummy buf_pb vdd pmos_slvt l=20n nfin=4
+Nbuf_pb1 buf_pb dummy buf_ps vdd pmos_slvt l=20n nfin=4
+Nbuf_nm1a buf_pm buf_pm buf_pmx vss nmos_slvt l=20n nfin=4
+Nbuf_nm1b buf_pmx buf_pm vss vss nmos_slvt l=20n nfin=4
+Nbuf_nm2a dummy buf_pm buf_pmy vss nmos_slvt l=20n nfin=4
+Nbuf_nm2b buf_pmy buf_pm vss vss nmos_slvt l=20n nfin=4
+Cdummy dummy vss {100f*cap_scale} ; about 10 mV for a one-sided 30 ps pulse at 35 uA
 
 * PUMP
 * Sources and sinks are two stacked devices, at about 1.7 uA a fin for the sources and
@@ -224,10 +237,15 @@ Nup_comp vctrl upg_off vctrl vdd pmos_slvt l=20n nfin=8 ; half of 16
 Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4 ; half of 8
 
 * CALIBRATION SINK
-* one eighth of the sink, switch included
+* One eighth of the sink. No switch sits in its path, as in the sink itself: the lower
+* device's gate is switched between vbn and vss. The upper one stays on vbn, so the node
+* between them does not float; with both gates switched the idle pump had no operating
+* point at ff.
 Ncal_2 vctrl vbn cal_x vss nmos_rvt l=20n nfin=2
-Ncal_1 cal_x vbn cal_s vss nmos_rvt l=20n nfin=2
-Ncal_sw cal_s calg vss vss nmos_rvt l=20n nfin=1
+Ncal_1 cal_x calbias vss vss nmos_rvt l=20n nfin=2
+Ncalbias_n vbn calg calbias vss nmos_rvt l=20n nfin=1
+Ncalbias_p vbn calb calbias vdd pmos_rvt l=20n nfin=1
+Ncalbias_off calbias calb vss vss nmos_rvt l=20n nfin=1
 
 * PRESET
 * slvt, because rvt devices sit near threshold at Vmid. Off, both gates are driven beyond
@@ -286,7 +304,7 @@ Cw_up_x up_x vss {wire_cap}
 Cw_dn_x dn_x vss {wire_cap}
 Cw_dn_s dn_s vss {wire_cap}
 Cw_cal_x cal_x vss {wire_cap}
-Cw_cal_s cal_s vss {wire_cap}
+Cw_calbias calbias vss {wire_cap}
 Cw_ua ua vss {wire_cap}
 Cw_ub ub vss {wire_cap}
 Cw_da da vss {wire_cap}
@@ -296,10 +314,19 @@ Cw_upg_off upg_off vss {wire_cap}
 Cw_dng_on dng_on vss {wire_cap}
 Cw_dng_off dng_off vss {wire_cap}
 Cw_buf_ns buf_ns vss {wire_cap}
+Cw_buf_nx buf_nx vss {wire_cap}
+Cw_buf_na buf_na vss {wire_cap}
+Cw_buf_nb buf_nb vss {wire_cap}
+Cw_buf_pa buf_pa vss {wire_cap}
+Cw_buf_pb buf_pb vss {wire_cap}
 Cw_buf_nm buf_nm vss {wire_cap}
 Cw_dummy dummy vss {wire_cap}
 Cw_buf_ps buf_ps vss {wire_cap}
 Cw_buf_pm buf_pm vss {wire_cap}
+Cw_buf_nmx buf_nmx vss {wire_cap}
+Cw_buf_nmy buf_nmy vss {wire_cap}
+Cw_buf_pmx buf_pmx vss {wire_cap}
+Cw_buf_pmy buf_pmy vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 
 .ends charge_pump

@@ -117,6 +117,31 @@ def zero_charge_offset(offsets, charges):
     return float(-intercept / slope), float(slope)
 
 
+def pulse_ratio(offsets, net_widths, charges, current):
+    """The pump's charge per second of net pulse over its DC current, and the PFD's width gain.
+
+    offsets are the input offsets (fb late positive), net_widths the up width less the dn
+    width of the same cycles and charges their net charge into the held node. Returns (charge
+    per second of net width over current, net width per second of offset), each the slope of
+    a straight line. Both must be positive, so swapped up and dn or a dead pump fail.
+    """
+    offsets = _series(offsets, "offsets")
+    net_widths = _series(net_widths, "net widths", len(offsets))
+    charges = _series(charges, "charges", len(offsets))
+    current = _number(current, "current")
+    if current <= 0:
+        raise ValueError(f"the DC current must be positive, not {current:.4e} A")
+    if len(set(offsets.tolist())) < 2 or len(set(net_widths.tolist())) < 2:
+        raise ValueError("the fits need at least two different offsets and net widths")
+    width_gain = np.polyfit(offsets, net_widths, 1)[0]
+    if not width_gain > 0:
+        raise ValueError("the net pulse does not grow with the fb delay (swapped up and dn?)")
+    per_width = np.polyfit(net_widths, charges, 1)[0]
+    if not per_width > 0:
+        raise ValueError("the net charge does not grow with the net pulse (swapped pump halves?)")
+    return float(per_width / current), float(width_gain)
+
+
 # PULSES
 
 def pulse_pair(t, up, dn, level, start, stop, span):

@@ -11,6 +11,7 @@ from rimec.pump import (
     mismatch_overlap,
     overlap_margin,
     pulse_pair,
+    pulse_ratio,
     pump_currents,
     worst_mismatch,
     zero_charge_offset,
@@ -175,6 +176,41 @@ def test_zero_charge_offset_garbled_input_fails():
         zero_charge_offset([0.0, 6e-12], [1e-16])
     with pytest.raises(ValueError):
         zero_charge_offset([0.0, 6e-12], [1e-16, float("nan")])
+
+
+def test_pulse_ratio_known_answer():
+    # net width 1.2 ps per ps of offset, 36 uA of charge per second of net width, 40 uA DC
+    offsets = np.array([0.0, -6.0, 6.0]) * PS
+    widths = 1.2 * offsets + 0.5 * PS
+    charges = 36 * UA * widths + 0.01e-15
+    ratio, gain = pulse_ratio(offsets, widths, charges, 40 * UA)
+    assert ratio == pytest.approx(0.9)
+    assert gain == pytest.approx(1.2)
+    # a pump at twice the charge reads twice the ratio, and the width gain does not move
+    ratio, gain = pulse_ratio(offsets, widths, 2 * charges, 40 * UA)
+    assert ratio == pytest.approx(1.8)
+    assert gain == pytest.approx(1.2)
+
+
+def test_pulse_ratio_with_swapped_up_and_dn_fails():
+    offsets = np.array([0.0, -6.0, 6.0]) * PS
+    with pytest.raises(ValueError):
+        pulse_ratio(offsets, -1.2 * offsets, 36 * UA * -1.2 * offsets, 40 * UA)
+    with pytest.raises(ValueError):
+        pulse_ratio(offsets, 1.2 * offsets, -36 * UA * 1.2 * offsets, 40 * UA)
+
+
+def test_pulse_ratio_garbled_input_fails():
+    offsets = np.array([0.0, -6.0, 6.0]) * PS
+    widths = 1.2 * offsets
+    with pytest.raises(ValueError):
+        pulse_ratio(offsets, widths, 36 * UA * widths, 0.0)
+    with pytest.raises(ValueError):
+        pulse_ratio(offsets, widths[:2], 36 * UA * widths, 40 * UA)
+    with pytest.raises(ValueError):
+        pulse_ratio(offsets, widths, [0.0, float("nan"), 1e-16], 40 * UA)
+    with pytest.raises(ValueError):
+        pulse_ratio(np.zeros(3), widths, 36 * UA * widths, 40 * UA)
 
 
 # PULSES
