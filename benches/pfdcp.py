@@ -383,7 +383,8 @@ def pfd_deck(env, name, title, edges, arm_points, stop, state, vmid, period, max
     return "\n".join(lines) + "\n"
 
 
-def offset_search(env, vmid, state, period, bias_start, current):
+def offset_search(env, vmid, state, period, bias_start, current=None):
+    """Offset, overlap and pulse figures; the pulse ratio only where the pump's DC current is given."""
     vdd = env["vdd"]
     # cycle 0 arms the PFD; each offset then runs CYCLES_PER_OFFSET cycles and its last one is measured
     first = [1 + WARM_CYCLES + k * CYCLES_PER_OFFSET for k in range(len(OFFSETS_PS))]
@@ -418,13 +419,18 @@ def offset_search(env, vmid, state, period, bias_start, current):
         charges = [measure.charge(t, wave["i(vhold)"], ref_pin[n] - 0.3 * period, ref_pin[n] + 0.7 * period)
                    for n in measured]
         zero, slope = measure.zero_charge_offset([x * 1e-12 for x in OFFSETS_PS], charges)
-        nets = []
-        for n in measured:
-            _, up_net, dn_net, _ = measure.pulse_pair(t, wave["v(up)"], wave["v(dn)"], level,
-                                                      ref_pin[n] - 0.2 * period, ref_pin[n] + 0.5 * period,
-                                                      period / 2)
-            nets.append(up_net - dn_net)
-        pulse_ratio, width_gain = measure.pulse_ratio([x * 1e-12 for x in OFFSETS_PS], nets, charges, current)
+
+        # charge per ps of net pulse over the DC current, and net pulse per ps of input offset
+        pulses = {}
+        if current is not None:
+            nets = []
+            for n in measured:
+                _, up_net, dn_net, _ = measure.pulse_pair(t, wave["v(up)"], wave["v(dn)"], level,
+                                                          ref_pin[n] - 0.2 * period, ref_pin[n] + 0.5 * period,
+                                                          period / 2)
+                nets.append(up_net - dn_net)
+            ratio, width_gain = measure.pulse_ratio([x * 1e-12 for x in OFFSETS_PS], nets, charges, current)
+            pulses = {"pump_pulse_ratio": ratio, "pfd_width_gain": width_gain}
 
         # overlap, reset delay and the window's delay at zero input error
         n = measured[OFFSETS_PS.index(0.0)]
@@ -447,8 +453,7 @@ def offset_search(env, vmid, state, period, bias_start, current):
         "pfd_output_fall_ps": worst(falls) * 1e12,
         "pump_charge_at_zero_fc": charges[OFFSETS_PS.index(0.0)] * 1e15,
         "pump_gain_fc_per_ps": slope * 1e15 * 1e-12,
-        "pump_pulse_ratio": pulse_ratio,
-        "pfd_width_gain": width_gain,
+        **pulses,
         "offset_step_ps": step,
     }, ref_delay, arm_delay
 
