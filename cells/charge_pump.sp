@@ -44,9 +44,11 @@ Ndng_off_p dng_off da vdd vdd pmos_rvt l=20n nfin=4 ; 8 steering and 4 dummy fin
 Ndng_off_n dng_off da vss vss nmos_rvt l=20n nfin=1
 
 * calibration window, open while cal, win and en are all high
-Ncalb_n1 calb cal calb_x vss nmos_rvt l=20n nfin=1
-Ncalb_n2 calb_x win calb_y vss nmos_rvt l=20n nfin=1
-Ncalb_n3 calb_y en vss vss nmos_rvt l=20n nfin=1
+* win sits nearest the output and the static inputs are wide, so the window opens about as fast
+* as it closes. With one-fin devices and win in the middle it opened 16 ps late at ss.
+Ncalb_n1 calb win calb_x vss nmos_rvt l=20n nfin=1 ; one fin, the load that the combiner bench puts on win
+Ncalb_n2 calb_x cal calb_y vss nmos_rvt l=20n nfin=3
+Ncalb_n3 calb_y en vss vss nmos_rvt l=20n nfin=3
 Ncalb_p1 calb cal vdd vdd pmos_rvt l=20n nfin=1
 Ncalb_p2 calb win vdd vdd pmos_rvt l=20n nfin=1
 Ncalb_p3 calb en vdd vdd pmos_rvt l=20n nfin=1
@@ -243,8 +245,8 @@ Ndn_comp vctrl dng_off vctrl vss nmos_slvt l=20n nfin=4 ; half of 8
 * point at ff.
 Ncal_2 vctrl vbn cal_x vss nmos_rvt l=20n nfin=2
 Ncal_1 cal_x calbias vss vss nmos_rvt l=20n nfin=2
-Ncalbias_n vbn calg calbias vss nmos_rvt l=20n nfin=1
-Ncalbias_p vbn calb calbias vdd pmos_rvt l=20n nfin=1
+Ncalbias_n vbn calg calbias vss nmos_slvt l=20n nfin=4 ; slvt and 4 fins, so the gate reaches vbn within about 10 ps
+Ncalbias_p vbn calb calbias vdd pmos_slvt l=20n nfin=4
 Ncalbias_off calbias calb vss vss nmos_rvt l=20n nfin=1
 
 * PRESET
