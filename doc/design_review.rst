@@ -415,6 +415,28 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        parameters (about 40 s). The monitor counts its false trips as an integer. The divider runs at
        a 4 ps step and the sampler at 4 ps where that does not stall.
      - ``logic_cases`` and its fault; ``refmon_false``; the README's run time.
+   * - M10
+     - medium
+     - The idle pump's switch nodes floated. At ff the idle pump had no operating point, the first
+       pulse after arming moved Vctrl by 0.49 of Icp times e0 over C_f (0.69 at tt), and every pulse
+       carried about 1.2 times the DC current per picosecond of error.
+     - The sources and sinks always run and are steered between Vctrl and a dummy node that a
+       follower holds at Vctrl, by skewed drivers that make before they break, with half-size
+       injection dummies. The calibration sink keeps its eighth with no switch in its path: the gate
+       of its lower device is switched. The pump's own share of the 1.2 is gone. What remains is the
+       PFD's: its net pulse grows about 1.22 ps per ps of input error, which the model carries in
+       ``pump_pulse_gain``.
+     - ``loop`` row ``first_correction``: 1.247, 1.150 and 1.080 at tt, ss and ff, with the idle
+       pump's operating point found at every corner. ``pfdcp`` prints ``pump_pulse_ratio``, the
+       charge per ps of net pulse over the DC current at Vmid, 0.970, 0.908 and 0.960 at tt, ss and
+       ff, and ``pfd_width_gain``, 1.222, 1.214 and 1.230. The calibration sink draws 1/7.93, 1/7.85
+       and 1/7.94 of the dn current, and its windows carry 0.947, 0.968 and 0.942 of their DC charge
+       (``model``). Rows ``pump_leak`` -24.6, -509 and -12.4 pA (ff at -40 C), ``mismatch_overlap``
+       0.250, 0.417 and 0.156 ps, and ``spur`` -34.93, -34.80 and -31.34 dBc, where the switched
+       pump read -34.70, -34.36 and -32.88 dBc in CI run 9. ``pfd_offset`` reads -0.49, -1.39 and
+       -0.34 ps (0.07, -1.57 and 0.94 in CI run 9). Runs of ``signoff sim``
+       at commit 27d6dd2, out folders ``c3_loop_ss``, ``c4_loop_tt``, ``c4_loop_ff``,
+       ``c3_model_ss``, ``c4_model_tt``, ``c4_model_ff``, ``c4_pfdcp_*`` and ``c4_leak_*``.
 
 Cases shown by the logic bench
 ------------------------------
@@ -469,12 +491,13 @@ Open findings
 These came out of the runs and fail no row today. Each stays here until a change to the circuit, the
 model or the plan answers it.
 
-- ``pump_pulse_gain``: The pump delivers about a fifth more charge per picosecond of error in its
-  100 to 150 ps pulses than its DC current (1.22 near zero error, 1.18 between 6 and 20 ps at tt),
-  and the calibration sink only about 5 % more in its windows, so the transistor loop at tt settles
-  with g about 0.28 where Icp Kd/C_f gives 0.23; the model's pump now takes both from the block runs
-  (pump_pulse_gain, cal_window_gain), so the trim's target must allow for the difference, or the
-  pump must steer its current.
+- ``pump_pulse_gain``: Each pulse of the PFD and pump carries about a fifth more charge per
+  picosecond of error than Icp, at every corner. The steering pump delivers 0.91 to 0.97 of its DC
+  current per picosecond of net pulse, and the PFD's net pulse grows about 1.22 ps per ps of input
+  error (``pump_pulse_ratio`` and ``pfd_width_gain`` in the ``pfdcp`` runs of row M10). The model's
+  pump takes the product from the block runs (``pump_pulse_gain``). The PFD's share is not traced
+  to its cause; through kit inverters in place of the delay cells the same PFD gave 1.08 ps per ps
+  at tt.
 - ``model_line_first_edge``: The model's line table times one edge through a line at rest, which at
   tt is about 5 % slower than the edges of the running line (915 against 869 ps at band 2 and 0.358
   V), so the model locks about 15 mV above the transistors; a sweep on the running line would cost

@@ -709,10 +709,26 @@ The figures below come from a running-line deck outside the project: refbuf driv
 ### Dummy node off vctrl at the top of the window
 - Symptom: in the scratch deck (PFD through kit inverters, fb 30 ps late, Vctrl held, code 16) the net charge of a periodic pulse at 0.42 V was 6 % below that at 0.25 V at tt and 19 % below at ss, and at ss the first pulse after 25 ns of idle gave 1.04 to 1.06 of a periodic one where tt and ff gave 1.01 to 1.03 (runs scratch_a5_tt, scratch_a5_ss and scratch_a5_ff under /work/runs/pump).
 - Cause: the dummy buffer holds its node 10 mV below vctrl at 0.42 V at tt and 16 mV below at ss, 5 mV above at 0.25 V, and each one-sided pulse pulls it down by about 10 mV more, which it recovers over several cycles. A source then meets a different voltage in each branch, and its tail node jumps when it is steered. At 0.42 V the buffer's PMOS pair has lost its tail and the NMOS pair's single-device mirror sets the offset, as it once did in the matching amplifier.
-- Fix: not made yet. Stacked mirror devices as in the matching amplifier, and a larger tail, should bring the node within a few mV.
+- Fix: the entry "Dummy buffer short of headroom" below.
 
 ### Calibration sink at 1/11 of the dn current
 - Symptom: the PFD bench gave a calibration current of 3.62 uA at tt against 40.07 uA dn (1/11.1), 3.12 against 34.81 at ss and 4.49 against 50.17 at ff, where the switched pump had given 4.96 against 39.67 (1/8.0) (runs a5_pfdcp_* and before_pfdcp_*).
 - Cause: the calibration sink still has its 1-fin switch at vss, but the vbn diode lost the switch copy that the main sink no longer needs, so the switch's drop now costs the sink about a quarter of its current.
 - Attempt: a 7-fin switch beside it (8 fins in all) brought the sink to 4.80 uA at tt, but the idle pump then leaked 2.0 nA at ss and found no operating point at ff (runs a6_leak_ss and a6_leak_ff), so it was taken out.
-- Fix: not made yet. The calibration sink should lose its bottom switch like the main sink and be steered or switched on its vctrl side; the planted faults on its lines then need their patches redrawn.
+- Fix: the entry "Calibration sink switched at its gate" below.
+
+### Dummy buffer short of headroom
+- Symptom: with each mirror device of the dummy buffer made a stack of two, as in the matching amplifier, the dummy node sat 18.1 mV below vctrl at 0.42 V and 28.1 mV below at 0.45 V at tt in the scratch deck's DC points, against 9.6 and 14.1 mV with single devices (scratch runs b1 and base under /work/runs/h2-pump).
+- Cause: the buffer's NMOS tail was a single 4-fin device on vbn, which ran 18 uA at 0.42 V where the comment gave Icp/8, and the stacked PMOS diode needed 0.49 V for it. The input device then sat 80 mV from drain to source, in triode. With the headroom restored the offset that remained came from the pair itself: a single input device moved the pair by several mV with the 0.1 V between its two drains at the ends of the window.
+- Fix: a tail stacked like the sink (4 and 4 fins, Icp/4), each input a stack of two 4-fin slvt devices, and slvt mirrors of 4 and 4 fins, whose diodes sit near the middle of the window. The node now sits -1.9 mV from vctrl at 0.42 V and +2.0 mV at 0.25 V at tt, -3.2 and +1.3 mV at ss (scratch run e4). The scratch deck's chain of operating points finds no solution at ff, so the offset there is not measured. A one-sided pulse still pulls the node down about 10 mV, which it recovers over about a cycle; a 30 ps periodic pulse through kit inverters delivered 0.92, 0.92 and 0.86 of its DC charge per ps of net width at 0.25, 0.335 and 0.42 V at ss, against 0.96, 0.91 and 0.74 before. Larger tails (8 and 8 fins, and 16 leg units) made the offset worse at tt, -6.0 mV at 0.42 V.
+
+### Calibration sink switched at its gate
+- Symptom: the calibration sink drew 1/11 of the dn current (the entry above). With both of its stacked devices' gates switched between vbn and vss, the pump-leak deck found no operating point at ff (every node NaN, scratch run leak_cp_e5_ff).
+- Cause: with both devices off the node between them had no path but leakage, as the switched pump's nodes once had.
+- Fix: the lower device's gate is switched between vbn and vss through a transmission gate and a pull-down, and the upper device stays on vbn. The sink draws 1/7.93 of the dn current at tt, 1/7.87 at ss and 1/7.94 at ff in the PFD bench (`signoff sim` runs c1_pfdcp_tt, c1_pfdcp_ss and c1_pfdcp_ff of commit b36644b, under /work/runs/h2-pump). Its off device has 2 fins in place of the old switch's 1, so the idle pump leaks 504 pA at ss against 254 pA before (runs c1_leak_ss of commit b36644b and base_leak_ss of commit cb928b3), against the row's 10 nA. The two planted faults on the sink were redrawn: 3 fins in place of 2 in its stack (one and a half times its share) and the gate switch's controls swapped. The swapped switch leaks 5.05 uA into vctrl at tt and 6.32 uA at ff in the pump-leak deck run by hand.
+
+### Calibration windows short at ss
+- Symptom: the model bench at ss on the gate-switched calibration sink (`signoff sim ... model --corner ss`, out folder c2_model_ss of commit 4f3fb46) read `cal_window_gain` 0.735, the windows' charge over the DC current times their width (0.685 at 105 ps and 0.785 at 155 ps), against 1.015 on the switched pump in a model run outside CI. The trim then clamped at code 31 at 0.9, 1.1 and 1.2 GHz, three failures of `trim_failures`.
+- Cause: the window lost about 33 ps at its opening. The gate that makes calg took 41 ps to open the window and 25 ps to close it, since the window's input sat in the middle of a stack of three one-fin devices. The one-fin transmission gate then took about 25 ps to bring the sink's gate to vbn, where the pull-down took it back in about 10 ps.
+- Attempt: switching the upper device's gate in place of the lower one's, with the lower one on vbn, gave 0.666 and 0.773 in the scratch deck, no better.
+- Fix: win drives the device nearest the gate's output, still one fin so that the combiner bench's load on win does not change, and the static inputs cal and en have 3 fins. The bias switch is a 4-fin slvt transmission gate. In a scratch copy of the model's window deck at ss the windows carried 0.964 and 0.972 of their DC charge, and the model bench read 0.968 with one clamp at ss (1.2 GHz, band 1, code 31, g 0.162 against 0.230), as in CI run 9 (out folder c3_model_ss of commit 27d6dd2). At tt and ff it read 0.947 and 0.942 (c4_model_tt and c4_model_ff), against 0.982 and 0.991 for the switched pump, so the trim there counts about 4 % more windows than before.
