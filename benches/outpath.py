@@ -12,9 +12,9 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rimec import crossings, read_wrdata  # noqa: E402
 from rimec.edges import following  # noqa: E402
-from rimec.line import comparator_window, level_starts, pair_delays, search_band, vctrl_for  # noqa: E402
-from rimec.outpath import (change_of_cycle, cycle_delay, cycle_figures, duty_extremes,  # noqa: E402
-                           following_cycle, peak_to_peak, reference_points, slot_errors, tap_rail_line,
+from rimec.line import comparator_window, pair_delays, search_band, vctrl_for  # noqa: E402
+from rimec.outpath import (change_of_cycle, corrected_hold, cycle_delay, cycle_figures,  # noqa: E402
+                           duty_extremes, following_cycle, peak_to_peak, reference_points, slot_errors, tap_rail_line,
                            tone_pp, vctrl_guess)
 from rimec.waves import operating_point  # noqa: E402
 
@@ -39,14 +39,20 @@ NOMINAL_VDD = 0.70
 COMPARATOR_SIGMA = 0.004
 
 # BAND SEARCH
-# One run holds band 0 at the window's fast end, halfway and Vmid, then every slower
-# band at Vmid, each level for SETTLE and a span of periods. Its period serves both
-# references: D at Vmid moved 0.2 ps between 0.6 and 0.833 ns periods in the line
-# bench, and bands slower than the longest reference are not read.
+# A run holds band 0 at the window's fast end, halfway and Vmid, then the slower bands at
+# Vmid, and each level's D comes from the last rising pair of every hop inside it. The
+# period serves both references: D at Vmid moved 0.2 ps between 0.6 and 0.833 ns periods in
+# the line bench. A band step moves D by a quarter or more, and a level's last edge must
+# have entered the line after the step: at ss a level of 0.3 ns and 1.2 periods read band 1
+# off edges that were in flight at the step. So a band's level lasts BAND_SPAN periods,
+# enough for an edge of up to 1.7 ns with 0.5 ns from the reference to t0, and the bands
+# run in two groups, the second only when no band of the first reaches the longest
+# reference (only ff so far).
 BAND_PERIOD = 1.0e-9
-BANDS = 8
+BAND_GROUPS = ((1, 2, 3, 4), (5, 6, 7))
 SETTLE = 0.3e-9
 SPAN = 1.2
+BAND_SPAN = 2.5
 LEAD = 2
 LEVEL_RAMP = 20e-12
 
@@ -65,6 +71,10 @@ LOCK_ATTEMPTS = 3
 LEAD_CYCLES = 4
 SECTION = 3
 DUTIES = ((0.5, "50"), (0.4, "40"), (0.6, "60"))
+# The duty budget holds 0.3 ps for D - T. A duty whose residual is larger is held again,
+# moved along the 50 % curve's slope (at ss the 60 % hold point first ran 0.65 ps short).
+RESIDUAL = 0.3e-12
+RESIDUAL_ATTEMPTS = 2
 
 # RIPPLE
 # At ss only, at 4.8 GHz out: 20 mV peak to peak at 100 MHz on every rail for two of
@@ -79,8 +89,11 @@ RIPPLE_LEAD = 3
 RIPPLE_TOLERANCE = 0.1     # largest relative miss of a rail's ripple against RIPPLE
 
 # STEPS
-# The starved ramps take over 100 ps, so the runs start at a 4 ps maximum step; a run
-# that stalls runs again at the next step.
+# The starved ramps take over 100 ps, so the runs start at a 4 ps maximum step. A run that
+# stalls runs again at the next step. At ff (-40 C) the runs stalled at 4 ps within a
+# nanosecond or two, on nodes that moved from run to run, and one of six at 2 ps as well,
+# as the line bench's runs do there; so once a run has stalled at 4 ps the later runs
+# start at 2 ps, and only a run that stalls again goes down to 1 ps.
 STEPS = ("4p", "2p", "1p")
 
 STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
@@ -113,7 +126,7 @@ def environment():
     env["line"].write_text(rails)
     env["body"] = circuit(DECK.read_text())
     env["window"] = comparator_window(env["vdd"], *COMPARATORS, NOMINAL_VDD, COMPARATOR_SIGMA)
-    env["steps"], env["retried"], env["simulated"] = 0, 0, 0.0
+    env["steps"], env["retried"], env["simulated"], env["cost"], env["first_step"] = 0, 0, 0.0, {}, 0
     return env
 
 
@@ -156,7 +169,8 @@ def deck(env, title, params, sources=None, nodeset=None, control=()):
 
 def run(env, name, make):
     """Runs make(step) at the first step of the ladder that does not stall."""
-    for step in STEPS:
+    began = time.monotonic()
+    for step in STEPS[env["first_step"]:]:
         lines = make(step)
         path = env["folder"] / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
@@ -167,12 +181,14 @@ def run(env, name, make):
         text = log.read_text()
         if STALL.search(text) and step != STEPS[-1]:
             env["retried"] += 1
+            env["first_step"] = max(env["first_step"], min(STEPS.index(step) + 1, len(STEPS) - 2))
             continue
         bad = [line for line in text.splitlines() if FAILURE.search(line)]
         if bad:
             raise BenchError(f"ngspice reported '{bad[0].strip()}'; see {log}")
         if done.returncode != 0:
             raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+        env["cost"][name] = time.monotonic() - began
         return text
     raise BenchError(f"{name} stalled at every step")
 
@@ -221,18 +237,23 @@ def rest(env):
 
 # RUNNING LINE
 def staircase_run(env, name, period, levels, lead, nodeset):
-    """D from t0 to t8 at each (band, vctrl) level of one transient, None where its edges are lost."""
-    length = SETTLE + SPAN * period
-    starts = level_starts(len(levels), length, lead * period)
-    stop = starts[-1] + length
-    sources = {"Vctrl": pwl(staircase([v for _, v in levels], starts))}
+    """D from t0 to t8 at each (band, vctrl, span) level of one transient, None where its edges are lost.
+
+    A level lasts SETTLE and span periods, and its D is the sum of the hops' last
+    rising pairs after SETTLE.
+    """
+    starts = [lead * period]
+    for _, _, span in levels:
+        starts.append(starts[-1] + SETTLE + span * period)
+    starts, stop = starts[:-1], starts[-1]
+    sources = {"Vctrl": pwl(staircase([v for _, v, _ in levels], starts))}
     for bit in (2, 1, 0):
-        sources[f"Vband{bit}"] = pwl(staircase([env["vdd"] * ((b >> bit) & 1) for b, _ in levels], starts))
+        sources[f"Vband{bit}"] = pwl(staircase([env["vdd"] * ((b >> bit) & 1) for b, _, _ in levels], starts))
     run(env, name, lambda step: deck(env, name, {"fref": f"{1 / period:.6g}"}, sources, nodeset,
                                      transient(env, name, stop, TAPS)(step)))
     _, rises, _ = waves(env, name, TAPS, env["vdd"] / 2)
     delays = []
-    for begin, end in zip(starts, list(starts[1:]) + [stop]):
+    for begin, end in zip(starts, starts[1:] + [stop]):
         try:
             delays.append(float(pair_delays([rises[v] for v in TAPS], begin + SETTLE, end, period).sum()))
         except ValueError:
@@ -244,23 +265,25 @@ def band_search(env, vmid, nodeset):
     """D at Vmid of each band up to the first that reaches the longest reference, and band 0's curve."""
     high = env["window"][1]
     curve = [high, (vmid + high) / 2, vmid]
-    levels = [(0, v) for v in curve] + [(band, vmid) for band in range(1, BANDS)]
-    delays = staircase_run(env, "bands", BAND_PERIOD, levels, LEAD, nodeset)
-    shape = delays[:3]
-    if None in shape:
-        raise BenchError("bands: band 0 lost edges on its curve")
     longest = max(1 / f for f, _ in REFERENCES)
-    vmid_delays = [shape[-1]]
-    for delay in delays[3:]:
-        if vmid_delays[-1] >= longest:
-            break
-        if delay is None:
-            raise BenchError(f"bands: band {len(vmid_delays)} lost edges before a band reached "
-                             f"{longest * 1e9:.3f} ns")
-        vmid_delays.append(delay)
-    if vmid_delays[-1] < longest:
-        raise BenchError(f"bands: no band reaches {longest * 1e9:.3f} ns at Vmid")
-    return vmid_delays, curve[::-1], shape[::-1]
+    vmid_delays, shape = [], None
+    for index, group in enumerate(BAND_GROUPS):
+        levels = [(0, v, SPAN) for v in curve] if index == 0 else []
+        levels += [(band, vmid, BAND_SPAN) for band in group]
+        delays = staircase_run(env, f"bands{index}", BAND_PERIOD, levels, LEAD, nodeset)
+        if index == 0:
+            shape, delays = delays[:3], delays[3:]
+            if None in shape:
+                raise BenchError("bands0: band 0 lost edges on its curve")
+            vmid_delays.append(shape[-1])
+        for band, delay in zip(group, delays):
+            if delay is None:
+                raise BenchError(f"bands{index}: band {band} lost edges before a band reached "
+                                 f"{longest * 1e9:.3f} ns")
+            vmid_delays.append(delay)
+            if delay >= longest:
+                return vmid_delays, curve[::-1], shape[::-1]
+    raise BenchError(f"no band reaches {longest * 1e9:.3f} ns at Vmid")
 
 
 # SECTIONS OF REFERENCE CYCLES
@@ -331,11 +354,18 @@ def holds(env, band, period, guess, nodeset, tag):
                      f"{LOCK_ATTEMPTS} runs")
 
 
-def duty_run(env, band, period, found, nodeset, tag):
-    """Each duty's last two cycles at its own hold point."""
-    sections = [(0.5, found["50"], LEAD_CYCLES)] + [(duty, found[name], SECTION) for duty, name in DUTIES[1:]]
-    figures = sectioned_run(env, f"duty{tag}", band, period, sections, nodeset)
-    return {name: pair for (_, name), pair in zip(DUTIES, figures)}
+def duty_run(env, band, period, found, points, nodeset, tag):
+    """Each duty's last two cycles at its own hold point, run again where D - T exceeds RESIDUAL."""
+    for attempt in range(RESIDUAL_ATTEMPTS):
+        sections = [(duty, found[name], LEAD_CYCLES if name == "50" else SECTION) for duty, name in DUTIES]
+        figures = sectioned_run(env, f"duty{tag}_{attempt}", band, period, sections, nodeset)
+        cases = {name: pair for (_, name), pair in zip(DUTIES, figures)}
+        residuals = {name: pair[-1]["delay"] - period for name, pair in cases.items()}
+        if all(abs(residual) <= RESIDUAL for residual in residuals.values()):
+            break
+        found = {name: corrected_hold(*points, found[name], residuals[name]) if abs(residuals[name]) > RESIDUAL
+                 else found[name] for name in found}
+    return cases, found
 
 
 def bits(band):
@@ -396,8 +426,8 @@ def main():
     cases, settling, residual = {}, [], {}
     for frequency, tag in REFERENCES:
         hold = held[tag]
-        for name, (before, last) in duty_run(env, hold["band"], hold["period"], hold["found"], nodeset,
-                                             tag).items():
+        runs, hold["found"] = duty_run(env, hold["band"], hold["period"], hold["found"], hold["points"], nodeset, tag)
+        for name, (before, last) in runs.items():
             cases[f"{tag}_d{name}"] = last
             settling.append(change_of_cycle(before, last))
             residual[f"{tag}_d{name}"] = last["delay"] - hold["period"]
@@ -446,9 +476,12 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     for band, delay in enumerate(vmid_delays):
         print(f"d_vmid_b{band}_ns = {delay * 1e9:.4f}")
+    for name, seconds in env["cost"].items():
+        print(f"cost_{name}_s = {seconds:.1f}")
     print(f"simulated_ns = {env['simulated'] * 1e9:.1f}")
     print(f"time_steps = {env['steps']}")
     print(f"retried_runs = {env['retried']}")
+    print(f"first_step_ps = {STEPS[env['first_step']][:-1]}")
     print(f"wall_s = {wall:.1f}")
 
 

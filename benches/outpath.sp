@@ -5,34 +5,41 @@
 .param vhold=0.343                     $ D = T at 1.2 GHz and ss on the running line
 .param ripple=0 fripple=100meg         $ peak to peak at each rail that carries it
 .param on_line=1 on_tap=1 on_ref=1 on_comb=1 on_buf=1
-.param rreg=0.1 rgen=0.9               $ regulator and ripple source resistances (Ohm)
+.param rreg=0.5 rgen=4.5 cdec=20p      $ regulator and ripple source resistances, rail decoupling
 .options method=trap klu
 
 * SUPPLY RAILS
-* Every block has a rail of its own, fed from the regulator through rreg. A ripple
-* source reaches the rail through rgen and a coupling capacitor, so the rail carries
-* ripple times rreg/(rreg+rgen) of the source's swing, and on_* picks the rails.
+* Every block has a rail of its own, fed from the regulator through rreg and held by
+* cdec. A ripple source reaches the rail through rgen and a coupling capacitor, so the
+* rail carries rreg/(rreg+rgen) of the source's swing, and on_* picks the rails. The
+* rail's pole lies near 18 GHz. A rail with no capacitor of its own, behind 0.1 Ohm,
+* stalled the transient at every step at ff.
 Vdd vdd 0 {vdd}
 Rreg_line vdd vdd_line {rreg}
 Vgen_line gen_line 0 sin(0 {on_line*ripple/2*(rreg+rgen)/rreg} {fripple})
 Cgen_line gen_line genc_line 100n
 Rgen_line genc_line vdd_line {rgen}
+Cdec_line vdd_line 0 {cdec}
 Rreg_tap vdd vdd_tap {rreg}
 Vgen_tap gen_tap 0 sin(0 {on_tap*ripple/2*(rreg+rgen)/rreg} {fripple})
 Cgen_tap gen_tap genc_tap 100n
 Rgen_tap genc_tap vdd_tap {rgen}
+Cdec_tap vdd_tap 0 {cdec}
 Rreg_ref vdd vdd_ref {rreg}
 Vgen_ref gen_ref 0 sin(0 {on_ref*ripple/2*(rreg+rgen)/rreg} {fripple})
 Cgen_ref gen_ref genc_ref 100n
 Rgen_ref genc_ref vdd_ref {rgen}
+Cdec_ref vdd_ref 0 {cdec}
 Rreg_comb vdd vdd_comb {rreg}
 Vgen_comb gen_comb 0 sin(0 {on_comb*ripple/2*(rreg+rgen)/rreg} {fripple})
 Cgen_comb gen_comb genc_comb 100n
 Rgen_comb genc_comb vdd_comb {rgen}
+Cdec_comb vdd_comb 0 {cdec}
 Rreg_buf vdd vdd_buf {rreg}
 Vgen_buf gen_buf 0 sin(0 {on_buf*ripple/2*(rreg+rgen)/rreg} {fripple})
 Cgen_buf gen_buf genc_buf 100n
 Rgen_buf genc_buf vdd_buf {rgen}
+Cdec_buf vdd_buf 0 {cdec}
 
 * CONTROL AND BAND
 * Vctrl is held where D from t0 to t8 equals one reference period, as the PFD sees it.

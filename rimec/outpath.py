@@ -146,6 +146,22 @@ def vctrl_guess(levels, delays, reference_delay, band_delay, target):
     return interpolated_vctrl(levels, delays, target * reference_delay / band_delay)
 
 
+def corrected_hold(levels, delays, vhold, residual):
+    """vhold moved to take out a D - T residual, along the slope of the quadratic through three points.
+
+    The delay falls as Vctrl rises, so a D that runs long moves the hold point up.
+    """
+    levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
+    if levels.shape != (3,) or delays.shape != (3,) or not np.all(np.isfinite(np.r_[levels, delays])):
+        raise ValueError("need three finite levels with one delay each")
+    if not (math.isfinite(vhold) and math.isfinite(residual)):
+        raise ValueError("vhold and residual must be finite")
+    slope = np.polyval(np.polyder(np.polyfit(levels, delays, 2)), vhold)
+    if not slope < 0:
+        raise ValueError(f"the delay does not fall with Vctrl at {vhold:.4f} V")
+    return float(vhold - residual / slope)
+
+
 # RIPPLE
 def slot_errors(times, start, period, slots, cycles):
     """Timing error of each edge against the mean of its slot, over whole reference cycles.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rimec.outpath import (change_of_cycle, cycle_delay, cycle_figures, duty_extremes, following_cycle,
+from rimec.outpath import (change_of_cycle, corrected_hold, cycle_delay, cycle_figures, duty_extremes, following_cycle,
                            peak_to_peak, reference_points, slot_errors, tap_rail_line, tone_pp, vctrl_guess)
 
 PS = 1e-12
@@ -209,3 +209,15 @@ def test_tone_pp_reads_the_ripple_on_uneven_steps():
         tone_pp(t, v, 100e6, 5 * NS, 20.5 * NS)
     with pytest.raises(ValueError, match="outside"):
         tone_pp(t, v, 100e6, 25 * NS, 35 * NS)
+
+
+def test_corrected_hold_moves_along_the_slope():
+    levels = [0.335, 0.340, 0.345]
+    delays = [840 * PS, 830 * PS, 820 * PS]
+    # 2 ns/V: a D 1 ps long moves the hold point 0.5 mV up, a short one down
+    assert corrected_hold(levels, delays, 0.340, 1 * PS) == pytest.approx(0.3405)
+    assert corrected_hold(levels, delays, 0.340, -1 * PS) == pytest.approx(0.3395)
+    with pytest.raises(ValueError, match="does not fall"):
+        corrected_hold(levels, delays[::-1], 0.340, 1 * PS)
+    with pytest.raises(ValueError):
+        corrected_hold(levels[:2], delays[:2], 0.340, 1 * PS)
