@@ -14,8 +14,8 @@ from rimec import crossings, read_wrdata  # noqa: E402
 from rimec.edges import following  # noqa: E402
 from rimec.line import comparator_window, pair_delays, search_band, vctrl_for  # noqa: E402
 from rimec.outpath import (change_of_cycle, corrected_hold, cycle_delay, cycle_figures,  # noqa: E402
-                           duty_extremes, following_cycle, peak_to_peak, reference_points, slot_errors, tap_rail_line,
-                           tone_pp, vctrl_guess)
+                           duty_extremes, following_cycle, peak_to_peak, reference_points, ripple_phase, slot_errors,
+                           tap_rail_line, tone_pp, vctrl_guess)
 from rimec.waves import operating_point  # noqa: E402
 
 DECK = ROOT / "benches" / "outpath.sp"
@@ -79,7 +79,10 @@ RESIDUAL_ATTEMPTS = 2
 # RIPPLE
 # At ss only, at 4.8 GHz out: 20 mV peak to peak at 100 MHz on every rail for two of
 # its periods, then on one rail at a time for one period. Edges are taken from
-# RIPPLE_LEAD reference periods after the start.
+# RIPPLE_LEAD reference periods after the start, each against the mean of its place in
+# the reference cycle over whole ripple periods, so the clean reference stands for the
+# ideal edge. The phase of the edges' error against the rail's ripple shows which
+# blocks cancel: the line's edges come late while its rail is high, an inverter's early.
 RIPPLE_CORNER = "ss"
 RIPPLE = 0.020
 RIPPLE_FREQUENCY = 100e6
@@ -392,6 +395,9 @@ def ripple_run(env, band, period, vhold, nodeset, rails, periods):
         window = (first - period / 16, first - period / 16 + cycles * period)
         errors = [slot_errors(edges["v(clk_out)"], window[0], period, 4, cycles) for edges in (rises, falls)]
         ripples = {rail: tone_pp(data["time"], data[f"v(vdd_{rail})"], RIPPLE_FREQUENCY, *window) for rail in rails}
+        taken = [edges["v(clk_out)"][edges["v(clk_out)"] >= window[0]][:4 * cycles] for edges in (rises, falls)]
+        phase = ripple_phase(np.concatenate(taken), np.concatenate([np.ravel(e) for e in errors]), data["time"],
+                             data[f"v(vdd_{rails[0]})"], RIPPLE_FREQUENCY, *window)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
     for rail, pp in ripples.items():
@@ -400,7 +406,7 @@ def ripple_run(env, band, period, vhold, nodeset, rails, periods):
                              f"{RIPPLE * 1e3:.0f} mV")
     each = cycles // periods
     return {"pp": peak_to_peak(*errors), "rise": peak_to_peak(errors[0]), "fall": peak_to_peak(errors[1]),
-            "ripples": ripples,
+            "ripples": ripples, "phase": phase,
             "periods": [peak_to_peak(*(e[k * each:(k + 1) * each] for e in errors)) for k in range(periods)]}
 
 
@@ -469,8 +475,10 @@ def main():
         print(f"jitter_fall_pp_ps = {jitter['all']['fall'] * 1e12:.3f}")
         for k, pp in enumerate(jitter["all"]["periods"], 1):
             print(f"jitter_period{k}_pp_ps = {pp * 1e12:.3f}")
+        print(f"jitter_phase_deg = {jitter['all']['phase']:.1f}")
         for rail in RAILS:
             print(f"jitter_{rail}_pp_ps = {jitter[rail]['pp'] * 1e12:.3f}")
+            print(f"jitter_{rail}_phase_deg = {jitter[rail]['phase']:.1f}")
         for rail, pp in jitter["all"]["ripples"].items():
             print(f"ripple_{rail}_mv = {pp * 1e3:.3f}")
     print(f"vmid_v = {vmid:.4f}")

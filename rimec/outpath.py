@@ -197,13 +197,16 @@ def peak_to_peak(*errors):
     return float(values.max() - values.min())
 
 
-def tone_pp(t, v, frequency, start, stop):
-    """Peak-to-peak of the sine at frequency in a waveform over [start, stop).
+def _tone(times, values, weight, frequency):
+    """Sine and cosine parts of a least-squares fit with an offset."""
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.ones_like(times), np.sin(phase), np.cos(phase)])
+    root = np.sqrt(weight)[:, None]
+    solution = np.linalg.lstsq(basis * root, values * root[:, 0], rcond=None)[0]
+    return solution[1], solution[2]
 
-    The window must hold a whole number of the sine's periods. The fit is a
-    least-squares one of an offset, a sine and a cosine, each sample weighted
-    by its share of the time, since the simulator's steps crowd at the edges.
-    """
+
+def _window(t, v, frequency, start, stop):
     t, v = _times(t, "t"), _times(v, "v")
     if len(t) != len(v) or np.any(np.diff(t) <= 0):
         raise ValueError("a waveform needs rising times and one value for each")
@@ -217,10 +220,34 @@ def tone_pp(t, v, frequency, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 20:
         raise ValueError("too few samples in the window")
-    ts, vs = t[inside], v[inside]
-    weight = np.gradient(ts)
-    phase = 2 * np.pi * frequency * ts
-    basis = np.column_stack([np.ones_like(ts), np.sin(phase), np.cos(phase)])
-    root = np.sqrt(weight)[:, None]
-    solution = np.linalg.lstsq(basis * root, vs * root[:, 0], rcond=None)[0]
-    return float(2 * math.hypot(solution[1], solution[2]))
+    return t[inside], v[inside]
+
+
+def tone_pp(t, v, frequency, start, stop):
+    """Peak-to-peak of the sine at frequency in a waveform over [start, stop).
+
+    The window must hold a whole number of the sine's periods. The fit is a
+    least-squares one of an offset, a sine and a cosine, each sample weighted
+    by its share of the time, since the simulator's steps crowd at the edges.
+    """
+    ts, vs = _window(t, v, frequency, start, stop)
+    a, b = _tone(ts, vs, np.gradient(ts), frequency)
+    return float(2 * math.hypot(a, b))
+
+
+def ripple_phase(edges, errors, t, v, frequency, start, stop):
+    """Phase of the edges' errors at frequency less the phase of a rail's ripple, in degrees.
+
+    edges are the times of the errors' edges (as many as errors, in the same
+    order) and t, v the rail's waveform over [start, stop). Near 0 the edges come
+    late while the rail is high, near 180 early; a negative phase lags the rail.
+    """
+    edges, errors = _times(edges, "edges"), _times(np.ravel(errors), "errors")
+    if len(edges) != len(errors) or len(edges) < 4:
+        raise ValueError("need at least four edges with one error each")
+    ts, vs = _window(t, v, frequency, start, stop)
+    rail = complex(*_tone(ts, vs, np.gradient(ts), frequency))
+    edge = complex(*_tone(edges, errors, np.ones_like(edges), frequency))
+    if abs(rail) == 0 or abs(edge) == 0:
+        raise ValueError("no ripple to take a phase from")
+    return float(np.degrees(np.angle(edge / rail)))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from rimec.outpath import (change_of_cycle, corrected_hold, cycle_delay, cycle_figures, duty_extremes, following_cycle,
-                           peak_to_peak, reference_points, slot_errors, tap_rail_line, tone_pp, vctrl_guess)
+                           peak_to_peak, reference_points, ripple_phase, slot_errors, tap_rail_line, tone_pp,
+                           vctrl_guess)
 
 PS = 1e-12
 NS = 1e-9
@@ -221,3 +222,18 @@ def test_corrected_hold_moves_along_the_slope():
         corrected_hold(levels, delays[::-1], 0.340, 1 * PS)
     with pytest.raises(ValueError):
         corrected_hold(levels[:2], delays[:2], 0.340, 1 * PS)
+
+
+def test_ripple_phase_of_late_and_early_edges():
+    t = np.linspace(0, 20 * NS, 4001)
+    rail = 0.665 + 0.010 * np.sin(2 * np.pi * 100e6 * t + 0.4)
+    edges = np.arange(1 * NS, 19 * NS, T / 4)
+    lag = np.radians(30)
+    late = 2 * PS * np.sin(2 * np.pi * 100e6 * edges + 0.4 - lag)
+    assert ripple_phase(edges, late, t, rail, 100e6, 0, 20 * NS) == pytest.approx(-30, abs=0.5)
+    # edges that come early while the rail is high sit half a turn away
+    assert abs(ripple_phase(edges, -late, t, rail, 100e6, 0, 20 * NS)) == pytest.approx(150, abs=0.5)
+    with pytest.raises(ValueError, match="one error each"):
+        ripple_phase(edges[:-1], late, t, rail, 100e6, 0, 20 * NS)
+    with pytest.raises(ValueError, match="no ripple"):
+        ripple_phase(edges, np.zeros_like(late), t, rail, 100e6, 0, 20 * NS)

@@ -64,12 +64,15 @@ def main():
     corner, values = jitter
     labels = ["all rails"] + [label for _, label in RAILS]
     heights = [values["jitter_pp_ps"]] + [values[f"jitter_{rail}_pp_ps"] for rail, _ in RAILS]
-    jitter_axis.bar(range(len(labels)), heights, color=["C3"] + ["C0"] * len(RAILS))
+    # blue: edges late while the rail is high, orange: early
+    colours = ["C3"] + ["C0" if abs(values[f"jitter_{rail}_phase_deg"]) < 90 else "C1" for rail, _ in RAILS]
+    jitter_axis.bar(range(len(labels)), heights, color=colours)
     jitter_axis.axhline(JITTER_LIMIT, color="red", linewidth=0.8)
     jitter_axis.set_xticks(range(len(labels)))
     jitter_axis.set_xticklabels(labels, rotation=35, ha="right", fontsize=7)
     jitter_axis.set_ylabel("clk_out edge jitter (ps pp)")
-    jitter_axis.set_title(f"20 mV pp at 100 MHz, {corner}, 4.8 GHz", fontsize=8)
+    jitter_axis.set_title(f"20 mV pp at 100 MHz, {corner}, 4.8 GHz\n(blue: edges late while the rail is high, "
+                          "orange: early)", fontsize=7)
     jitter_axis.grid(True, axis="y", alpha=0.3)
 
     figure.suptitle("RIMEC output path (red: limits)", fontsize=9)

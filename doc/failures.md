@@ -683,3 +683,27 @@ The figures below come from a running-line deck outside the project: refbuf driv
 - Symptom: with the two dummy stages ahead of d0 the loop bench at ss read `model_agreement` 24.2 % against 20 (the transistors settled in 7.8 cycles, the model in 5.9) from a start error of 22.7 ps, where the same commit without them read 17.3 % from 27.5 ps. The line's stage spread on the running line was 0.43, 0.33 and 0.52 ps with them and 4.50, 4.58 and 4.24 ps without. At ff the model's line operating point found no solution with them until a 1 TOhm shunt was added, and the spacing bench's stop fired on the edge before. Runs of commit ff354a2 and its copy without the dummies, outside CI.
 - Cause: not traced. The dummies add about 200 ps from the reference to t0 and move the loop bench's start point, and the settling-time comparison counts whole cycles, so a shorter start error shifts it by a cycle.
 - Fix: the dummies are not landed, and `stage_spread` stays open with its figure. The shunt retry of the model's operating point and the later spacing stop stay, since they hold without the dummies too.
+
+## Output path bench
+
+The figures below come from `outpath` runs of this change (`signoff sim ... outpath`, out folders named with each entry), on the line without dummy stages and the first cut's replica bias.
+
+### Output duty under 47 % at ss
+- Symptom: at ss the lowest duty is 46.35 % (4.8 GHz, 60 % reference, first output cycle high for 95.9 ps of 206.9 ps) against the row's 47 %, with 48.39 % at 50 % and 47.47 % at 40 % (run `ss2`). At tt the lowest is 47.84 % and at ff 48.52 %, both at 4.8 GHz and 60 %. The highest is 50.3 to 51.4 %.
+- Cause: two parts. The first high time, t0 to t1, is the short stage of the line's alternation (finding L7): at 50 % it runs 3.5 to 4.5 ps short of the other three, which costs about 1.7 % of duty. A 60 % reference then shortens all four high times by 2.5 to 4.5 ps, while D is held at T (next entry).
+- Fix: none in this change. The two dummy stages ahead of d0 remove the alternation at 50 % in the line bench, and the bench runs unchanged on that line; whether they remove the 60 % part is not known yet.
+
+### A 60 % reference moves the line and its alternation
+- Symptom: with Vctrl held where D = T at 50 %, a 60 % reference ran the line 5.2 ps short at tt and 4.8 GHz (5.1 ps at 3.2 GHz), and 40 % moved it by under 0.6 ps. Held again where D = T at 60 %, the four high times still fell by 2.5 to 4.5 ps from their 50 % values, and the low times grew by as much (run `tt4`).
+- Cause: not traced. Each rising edge of a true rail comes through the falling edge of the complement rail before it, and at 60 % the complement rails have risen only 0.4 T earlier, so the odd stages (the high times) run fast and the even stages slow.
+- Fix: none in the design. The bench holds each duty at its own D = T, as the loop would, and prints each hold point.
+
+### Bench readings taken from edges in flight
+- Symptom: the first cut of the bench read D at each band on levels of 0.3 ns and 1.2 periods; at ss band 1 lost its pairs (edges 1.19 ns apart at t7 on a 1.0 ns reference), and band 3 read 1432.7 ps where the line bench reads 1451.7 ps. Its duty runs stepped Vctrl at the reference rise that starts a section, while the last measured edge was still in the line, and read D 1.3 to 2.4 ps off (run `tt2`, stopped).
+- Cause: a band step moves D by a quarter or more, and the edges that were in the line at the step arrive late for a whole edge's way through it. A Vctrl step at a reference rise reaches the previous edge's last stages.
+- Fix: each band's level lasts 2.5 periods, and the bands run in two groups, the second only when the first reaches no band past the longest reference. Vctrl steps half a period after the section's first rise, and the bench fails if a measured edge reaches t8 after the next step.
+
+### Supply rails with no capacitor stall ff
+- Symptom: at ff (-40 C) the band run stalled ("timestep too small") at 4, 2 and 1 ps on the rail nodes and the tap loads' inner nodes, with every rail fed through 0.1 Ohm and no capacitor (run `ff1`). With 20 pF on each rail behind 0.5 Ohm, runs still stalled at 4 ps within a nanosecond or two, and one of six at 2 ps as well (run `ff2`).
+- Cause: the bare rails were nodes with a time constant of femtoseconds. The later stalls moved from node to node and run to run, as in the line bench's runs at ff, and were not traced.
+- Fix: 20 pF on each rail, which puts the rail's pole near 18 GHz, well above the ripple. Once a run stalls at 4 ps the later runs start at 2 ps, and a run that stalls again goes down to 1 ps. This makes ff the costliest corner of the bench.
