@@ -689,8 +689,8 @@ The figures below come from a running-line deck outside the project: refbuf driv
 The figures below come from `outpath` runs of this change (`signoff sim ... outpath`, out folders named with each entry), on the line without dummy stages and the first cut's replica bias.
 
 ### Output duty under 47 % at ss
-- Symptom: at ss the lowest duty is 46.35 % (4.8 GHz, 60 % reference, first output cycle high for 95.9 ps of 206.9 ps) against the row's 47 %, with 48.39 % at 50 % and 47.47 % at 40 % (run `ss2`). At tt the lowest is 47.84 % and at ff 48.52 %, both at 4.8 GHz and 60 %. The highest is 50.3 to 51.4 %.
-- Cause: two parts. The first high time, t0 to t1, is the short stage of the line's alternation (finding L7): at 50 % it runs 3.5 to 4.5 ps short of the other three, which costs about 1.7 % of duty. A 60 % reference then shortens all four high times by 2.5 to 4.5 ps, while D is held at T (next entry).
+- Symptom: at ss the lowest duty is 46.34 % (4.8 GHz, 60 % reference, first output cycle high for 96.0 ps of 207.1 ps) against the row's 47 %, with 48.39 % at 50 % and 47.48 % at 40 %; the third cycle at 60 % reads 46.99 % (run `ss4`). At tt the lowest is 47.84 % (run `tt4`) and at ff 48.51 % (run `ff3`), both at 4.8 GHz and 60 %. The highest is 50.3 to 51.4 %.
+- Cause: two parts. The first high time, t0 to t1, is the short stage of the line's alternation (finding L7): at 50 % it runs 3.1 to 4.5 ps short of the other three, about 1.5 to 2 % of duty. A 60 % reference then shortens all four high times by 2.5 to 4.5 ps, while D is held at T (next entry).
 - Fix: none in this change. The two dummy stages ahead of d0 remove the alternation at 50 % in the line bench, and the bench runs unchanged on that line; whether they remove the 60 % part is not known yet.
 
 ### A 60 % reference moves the line and its alternation
