@@ -438,22 +438,9 @@ def main():
     gain = measure.loop_gain((icp["up"] + icp["dn"]) / 2, kd, cf)
     if not 0 < gain < 1:
         raise BenchError(f"loop gain g = {gain:.3f} per cycle at code {trim} is outside (0, 1): the loop would not settle")
-    # The idle pump (both switches off) is the state before the first pulse. At ff and
-    # the lowest codes its switch nodes, held only by leakage at -40 C, find no operating
-    # point; the pump with both switches on, as during the up/dn overlap, stands in there.
-    try:
-        # one try: each costs about 40 s at -40 C, where none of its tries converged in CI runs 2 and 3
-        lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim, tries=1)
-        start_nodes, _ = bias_point(env, folder, "start", vstart, trim, guess=lock_nodes)
-        switches_on = 0
-    except BenchError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"loop bench: idle pump has no operating point ({error}); starting with both switches on",
-              file=sys.stderr)
-        lock_nodes, _ = bias_point(env, folder, "lock_on", vlock, trim, up="{vdd}", dn="{vdd}")
-        start_nodes, _ = bias_point(env, folder, "start_on", vstart, trim, up="{vdd}", dn="{vdd}", guess=lock_nodes)
-        switches_on = 1
+    # The idle pump steers its currents into the dummy node, the state before the first pulse.
+    lock_nodes, _ = bias_point(env, folder, "lock", vlock, trim)
+    start_nodes, _ = bias_point(env, folder, "start", vstart, trim, guess=lock_nodes)
     block_seconds = time.monotonic() - started
 
     # LOCK
@@ -506,7 +493,6 @@ def main():
         "logic_lock_cycles": choice["lock_cycles"],
         "logic_trim_clamp": choice["trim_clamp"],
         "logic_trim_timeout": choice["trim_timeout"],
-        "start_switches_on": switches_on,
         "vctrl_lock_v": vlock,
         "vctrl_start_v": vstart,
         "kd_ns_per_v": kd * 1e9,
