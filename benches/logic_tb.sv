@@ -224,10 +224,11 @@ module logic_tb;
     trim_seen = trim;
   end
 
-  task automatic override_case(input logic [3:0] where, input logic [7:0] value, input logic [7:0] control);
+  task automatic override_case(input real fref, input logic [3:0] where, input logic [7:0] value,
+                               input logic [7:0] control);
     integer at, high_after;
     logic [7:0] status;
-    lock_case(1.0e9, 0.5, 0);
+    lock_case(fref, 0.5, 0);
     band_seen       = band;
     trim_seen       = trim;
     override_faults = 0;
@@ -585,8 +586,9 @@ module logic_tb;
         start(1.0 * NS, 0.5);
         reg_write(4'hD, 8'd90);
         reg_read(4'hD, value); check(value == 8'd90, $sformatf("band 5 target reads back %0d", value));
-        reg_write(4'hA, 8'd70);
-        reg_read(4'hA, value); check(value == 8'd70, $sformatf("band 2 target reads back %0d", value));
+        n = expected_band(period);
+        reg_write(4'h8 + 4'(n), 8'd70);
+        reg_read(4'h8 + 4'(n), value); check(value == 8'd70, $sformatf("band %0d target reads back %0d", n, value));
         wait_lock(500, at);
         check(at > 0, $sformatf("locked with the overrides released, cycle %0d", at));
         reg_read(4'h5, value); check(value == expected_band(period), $sformatf("band reads back %0d", value));
@@ -598,13 +600,15 @@ module logic_tb;
       end
 
       // TRIM TIMEOUT
-      // A line with 3 % of its gain never reaches 8T/7 in the window.
+      // Band 1 held by override at a reference it reaches 7 % inside the low
+      // comparator, so the loop locks but the trim's 8T/7 lies past the window.
       else if (case_name == "trim_timeout") begin
-        start(1.0 / 0.78e9, 0.5);
+        s = dut.u_line.line_delay(1, dut.u_window.threshold_lo) / 1.07;
+        start(s, 0.5);
         reg_write(4'h1, 8'd1);
         reg_write(4'h0, 8'h01);
         while (!trim_timeout && dut.cycle < 1500) #(period);
-        check(trim_timeout, $sformatf("trim_timeout at cycle %0d, band 1 at 0.78 GHz", dut.cycle));
+        check(trim_timeout, $sformatf("trim_timeout at cycle %0d, band 1 at %0.3f GHz", dut.cycle, 1.0 / s / 1e9));
         run_cycles(20);
         check(trim == 5'd16, $sformatf("stored code kept (%0d)", trim));
         wait_lock(1500, at);
@@ -711,8 +715,21 @@ module logic_tb;
       end
 
       // OVERRIDES WRITTEN DURING LOCK
+      // The reference sits where the searched band and the next slower one both
+      // reach T inside the window, nearest 1.0 GHz.
       else if (case_name == "override_band") begin
-        override_case(4'h1, 8'(expected_band(1.0 * NS)), 8'h01);
+        s = 0.0;
+        for (n = 0; n < 7; n++) begin
+          lo = dut.u_line.line_delay(n + 1, dut.u_window.threshold_hi);
+          hi = dut.u_line.table_delay(n, dut.u_line.vmid);
+          boundary = $sqrt(lo * hi);
+          if (lo < 0.98 * hi && boundary > 1.0 / 1.2e9 && boundary < 1.0 / 0.8e9 &&
+              (s == 0.0 || magnitude(boundary - 1.0 * NS) < magnitude(s - 1.0 * NS)))
+            s = boundary;
+        end
+        check(s > 0.0, "a reference that two neighbouring bands both reach inside 0.8 to 1.2 GHz");
+        if (s == 0.0) s = 1.0 * NS;
+        override_case(1.0 / s, 4'h1, 8'(expected_band(s)), 8'h01);
         check(band == dut.u_ctrl.band_value, $sformatf("band %0d is the override", band));
         n = band + 1;
         band_seen      = band;
@@ -723,11 +740,11 @@ module logic_tb;
         wait_lock(at + 800, at);
         watch_override = 1'b0;
         check(at > 0 && band == n && override_faults == 0,
-              $sformatf("band %0d written during lock: locked again at cycle %0d in band %0d (%0d faults)",
-                        n, at, band, override_faults));
+              $sformatf("band %0d written during lock at %0.4f GHz: locked again at cycle %0d in band %0d (%0d faults)",
+                        n, 1.0 / s / 1e9, at, band, override_faults));
       end
       else if (case_name == "override_trim") begin
-        override_case(4'h2, 8'd24, 8'h02);
+        override_case(1.0e9, 4'h2, 8'd24, 8'h02);
         check(trim == 5'd24, $sformatf("trim %0d is the override", trim));
         reg_read(4'h6, value);
         check(value == 8'd24, $sformatf("trim reads back %0d", value));
