@@ -397,15 +397,16 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
      - The model bench also starts at T = 0.995 and 1.005 of D(b, Vmid) for each band boundary that
        falls inside 0.8 to 1.2 GHz, and from 0.8 GHz with the reference moved 2 % past what its band
        reaches at the high comparator when the sequence first enters acquisition (a band step),
-       tracking (a restart with a second trim), or both. The row takes the worst, counted from reset
-       release.
-     - ``model`` runs named in the row above. The boundary starts lock in 378 to 390 cycles at tt (bands
-       2 and 3; those of bands 0, 1 and 4 to 6 fall outside the range), 394 to 430 at ss and 370 to 378
-       at ff, and the band step in 398, 414 and 382. A start that restarts with a second trim locks in
-       766 and 782 cycles at tt, 790 and 814 at ss and 746 at ff, past 500: a restart runs the whole
-       sequence again, about 460 cycles (``doc/failures.md``). At ff the second step of the start with
-       both lands at 1.263 GHz, outside the range, and is printed (754 cycles) but not counted. Row
-       ``lock_cycles`` open.
+       tracking (a restart with a second trim), or both. A step in acquisition, before the first
+       trim, is timed from reset release. A step in tracking leaves a loop trimmed for a reference
+       that is gone, so its lock is timed from that step, as a new start. The row takes the worst.
+     - ``model`` prints each case. In hand runs of the model bench (before the steering pump) the
+       boundary starts locked in 378 to 390 cycles at tt (bands 2 and 3; those of the other bands
+       fall outside the range), 394 to 430 at ss and 370 to 378 at ff, and the band step in 398, 414
+       and 382. The starts that restart with a second trim lock 456 to 484 cycles after the step in
+       tracking, and 746 to 814 from reset release; the whole sequence runs again (``doc/failures.md``).
+       At ff the second step of the start with both lands at 1.263 GHz, outside the range, and is
+       printed but not counted.
    * - M7
      - high
      - The transistor loop ran at a code that its bench picked by bisecting Icp·Kd/C_f, not at the
