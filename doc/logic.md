@@ -304,12 +304,12 @@ case prints a pass or fail line for every check. The reset test (`benches/logic_
 | `false_lock_2t` | a line slowed during the search pulls to 2T, the guard restarts once, lock at T |
 | `ref_stop_high_0p8`, `ref_stop_low_0p8`, `ref_stop_high_1p2`, `ref_stop_low_1p2` | the reference stopped for 20 ns, `locked` low within 10 ns, pump gated and preset, lock again within 500 cycles |
 | `registers` | reset values, band and trim overrides through a whole sequence, read-back of band, trim, count, status and targets, a written target followed by the trim |
-| `trim_timeout` | band 1 forced at 0.78 GHz, where the trim runs into the low comparator: `trim_timeout`, code 16 kept, lock at that code |
+| `trim_timeout` | band 1 forced at a reference it reaches 7 % inside the low comparator, taken from the line table, so the trim's 8T/7 lies past the window: `trim_timeout`, code 16 kept, lock at that code |
 | `offset_0`, `offset_p2`, `offset_m2`, `offset_p5`, `offset_m5` | lock with a static error of 0, ±2 and ±5 ps, held at that error |
 | `gain_sweep` | Kd scaled so that g at the middle code runs from 0.20 to 0.60 in steps of 0.01 at 0.9 GHz, trimmed g within 5 % of the target at each |
 | `search_0` to `search_6` | T at 0.995 and 1.005 of D(b, Vmid) for each band b from 0 to 6: the search ends in band b and in band b + 1, and the loop locks there |
 | `clamp_low_gain`, `clamp_high_gain` | g at the mid code 0.14 and 0.75 at 0.9 GHz, below and above the trim's reach: band kept, code 31 and code 0, `trim_clamp` set and read in the status, lock with g off its target on the expected side |
-| `override_band`, `override_trim` | lock at 1.0 GHz, then each override written: `locked` low at the write's edge and the sequence back in `BIAS`, band and trim changed only with the pump off, D - T within 5 ps whenever `locked` is high, lock again at the override; the band case then writes the next slower band during lock and locks there |
+| `override_band`, `override_trim` | lock (the band case at the reference nearest 1.0 GHz that the searched band and the next slower one both reach inside the window, from the line table; the trim case at 1.0 GHz), then each override written: `locked` low at the write's edge and the sequence back in `BIAS`, band and trim changed only with the pump off, D - T within 5 ps whenever `locked` is high, lock again at the override; the band case then writes the next slower band during lock and locks there |
 | `status_ref_lost` | lock, a 20 ns stop of the reference, lock again; the status reads the lost reference with `locked`, and a write clears it |
 | `status_restarts` | a static error of T/8 until two restarts, then lock (the status reads two tries); the error back, three tracking timeouts and `cal_fail` (five tries); a reference stop then restarts from `BIAS` and locks, with `cal_fail` and the lost reference still read until a write |
 | `three_losses` | three 20 ns reference stops after lock, each relocking with no `cal_fail`, then the line made faster than its band reaches at the low comparator: a band step and lock in a slower band |
@@ -334,6 +334,17 @@ hand-written parameters again passed every check (41 s). The miss stands in `sig
 the key `logic_miss_cal_fail_rail`, and the bench prints its failures and counts them apart from
 `failures`, so that every other case still holds the row `logic_bench`. In CI run 9 (commit b51e46d)
 the bench ran 358 checks, with the five of `cal_fail_rail` failing and no other.
+
+On the model's running-line table (merge 07cf529) and the steering pump, a logic run at tt on the
+block runs of commit b38038c (out folder `int3`) failed seven checks besides `cal_fail_rail`. Three
+cases had their references fixed for the first-edge table: `override_band` wrote a band that cannot
+reach 1.0 GHz, `trim_timeout` forced band 1 at 0.78 GHz, which it no longer reaches at all, so the
+loop failed at the rail in place of timing out, and `registers` wrote the target of band 2 while
+1.0 GHz now searches to band 3. They now take their references and registers from the line table,
+and pass on both parameter files. Two stress cases still fail on the block runs and stand in
+`signoff/pending` as listed misses: in `three_losses` the step of the line to 0.98 T at the low
+comparator halves every delay at once, and in `cal_fail_opposite` the loop runs Vctrl 1 to 3 mV past
+the model's characterised 0.45 V before the logic steps the band. Their functional checks pass.
 
 | case | figure |
 |---|---|
