@@ -17,12 +17,6 @@ PLOTS = (("tuning.png", "Tuning curves of every band on the running line"),
          ("phase_noise.png", "Phase noise by source, the random-jitter estimate"),
          ("outpath.png", "Output duty and supply-ripple jitter"),
          ("flow.png", "The control logic after routing"))
-# the supply groups that the loop bench reads through the core's ammeters
-POWER_GROUPS = (("line", "reference buffer, replica bias and line with taps"),
-                ("loop", "PFD, charge pump and window comparators"),
-                ("output", "combiner and output buffer"),
-                ("monitors", "phase sampler, reference monitor and divider"))
-
 PINS = (
     ("ref", "in", "reference clock, 0.8 to 1.2 GHz, single-ended"),
     ("clk_out", "out", "output clock, four times the reference, into 20 fF"),
@@ -136,16 +130,13 @@ def power(run):
     lines = []
     for corner in CORNERS:
         figures = bench_figures(run, "loop", corner)
-        if "power_mw" not in figures:
-            continue
-        parts = [f"{figures[f'power_{group}_mw']:.3f}" if f"power_{group}_mw" in figures else "not measured"
-                 for group, _ in POWER_GROUPS]
-        lines.append(f"| {corner} | {figures['power_mw']:.3f} | " + " | ".join(parts) + " |")
+        if "power_mw" in figures:
+            lines.append(f"| {corner} | {figures['power_mw']:.3f} |")
     if not lines:
         return ["The loop bench printed no power in this run."]
-    head = "| corner | total (mW) | " + " | ".join(f"{group} (mW)" for group, _ in POWER_GROUPS) + " |"
-    return ([head, "|---" * (2 + len(POWER_GROUPS)) + "|"] + lines + [""]
-            + [f"- {group}: {what}" for group, what in POWER_GROUPS])
+    return (["| corner | total (mW) |", "|---|---|"] + lines
+            + ["", "The split by block is not measured yet; it stands open in `signoff/pending` "
+               "(`datasheet_power_by_block`)."])
 
 
 def main():
