@@ -80,6 +80,22 @@ def bandwidth_3db_hz(errors, fref, settled=10, tolerance=0.02, points=4000):
 
 
 # MODEL RUN
+def _add_figure(figures, words, number):
+    """Adds a `name = number` line's value; a value that is not a number or a name printed twice fails."""
+    try:
+        value = float(words[2])
+    except ValueError:
+        raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
+    if words[0] in figures:
+        raise ValueError(f"line {number}: {words[0]} printed twice")
+    figures[words[0]] = value
+
+
+def _check_end(text):
+    if "model_step: done" not in text:
+        raise ValueError("the model run did not reach its end")
+
+
 def read_step_run(text):
     """Figures and per-cycle errors that the model's step bench printed.
 
@@ -101,15 +117,8 @@ def read_step_run(text):
                 raise ValueError(f"line {number}: error {value}")
             errors.append((index, value))
         elif len(words) == 3 and words[1] == "=":
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
-            if words[0] in figures:
-                raise ValueError(f"line {number}: {words[0]} printed twice")
-            figures[words[0]] = value
-    if "model_step: done" not in text:
-        raise ValueError("the model run did not reach its end")
+            _add_figure(figures, words, number)
+    _check_end(text)
     for name in ("lock_cycles", "trim", "band", "kd_s_per_v", "locked_drops", "range_errors"):
         if name not in figures:
             raise ValueError(f"the model run printed no {name}")
@@ -160,15 +169,8 @@ def read_lock_run(text):
                 raise ValueError(f"line {number}: reference step to {step[3]} Hz")
             steps.append(step)
         elif len(words) == 3 and words[1] == "=":
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
-            if words[0] in figures:
-                raise ValueError(f"line {number}: {words[0]} printed twice")
-            figures[words[0]] = value
-    if "model_step: done" not in text:
-        raise ValueError("the model run did not reach its end")
+            _add_figure(figures, words, number)
+    _check_end(text)
     for name in ("lock_cycles", "trim", "band", "trim_clamp", "trim_timeout", "trims", "tries", "locked_drops",
                  "range_errors"):
         if name not in figures:

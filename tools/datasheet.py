@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from results_table import limit_text, pending as read_pending  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 PLOTS = (("tuning.png", "Tuning curves of every band on the running line"),
          ("lock_transient.png", "Lock transient of the transistor loop at tt, with its models"),
@@ -50,13 +53,8 @@ def read_values(run):
     return values
 
 
-def read_pending(path):
-    items = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.partition(" ")
-            items[key] = reason.strip()
-    return items
+def number(value):
+    return "" if value is None else f"{value:.4g}"
 
 
 def source_of(row):
@@ -83,19 +81,6 @@ def margin(row, found):
         if "max" in row:
             distances.append(row["max"] - value)
     return min(distances) if distances else None
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
-
-
-def number(value):
-    return "" if value is None else f"{value:.4g}"
 
 
 def bench_figures(run, bench, corner):
