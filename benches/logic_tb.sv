@@ -565,7 +565,7 @@ module logic_tb;
         reg_read(4'h0, value); check(value == 8'h00, $sformatf("control resets to 0x%02h", value));
         reg_read(4'h2, value); check(value == 8'd16, $sformatf("trim override value resets to %0d", value));
         reg_read(4'h3, value); check(value == 8'd127, $sformatf("curvature resets to %0d", value));
-        reg_read(4'hB, value); check(value == 8'd67, $sformatf("band 3 target resets to %0d", value));
+        reg_read(4'hB, value); check(value == 8'd61, $sformatf("band 3 target resets to %0d", value));
 
         // overrides written while the biases settle
         reg_write(4'h1, 8'd2);

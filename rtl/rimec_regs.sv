@@ -42,16 +42,17 @@ module rimec_regs (
   // RESET VALUES
   // Each band's target is 1 - exp(-2 pi 46 MHz / fref) at the geometric middle
   // of the references that the search gives it at tt (bands 2, 3 and 4 serve
-  // 1.04 to 1.2, 0.86 to 1.04 and 0.8 to 0.86 GHz); the faster bands take
+  // 1.14 to 1.2, 0.97 to 1.14 and 0.8 to 0.97 GHz); the faster bands take
   // 1.2 GHz's and the slower 0.8 GHz's. The model's phase step reads about
   // 9 % more bandwidth than that formula, so 46 MHz centres 50. The curvature
   // of 127 (0.99) is the trim's over-reading for a line whose frequency is
   // linear in Vctrl, less the ratio of the pump's charge in the loop's pulses
-  // to that of the calibration windows, fitted on the first cut's line, which
-  // tools/fit_logic.py also gives on the running line's tt block runs. Both
-  // are meant to be rewritten from the corner's fit.
-  localparam logic [63:0] TARGET_RESET = {8'd78, 8'd78, 8'd78, 8'd75,
-                                          8'd67, 8'd58, 8'd55, 8'd55};
+  // to that of the calibration windows, fitted on the first cut's line. On the
+  // floor bias's line tools/fit_logic.py gives 120; the logic's cases on the
+  // hand-written parameters hold 127. Both are meant to be rewritten from the
+  // corner's fit.
+  localparam logic [63:0] TARGET_RESET = {8'd78, 8'd78, 8'd78, 8'd72,
+                                          8'd61, 8'd56, 8'd55, 8'd55};
   localparam logic [7:0] CURVATURE_RESET = 8'd127;
 
   logic       status_clear;

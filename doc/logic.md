@@ -189,7 +189,7 @@ The code reaches 0.48 to 1.46 times the mid code's current, so a gain at the mid
 | 0x5 | band | read | | band in use |
 | 0x6 | trim | read | | trim code in use |
 | 0x7 | count | read | 0 | window count of the last trim |
-| 0x8 to 0xF | target of band 0 to 7 | read/write | 55, 55, 58, 67, 75, 78, 78, 78 | loop gain target, 256 = 1.0 |
+| 0x8 to 0xF | target of band 0 to 7 | read/write | 55, 55, 56, 61, 72, 78, 78, 78 | loop gain target, 256 = 1.0 |
 
 A write of the control, band or trim override register drops `locked` at the same clock edge and
 restarts the sequence from `BIAS`, where the overrides take effect. The band and the trim therefore
