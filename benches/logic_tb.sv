@@ -565,7 +565,7 @@ module logic_tb;
         reg_read(4'h0, value); check(value == 8'h00, $sformatf("control resets to 0x%02h", value));
         reg_read(4'h2, value); check(value == 8'd16, $sformatf("trim override value resets to %0d", value));
         reg_read(4'h3, value); check(value == 8'd127, $sformatf("curvature resets to %0d", value));
-        reg_read(4'hB, value); check(value == 8'd61, $sformatf("band 3 target resets to %0d", value));
+        reg_read(4'hB, value); check(value == 8'd76, $sformatf("band 3 target resets to %0d", value));
 
         // overrides written while the biases settle
         reg_write(4'h1, 8'd2);
@@ -660,10 +660,8 @@ module logic_tb;
       else if (case_name == "gain_sweep") begin
         period = 1.0 / 0.9e9;
         n      = expected_band(period);
-        // g at the mid code from 0.68 to 2.0 times the band's target, the trim's
-        // reach (0.48 to 1.47 of the mid code's current) with a little to spare
-        for (at = 0; at <= 40; at++) begin
-          g_want = dut.u_ctrl.u_regs.TARGET_RESET[n*8 +: 8] / 256.0 * (0.68 + 1.32 * at / 40.0);
+        for (at = 20; at <= 60; at++) begin
+          g_want = at / 100.0;
           set_gain(n, g_want, g_true);
           start(period, 0.5);
           wait_lock(700, drops);

@@ -1,8 +1,6 @@
 import math
 
-# The model's phase step reads about 9 % more bandwidth than 1 - exp(-2 pi f / fref) gives (tt runs
-# of the model bench), so the targets aim at 46 MHz to centre the measured 50.
-BANDWIDTH = 46e6
+BANDWIDTH = 50e6  # the loop bandwidth that each band's target aims at
 
 
 def band_spans(vmid_delays, fmin, fmax):

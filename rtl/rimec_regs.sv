@@ -40,19 +40,17 @@ module rimec_regs (
   localparam logic [3:0] ADDR_COUNT     = 4'h7;
 
   // RESET VALUES
-  // Each band's target is 1 - exp(-2 pi 46 MHz / fref) at the geometric middle
-  // of the references that the search gives it at tt (bands 2, 3 and 4 serve
-  // 1.14 to 1.2, 0.97 to 1.14 and 0.8 to 0.97 GHz); the faster bands take
-  // 1.2 GHz's and the slower 0.8 GHz's. The model's phase step reads about
-  // 9 % more bandwidth than that formula, so 46 MHz centres 50. The curvature
-  // of 127 (0.99) is the trim's over-reading for a line whose frequency is
-  // linear in Vctrl, less the ratio of the pump's charge in the loop's pulses
-  // to that of the calibration windows, fitted on the first cut's line. On the
-  // floor bias's line tools/fit_logic.py gives 120; the logic's cases on the
-  // hand-written parameters hold 127. Both are meant to be rewritten from the
-  // corner's fit.
-  localparam logic [63:0] TARGET_RESET = {8'd78, 8'd78, 8'd78, 8'd72,
-                                          8'd61, 8'd56, 8'd55, 8'd55};
+  // Targets are 1 - exp(-2 pi 50 MHz / fref) at the reference each band
+  // serves at tt: 0.230 for bands 0 and 1, 0.249 for band 2 (1.0 to 1.2 GHz),
+  // 0.295 for band 3 (0.8 to 1.0 GHz), and 0.325 for the slow bands. The
+  // curvature of 127 (0.99) is the trim's over-reading for a line whose
+  // frequency is linear in Vctrl, so that Kd grows as D squared over the
+  // trim's excursion (1.17), less the ratio of the pump's charge in the
+  // loop's pulses to that of the calibration windows at the mid code (1.18
+  // and 0.98 of their DC charge at tt). It was fitted on the model with the
+  // tt block figures. Both are meant to be rewritten from the corner's fit.
+  localparam logic [63:0] TARGET_RESET = {8'd83, 8'd83, 8'd83, 8'd83,
+                                          8'd76, 8'd64, 8'd59, 8'd59};
   localparam logic [7:0] CURVATURE_RESET = 8'd127;
 
   logic       status_clear;

@@ -24,10 +24,10 @@ def test_targets_at_the_middle_of_each_span():
     spans = [None, (1.0e9, 1.2e9), (0.8e9, 1.0e9), None]
     codes = target_codes(spans, 0.8e9, 1.2e9)
     middle = math.sqrt(1.0e9 * 1.2e9)
-    assert codes[1] == round(256 * (1 - math.exp(-2 * math.pi * 46e6 / middle)))
+    assert codes[1] == round(256 * (1 - math.exp(-2 * math.pi * 50e6 / middle)))
     # the fast band outside the range takes fmax's target, the slow one fmin's
-    assert codes[0] == round(256 * (1 - math.exp(-2 * math.pi * 46e6 / 1.2e9)))
-    assert codes[3] == round(256 * (1 - math.exp(-2 * math.pi * 46e6 / 0.8e9)))
+    assert codes[0] == round(256 * (1 - math.exp(-2 * math.pi * 50e6 / 1.2e9)))
+    assert codes[3] == round(256 * (1 - math.exp(-2 * math.pi * 50e6 / 0.8e9)))
     assert codes[0] < codes[1] < codes[2] < codes[3]
 
 

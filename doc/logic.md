@@ -189,7 +189,7 @@ The code reaches 0.48 to 1.46 times the mid code's current, so a gain at the mid
 | 0x5 | band | read | | band in use |
 | 0x6 | trim | read | | trim code in use |
 | 0x7 | count | read | 0 | window count of the last trim |
-| 0x8 to 0xF | target of band 0 to 7 | read/write | 55, 55, 56, 61, 72, 78, 78, 78 | loop gain target, 256 = 1.0 |
+| 0x8 to 0xF | target of band 0 to 7 | read/write | 59, 59, 64, 76, 83, 83, 83, 83 | loop gain target, 256 = 1.0 |
 
 A write of the control, band or trim override register drops `locked` at the same clock edge and
 restarts the sequence from `BIAS`, where the overrides take effect. The band and the trim therefore
@@ -306,7 +306,7 @@ case prints a pass or fail line for every check. The reset test (`benches/logic_
 | `registers` | reset values, band and trim overrides through a whole sequence, read-back of band, trim, count, status and targets, a written target followed by the trim |
 | `trim_timeout` | band 1 forced at a reference it reaches 7 % inside the low comparator, taken from the line table, so the trim's 8T/7 lies past the window: `trim_timeout`, code 16 kept, lock at that code |
 | `offset_0`, `offset_p2`, `offset_m2`, `offset_p5`, `offset_m5` | lock with a static error of 0, ±2 and ±5 ps, held at that error |
-| `gain_sweep` | Kd scaled so that g at the middle code runs from 0.68 to 2.0 times the band's reset target in 41 steps at 0.9 GHz, the trim's reach, trimmed g within 5 % of the target at each |
+| `gain_sweep` | Kd scaled so that g at the middle code runs from 0.20 to 0.60 in steps of 0.01 at 0.9 GHz, trimmed g within 5 % of the target at each |
 | `search_0` to `search_6` | T at 0.995 and 1.005 of D(b, Vmid) for each band b from 0 to 6: the search ends in band b and in band b + 1, and the loop locks there |
 | `clamp_low_gain`, `clamp_high_gain` | g at the mid code 0.14 and 0.75 at 0.9 GHz, below and above the trim's reach: band kept, code 31 and code 0, `trim_clamp` set and read in the status, lock with g off its target on the expected side |
 | `override_band`, `override_trim` | lock (the band case at the reference nearest 1.0 GHz that the searched band and the next slower one both reach inside the window, from the line table; the trim case at 1.0 GHz), then each override written: `locked` low at the write's edge and the sequence back in `BIAS`, band and trim changed only with the pump off, D - T within 5 ps whenever `locked` is high, lock again at the override; the band case then writes the next slower band during lock and locks there |
