@@ -788,3 +788,13 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: at ff (-40 C) the band run stalled ("timestep too small") at 4, 2 and 1 ps on the rail nodes and the tap loads' inner nodes, with every rail fed through 0.1 Ohm and no capacitor (run `ff1`). With 20 pF on each rail behind 0.5 Ohm, runs still stalled at 4 ps within a nanosecond or two, and one of six at 2 ps as well (run `ff2`).
 - Cause: the bare rails were nodes with a time constant of femtoseconds. The later stalls moved from node to node and run to run, as in the line bench's runs at ff, and were not traced.
 - Fix: 20 pF on each rail, which puts the rail's pole near 18 GHz, well above the ripple. Once a run stalls at 4 ps the later runs start at 2 ps, and a run that stalls again goes down to 1 ps. This makes ff the costliest corner of the bench.
+
+## Landing the line's floor bias with the steering pump and the logic's code
+- Symptom: main with the floor bias and the dummy stages merged (branch `int-a`, commit 8bfd2e2 and its parent) ran the loop at tt and ss locked at the logic's codes, with `first_correction` 1.040 and 1.053, `phase_error` 1.52 and 1.37 ps and `jitter_pp` 7.63 ps at ss (4.44 on the first cut's bias), but the model bench at tt read `bw_max` 74.7 MHz on the old gain targets, and with targets refitted for 46 MHz the logic bench on its tt block runs failed 8 checks: `lock_0p8` and `lock_1p2` trimmed 5.6 and 9.9 % over target, `search_1` and `search_3` locked late, and `clamp_low_gain` timed out in band 3 in place of clamping in band 4. `duty_min` at ss read 46.95 % and `model_agreement` at ss 20.3 %. Hand runs `inta/*` outside CI.
+- Cause: the floor's third of the current changes the line's curvature over the trim's excursion, so the curvature register fits 120 there against 127 on the first cut's line, while the logic's cases on the hand-written parameters hold 127; and the band gaps at ss leave the search's boundary cases short of room.
+- Fix: none yet. Main keeps the first cut's bias; the floor bias waits for a curvature that follows the line (a register the fit writes per corner, or the trim's own reading of the curvature) and the band plan's fourth bit.
+
+## Gain targets for 46 MHz on the first cut's line
+- Symptom: targets fitted for 46 MHz at the middle of each band's references (`tools/fit_logic.py`, 55, 55, 58, 67, 75, 78, 78, 78) and a gain sweep spanning 0.68 to 2.0 times the band's target failed one point on the hand-written parameters: g 0.45 at the mid code trimmed 5.1 % low at code 2.
+- Cause: near code 0 one code moves the current by about 6 %, so the trim's rounding and the count's step together pass 5 % at some points of a sweep.
+- Fix: reverted. The first cut's targets stay, with `bw_max` 59.27 MHz at tt in the trial run of commit 8b9670b.
