@@ -417,7 +417,9 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        and code that the logic holds 64 cycles after lock. It prints both. No stand-in search remains.
      - ``loop`` prints ``band_lock``, ``trim_code`` and the logic's ``logic_lock_cycles``,
        ``logic_trim_clamp`` and ``logic_trim_timeout``; rows ``phase_error``, ``lock_typical`` and
-       ``lock_corners``. A hand run at tt (band 2, code 12) locked with a phase error of 1.50 ps.
+       ``lock_corners``. In CI run 10 the logic picked band 2 code 11, band 1 code 26 and band 3 code 2
+       at tt, ss and ff, and the loop locked at each. With the calibration sink at 1.5 times its weight
+       (its fault patch on a copy) the logic picked code 3 at tt where it picks 12 (hand run).
    * - M8
      - medium
      - ``model_agreement`` compared the transistors with the loop bench's own small model only, not
@@ -427,7 +429,9 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        where the model's line gives the transistors' first error. The row takes the worse of its
        settling time and that of the loop's own models against the transistors.
      - ``loop`` prints ``model_error_loop_pct`` and ``model_error_whole_pct``, and row
-       ``model_agreement`` takes the worse. A hand run at tt gave 8.6 and 0.9 %.
+       ``model_agreement`` takes the worse: 4.2 and 7.9 % at tt, 15.2 and 23.9 % at ss, 5.2 and 8.7 %
+       at ff in CI run 10. The row is open at ss, where the whole model's line table is steeper at
+       the lock point than the loop's own runs.
    * - M12
      - medium
      - ``phase_error`` was read between φ0 and φ8 inside the line, not at t0 and t8 where the PFD and
@@ -435,7 +439,8 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
      - The row takes the worse of φ0 to φ8 and t0 to t8. The lock band's Kd comes from its own runs
        at ±10 mV in the loop bench and in the model's line table (M14, model).
      - ``loop`` prints ``phase_error_line_ps`` and ``phase_error_pfd_ps``; at tt in a hand run they
-       read -1.50 and -0.66 ps, and the row 1.50 ps.
+       read -1.50 and -0.66 ps; in CI run 10 -1.57 and -0.73, -1.82 and -0.54, -0.32 and +0.18 ps at
+       tt, ss and ff.
    * - M1
      - high
      - The line moved about 1 %/% with Vctrl held, because the replica holds the starving current
