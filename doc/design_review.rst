@@ -406,7 +406,7 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        and 382. The starts that restart with a second trim lock 456 to 484 cycles after the step in
        tracking, and 746 to 814 from reset release; the whole sequence runs again (``doc/failures.md``).
        At ff the second step of the start with both lands at 1.263 GHz, outside the range, and is
-       printed but not counted.
+       printed but not counted. Row ``lock_cycles`` in CI run 10: 468, 488 and 452 at tt, ss and ff.
    * - M7
      - high
      - The transistor loop ran at a code that its bench picked by bisecting Icp·Kd/C_f, not at the
