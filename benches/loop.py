@@ -318,9 +318,9 @@ def whole_model(folder):
     return compile_model(folder, "loop_rimec", sources)
 
 
-def logic_choice(folder, params):
+def logic_choice(folder, target, params):
     """Band and code that the control logic picks at FREF, with the model around it."""
-    text = run_model(folder, whole_model(folder), "logic_choice", [f"+params={params}", f"+fref={FREF:.6e}", "+choose"])
+    text = run_model(folder, target, "logic_choice", [f"+params={params}", f"+fref={FREF:.6e}", "+choose"])
     try:
         return read_choice(text)
     except ValueError as error:
@@ -353,11 +353,11 @@ def model_settle(folder, params, band, trim, start_error, cycles):
         raise BenchError(f"loop model: {error}") from None
 
 
-def whole_settle(folder, params, band, trim, start_error, cycles):
+def whole_settle(folder, target, params, band, trim, start_error, cycles):
     """rimec_model with its logic held at the band and code by register, from the same first error."""
     arguments = [f"+params={params}", f"+fref={FREF:.6e}", f"+band={band}", f"+trim={trim}",
                  f"+start_error={start_error:.6e}", f"+cycles={cycles}"]
-    text = run_model(folder, whole_model(folder), "loop_rimec", arguments)
+    text = run_model(folder, target, "loop_rimec", arguments)
     try:
         return read_settle_run(text, cycles, done="loop_rimec: done")
     except ValueError as error:
@@ -378,7 +378,8 @@ def main():
 
     # BAND AND CODE
     # the real control logic around the models, from reset release to lock at FREF
-    choice = logic_choice(folder, params_path)
+    whole = whole_model(folder)
+    choice = logic_choice(folder, whole, params_path)
     band, trim = choice["band"], choice["trim"]
     print(f"logic's choice at {FREF / 1e9:.1f} GHz: band {band}, code {trim}, lock in {choice['lock_cycles']} cycles, "
           f"{'clamped' if choice['trim_clamp'] else 'no clamp'}, {'timed out' if choice['trim_timeout'] else 'no timeout'}")
@@ -473,7 +474,7 @@ def main():
     # the loop's own models and the whole model with its logic, from the same first error
     model_started = time.monotonic()
     model_figures, model_errors = model_settle(folder, loop_params, band, trim, errors[0], len(errors))
-    whole_figures, whole_errors = whole_settle(folder, params_path, band, trim, errors[0], len(errors))
+    whole_figures, whole_errors = whole_settle(folder, whole, params_path, band, trim, errors[0], len(errors))
     try:
         loop_settle = measure.settling_time(errors)
         model_settle_time = measure.settling_time(model_errors)

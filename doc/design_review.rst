@@ -452,6 +452,39 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        of d0), but stopped the line bench
        at ss and ff and failed logic cases on its block runs (``doc/failures.md``).
      - Row ``supply_sens`` (open).
+   * - M2
+     - high
+     - The line tunes 0.9 to 12 GHz of output over the window, so Kd runs 1.7 to 6.5 ns/V inside one
+       band at ss, band steps of equal capacitance run from about 35 % to 10 %, and the trim's 3:1
+       cannot cover the spread of Icp·Kd/C_f over corners.
+     - Open. With the steering pump Icp·Kd/C_f at the mid code times the pulse gain spreads 7.7:1
+       over corners and references (0.112 at ss and 1.2 GHz to 0.860 at ff and 0.8 GHz), against the
+       trim's 0.48 to 1.47 of the mid code's current, whose shape the trim's arithmetic assumes. The
+       floor bias of M1 compresses the window's ratio, and capacitors of 2.6, 6 and 13.6 fF on it came
+       closer to steps of equal ratio, but not landed (``doc/failures.md``).
+     - Rows ``trim_failures`` (3 references at ff, code 0, in CI run 10) and ``band_reach`` (-2.97 %
+       at ss), both open.
+   * - M3
+     - high
+     - ``spacing_pp`` read 35.6 ps against 20 (stage sigma 4.4 %): the 3-fin P starver slices run at
+       low gm/Id and each tap's first inverter is a single draw.
+     - Not landed. P starvers of eight 2-fin slices a side on a 1 kOhm source resistor, N starvers of
+       four 1-fin slices on 0.25 kOhm, taps' first inverters of eight N and four P one-fin slices,
+       the band base down to 3.9 fF, more fins in all (main starvers 320 to 400, taps' first
+       inverters 160 to 480). It met the row at 19.42 ps on the first cut's bias and 19.98 ps with
+       the floor bias, but raised the first cut's supply sensitivity, and with the floor left band
+       gaps at ss where the loop bench found no lock point (``doc/failures.md``).
+     - Row ``spacing_pp`` (open, 35.56 ps in CI run 10); ``spacing`` runs ``a1b`` to ``a5`` and
+       ``b1_spacing_ss`` of the matched stages outside CI.
+   * - N5
+     - medium
+     - The jitter budget took φ7 - φ0, but the output's error against the clean reference runs through
+       refbuf, the dummies and ten starved cells, so 0.2 %/% on the line leaves ``jitter_pp`` short.
+     - The line is budgeted over the whole path at 0.15 %/%, row ``supply_sens`` (open on the first
+       cut's bias), and ``outpath`` takes the output's edges against the reference with the ripple on
+       every rail.
+     - ``jitter_pp`` 4.44 ps at ss in CI run 10, and 3.88 ps from the line and bias alone in a hand
+       run of ``outpath``; ``supply_sens`` open.
    * - N1
      - high
      - The comparators' offset, about 10 mV sigma at vt_sigma a device (11.5 mV in the plan's

@@ -22,7 +22,7 @@ def read_settle_run(text, cycles, done="loop_model: done"):
     reach its end, printed fewer than `cycles` errors or fired an operating-range
     assertion fails.
     """
-    figures, errors = {}, []
+    errors = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if len(words) == 3 and words[0] == "error":
@@ -35,11 +35,7 @@ def read_settle_run(text, cycles, done="loop_model: done"):
             if not math.isfinite(value):
                 raise ValueError(f"line {number}: error {value}")
             errors.append(value)
-        elif len(words) == 3 and words[1] == "=":
-            try:
-                figures[words[0]] = float(words[2])
-            except ValueError:
-                raise ValueError(f"line {number}: {words[0]} = {words[2]!r} is not a number") from None
+    figures = _figures(text)
     if done not in text:
         raise ValueError("the model run did not reach its end")
     for name in ("vctrl_start_v", "vctrl_end_v", "range_errors"):

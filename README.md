@@ -136,8 +136,10 @@ from block simulations made at the corner by `rimec/model_params.py`. `lock_cycl
 the five references, the references just inside each band boundary that falls in the range, and three
 starts whose reference steps as the sequence enters acquisition or tracking (a band step, a restart
 with a second trim, or both). A step in tracking is timed from the step, since the loop was trimmed
-for a reference that is gone. The logic's gain targets and curvature come from a model bench run at tt
-through `tools/fit_logic.py`.
+for a reference that is gone. `tools/fit_logic.py` fits the logic's gain targets and curvature to a
+model bench run at tt. On the running line of the first cut's bias it gives the curvature in use, 127;
+the targets in use are still the first cut's, since the fitted ones failed a point of the gain sweep
+(`doc/failures.md`).
 
 The spacing bench (`benches/spacing.py` around the plain deck `benches/spacing.sp`) holds the line
 at ss with Vctrl where D = T at 3.2 GHz, the worse of the two ends, and gives every device of
