@@ -193,7 +193,10 @@ def operating_point(text):
 # at tt in band 3 D moved by up to 0.5 % with the period between 0.875 and 1.75 of D, and by
 # 0.9 % at the slow end.
 LINE_STEPS = ("4p", "2p", "1p")  # a run that stalls runs again at the next step
-LEAD_CYCLES = 1
+# The first edge after the operating point runs slow and the next ones still carry some of it:
+# at ss in band 1 at 0.332 V and 1.2 GHz the second edge took 2.8 ps and the third 0.25 ps more
+# than the running line, so a run's first level is measured from its fourth period on.
+LEAD_CYCLES = 3
 SETTLE = 0.3e-9                # a step of 57 mV from 0.22 V settled to 1 ps in it at tt
 SPAN = 1.2                     # periods a level lasts after SETTLE: one pair through every stage
 LEVEL_RAMP = 20e-12
@@ -524,9 +527,18 @@ def lock_gains(table, vmid, references=LOCK_REFERENCES, step=KD_STEP, tolerance=
 
 def added_points(rows, new, keep, spacing=LEVEL_SPACING):
     """A band's points with new ones added; an old point within spacing of a new one goes,
-    unless it is one of keep (the sweep's own levels), in which case the new one goes."""
+    unless it is one of keep (the sweep's own levels), in which case the new one goes.
+
+    A lock point's pair of new points also takes the place of every old point between them but
+    keep, so that the model's slope across the pair is the pair's own Kd. D moves a picosecond or
+    two with the reference period and the run a level sits in (at ss in band 1 at 0.346 V, 824.5 ps
+    at 833 ps and 826.7 ps at 909 ps), and a point from another run between the pair bent the
+    slope there by a fifth.
+    """
     kept = [(v, d) for v, d in new if all(abs(v - k) > spacing for k in keep)]
-    old = [(v, d) for v, d in rows if v in keep or all(abs(v - n) > spacing for n, _ in kept)]
+    span = (min(v for v, _ in kept), max(v for v, _ in kept)) if len(kept) == 2 else None
+    old = [(v, d) for v, d in rows
+           if v in keep or (all(abs(v - n) > spacing for n, _ in kept) and not (span and span[0] < v < span[1]))]
     return sorted(old + kept)
 
 

@@ -137,6 +137,12 @@ def test_levels_follow_each_other_after_the_lead():
         mp.level_schedule([1 * NS, 0.0])
 
 
+def test_first_level_waits_three_of_its_own_periods():
+    starts, stop = mp.level_schedule([1 * NS, 2 * NS], settle=0.3 * NS, span=1.2)
+    assert starts == pytest.approx([3.0 * NS, 4.5 * NS])
+    assert stop == pytest.approx(7.2 * NS)
+
+
 def test_reference_takes_up_each_level_period_at_its_start():
     # a shorter period starts at the level, never before it
     rises = mp.reference_rises([1.0 * NS, 2.5 * NS], [1.0 * NS, 0.5 * NS], 3.6 * NS, first=0.05 * NS)
@@ -237,6 +243,20 @@ def test_added_points_replace_close_ones_but_keep_the_sweep_levels():
     rows = [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.357, 0.92), (0.45, 0.7)]
     added = mp.added_points(rows, [(0.354, 0.93), (0.338, 0.99)], [0.22, 0.2775, 0.335, 0.45])
     assert added == [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.354, 0.93), (0.45, 0.7)]
+
+
+def test_added_pair_replaces_the_points_between_it_but_keeps_the_sweep_levels():
+    rows = [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.346, 0.97), (0.352, 0.955), (0.45, 0.7)]
+    keep = [0.22, 0.2775, 0.335, 0.45]
+    expected = [(0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.34, 0.98), (0.36, 0.93), (0.45, 0.7)]
+    assert mp.added_points(rows, [(0.34, 0.98), (0.36, 0.93)], keep) == expected
+    assert mp.added_points(rows, [(0.36, 0.93), (0.34, 0.98)], keep) == expected
+    # a sweep level between the pair stays
+    assert mp.added_points(rows, [(0.325, 1.03), (0.345, 0.975)], keep) == [
+        (0.22, 2.0), (0.2775, 1.3), (0.325, 1.03), (0.335, 1.0), (0.345, 0.975), (0.352, 0.955), (0.45, 0.7)]
+    # a single new point takes only the places within spacing
+    assert mp.added_points(rows, [(0.349, 0.96)], keep) == [
+        (0.22, 2.0), (0.2775, 1.3), (0.335, 1.0), (0.349, 0.96), (0.45, 0.7)]
 
 
 def test_lock_gain_from_the_runs_either_side():
