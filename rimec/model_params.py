@@ -195,8 +195,12 @@ def operating_point(text):
 LINE_STEPS = ("4p", "2p", "1p")  # a run that stalls runs again at the next step
 # The first edge after the operating point runs slow and the next ones still carry some of it:
 # at ss in band 1 at 0.332 V and 1.2 GHz the second edge took 2.8 ps and the third 0.25 ps more
-# than the running line, so a run's first level is measured from its fourth period on.
-LEAD_CYCLES = 3
+# than the running line. A lock point's run starts at one side of its Kd pair, so it measures
+# from its fourth period on. A band's run starts at 0.22 V, far from every lock point, where
+# the second edge reads at most 4.7 ps (0.4 %) slow at tt and two more of the line's slowest
+# periods doubled the line block's time.
+LEAD_CYCLES = 1
+LOCK_LEAD_CYCLES = 3
 SETTLE = 0.3e-9                # a step of 57 mV from 0.22 V settled to 1 ps in it at tt
 SPAN = 1.2                     # periods a level lasts after SETTLE: one pair through every stage
 LEVEL_RAMP = 20e-12
@@ -306,10 +310,10 @@ def staircase(values, starts, ramp=LEVEL_RAMP):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def running_deck(env, band, vctrls, periods, nodeset, name, step):
+def running_deck(env, band, vctrls, periods, nodeset, name, step, lead=LEAD_CYCLES):
     """One transient of the running line at one band, Vctrl held at each level in turn."""
     vdd = env["vdd"]
-    starts, stop = level_schedule(periods)
+    starts, stop = level_schedule(periods, lead=lead)
     rises = reference_rises(starts, periods, stop)
     points = [(0.0, 0.0)]
     for k, rise in enumerate(rises):
@@ -343,7 +347,7 @@ def level_delays(t, phases, starts, stop, periods, level, settle=SETTLE):
     return delays
 
 
-def run_levels(env, folder, band, vctrls, periods, nodeset, tag):
+def run_levels(env, folder, band, vctrls, periods, nodeset, tag, lead=LEAD_CYCLES):
     """D at each level of one run, the run repeated at the next step of the ladder if it stalls.
 
     Returns (delays, count of runs made again).
@@ -351,7 +355,7 @@ def run_levels(env, folder, band, vctrls, periods, nodeset, tag):
     ladder = steps_for(env, "line", LINE_STEPS)
     for index, step in enumerate(ladder):
         name = f"{tag}_{step}"
-        deck, starts, stop = running_deck(env, band, vctrls, periods, nodeset, name, step)
+        deck, starts, stop = running_deck(env, band, vctrls, periods, nodeset, name, step, lead)
         text = run_deck(folder, name, deck, check=False)
         bad = log_failure(text)
         if bad and re.search(r"timestep too small", bad, re.I) and index < len(ladder) - 1:
@@ -383,7 +387,8 @@ def measured_levels(env, folder, band, plan, guesses, nodeset, tag):
     for attempt in range(LINE_ATTEMPTS):
         vctrls, periods = plan(guesses)
         try:
-            delays, stalled = run_levels(env, folder, band, vctrls, periods, nodeset, f"{tag}_{attempt}")
+            delays, stalled = run_levels(env, folder, band, vctrls, periods, nodeset, f"{tag}_{attempt}",
+                                         plan.lead)
         except LostEdge:
             if attempt == LINE_ATTEMPTS - 1:
                 raise
@@ -401,6 +406,8 @@ class LevelPlan:
     """The levels of one band's run from guessed delays at the sweep's own levels: those levels
     and the Kd pairs of the lock points that the guesses place in the band."""
 
+    lead = LEAD_CYCLES
+
     def __init__(self, levels, vmid, references, below):
         self.levels, self.vmid, self.references, self.below = list(levels), vmid, references, below
 
@@ -411,6 +418,8 @@ class LevelPlan:
 
 class FixedLevels:
     """Given levels, each at its guessed delay as its period."""
+
+    lead = LOCK_LEAD_CYCLES
 
     def __init__(self, vctrls):
         self.levels = list(vctrls)

@@ -137,10 +137,12 @@ def test_levels_follow_each_other_after_the_lead():
         mp.level_schedule([1 * NS, 0.0])
 
 
-def test_first_level_waits_three_of_its_own_periods():
-    starts, stop = mp.level_schedule([1 * NS, 2 * NS], settle=0.3 * NS, span=1.2)
+def test_lock_runs_wait_three_periods_and_band_runs_one():
+    lock = mp.FixedLevels([0.33, 0.35])
+    starts, stop = mp.level_schedule([1 * NS, 2 * NS], settle=0.3 * NS, span=1.2, lead=lock.lead)
     assert starts == pytest.approx([3.0 * NS, 4.5 * NS])
     assert stop == pytest.approx(7.2 * NS)
+    assert mp.LevelPlan([0.22, 0.28, 0.33, 0.45], 0.33, [1.2e9], None).lead == 1
 
 
 def test_reference_takes_up_each_level_period_at_its_start():
@@ -786,10 +788,11 @@ def test_temperature_that_is_no_number_fails():
 
 
 def test_levels_run_again_at_their_own_delays(monkeypatch):
-    calls = []
+    calls, leads = [], []
 
-    def fake_run(env, folder, band, vctrls, periods, nodeset, tag):
+    def fake_run(env, folder, band, vctrls, periods, nodeset, tag, lead):
         calls.append(list(periods))
+        leads.append(lead)
         return [made_up_line(2, v) for v in vctrls], 0
 
     monkeypatch.setattr(mp, "run_levels", fake_run)
@@ -801,13 +804,15 @@ def test_levels_run_again_at_their_own_delays(monkeypatch):
     # the pair's lower level falls within 5 mV of Vmid, which serves for it
     assert len(vctrls) == len(LEVELS) + 1 and min(np.diff(vctrls)) > mp.LEVEL_SPACING
     assert mp.periods_fit(calls[1], delays)
+    assert leads == [mp.LEAD_CYCLES] * 2
 
 
 def test_levels_that_lose_edges_run_longer_then_fail(monkeypatch):
     calls = []
 
-    def lost(env, folder, band, vctrls, periods, nodeset, tag):
+    def lost(env, folder, band, vctrls, periods, nodeset, tag, lead):
         calls.append(list(periods))
+        assert lead == mp.LOCK_LEAD_CYCLES
         raise mp.LostEdge("node 3 did not rise in the level")
 
     monkeypatch.setattr(mp, "run_levels", lost)
