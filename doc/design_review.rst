@@ -430,8 +430,14 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        settling time and that of the loop's own models against the transistors.
      - ``loop`` prints ``model_error_loop_pct`` and ``model_error_whole_pct``, and row
        ``model_agreement`` takes the worse: 4.2 and 7.9 % at tt, 15.2 and 23.9 % at ss, 5.2 and 8.7 %
-       at ff in CI run 10. The row is open at ss, where the whole model's line table is steeper at
-       the lock point than the loop's own runs.
+       at ff in CI run 10. At ss the whole model's line table was steeper than the running line where
+       the loop acquires (2.85 against 2.49 ns/V), since the 1.2 GHz lock point's run read its first
+       level on the second edge after the operating point. A lock point's run now waits three periods
+       and its pair replaces the band's points between them: the loop bench at ss (out folder
+       ``loop_ss`` of commit 7d3011f, band 1, code 28) reads 7.7 % for the whole model and 15.7 % for
+       the loop's own models, whose gain run has the same fault. Rerun in Icarus on the transistor
+       errors of CI run 11 (commit 24d5341, code 26), the whole model reads 7.2 %. No lock point has
+       a run of its own at tt or ff, so those corners are unchanged.
    * - M12
      - medium
      - ``phase_error`` was read between φ0 and φ8 inside the line, not at t0 and t8 where the PFD and

@@ -798,3 +798,8 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: targets fitted for 46 MHz at the middle of each band's references (`tools/fit_logic.py`, 55, 55, 58, 67, 75, 78, 78, 78) and a gain sweep spanning 0.68 to 2.0 times the band's target failed one point on the hand-written parameters: g 0.45 at the mid code trimmed 5.1 % low at code 2.
 - Cause: near code 0 one code moves the current by about 6 %, so the trim's rounding and the count's step together pass 5 % at some points of a sweep.
 - Fix: reverted. The first cut's targets stay, with `bw_max` 59.27 MHz at tt in the trial run of commit 8b9670b.
+
+## The whole model settles fast at ss
+- Symptom: in CI run 11 (commit 24d5341) at ss, `rimec_model` held at the loop's band 1 and code 26 from the transistors' first error of 24.6 ps settled in 7.40 cycles against the transistors' 9.72, so `model_agreement` read 23.9 % against 20. The loop's own models read 15.2 %. Rerun in Icarus on the run's kept parameter file with band 1 replaced by the loop bench's own line points, the whole model settled in 8.25 cycles, as the loop's own models do, so the gap between the two models lay wholly in the line table.
+- Cause: two points of band 1 near the 1.2 GHz lock point sat off the running line. The lock point's Kd pair ran on its own, and its lower level, 0.3324 V, was read mostly on the second edge after the operating point, 863.2 ps, where a line clocked at that level for eight periods settles at 859.5 ps (the second edge 2.8 ps slow, the third 0.25 ps, hand runs in the scratch folder of this change). Between the pair sat the band run's level at 0.3465 V, which read 823.2 ps against 824.5 ps on a line running at 833 ps. D there moves with the reference period (826.7 ps at 909 ps, 825.0 ps at 1250 ps) and with the run's earlier levels. The table's slope from 0.3324 to 0.3465 V, where the loop acquires, was 2.85 ns/V against 2.49 ns/V on the running line, so the model's g read about 15 % high. The open list had read this as 1 to 2 ps of random scatter between runs; the larger part was the start of the lock point's run.
+- Fix: a lock point's run waits three reference periods before its first level, which reads 859.7 ps on the same waveform, and its pair takes the place of the band's points between them, so the slope across the pair is the pair's own Kd. A band's run keeps one period, since its first level is 0.22 V, far from every lock point: three periods there moved the 0.22 V points by 0.09 to 4.7 ps (at most 0.4 %) and every other point by under 0.2 ps at tt, and took the line block from 152 to 317 s (model run `model_tt`, commit 73082ad). Only ss has lock point runs in CI run 11, so tt and ff are unchanged. In the model run at ss (`model_ss`, commit 7d3011f) Kd at the 1.2 GHz lock point reads 2.446 ns/V where it read 2.620, and the logic now trims to code 28. The loop bench at ss (`loop_ss`, same commit) closed the transistors at code 28: 9.28 cycles, the whole model 8.57 (7.7 %) and the loop's own models 7.82 (15.7 %), so `model_agreement` reads 15.7 %. The loop's own models keep the same fault: the lower level of the loop bench's own gain run, 0.3334 V, is read on the second edge after the operating point, about 2.7 ps slow against a curve through the hand runs.

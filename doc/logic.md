@@ -250,7 +250,9 @@ parameter file's list.
   band holds Vctrl as a staircase, clocked by the reference through refbuf, and each level gives D
   as the sum of every stage's last rising pair once the level has settled
   (`rimec.model_params.line_sweep`). The first edge after an operating point is left out, since it
-  runs slow while the band capacitors' switched-off nodes are at rest. Every band runs at 0.22 V,
+  runs slow while the band capacitors' switched-off nodes are at rest. A lock point's own run starts
+  at one side of its Kd pair and waits three periods, since the second edge still runs about 3 ps
+  slow at ss, and its pair takes the place of the band's points between them. Every band runs at 0.22 V,
   halfway to Vmid, Vmid and 0.45 V, each level at a reference period near its own D, as at lock. The
   band of each of the five references also runs 10 mV either side of that reference's lock point,
   placed on the band's guessed delays, so its Kd at the lock point comes from its own runs
