@@ -193,8 +193,8 @@ def operating_point(text):
 # at tt in band 3 D moved by up to 0.5 % with the period between 0.875 and 1.75 of D, and by
 # 0.9 % at the slow end.
 LINE_STEPS = ("4p", "2p", "1p")  # a run that stalls runs again at the next step
-# The first edge after the operating point runs slow and the next ones still carry some of it:
-# at ss in band 1 at 0.332 V and 1.2 GHz the second edge took 2.8 ps and the third 0.25 ps more
+# The first edge after the operating point runs slow, and the next ones still carry some of it.
+# At ss in band 1 at 0.332 V and 1.2 GHz the second edge took 2.8 ps and the third 0.25 ps more
 # than the running line. A lock point's run starts at one side of its Kd pair, so it measures
 # from its fourth period on. A band's run starts at 0.22 V, far from every lock point, where
 # the second edge reads at most 4.7 ps (0.4 %) slow at tt and two more of the line's slowest
