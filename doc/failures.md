@@ -803,3 +803,28 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: in CI run 11 (commit 24d5341) at ss, `rimec_model` held at the loop's band 1 and code 26 from the transistors' first error of 24.6 ps settled in 7.40 cycles against the transistors' 9.72, so `model_agreement` read 23.9 % against 20. The loop's own models read 15.2 %. Rerun in Icarus on the run's kept parameter file with band 1 replaced by the loop bench's own line points, the whole model settled in 8.25 cycles, as the loop's own models do, so the gap between the two models lay wholly in the line table.
 - Cause: two points of band 1 near the 1.2 GHz lock point sat off the running line. The lock point's Kd pair ran on its own, and its lower level, 0.3324 V, was read mostly on the second edge after the operating point, 863.2 ps, where a line clocked at that level for eight periods settles at 859.5 ps (the second edge 2.8 ps slow, the third 0.25 ps, hand runs in the scratch folder of this change). Between the pair sat the band run's level at 0.3465 V, which read 823.2 ps against 824.5 ps on a line running at 833 ps. D there moves with the reference period (826.7 ps at 909 ps, 825.0 ps at 1250 ps) and with the run's earlier levels. The table's slope from 0.3324 to 0.3465 V, where the loop acquires, was 2.85 ns/V against 2.49 ns/V on the running line, so the model's g read about 15 % high. The open list had read this as 1 to 2 ps of random scatter between runs; the larger part was the start of the lock point's run.
 - Fix: a lock point's run waits three reference periods before its first level, which reads 859.7 ps on the same waveform, and its pair takes the place of the band's points between them, so the slope across the pair is the pair's own Kd. A band's run keeps one period, since its first level is 0.22 V, far from every lock point: three periods there moved the 0.22 V points by 0.09 to 4.7 ps (at most 0.4 %) and every other point by under 0.2 ps at tt, and took the line block from 152 to 317 s (model run `model_tt`, commit 73082ad). Only ss has lock point runs in CI run 11, so tt and ff are unchanged. In the model run at ss (`model_ss`, commit 7d3011f) Kd at the 1.2 GHz lock point reads 2.446 ns/V where it read 2.620, and the logic now trims to code 28. The loop bench at ss (`loop_ss`, same commit) closed the transistors at code 28: 9.28 cycles, the whole model 8.57 (7.7 %) and the loop's own models 7.82 (15.7 %), so `model_agreement` reads 15.7 %. The loop's own models keep the same fault: the lower level of the loop bench's own gain run, 0.3334 V, is read on the second edge after the operating point, about 2.7 ps slow against a curve through the hand runs.
+
+## Pump trim short of the corners' spread
+- Symptom: in CI run 11 (commit 24d5341) the model bench at ff trimmed 0.8, 0.9 and 1.0 GHz to code 0 with `trim_clamp` (g 0.4236, 0.3767 and 0.336 against 0.324 in bands 6, 5 and 4), three failures of `trim_failures`, while ss reached code 29 at 1.0 GHz. `bw_ratio` at ff read 0.097 against 0.1.
+- Cause: the pump's 13 base units and binary legs of 1 to 16 units reached only 0.48 to 1.47 times the mid code's current, a 3:1 range. Icp/C_f alone moves 2.17:1 between ss and ff, since Rbias follows `res_scale` and C_f `cap_scale`, and Kd adds its own spread. At ff the slow bands needed 0.37 to 0.47 of the mid code's current. A single straight line of 31 codes wide enough for that (a base of about 7 units) would move the current by 14 to 16 % at its first code, past the gain sweep's 5 %.
+- Fix: tried on branch h4-trim and not landed (the entries below say why): a trim of two segments. trim0 to trim3 switch legs of 2 to 16 fins onto a base of 22, and trim4 adds one and a half times the base and each switched leg through a second series switch, so the current is 22 + 2m fins below code 16 and 2.5 (22 + 2m) from it. The reference diode has 22 fins, so a leg fin carries about 0.28 µA and code 20, where the trim now counts, gives 41.6, 36.9 and 51.3 µA at tt, ss and ff against 40.0, 34.7 and 50.1 µA at the first cut's mid code. Codes 0 and 31 give 0.325 to 0.329 and 1.60 to 1.64 times code 20 at each corner, with one code worth at most 8.5 %. The trim's arithmetic takes the current as 12.5 + code and 29 + 2.25 (code - 16) units. The model bench read `trim_failures` 0 at tt, ss and ff (out folders `model_tt_3`, `model_ss_3` and `model_ff_3` under /work/runs/h4-trim).
+
+## Gain sweep low on the first cut's curvature
+- Symptom: with the two-segment trim the logic cases on the hand-written tt parameters failed two points of `gain_sweep`: g 0.39 and 0.48 at code 20 trimmed 5.9 and 5.2 % under the target (run `logic_cases_1`). The sweep's mean was -1.5 %.
+- Cause: the curvature register's 127 was fitted for the first cut's pump, whose shape the trim took as 15 + code with a 17/16 stretch. The new pump's calibration windows carry 0.95 of their DC charge at code 20 against 0.98 at the old mid code, and the lines of the new arithmetic sit up to 1.4 % off the pump.
+- Fix: `tools/fit_logic.py` on a model bench run at tt of the new trim (`model_tt_1`) gave curvature 129 and targets 63, 72 and 81 for bands 2 to 4 on the tt block runs, which are now the reset values. The sweep then read -4.5 to +4.3 % with no failure (`logic_cases_2`).
+
+## PFD offset at ss closer to its limit with the new pump
+- Symptom: with the two-segment legs and amplifier tails of 18 leg fins the PFD and pump bench at ss read `pfd_offset` -1.994 ps against ±2 (run `pfdcp_ss`), where CI run 11 read -1.393. The charge at zero error rose from 0.100 to 0.145 fC per cycle while the pump's gain rose 3 %. A reference diode of 24 fins, which brings code 20 back to 34.5 µA at ss, made it -2.296 ps (`pfdcp_ss_ref24`).
+- Cause: not traced. The DC mismatch at Vmid is 0.04 %, so the extra charge comes in the overlap pulses; a lower pump current makes it worse, and the tails of the matching amplifier and the dummy buffer move it.
+- Fix: tails of 22 leg fins, about 6 µA, read -1.851 ps at ss (`pfdcp_ss_tail22`), -0.541 ps at tt and -0.355 ps at ff. The margin at ss stays thinner than the first cut's.
+
+## Gain sweep high on the tt block runs with the two-segment trim
+- Symptom: the logic bench at tt on its block runs (`signoff sim ... logic`, out folder `logic_tt_3` under /work/runs/h4-trim, commit 00e86a9, 239 s) failed 6 checks of `gain_sweep`: g 0.21 to 0.32 at code 20 trimmed 5.5 to 6.7 % over the band's target at codes 19 to 27. With the curvature at 128 it failed 4 (g 0.21, 0.22, 0.23 and 0.28, +5.5 to +6.4 %, run `logic_tt_cv128`). The same sweep on the hand-written parameters passes at 128 and 129 (-4.5 to +4.3 %) and fails one point at 127 (g 0.45, -6.1 %, run `logic_cases_cv127`). In CI run 11 the first cut's trim held the block-run sweep within -2.5 to +4.2 %.
+- Cause: for g at or under about 0.33 the block runs' line asks about 4 % more current than the hand-written line at the same g, one code higher at most of those points. The first cut's trim took them at codes 17 to 31, where one code is 2.2 to 2.6 %, so the 4 % fitted inside 5 %. The upper segment's codes there are 4.2 to 7.8 % apart, and rounding adds up to half of that. No single curvature serves both lines: the block-run sweep needs about 126 or less and the hand-written one 128 or more.
+- Fix: none landed. The two-segment pump clears `trim_failures` at every corner but leaves `logic_bench` missed at tt, so it stays on branch h4-trim. Both the sweep's region (0.47 to 1.41 of the counting code's current at tt) and the corners' spread (0.33 to 1.3) fit in 5 bits only with steps of 6 % or more somewhere; a sixth trim bit (a base of 12 units and legs of 1 to 32, 6.25:1 with 2 to 6 % a code over the sweep's region) or a curvature the trim reads from its own line is the next step.
+
+## Loop bench at ff finds no bias point with the two-segment pump
+- Symptom: the loop bench at ff (`signoff sim ... loop --corner ff`, out folder `loop_ff` under /work/runs/h4-trim, commit 0e6649c) stopped at its first bias point, `bias_up6` (the logic's band 3 and code 6 at 1.2 GHz, Vctrl held at 0.3596 V, up on): "Transient op failed, timestep too small" in every variant the bench tries. By hand the same deck at -40 C gave no operating point at codes 0, 2, 6 and 20, nor with gmin from 1e-14 to 1e-8, more gmin or source steps, or gear. Main's pump converges on the same deck (34.2 µA), and so does the new pump with its upper legs removed (25.1 µA) or main's pump with the 22-fin reference and tails.
+- Cause: not traced. The series pair of switches in each upper leg leaves the node between them floating while both are off, but a copy with one switch a leg, gated by a NAND of its bit and trim4, failed the same way (kept in /work/runs/h4-trim/charge_pump_nand.sp, not landed, with no bench run).
+- Fix: none. The loop bench's rows at ff (and the other corners) are not measured for this pump.
