@@ -52,15 +52,18 @@ def deck(env, stop):
               "Vpreset preset 0 0"]
     lines += [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if TRIM >> bit & 1 else 0}}}" for bit in range(5)]
     saved = " ".join(f"v({net})" for net in COMBINER_NETS)
+    # The idle pump's operating point is fragile: its gmin stepping failed when only the
+    # combiner changed. The run starts from uic instead, with the cycle ahead of the
+    # measured one to settle; on the first combiner the figures matched the op start's.
     lines += ["* vctrl has no DC path with the pump idle",
-              ".ic v(vctrl)=0.335",
+              ".ic v(vdd)={vdd} v(vctrl)=0.335",
               "",
               f".save {saved}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=15",
-              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              f"tran {STEP} {stop:.6e} 0 {STEP} uic",
               f"wrdata combiner.txt {saved}",
               ".endc",
               ".end"]

@@ -1,102 +1,86 @@
 .subckt combiner t0 t1 t2 t3 t4 t5 t6 t7 out win vdd vss
 
 * EVEN-TAP COMPLEMENTS
-Nc0n c0 t0 vss vss nmos_rvt l=20n nfin=4 $ tap load within 0.2 ps of an odd tap
-Nc0p c0 t0 vdd vdd pmos_rvt l=20n nfin=4
-Nc2n c2 t2 vss vss nmos_rvt l=20n nfin=4
-Nc2p c2 t2 vdd vdd pmos_rvt l=20n nfin=4
-Nc4n c4 t4 vss vss nmos_rvt l=20n nfin=4
-Nc4p c4 t4 vdd vdd pmos_rvt l=20n nfin=4
-Nc6n c6 t6 vss vss nmos_rvt l=20n nfin=4
-Nc6p c6 t6 vdd vdd pmos_rvt l=20n nfin=4
+* The same fins as a product's odd-tap input, so every tap carries one load.
+Nc0n c0 t0 vss vss nmos_rvt l=20n nfin=2
+Nc0p c0 t0 vdd vdd pmos_rvt l=20n nfin=3
+Nc2n c2 t2 vss vss nmos_rvt l=20n nfin=2
+Nc2p c2 t2 vdd vdd pmos_rvt l=20n nfin=3
+Nc4n c4 t4 vss vss nmos_rvt l=20n nfin=2
+Nc4p c4 t4 vdd vdd pmos_rvt l=20n nfin=3
+Nc6n c6 t6 vss vss nmos_rvt l=20n nfin=2
+Nc6p c6 t6 vdd vdd pmos_rvt l=20n nfin=3
 
-* PULL-UP BRANCHES
-* The set edge passes the complement and a two-high pull-up, the reset edge a
-* four-high pull-down. Fins of 3 and 4 balance the two within 1.1 ps at every corner.
-Nu0a h0 t1 vdd vdd pmos_rvt l=20n nfin=3
-Nu0b out c0 h0 vdd pmos_rvt l=20n nfin=4
-Nu1a h1 t3 vdd vdd pmos_rvt l=20n nfin=3
-Nu1b out c2 h1 vdd pmos_rvt l=20n nfin=4
-Nu2a h2 t5 vdd vdd pmos_rvt l=20n nfin=3
-Nu2b out c4 h2 vdd pmos_rvt l=20n nfin=4
-Nu3a h3 t7 vdd vdd pmos_rvt l=20n nfin=3
-Nu3b out c6 h3 vdd pmos_rvt l=20n nfin=4
+* PRODUCTS
+* Product k is NOR(c2k, t2k+1), high from the rise of t2k to the rise of t2k+1, and
+* nothing else reaches its node. The complement's device sits next to the output and the
+* odd tap's at the rail, so the inner node rests at vdd before every set edge.
+Np0a y0 t1 vdd vdd pmos_rvt l=20n nfin=3
+Np0b p0 c0 y0 vdd pmos_rvt l=20n nfin=4
+Np0c p0 c0 vss vss nmos_rvt l=20n nfin=2
+Np0d p0 t1 vss vss nmos_rvt l=20n nfin=2
+Np1a y1 t3 vdd vdd pmos_rvt l=20n nfin=3
+Np1b p1 c2 y1 vdd pmos_rvt l=20n nfin=4
+Np1c p1 c2 vss vss nmos_rvt l=20n nfin=2
+Np1d p1 t3 vss vss nmos_rvt l=20n nfin=2
+Np2a y2 t5 vdd vdd pmos_rvt l=20n nfin=3
+Np2b p2 c4 y2 vdd pmos_rvt l=20n nfin=4
+Np2c p2 c4 vss vss nmos_rvt l=20n nfin=2
+Np2d p2 t5 vss vss nmos_rvt l=20n nfin=2
+Np3a y3 t7 vdd vdd pmos_rvt l=20n nfin=3
+Np3b p3 c6 y3 vdd pmos_rvt l=20n nfin=4
+Np3c p3 c6 vss vss nmos_rvt l=20n nfin=2
+Np3d p3 t7 vss vss nmos_rvt l=20n nfin=2
 
-* PULL-DOWN STACKS
-* Every pair sits once at each height of the four stacks, so each product sees
-* the same stack position and stored charge. A single stack skewed them by 2.4 ps.
-Nd00a out c0 m01 vss nmos_rvt l=20n nfin=1
-Nd00b out t1 m01 vss nmos_rvt l=20n nfin=1
-Nd01a m01 c2 m02 vss nmos_rvt l=20n nfin=1
-Nd01b m01 t3 m02 vss nmos_rvt l=20n nfin=1
-Nd02a m02 c4 m03 vss nmos_rvt l=20n nfin=1
-Nd02b m02 t5 m03 vss nmos_rvt l=20n nfin=1
-Nd03a m03 c6 vss vss nmos_rvt l=20n nfin=1
-Nd03b m03 t7 vss vss nmos_rvt l=20n nfin=1
+* MERGE
+* z = NOR(p0..p3). The products never overlap, so at each edge the other three
+* inputs rest low whatever the reference's duty. The set edge pulls z down
+* through one device, the reset edge lifts it through four stacks in parallel.
+Nz0 z p0 vss vss nmos_rvt l=20n nfin=2
+Nz1 z p1 vss vss nmos_rvt l=20n nfin=2
+Nz2 z p2 vss vss nmos_rvt l=20n nfin=2
+Nz3 z p3 vss vss nmos_rvt l=20n nfin=2
 
-Nd10a out c2 m11 vss nmos_rvt l=20n nfin=1
-Nd10b out t3 m11 vss nmos_rvt l=20n nfin=1
-Nd11a m11 c4 m12 vss nmos_rvt l=20n nfin=1
-Nd11b m11 t5 m12 vss nmos_rvt l=20n nfin=1
-Nd12a m12 c6 m13 vss nmos_rvt l=20n nfin=1
-Nd12b m12 t7 m13 vss nmos_rvt l=20n nfin=1
-Nd13a m13 c0 vss vss nmos_rvt l=20n nfin=1
-Nd13b m13 t1 vss vss nmos_rvt l=20n nfin=1
+* Every product sits once at each height of the four stacks, so each sees the
+* same stack position and stored charge.
+Ns00 s01 p0 vdd vdd pmos_rvt l=20n nfin=1
+Ns01 s02 p1 s01 vdd pmos_rvt l=20n nfin=1
+Ns02 s03 p2 s02 vdd pmos_rvt l=20n nfin=1
+Ns03 z p3 s03 vdd pmos_rvt l=20n nfin=1
+Ns10 s11 p1 vdd vdd pmos_rvt l=20n nfin=1
+Ns11 s12 p2 s11 vdd pmos_rvt l=20n nfin=1
+Ns12 s13 p3 s12 vdd pmos_rvt l=20n nfin=1
+Ns13 z p0 s13 vdd pmos_rvt l=20n nfin=1
+Ns20 s21 p2 vdd vdd pmos_rvt l=20n nfin=1
+Ns21 s22 p3 s21 vdd pmos_rvt l=20n nfin=1
+Ns22 s23 p0 s22 vdd pmos_rvt l=20n nfin=1
+Ns23 z p1 s23 vdd pmos_rvt l=20n nfin=1
+Ns30 s31 p3 vdd vdd pmos_rvt l=20n nfin=1
+Ns31 s32 p0 s31 vdd pmos_rvt l=20n nfin=1
+Ns32 s33 p1 s32 vdd pmos_rvt l=20n nfin=1
+Ns33 z p2 s33 vdd pmos_rvt l=20n nfin=1
 
-Nd20a out c4 m21 vss nmos_rvt l=20n nfin=1
-Nd20b out t5 m21 vss nmos_rvt l=20n nfin=1
-Nd21a m21 c6 m22 vss nmos_rvt l=20n nfin=1
-Nd21b m21 t7 m22 vss nmos_rvt l=20n nfin=1
-Nd22a m22 c0 m23 vss nmos_rvt l=20n nfin=1
-Nd22b m22 t1 m23 vss nmos_rvt l=20n nfin=1
-Nd23a m23 c2 vss vss nmos_rvt l=20n nfin=1
-Nd23b m23 t3 vss vss nmos_rvt l=20n nfin=1
-
-Nd30a out c6 m31 vss nmos_rvt l=20n nfin=1
-Nd30b out t7 m31 vss nmos_rvt l=20n nfin=1
-Nd31a m31 c0 m32 vss nmos_rvt l=20n nfin=1
-Nd31b m31 t1 m32 vss nmos_rvt l=20n nfin=1
-Nd32a m32 c2 m33 vss nmos_rvt l=20n nfin=1
-Nd32b m32 t3 m33 vss nmos_rvt l=20n nfin=1
-Nd33a m33 c4 vss vss nmos_rvt l=20n nfin=1
-Nd33b m33 t5 vss vss nmos_rvt l=20n nfin=1
+* OUTPUT
+Non out z vss vss nmos_rvt l=20n nfin=4
+Nop out z vdd vdd pmos_rvt l=20n nfin=3
 
 * WINDOW PRODUCT
-* Products 1 to 3 carry the same gate and buffer as win, so every tap and
-* complement sees one equal load.
-Nv0a v0a t1 vdd vdd pmos_rvt l=20n nfin=1
-Nv0b v0 c0 v0a vdd pmos_rvt l=20n nfin=1
-Nv0c v0 c0 vss vss nmos_rvt l=20n nfin=1
-Nv0d v0 t1 vss vss nmos_rvt l=20n nfin=1
-Nx0n x0 v0 vss vss nmos_rvt l=20n nfin=1
-Nx0p x0 v0 vdd vdd pmos_rvt l=20n nfin=1
+* Product 0 buffered for the pump's calibration gate. Products 1 to 3 drive the
+* same pair, so every product carries one load.
+Nx0n x0 p0 vss vss nmos_rvt l=20n nfin=1
+Nx0p x0 p0 vdd vdd pmos_rvt l=20n nfin=1
 Ny0n win x0 vss vss nmos_rvt l=20n nfin=2
 Ny0p win x0 vdd vdd pmos_rvt l=20n nfin=2
-
-Nv1a v1a t3 vdd vdd pmos_rvt l=20n nfin=1
-Nv1b v1 c2 v1a vdd pmos_rvt l=20n nfin=1
-Nv1c v1 c2 vss vss nmos_rvt l=20n nfin=1
-Nv1d v1 t3 vss vss nmos_rvt l=20n nfin=1
-Nx1n x1 v1 vss vss nmos_rvt l=20n nfin=1
-Nx1p x1 v1 vdd vdd pmos_rvt l=20n nfin=1
+Nx1n x1 p1 vss vss nmos_rvt l=20n nfin=1
+Nx1p x1 p1 vdd vdd pmos_rvt l=20n nfin=1
 Ny1n w1 x1 vss vss nmos_rvt l=20n nfin=2
 Ny1p w1 x1 vdd vdd pmos_rvt l=20n nfin=2
-
-Nv2a v2a t5 vdd vdd pmos_rvt l=20n nfin=1
-Nv2b v2 c4 v2a vdd pmos_rvt l=20n nfin=1
-Nv2c v2 c4 vss vss nmos_rvt l=20n nfin=1
-Nv2d v2 t5 vss vss nmos_rvt l=20n nfin=1
-Nx2n x2 v2 vss vss nmos_rvt l=20n nfin=1
-Nx2p x2 v2 vdd vdd pmos_rvt l=20n nfin=1
+Nx2n x2 p2 vss vss nmos_rvt l=20n nfin=1
+Nx2p x2 p2 vdd vdd pmos_rvt l=20n nfin=1
 Ny2n w2 x2 vss vss nmos_rvt l=20n nfin=2
 Ny2p w2 x2 vdd vdd pmos_rvt l=20n nfin=2
-
-Nv3a v3a t7 vdd vdd pmos_rvt l=20n nfin=1
-Nv3b v3 c6 v3a vdd pmos_rvt l=20n nfin=1
-Nv3c v3 c6 vss vss nmos_rvt l=20n nfin=1
-Nv3d v3 t7 vss vss nmos_rvt l=20n nfin=1
-Nx3n x3 v3 vss vss nmos_rvt l=20n nfin=1
-Nx3p x3 v3 vdd vdd pmos_rvt l=20n nfin=1
+Nx3n x3 p3 vss vss nmos_rvt l=20n nfin=1
+Nx3p x3 p3 vdd vdd pmos_rvt l=20n nfin=1
 Ny3n w3 x3 vss vss nmos_rvt l=20n nfin=2
 Ny3p w3 x3 vdd vdd pmos_rvt l=20n nfin=2
 
@@ -105,30 +89,27 @@ Cwc0 c0 vss {wire_cap}
 Cwc2 c2 vss {wire_cap}
 Cwc4 c4 vss {wire_cap}
 Cwc6 c6 vss {wire_cap}
-Cwh0 h0 vss {wire_cap}
-Cwh1 h1 vss {wire_cap}
-Cwh2 h2 vss {wire_cap}
-Cwh3 h3 vss {wire_cap}
-Cwm01 m01 vss {wire_cap}
-Cwm02 m02 vss {wire_cap}
-Cwm03 m03 vss {wire_cap}
-Cwm11 m11 vss {wire_cap}
-Cwm12 m12 vss {wire_cap}
-Cwm13 m13 vss {wire_cap}
-Cwm21 m21 vss {wire_cap}
-Cwm22 m22 vss {wire_cap}
-Cwm23 m23 vss {wire_cap}
-Cwm31 m31 vss {wire_cap}
-Cwm32 m32 vss {wire_cap}
-Cwm33 m33 vss {wire_cap}
-Cwv0a v0a vss {wire_cap}
-Cwv1a v1a vss {wire_cap}
-Cwv2a v2a vss {wire_cap}
-Cwv3a v3a vss {wire_cap}
-Cwv0 v0 vss {wire_cap}
-Cwv1 v1 vss {wire_cap}
-Cwv2 v2 vss {wire_cap}
-Cwv3 v3 vss {wire_cap}
+Cwy0 y0 vss {wire_cap}
+Cwy1 y1 vss {wire_cap}
+Cwy2 y2 vss {wire_cap}
+Cwy3 y3 vss {wire_cap}
+Cwp0 p0 vss {wire_cap}
+Cwp1 p1 vss {wire_cap}
+Cwp2 p2 vss {wire_cap}
+Cwp3 p3 vss {wire_cap}
+Cws01 s01 vss {wire_cap}
+Cws02 s02 vss {wire_cap}
+Cws03 s03 vss {wire_cap}
+Cws11 s11 vss {wire_cap}
+Cws12 s12 vss {wire_cap}
+Cws13 s13 vss {wire_cap}
+Cws21 s21 vss {wire_cap}
+Cws22 s22 vss {wire_cap}
+Cws23 s23 vss {wire_cap}
+Cws31 s31 vss {wire_cap}
+Cws32 s32 vss {wire_cap}
+Cws33 s33 vss {wire_cap}
+Cwz z vss {wire_cap}
 Cwx0 x0 vss {wire_cap}
 Cwx1 x1 vss {wire_cap}
 Cwx2 x2 vss {wire_cap}
