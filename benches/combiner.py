@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products  # noqa: E402
+from rimec.edges import COMBINER_NETS, combiner_figures, combiner_products, duty_shift  # noqa: E402
 from rimec.measure import crossings  # noqa: E402
 from rimec.spicelog import RunError, environment, run  # noqa: E402
 from rimec.waves import read_wrdata  # noqa: E402
@@ -19,9 +19,12 @@ TRIM = 16  # the loop's preset pump code
 LOOP_CAPACITANCE = "500f"  # C_f as the core sets it
 # Against 0.5 ps, a 1 ps maximum step moved the skews by 0.009 ps and the delays by 0.03 ps at most.
 STEP = "1p"
+# The rows come from the 50 % run. At 40 and 60 % every tap falls inside or next to another
+# product's window, which the first combiner let into its edges (2 to 4.5 ps at ss).
+DUTIES = ((0.4, "40"), (0.6, "60"))
 
 
-def deck(env, stop):
+def deck(env, stop, duty=0.5, name="combiner"):
     lines = ["combiner and output buffer from phases through taps",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
@@ -31,7 +34,7 @@ def deck(env, stop):
              "",
              "* PHASES THROUGH TAPS"]
     for k in range(8):
-        lines += [f"Vph{k} ph{k} 0 pulse(0 {{vdd}} {{tstart+{k}*per/8}} {{tedge}} {{tedge}} {{per/2-tedge}} {{per}})",
+        lines += [f"Vph{k} ph{k} 0 pulse(0 {{vdd}} {{tstart+{k}*per/8}} {{tedge}} {{tedge}} {{per*{duty}-tedge}} {{per}})",
                   f"Rph{k} ph{k} phi{k} {{1k*res_scale}}",
                   f"Xtap{k} phi{k} t{k} vdd 0 tap",
                   f"Xtwin{k} phi{k} twin{k} vdd 0 tap"]
@@ -64,10 +67,20 @@ def deck(env, stop):
               "set wr_vecnames",
               "set numdgt=15",
               f"tran {STEP} {stop:.6e} 0 {STEP} uic",
-              f"wrdata combiner.txt {saved}",
+              f"wrdata {name}.txt {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def products(env, work, name, duty, first):
+    stop = first + 1.25 * PERIOD
+    run(work, name, deck(env, stop, duty, name))
+    waves = read_wrdata(work / f"{name}.txt")
+    t, half = waves["time"], env["vdd"] / 2
+    rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
+    falls = {net: crossings(t, waves[f"v({net})"], half, "fall") for net in COMBINER_NETS}
+    return combiner_figures(combiner_products(rises, falls, first, PERIOD))
 
 
 def main():
@@ -77,14 +90,10 @@ def main():
     first = START + SETTLED * PERIOD
 
     # SIMULATION
-    run(work, "combiner", deck(env, first + 1.25 * PERIOD))
-    waves = read_wrdata(work / "combiner.txt")
-    t, half = waves["time"], env["vdd"] / 2
-    rises = {net: crossings(t, waves[f"v({net})"], half, "rise") for net in COMBINER_NETS}
-    falls = {net: crossings(t, waves[f"v({net})"], half, "fall") for net in COMBINER_NETS}
+    figures = products(env, work, "combiner", 0.5, first)
+    others = {tag: products(env, work, f"combiner_d{tag}", duty, first) for duty, tag in DUTIES}
 
     # FIGURES
-    figures = combiner_figures(combiner_products(rises, falls, first, PERIOD))
     for k, high in enumerate(figures["highs"], 1):
         print(f"high{k}_ps = {high * 1e12:.3f}")
     print(f"duty_min_pct = {figures['duty_min_pct']:.3f}")
@@ -93,6 +102,13 @@ def main():
     print(f"buffer_skew_ps = {figures['buffer_skew'] * 1e12:.3f}")
     print(f"set_delay_ps = {figures['set_delay'] * 1e12:.3f}")
     print(f"buffer_delay_ps = {figures['buffer_delay'] * 1e12:.3f}")
+    for tag, other in others.items():
+        for k, high in enumerate(other["highs"], 1):
+            print(f"high{k}_d{tag}_ps = {high * 1e12:.3f}")
+        print(f"combiner_skew_d{tag}_ps = {other['combiner_skew'] * 1e12:.3f}")
+        print(f"buffer_skew_d{tag}_ps = {other['buffer_skew'] * 1e12:.3f}")
+    shift = duty_shift(figures["highs"], [other["highs"] for other in others.values()])
+    print(f"duty_shift_ps = {shift * 1e12:.3f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
 
 

@@ -176,3 +176,22 @@ def combiner_figures(products):
         "set_delay": products[0]["set"],
         "buffer_delay": products[0]["buffer_rise"],
     }
+
+
+def duty_shift(reference, others):
+    """Largest change of a product's high time from the reference run's to another run's, with its sign.
+
+    reference and each of others are lists of high times, one per product, in the
+    same order; the change of the largest size is returned, positive where the
+    other run's high time is longer.
+    """
+    reference = _times(reference, "reference high times")
+    if len(reference) == 0 or not others:
+        raise ValueError("need the reference's high times and at least one other run")
+    changes = []
+    for other in others:
+        other = _times(other, "high times")
+        if len(other) != len(reference):
+            raise ValueError(f"{len(other)} high times against the reference's {len(reference)}")
+        changes.extend(other - reference)
+    return float(max(changes, key=abs))

@@ -1178,7 +1178,7 @@ def sampler_edges(env, folder, start):
 def combiner_deck(bench, env, stop):
     """The combiner bench's deck as lines, the index of its one tran line, and that line's stop."""
     deck = bench.deck(env, stop).rstrip("\n").split("\n")
-    found = [index for index, line in enumerate(deck) if re.match(rf"tran {bench.STEP} \S+ 0 {bench.STEP}$", line)]
+    found = [index for index, line in enumerate(deck) if re.match(rf"tran {bench.STEP} \S+ 0 {bench.STEP}( uic)?$", line)]
     if len(found) != 1:
         raise ExtractionError(f"the combiner bench's deck no longer has its one tran line at its {bench.STEP} step")
     return deck, found, deck[found[0]].split()[2]
@@ -1193,8 +1193,10 @@ def combiner(env, folder):
     first = bench.START + bench.SETTLED * bench.PERIOD
     deck, found, stop = combiner_deck(bench, env, first + 1.25 * bench.PERIOD)
 
+    start = " uic" if deck[found[0]].endswith(" uic") else ""
+
     def stepped(step):
-        return deck[:found[0]] + [f"tran 1p {stop} 0 {step}"] + deck[found[0] + 1:]
+        return deck[:found[0]] + [f"tran 1p {stop} 0 {step}{start}"] + deck[found[0] + 1:]
 
     run_stepped(folder, "combiner", stepped, COMBINER_STEPS)
     waves = read_wrdata(Path(folder) / "combiner.txt")

@@ -6,6 +6,7 @@ from rimec.edges import (
     SAMPLER_NETS,
     combiner_figures,
     combiner_products,
+    duty_shift,
     edge_near,
     following,
     levels_at,
@@ -282,3 +283,22 @@ def test_combiner_missing_or_extra_edges_fail():
         combiner_figures([])
     with pytest.raises(ValueError):
         combiner_figures([{"set": 0, "reset": 0, "buffer_rise": 0, "buffer_fall": 0, "high": 0, "period": 1}])
+
+
+# DUTY SHIFT
+def test_duty_shift_takes_the_largest_change_with_its_sign():
+    reference = [104 * PS, 105 * PS, 104.5 * PS, 105 * PS]
+    longer = [104.5 * PS, 105 * PS, 104.5 * PS, 105 * PS]
+    shorter = [104 * PS, 102 * PS, 104.5 * PS, 105 * PS]
+    assert duty_shift(reference, [longer, shorter]) == pytest.approx(-3 * PS)
+    assert duty_shift(reference, [shorter, longer]) == pytest.approx(-3 * PS)
+    assert duty_shift(reference, [longer]) == pytest.approx(0.5 * PS)
+
+
+def test_duty_shift_of_a_short_or_missing_run_fails():
+    with pytest.raises(ValueError):
+        duty_shift([104 * PS] * 4, [[104 * PS] * 3])
+    with pytest.raises(ValueError):
+        duty_shift([104 * PS] * 4, [])
+    with pytest.raises(ValueError):
+        duty_shift([104 * PS] * 4, [[104 * PS, float("nan"), 104 * PS, 104 * PS]])

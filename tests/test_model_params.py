@@ -739,6 +739,20 @@ def test_combiner_bench_deck_has_one_tran_line():
     assert mp.spice_number(stop) == pytest.approx(5e-9, rel=1e-3)
 
 
+def test_combiner_deck_takes_a_uic_start():
+    class Bench:
+        STEP = "1p"
+
+        @staticmethod
+        def deck(env, stop):
+            return f"title\ntran 1p {stop:.6e} 0 1p uic\ntran 2p 1e-9 0 2p\n.end\n"
+
+    deck, found, stop = mp.combiner_deck(Bench, {}, 3e-9)
+    assert found == [1]
+    assert deck[1].endswith(" uic")
+    assert mp.spice_number(stop) == pytest.approx(3e-9, rel=1e-3)
+
+
 def test_combiner_deck_without_its_tran_line_fails():
     class Bench:
         STEP = "1p"

@@ -798,3 +798,15 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: targets fitted for 46 MHz at the middle of each band's references (`tools/fit_logic.py`, 55, 55, 58, 67, 75, 78, 78, 78) and a gain sweep spanning 0.68 to 2.0 times the band's target failed one point on the hand-written parameters: g 0.45 at the mid code trimmed 5.1 % low at code 2.
 - Cause: near code 0 one code moves the current by about 6 %, so the trim's rounding and the count's step together pass 5 % at some points of a sweep.
 - Fix: reverted. The first cut's targets stay, with `bw_max` 59.27 MHz at tt in the trial run of commit 8b9670b.
+
+## The output path's duty against the reference's duty
+
+### The first combiner let the other taps into its edges
+- Symptom: in CI run 11 at ss (4.8 GHz) a 60 % reference took 2.5 to 4.5 ps from each of the four output high times (95.98, 100.09, 96.88 and 100.31 ps against 99.92, 104.32, 103.34 and 104.51 ps at 50 %), with D held at T for each duty. Split on the run's own waveforms, the taps' windows (t1 less t0, t3 less t2 and so on) moved by under 0.4 ps except one window by 1.5 ps, while the combiner's set less reset delay grew from 3.0 to 3.5 ps to 4.8 to 6.1 ps and the buffer's rise less fall from -1.5 to -1.8 ps to +0.4 to +0.6 ps. At tt the buffer's part alone moved by 2.3 ps.
+- Cause: each level of the first combiner's pull-down stacks was a pair in parallel, a complement of an even tap and an odd tap, and every other tap sat somewhere in the four stacks. Whether a level conducted through one device or two, and which inner nodes were tied to out, followed the levels of taps outside the product, and those are set by the reference's duty: at 60 % the tap four stages on falls 0.025 T before each reset edge, at 40 % the tap five stages on falls 0.025 T after each set edge, and at 50 % both fall on the edges. So the reset edge's strength and the slope of out, and with it the buffer's delays, changed with the duty. The combiner bench drove its phases at 50 % only and could not see it.
+- Fix: each product is now a NOR of its own even tap's complement and its odd tap, and a NOR of the four products, through four rotated stacks, feeds an output inverter. At any output edge the other three products rest low whatever the duty, and each tap drives one gate of five fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_b`), the set less reset delay stays within -0.7 to +0.3 ps and the buffer's rise less fall within 0.0 to +0.6 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`).
+
+### Operating points with the new combiner
+- Symptom: with the new combiner the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), and the outpath bench's rest point failed every stepping method at ss (run `outpath_ss`). With a shunt on the rest point only, the ss run passed, but at tt the hold run at 3.2 GHz had not ended after 12 minutes against 64 s in CI run 11 (run `outpath_tt`, stopped).
+- Cause: not traced to one node. The failing nodes named in the logs were the idle pump's injection dummies and thermal nodes of devices throughout the deck. The slow hold run took 24 Newton iterations a time point in its first 170 ps, where nothing in the combiner moves; CI run 11's deck of the same run, whose Vctrl lies 0.1 mV away, took 9, and with the first combiner but this run's Vctrl it was as slow. So the stepping and the iterations are marginal near this bias point rather than blocked by the combiner.
+- Fix: the combiner bench starts from uic with vdd and Vctrl set, and its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways). Every outpath run carries a 1 TOhm shunt on every node, a leak of under a picoampere, as the model bench's line does at rest; it brought the slow run's first 170 ps from 20.5 s to 4.7 s.
