@@ -165,12 +165,6 @@ def deck(env, title, params, sources=None, nodeset=None, control=()):
         body[index] = " ".join(words[:3] + [value])
     lines = [title, f".include {env['SIGNOFF_NETLIST']}", f".include {env['line']}"] + body
     lines += [f".include {env['SIGNOFF_HEADER']}"]
-    # A 1 TOhm shunt on every node, a leak of under a picoampere, as for the line's rest in
-    # the model bench. Without it, with the second combiner, the rest point failed every
-    # stepping method at ss, and a hold run at tt took 24 Newton iterations a time point
-    # (against 9 in CI run 11's deck, whose Vctrl differed by 0.1 mV) and did not end in 12
-    # minutes; the shunt brought that run's first 170 ps from 20.5 s to 4.7 s.
-    lines += [".options rshunt=1e12"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [f".nodeset v({node})={volts:.6g}" for node, volts in sorted((nodeset or {}).items())]
     return lines + [".control"] + list(control) + [".endc", ".end"]
