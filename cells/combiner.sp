@@ -1,7 +1,9 @@
 .subckt combiner t0 t1 t2 t3 t4 t5 t6 t7 out win vdd vss
 
 * ODD-TAP COMPLEMENTS
-* The same fins as a product's even-tap input (6 and 2), so every tap carries one load.
+* Eight fins, as a product's even-tap input has, so every tap carries one load. An even
+* split keeps the trip point near half the swing: split 6 and 2 it tripped early on the
+* line's slower tap edges and ran the reset 2.5 ps ahead of the combiner bench's figure.
 Nc1n c1 t1 vss vss nmos_rvt l=20n nfin=4
 Nc1p c1 t1 vdd vdd pmos_rvt l=20n nfin=4
 Nc3n c3 t3 vss vss nmos_rvt l=20n nfin=4
@@ -63,7 +65,7 @@ Ns33 s33 q2 vss vss nmos_rvt l=20n nfin=2
 * WINDOW PRODUCT
 * Product 0 inverted for the pump's calibration gate. Products 1 to 3 drive the
 * same inverter, so every product carries one load.
-Nw0n win q0 vss vss nmos_rvt l=20n nfin=2 ; drives the pump's calibration gate as before
+Nw0n win q0 vss vss nmos_rvt l=20n nfin=2 ; the first combiner's drive on the pump's gate
 Nw0p win q0 vdd vdd pmos_rvt l=20n nfin=2
 Nw1n w1 q1 vss vss nmos_rvt l=20n nfin=2
 Nw1p w1 q1 vdd vdd pmos_rvt l=20n nfin=2

@@ -804,9 +804,9 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 ### The first combiner let the other taps into its edges
 - Symptom: in CI run 11 at ss (4.8 GHz) a 60 % reference took 2.5 to 4.5 ps from each of the four output high times (95.98, 100.09, 96.88 and 100.31 ps against 99.92, 104.32, 103.34 and 104.51 ps at 50 %), with D held at T for each duty. Split on the run's own waveforms, the taps' windows (t1 less t0, t3 less t2 and so on) moved by under 0.4 ps except one window by 1.5 ps, while the combiner's set less reset delay grew from 3.0 to 3.5 ps to 4.8 to 6.1 ps and the buffer's rise less fall from -1.5 to -1.8 ps to +0.4 to +0.6 ps. At tt the buffer's part alone moved by 2.3 ps.
 - Cause: each level of the first combiner's pull-down stacks was a pair in parallel, a complement of an even tap and an odd tap, and every other tap sat somewhere in the four stacks. Whether a level conducted through one device or two, and which inner nodes were tied to out, followed the levels of taps outside the product, and those are set by the reference's duty: at 60 % the tap four stages on falls 0.025 T before each reset edge, at 40 % the tap five stages on falls 0.025 T after each set edge, and at 50 % both fall on the edges. So the reset edge's strength and the slope of out, and with it the buffer's delays, changed with the duty. The combiner bench drove its phases at 50 % only and could not see it.
-- Fix: each product is now a NOR of its own even tap's complement and its odd tap, and a NOR of the four products, through four rotated stacks, feeds an output inverter. At any output edge the other three products rest low whatever the duty, and each tap drives one gate of five fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_b`), the set less reset delay stays within -0.7 to +0.3 ps and the buffer's rise less fall within 0.0 to +0.6 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`).
+- Fix: each product is now a NAND of its own even tap and the odd tap's complement, low from the rise of t2k to the rise of t2k+1, and a NAND of the four products, through four rotated stacks, drives out. At any output edge the other three products rest high whatever the duty, and each tap drives one gate of eight fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_nand2`), the set less reset delay stays within -0.3 to +0.7 ps and the buffer's rise less fall within -0.4 to +0.3 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`).
 
-### Operating points with the new combiner
-- Symptom: with the new combiner the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), and the outpath bench's rest point failed every stepping method at ss (run `outpath_ss`). With a shunt on the rest point only, the ss run passed, but at tt the hold run at 3.2 GHz had not ended after 12 minutes against 64 s in CI run 11 (run `outpath_tt`, stopped).
-- Cause: not traced to one node. The failing nodes named in the logs were the idle pump's injection dummies and thermal nodes of devices throughout the deck. The slow hold run took 24 Newton iterations a time point in its first 170 ps, where nothing in the combiner moves; CI run 11's deck of the same run, whose Vctrl lies 0.1 mV away, took 9, and with the first combiner but this run's Vctrl it was as slow. So the stepping and the iterations are marginal near this bias point rather than blocked by the combiner.
-- Fix: the combiner bench starts from uic with vdd and Vctrl set, and its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways). Every outpath run carries a 1 TOhm shunt on every node, a leak of under a picoampere, as the model bench's line does at rest; it brought the slow run's first 170 ps from 20.5 s to 4.7 s.
+### Operating points with a NOR combiner
+- Symptom: the first form of the new combiner took its products as NORs of the even tap's complement and the odd tap and merged them in a NOR of four rotated PMOS stacks and an inverter. With it the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), the outpath bench's rest point failed every stepping method at ss and ff (runs `outpath_ss` and `outpath_ff`), and with a 1 TOhm shunt on every node a hold run at tt took 24 Newton iterations a time point and had not ended after 12 minutes (run `outpath_tt`, stopped). Its duty figures on the runs that ended were good (49.04 % at ss, 48.67 % at tt).
+- Cause: not traced to one node. The merge's pull-up was four PMOS in series against gmin stepping's pull to ground, so the stepping's path had to turn the merge node over, and the outcome changed with a fin count of the output inverter. The slow hold run was slow with the first combiner too at the same Vctrl (0.1 mV from CI run 11's), so that part lies near the bias point rather than in the combiner; the shunt made the rest point at ff fail where it passed without.
+- Fix: the NAND form above, whose merge pulls down through NMOS stacks. Its rest points converge at tt and ff by gmin stepping and at ss by source stepping on CI run 11's rest decks (hand runs `hand/*_rest_nand3`), and the outpath bench runs without a shunt. The combiner bench starts from uic with vdd and Vctrl set, since the idle pump's operating point is marginal on its own; its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways).
