@@ -20,7 +20,7 @@ LOOP_CAPACITANCE = "500f"  # C_f as the core sets it
 # Against 0.5 ps, a 1 ps maximum step moved the skews by 0.009 ps and the delays by 0.03 ps at most.
 STEP = "1p"
 # The rows come from the 50 % run. At 40 and 60 % every tap falls inside or next to another
-# product's window, which the first combiner let into its edges (2 to 4.5 ps at ss).
+# product's window, which the first combiner let into its edges (6.2 ps at 60 % and ss).
 DUTIES = ((0.4, "40"), (0.6, "60"))
 
 
