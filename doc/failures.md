@@ -804,7 +804,7 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 ### The first combiner let the other taps into its edges
 - Symptom: in CI run 11 at ss (4.8 GHz) a 60 % reference took 2.5 to 4.5 ps from each of the four output high times (95.98, 100.09, 96.88 and 100.31 ps against 99.92, 104.32, 103.34 and 104.51 ps at 50 %), with D held at T for each duty. Split on the run's own waveforms, the taps' windows (t1 less t0, t3 less t2 and so on) moved by under 0.4 ps except one window by 1.5 ps, while the combiner's set less reset delay grew from 3.0 to 3.5 ps to 4.8 to 6.1 ps and the buffer's rise less fall from -1.5 to -1.8 ps to +0.4 to +0.6 ps. At tt the buffer's part alone moved by 2.3 ps.
 - Cause: each level of the first combiner's pull-down stacks was a pair in parallel, a complement of an even tap and an odd tap, and every other tap sat somewhere in the four stacks. Whether a level conducted through one device or two, and which inner nodes were tied to out, followed the levels of taps outside the product, and those are set by the reference's duty: at 60 % the tap four stages on falls 0.025 T before each reset edge, at 40 % the tap five stages on falls 0.025 T after each set edge, and at 50 % both fall on the edges. So the reset edge's strength and the slope of out, and with it the buffer's delays, changed with the duty. The combiner bench drove its phases at 50 % only and could not see it.
-- Fix: each product is now a NAND of its own even tap and the odd tap's complement, low from the rise of t2k to the rise of t2k+1, and a NAND of the four products, through four rotated stacks, drives out. At any output edge the other three products rest high whatever the duty, and each tap drives one gate of eight fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_nand2`), the set less reset delay stays within -0.3 to +0.7 ps and the buffer's rise less fall within -0.4 to +0.3 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`): -6.15 ps at ss with the first combiner (run `combiner_old_ss`, on a copy of the tree with that cell), -0.13, 0.09 and -0.05 ps at ss, tt and ff with the new one (runs `combiner_ss`, `combiner_tt`, `combiner_ff`). The outpath bench then read `duty_min` 49.21, 49.03 and 48.61 % at ss, tt and ff (runs `outpath_ss3`, `outpath_tt3`, `outpath_ff3`). What stays is the line's: the first high time short by 3.2 to 5.0 ps (L7), and about 1.5 ps off one window at 40 % and at 60 %, where the reference's falling edge enters the line while the rising edge crosses stage 3 or 5.
+- Fix: each product is now a NAND of its own even tap and the odd tap's complement, low from the rise of t2k to the rise of t2k+1, and a NAND of the four products, through four rotated stacks, drives out. At any output edge the other three products rest high whatever the duty, and each tap drives one gate of eight fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_nand2`), the set less reset delay stays within -0.3 to +0.7 ps and the buffer's rise less fall within -0.4 to +0.3 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`): -6.15 ps at ss with the first combiner (run `combiner_old_ss`, on a copy of the tree with that cell), -0.13, 0.09 and -0.05 ps at ss, tt and ff with the new one (runs `combiner_ss`, `combiner_tt`, `combiner_ff`). The outpath bench then read `duty_min` 49.21, 49.03 and 48.61 % at ss, tt and ff (runs `outpath_ss3`, `outpath_tt3`, `outpath_ff3`). What stays is the line's: the first high time 2.3 to 5.0 ps short of the others at 50 % (L7), and one window 1.2 to 2.0 ps shorter at 40 % and at 60 % than at 50 %, where the reference's falling edge enters the line while the rising edge crosses stage 3 or 5.
 
 ### Operating points with a NOR combiner
 - Symptom: the first form of the new combiner took its products as NORs of the even tap's complement and the odd tap and merged them in a NOR of four rotated PMOS stacks and an inverter. With it the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), the outpath bench's rest point failed every stepping method at ss and ff (runs `outpath_ss` and `outpath_ff`), and with a 1 TOhm shunt on every node a hold run at tt took 24 Newton iterations a time point and had not ended after 12 minutes (run `outpath_tt`, stopped). Its duty figures on the runs that ended were good (49.04 % at ss, 48.67 % at tt).
