@@ -828,3 +828,15 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: the loop bench at ff (`signoff sim ... loop --corner ff`, out folder `loop_ff` under /work/runs/h4-trim, commit 0e6649c) stopped at its first bias point, `bias_up6` (the logic's band 3 and code 6 at 1.2 GHz, Vctrl held at 0.3596 V, up on): "Transient op failed, timestep too small" in every variant the bench tries. By hand the same deck at -40 C gave no operating point at codes 0, 2, 6 and 20, nor with gmin from 1e-14 to 1e-8, more gmin or source steps, or gear. Main's pump converges on the same deck (34.2 µA), and so does the new pump with its upper legs removed (25.1 µA) or main's pump with the 22-fin reference and tails.
 - Cause: not traced. The series pair of switches in each upper leg leaves the node between them floating while both are off, but a copy with one switch a leg, gated by a NAND of its bit and trim4, failed the same way (kept in /work/runs/h4-trim/charge_pump_nand.sp, not landed, with no bench run).
 - Fix: none. The loop bench's rows at ff (and the other corners) are not measured for this pump.
+
+## The output path's duty against the reference's duty
+
+### The first combiner let the other taps into its edges
+- Symptom: in CI run 11 at ss (4.8 GHz) a 60 % reference took 2.5 to 4.5 ps from each of the four output high times (95.98, 100.09, 96.88 and 100.31 ps against 99.92, 104.32, 103.34 and 104.51 ps at 50 %), with D held at T for each duty. Split on the run's own waveforms, the taps' windows (t1 less t0, t3 less t2 and so on) moved by under 0.4 ps except one window by 1.5 ps, while the combiner's set less reset delay grew from 3.0 to 3.5 ps to 4.8 to 6.1 ps and the buffer's rise less fall from -1.5 to -1.8 ps to +0.4 to +0.6 ps. At tt the buffer's part alone moved by 2.3 ps.
+- Cause: each level of the first combiner's pull-down stacks was a pair in parallel, a complement of an even tap and an odd tap, and every other tap sat somewhere in the four stacks. Whether a level conducted through one device or two, and which inner nodes were tied to out, followed the levels of taps outside the product, and those are set by the reference's duty: at 60 % the tap four stages on falls 0.025 T before each reset edge, at 40 % the tap five stages on falls 0.025 T after each set edge, and at 50 % both fall on the edges. So the reset edge's strength and the slope of out, and with it the buffer's delays, changed with the duty. The combiner bench drove its phases at 50 % only and could not see it.
+- Fix: each product is now a NAND of its own even tap and the odd tap's complement, low from the rise of t2k to the rise of t2k+1, and a NAND of the four products, through four rotated stacks, drives out. At any output edge the other three products rest high whatever the duty, and each tap drives one gate of eight fins. On CI run 11's ss deck of the duty runs with the new combiner (hand run `hand/ss_nand2`), the set less reset delay stays within -0.3 to +0.7 ps and the buffer's rise less fall within -0.4 to +0.3 ps at 40, 50 and 60 %, so each high time follows its tap window within 0.7 ps. The combiner bench now also drives its phases at 40 and 60 % and prints the largest change of a high time (`duty_shift_ps`): -6.15 ps at ss with the first combiner (run `combiner_old_ss`, on a copy of the tree with that cell), -0.13, 0.09 and -0.05 ps at ss, tt and ff with the new one (runs `combiner_ss`, `combiner_tt`, `combiner_ff`). The outpath bench then read `duty_min` 49.21, 49.03 and 48.61 % at ss, tt and ff (runs `outpath_ss3`, `outpath_tt3`, `outpath_ff3`). What stays is the line's: the first high time 2.3 to 5.0 ps short of the others at 50 % (L7), and one window 1.2 to 2.0 ps shorter at 40 % and at 60 % than at 50 %, where the reference's falling edge enters the line while the rising edge crosses stage 3 or 5.
+
+### Operating points with a NOR combiner
+- Symptom: the first form of the new combiner took its products as NORs of the even tap's complement and the odd tap and merged them in a NOR of four rotated PMOS stacks and an inverter. With it the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), the outpath bench's rest point failed every stepping method at ss and ff (runs `outpath_ss` and `outpath_ff`), and with a 1 TOhm shunt on every node a hold run at tt took 24 Newton iterations a time point and had not ended after 12 minutes (run `outpath_tt`, stopped). Its duty figures on the runs that ended were good (49.04 % at ss, 48.67 % at tt).
+- Cause: not traced to one node. The merge's pull-up was four PMOS in series against gmin stepping's pull to ground, so the stepping's path had to turn the merge node over, and the outcome changed with a fin count of the output inverter. The slow hold run was slow with the first combiner too at the same Vctrl (0.1 mV from CI run 11's), so that part lies near the bias point rather than in the combiner; the shunt made the rest point at ff fail where it passed without.
+- Fix: the NAND form above, whose merge pulls down through NMOS stacks. Its rest points converge at tt and ff by gmin stepping and at ss by source stepping on CI run 11's rest decks (hand runs `hand/*_rest_nand3`), and the outpath bench runs without a shunt. The combiner bench starts from uic with vdd and Vctrl set, since the idle pump's operating point is marginal on its own; its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways).
