@@ -840,3 +840,37 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Symptom: the first form of the new combiner took its products as NORs of the even tap's complement and the odd tap and merged them in a NOR of four rotated PMOS stacks and an inverter. With it the combiner bench's operating point failed dynamic and true gmin stepping at ss and tt (source stepping then finished, and the run check voids such a run), the outpath bench's rest point failed every stepping method at ss and ff (runs `outpath_ss` and `outpath_ff`), and with a 1 TOhm shunt on every node a hold run at tt took 24 Newton iterations a time point and had not ended after 12 minutes (run `outpath_tt`, stopped). Its duty figures on the runs that ended were good (49.04 % at ss, 48.67 % at tt).
 - Cause: not traced to one node. The merge's pull-up was four PMOS in series against gmin stepping's pull to ground, so the stepping's path had to turn the merge node over, and the outcome changed with a fin count of the output inverter. The slow hold run was slow with the first combiner too at the same Vctrl (0.1 mV from CI run 11's), so that part lies near the bias point rather than in the combiner; the shunt made the rest point at ff fail where it passed without.
 - Fix: the NAND form above, whose merge pulls down through NMOS stacks. Its rest points converge at tt and ff by gmin stepping and at ss by source stepping on CI run 11's rest decks (hand runs `hand/*_rest_nand3`), and the outpath bench runs without a shunt. The combiner bench starts from uic with vdd and Vctrl set, since the idle pump's operating point is marginal on its own; its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways).
+
+## Floor bias and dummy stages on main, with band capacitors for the search
+
+The floor bias and the two dummy stages come from branch `h2-bias` unchanged (commit 002c5c4), on branch `h4-line`, which is not landed: on its line the trim at ss clamps at code 31 (the last entries below). The runs below are `signoff sim` runs outside CI, beside other simulations, with out folders under `/work/runs/h4-line`.
+
+### Band capacitors on an 8.8 fF base left ff without a band at 0.8 GHz
+- Symptom: with band capacitors of 1.8, 3.8 and 8 fF on an 8.8 fF base (commit 629e0ec) the line bench at ss met `band_reach` at 6.10 % and every fast-side reach was positive (1.85 % at the least), but the 1.2 GHz lock point moved to band 0 at 0.3778 V, 9 mV under the window's top, where Kd fell to 1.49 ns/V and `supply_sens` read -0.2344 %/% (out folder `vcdl_ss`, 318 s). At ff the bench stopped: "no band reaches 1.2500 ns at Vmid" (out folder `vcdl_ff`). Band 7 there gave about 1.11 ns at Vmid.
+- Cause: the capacitors were chosen on fits of the line bench runs of commit e0f6cfc, a delay linear in the switched capacitance with the off switches' capacitance in series, to give steps of nearly equal ratio inside the floor's fast side at ss (1.16). Those fits ran 5 to 6 % fast on the slow bands, and they held the slow side of band 7 at ff to 8/7 of 1.25 ns where the bench wants 1.25 ns at Vmid. The two ends of the plan, band 0 reaching 4.8 GHz at ss and band 7 holding 0.8 GHz at Vmid at ff, need D(7, Vmid) at ff at least 1.5 times D(0) at the window's fast end at ss. On the floor's window three binary capacitors give that only with some steps near 1.18, past the fast side at ss.
+- Fix: the entry below.
+
+### Band 0 at ss 0.3 % short of 4.8 GHz on a 9 fF base
+- Symptom: with 2.2, 4.8 and 12 fF on a 9 fF base (commit a5e0214) the line bench at ff met every row, with band 7 at 1.326 ns at Vmid and the 0.8 GHz lock point at 0.3703 V (out folder `vcdl_ff2`, 366 s). At ss it stopped in its 1.2 GHz lock search: "D = 0.8333 ns lies outside 0.8357 to 1.1790 ns" (out folder `vcdl_ss2`). Band 0's fast end at ss gave 4.786 GHz, under the 4.8 of `fout_max`.
+- Cause: the fits, now with the 8.8 fF base's runs at ss, were still about 1 % off, and the plan's two ends leave less than that to spare on a 9 fF base.
+- Fix: an 8.6 fF base, which moves band 0's fast end at ss to about 0.81 ns, and 11.5 fF for the top bit, which narrows the widest step (band 3 to band 4, 1.26 at Vmid at ss) and uses part of the 6 % that band 7 had to spare at ff.
+
+### Supply sensitivity at ss with the 1.2 GHz lock point near the window's top
+- Symptom: on the 8.6 fF base (commit af30b8a) the line bench at ss met `fout_max` (4.954 GHz), `stage_spread` (0.253 ps) and `band_overlap` (13.1 %), with the fast-side reach at the boundaries that 0.8 to 1.2 GHz uses at -0.16 and -1.28 % over the window less three sigma (out folder `vcdl_ss3`, 223 s). But `supply_sens` read -0.2061 %/%, which the row takes as a sign error and leaves unmeasured, and `band_reach` -2.00 % in band 3, which no reference at ss uses.
+- Cause: the 1.2 GHz lock point at ss now lies in band 0 at 0.3688 V, 18 mV under the window's top, where the floor bias overcompensates. At ss the figure runs -0.085, -0.156 and -0.206 %/% at the 0.8, 1.0 and 1.2 GHz lock points (0.3294, 0.3546 and 0.3688 V); on the capacitors of commit e0f6cfc the 1.2 GHz point sat in band 1 at 0.3185 V and read -0.039. A lock point nearer Vmid at ss would need band 0 at ss about 10 % faster, which takes band 7 at ff under 1.25 ns at Vmid with three band bits.
+- Fix: none in this change. The floor's share at ss (its two diodes leave it least headroom there) or a fourth band bit would bring the ss lock point back toward Vmid.
+
+### The model's line sweep at ss lost band 0 on the old guesses
+- Symptom: the loop bench at ss stopped in its block runs: "no lock point at 1.20 GHz: D = 0.8333 ns lies outside 0.8662 to 2.7158 ns" (out folder `loop_ss`, commit ef845e6). The model bench at tt had run through on the same commit.
+- Cause: the sweep starts band 0 from guessed delays of the first cut's line at tt (0.562 ns at Vmid), where band 0 at ss now runs 0.94 ns. Its first two runs lost edges, each lengthened the guesses by 1.5, and the third plan placed 1.2 GHz in band 0 by the guess at Vmid but past the guess's fast end, where the plan stopped instead of leaving the lock pair to the measured band.
+- Fix: the guesses come from the model bench run at tt of this line, and a period past a band's guessed fast end gets no lock pair in the plan, so that the lock point's own runs place it once the band is measured (commit 4009e35, with a unit test).
+
+### The trim at ss short of gain on the floor bias's line
+- Symptom: the model bench at ss (out folder `model_ss`, commit 4009e35, 274 s) clamped the trim at code 31 at 0.9, 1.0, 1.1 and 1.2 GHz (`trim_failures` 4, where CI run 11 read 0), with g 0.181, 0.205, 0.202 and 0.150 against targets of 0.289, 0.258, 0.230 and 0.230, and `lock_cycles` read 504 (the reference stepped in acquisition and in tracking, 858 cycles counted from the step's start) against 500 and 488 in CI run 11. `bw_ratio` read 0.046 and `cal_window_gain` 0.968.
+- Cause: the floor carries a share of the current that Vctrl does not steer, so Kd at the lock points at ss falls to 1.61 to 2.98 ns/V (1.2 GHz in band 0 at 0.369 V reads 1.61), and the pump's current at code 31 does not bring Icp·Kd/C_f up to the targets. The restart with a second trim at code 31 takes longer to lock.
+- Fix: none in the line. The pump's trim range is being re-set on its own branch; the line's figures for it are Kd 1.61 to 2.98 ns/V at ss, 2.54 to 3.48 at tt and 2.98 to 4.40 at ff at the line bench's lock points (runs `vcdl_ss3`, `vcdl_tt` and `vcdl_ff3`).
+
+### The loop at ss settles too late for its spur
+- Symptom: the loop bench at ss (out folder `loop_ss2`, commit 4009e35, 611 s) locked at the logic's band 0 and code 31 from 28.5 ps, with `phase_error` 0.698 ps, `first_correction` 1.027 and `model_agreement` 12.3 % (23.9 % in CI run 11), but printed no spur: "fewer than 20 cycles settled within 1 ps (from cycle 19 of 35), so no spur", so the row `spur` is not measured there (-35.1 dBc in CI run 11).
+- Cause: the trim clamped at code 31 (entry above), so the loop ran at g 0.141 (29 MHz predicted) and took 19 cycles to settle within 1 ps of the bench's 35.
+- Fix: none in the line. A trim that reaches the target at ss brings g back to about 0.23 and the settling near 10 cycles, as at tt.
