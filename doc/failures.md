@@ -841,7 +841,7 @@ The figures below come from `outpath` runs of this change (`signoff sim ... outp
 - Cause: not traced to one node. The merge's pull-up was four PMOS in series against gmin stepping's pull to ground, so the stepping's path had to turn the merge node over, and the outcome changed with a fin count of the output inverter. The slow hold run was slow with the first combiner too at the same Vctrl (0.1 mV from CI run 11's), so that part lies near the bias point rather than in the combiner; the shunt made the rest point at ff fail where it passed without.
 - Fix: the NAND form above, whose merge pulls down through NMOS stacks. Its rest points converge at tt and ff by gmin stepping and at ss by source stepping on CI run 11's rest decks (hand runs `hand/*_rest_nand3`), and the outpath bench runs without a shunt. The combiner bench starts from uic with vdd and Vctrl set, since the idle pump's operating point is marginal on its own; its settling cycle ahead of the measured one gave the same figures as the operating-point start on the first combiner (0.915 ps of skew at ss both ways).
 
-## Floor bias and dummy stages on main, with band capacitors for the search
+## Floor bias and dummy stages on a branch of main, with band capacitors for the search
 
 The floor bias and the two dummy stages come from branch `h2-bias` unchanged (commit 002c5c4), on branch `h4-line`, which is not landed: on its line the trim at ss clamps at code 31 (the last entries below). The runs below are `signoff sim` runs outside CI, beside other simulations, with out folders under `/work/runs/h4-line`.
 
