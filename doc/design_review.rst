@@ -262,8 +262,14 @@ Review of the revised plan
      - medium
      - The duty budget summed to 6.3 ps against ±6.25 ps at 4.8 GHz, and the alternating stage
        delays (L7) took 2 to 3 ps more from the first high time.
-     - The two dummy cells of L7, not landed.
-     - ``vcdl`` prints ``stage_spread_ps``; the high times of ``outpath`` are not built.
+     - Each product of the combiner is a NAND of its own even tap and the next odd tap's complement,
+       merged by a NAND of four rotated stacks, so no other tap reaches an output edge. The first
+       combiner held other taps in its stacks, and a 60 % reference took 2.5 to 4.5 ps more from all
+       four high times through it. The two dummy cells of L7 are not landed.
+     - ``outpath`` rows ``duty_min`` and ``duty_max`` at every corner (49.21, 49.03 and 48.61 % and
+       51.27, 50.76 and 50.48 % at ss, tt and ff in hand runs of commit 0801184, which CI run 12
+       repeats); ``combiner`` prints ``duty_shift_ps`` (-6.15 ps with the first combiner at ss, -0.13
+       ps with this one); ``vcdl`` prints ``stage_spread_ps``.
    * - P3
      - medium
      - The strict lock test would have landed before the fix of the first kick and failed the met

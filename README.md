@@ -31,7 +31,7 @@ schematic netlists.
 | pfd | `cells/pfd.sp` | tri-state PFD of kit flip-flops, armed on the falling reference edge |
 | charge_pump | `cells/charge_pump.sp` | 5-bit trimmed pump with C_f, the Vmid preset and the calibration path |
 | vctrl_window | `cells/vctrl_window.sp` | comparators at 0.25 and 0.42 V, under 4 mV of offset sigma, and their sliced form |
-| combiner | `cells/combiner.sp` | AND-OR of rising true-rail edges |
+| combiner | `cells/combiner.sp` | four products, each a NAND of an even tap and the next odd tap's complement, merged by a NAND |
 | out_buffer | `cells/out_buffer.sp` | CMOS buffer into 20 fF |
 | phase_sampler | `cells/phase_sampler.sp` | sampled tap pattern and the fine lock window |
 | ref_monitor | `cells/ref_monitor.sp` | reference-loss timer with no clock |
@@ -131,7 +131,10 @@ error falls within 10 % of its first distance from its final mean (`rimec.measur
 a percentage of the transistors' figure.
 
 The model bench takes its line table from the running line, one run a band with the Kd of each
-reference's lock point from runs 10 mV either side of it in its own band, and every other parameter
+reference's lock point from runs 10 mV either side of it in its own band. A lock point whose pair was
+not in its band's run gets a run of its own, which waits three reference periods before its first
+level, since the second edge after the operating point still runs about 3 ps slow at ss, and its pair
+takes the place of the band's points between them. Every other parameter comes
 from block simulations made at the corner by `rimec/model_params.py`. `lock_cycles` is the worst of
 the five references, the references just inside each band boundary that falls in the range, and three
 starts whose reference steps as the sequence enters acquisition or tracking (a band step, a restart
@@ -155,7 +158,9 @@ at Vmid on the running line, and holds Vctrl where D from t0 to t8 equals T at e
 has a rail of its own behind a regulator's resistance and decoupling. At ss and 4.8 GHz, 20 mV peak to
 peak of 100 MHz ripple reaches the rails through a source resistance, on all of them and then on one
 at a time, so that the ripple jitter splits by block (`doc/outpath.png`, drawn by
-`tools/plot_outpath.py` from hand runs of the bench).
+`tools/plot_outpath.py` from hand runs of the bench). The combiner bench also drives its phases at 40 and 60 % duty
+and prints the largest change of a high time (`duty_shift_ps`), since each product of the first
+combiner held other taps in its stacks and passed the reference's duty to the output.
 
 The random-jitter estimate (`benches/rj.py` around the plain decks `benches/rj_block.sp`,
 `rj_noise.sp` and `rj_bias.sp`) finds the band and lock point at 1.2 GHz on the running line, then
