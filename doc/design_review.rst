@@ -473,7 +473,12 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        over corners and references (0.112 at ss and 1.2 GHz to 0.860 at ff and 0.8 GHz), against the
        trim's 0.48 to 1.47 of the mid code's current, whose shape the trim's arithmetic assumes. The
        floor bias of M1 compresses the window's ratio, and capacitors of 2.6, 6 and 13.6 fF on it came
-       closer to steps of equal ratio, but not landed (``doc/failures.md``).
+       closer to steps of equal ratio, but not landed (``doc/failures.md``). Two trims of wider
+       range met ``trim_failures`` at every corner on their own branches: a two-segment five-bit
+       trim (``h4-trim``) and a six-bit trim of 0.33 to 1.77 of its counting code's current
+       (``h4-trim6``, the loop at ff locked at the logic's code). Neither is landed, since the logic
+       bench on the tt block runs failed gain-sweep checks with each, where one curvature register
+       cannot follow the block runs' line over the sweep (``doc/failures.md``).
      - Rows ``trim_failures`` (3 references at ff, code 0, in CI run 10) and ``band_reach`` (-2.97 %
        at ss), both open.
    * - M3

@@ -874,3 +874,28 @@ The floor bias and the two dummy stages come from branch `h2-bias` unchanged (co
 - Symptom: the loop bench at ss (out folder `loop_ss2`, commit 4009e35, 611 s) locked at the logic's band 0 and code 31 from 28.5 ps, with `phase_error` 0.698 ps, `first_correction` 1.027 and `model_agreement` 12.3 % (23.9 % in CI run 11), but printed no spur: "fewer than 20 cycles settled within 1 ps (from cycle 19 of 35), so no spur", so the row `spur` is not measured there (-35.1 dBc in CI run 11).
 - Cause: the trim clamped at code 31 (entry above), so the loop ran at g 0.141 (29 MHz predicted) and took 19 cycles to settle within 1 ps of the bench's 35.
 - Fix: none in the line. A trim that reaches the target at ss brings g back to about 0.23 and the settling near 10 cycles, as at tt.
+## Pump trim of six bits
+
+The six-bit trim stays on branch `h4-trim6` and is not landed, since the logic bench on the tt block runs fails three checks with it (the second entry below). The figures below come from `signoff sim` runs of that branch (out folders under
+/work/runs/h4-trim6, named with each entry) and from runs of the pump alone in copies of CI run
+11's pump decks (scratch folder `dc`).
+
+### Trim arithmetic off the pump's shape below the counting code
+- Symptom: with the six-bit pump (a base of 12 units, legs of 1 to 32) and the arithmetic taking its current as 13.5 + code up to the counting code, 28, and 35/32 a unit past it, the logic cases on the hand-written tt parameters with the fitted targets failed two checks at curvature 129: g 0.50 at code 28 trimmed 6.1 % high at code 11 in `gain_sweep`, and `lock_0p8` 5.2 % high at code 17 (`logic_cases_2`). At 128 `lock_0p8` still failed (`logic_cases_cv128`).
+- Cause: the legs lose current as vbn rises, so the current bends below the counting code as well as above it (13.3, 21.3, 29.1 and 40.5 µA at codes 0, 8, 16 and 28 at tt). A line through codes 0 and 28 reads about 1 % low at codes 8 to 20, where most trims at tt land, so the trim took a code too high there.
+- Fix: the arithmetic takes the current as 14 + code up to code 28, a line through codes 8 and 28 that reads 1.7 % high at code 0, and 17/16 a unit past it, which follows the pump within 0.7 % up to code 63. The hand-written cases then passed at curvature 127 (`logic_cases_3`) and 128 (`logic_cases_cv128b`, sweep -4.1 to +3.8 %, mean +0.1 %).
+
+### Curvature fit and the hand-written line disagree
+- Symptom: `tools/fit_logic.py` on the model bench run at tt with curvature 127 (`model_tt_2`) gave targets 59, 59, 63, 72, 81, 83, 83, 83 and curvature 131. At 131 the hand-written cases failed four checks, three points of `gain_sweep` at +6.1 to +7.1 % and `lock_0p8` at +5.2 % (`logic_cases_cv131`), and at 129 `lock_0p8` alone. At 128 they passed, but the logic bench at tt on its block runs (`logic_tt_cv128`, 259.9 s) failed three checks: g 0.20 and 0.25 at code 28 trimmed 6.1 and 5.0 % high at codes 50 and 36, and `lock_0p8` 5.5 % low at code 13, and the same three at -5.6 % for `lock_0p8` with the final pump (`logic_tt_4`, 245.3 s). The model bench at tt read the five references 5.5 % low to 2.8 % high of their targets (`model_tt_3`).
+- Cause: the two lines differ, not the pump. For g at or under 0.33 the block runs' line trims 1 to 4 codes higher than the hand-written line at the same g (+2.5 to +6.1 % against -1.2 to +1.0 %), and from 0.34 up both land on the same codes. At 0.8 GHz in band 4 the block runs' trim lands 1.5 codes under the hand-written one's. Both come from the line's Kd over the trim's excursion to 8T/7, which one curvature register cannot follow: `lock_0p8` needs 128 or less on the hand-written line and about 131 on the block runs. The two-segment trim of branch `h4-trim` met the same split.
+- Fix: none in the logic. The register keeps 128, the highest value at which the hand-written cases pass, and `logic_bench` stays missed at tt on the block runs. A curvature that follows the line (written per corner by the fit, or read by the trim from its own excursion) is the next step, as for the floor bias.
+
+### Combiner deck at ff with no operating point at code 28
+- Symptom: the model bench at ff stopped at its combiner run ("Transient op failed, timestep too small", trouble with node phi0), with the pump at code 28 and its amplifier and buffer tails of eleven leg units (`model_ff_3`). Main's pump gets through the same deck by dynamic gmin stepping.
+- Cause: not traced. Copies of the deck converged by dynamic gmin stepping with the same pump at codes 0 and 16, with tails of eight or ten units at every code from 0 to 63 in steps of 4, and with the first cut's bias (eight reference units on 66 kOhm) at code 28 (scratch folder `comb`).
+- Fix: tails of ten leg units, about 5 µA.
+
+### Six-bit trim against `trim_failures`
+- Symptom: CI run 11 read `trim_failures` 3 at ff (0.8, 0.9 and 1.0 GHz clamped at code 0 of the first cut's 5-bit trim), and the two-segment 5-bit trim of branch `h4-trim` met it but failed six gain-sweep checks on the tt block runs and left the loop bench at ff with no bias point.
+- Cause: the corners ask 0.35 to about 1.3 of the counting current, and 5 bits cover that only with steps of 6 % or more somewhere.
+- Fix: a base of 12 units and binary legs of 1 to 32, one switch a leg, on a reference of eleven units and 68 kOhm. Codes 0, 28 and 63 draw 13.3, 40.5 and 71.9 µA at tt, 11.7, 35.5 and 61.0 µA at ss and 16.7, 50.5 and 89.6 µA at ff in runs of the pump alone. The model bench read `trim_failures` 0 at tt, ff and ss (codes 13 to 21, 1 to 9 and 28 to 44), and the loop bench at ff locked at the logic's band 3 and code 6 with `first_correction` 1.154 and `phase_error` 0.50 ps (run `loop_ff`, 721.6 s). The logic bench at tt still fails three checks (the entry on the curvature above), so the change is not landed.
