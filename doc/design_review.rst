@@ -267,8 +267,7 @@ Review of the revised plan
        combiner held other taps in its stacks, and a 60 % reference took 2.5 to 4.5 ps more from all
        four high times through it. The two dummy cells of L7 are not landed.
      - ``outpath`` rows ``duty_min`` and ``duty_max`` at every corner (49.21, 49.03 and 48.61 % and
-       51.27, 50.76 and 50.48 % at ss, tt and ff in hand runs of commit 0801184, which CI run 12
-       repeats); ``combiner`` prints ``duty_shift_ps`` (-6.15 ps with the first combiner at ss, -0.13
+       51.27, 50.76 and 50.48 % at ss, tt and ff in CI run 13); ``combiner`` prints ``duty_shift_ps`` (-6.15 ps with the first combiner at ss, -0.13
        ps with this one); ``vcdl`` prints ``stage_spread_ps``.
    * - P3
      - medium
@@ -443,7 +442,9 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        ``loop_ss`` of commit 7d3011f, band 1, code 28) reads 7.7 % for the whole model and 15.7 % for
        the loop's own models, whose gain run has the same fault. Rerun in Icarus on the transistor
        errors of CI run 11 (commit 24d5341, code 26), the whole model reads 7.2 %. No lock point has
-       a run of its own at tt or ff, so those corners are unchanged.
+       a run of its own at tt or ff, so those corners are unchanged. In CI run 13 the loop's own
+       models and the whole model read 2.8 and 6.6 % at tt, 16.4 and 8.4 % at ss, 5.5 and 8.9 % at
+       ff, and the row 6.6, 16.4 and 8.9 %.
    * - M12
      - medium
      - ``phase_error`` was read between φ0 and φ8 inside the line, not at t0 and t8 where the PFD and
@@ -479,8 +480,8 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        (``h4-trim6``, the loop at ff locked at the logic's code). Neither is landed, since the logic
        bench on the tt block runs failed gain-sweep checks with each, where one curvature register
        cannot follow the block runs' line over the sweep (``doc/failures.md``).
-     - Rows ``trim_failures`` (3 references at ff, code 0, in CI run 10) and ``band_reach`` (-2.97 %
-       at ss), both open.
+     - Rows ``trim_failures`` (3 references at ff, code 0, in CI runs 10 and 13) and ``band_reach``
+       (-2.97 % at ss), both open.
    * - M3
      - high
      - ``spacing_pp`` read 35.6 ps against 20 (stage sigma 4.4 %): the 3-fin P starver slices run at
