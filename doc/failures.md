@@ -899,3 +899,27 @@ The six-bit trim stays on branch `h4-trim6` and is not landed, since the logic b
 - Symptom: CI run 11 read `trim_failures` 3 at ff (0.8, 0.9 and 1.0 GHz clamped at code 0 of the first cut's 5-bit trim), and the two-segment 5-bit trim of branch `h4-trim` met it but failed six gain-sweep checks on the tt block runs and left the loop bench at ff with no bias point.
 - Cause: the corners ask 0.35 to about 1.3 of the counting current, and 5 bits cover that only with steps of 6 % or more somewhere.
 - Fix: a base of 12 units and binary legs of 1 to 32, one switch a leg, on a reference of eleven units and 68 kOhm. Codes 0, 28 and 63 draw 13.3, 40.5 and 71.9 µA at tt, 11.7, 35.5 and 61.0 µA at ss and 16.7, 50.5 and 89.6 µA at ff in runs of the pump alone. The model bench read `trim_failures` 0 at tt, ff and ss (codes 13 to 21, 1 to 9 and 28 to 44), and the loop bench at ff locked at the logic's band 3 and code 6 with `first_correction` 1.154 and `phase_error` 0.50 ps (run `loop_ff`, 721.6 s). The logic bench at tt still fails three checks (the entry on the curvature above), so the change is not landed.
+
+## Dummy stages alone on main's line
+
+The two dummy stages `dpa` and `dpb` of branch `h2-bias` ahead of d0, with their tap loads, on main's replica bias and band capacitors (branch `h4-dummy`), since the model's line table is now run where the loop acquires (design review row M8). The runs below are `signoff sim` runs outside CI, beside a CI run, with out folders under `/work/runs/h4-dummy`.
+
+### The model's first line level lost φ8 at ss
+- Symptom: the loop bench at ss stopped in its block runs, "line_b0: the reference periods never came within (0.87, 1.15) of D" (out folder `loop_ss`, commit dfcbb67 without its change to the model's levels, 130 s). The model bench at tt had run through on the same line.
+- Cause: band 0 at ss runs 0.67 ns at 0.315 V where the guess from tt is 0.56, so the first attempt missed the fit (period over D 0.84). The second, at the measured delays, lost φ8 in its first level at 0.22 V: the second edge left φ0 at 1.533 ns and reached φ8 at 2.633 ns, 1 ps after the level's end. The dummies put two more stages between the reference and φ0, about a quarter of D, and a level lasted 0.3 ns and 1.2 periods from its start. The third attempt, at guesses 1.5 times longer, again missed the fit (1.36 to 1.54).
+- Fix: a level lasts 1.45 periods after its settling time, 1.2 and the dummies' quarter of D.
+
+### Supply sensitivity from the reference to t7 rose with the dummies
+- Symptom: the line bench read `supply_sens` 0.612, 0.261 and 0.854 %/% at tt, ss and ff (out folders `vcdl_tt`, `vcdl_ss` and `vcdl_ff`, 218, 222 and 321 s), against 0.467, 0.191 and 0.649 on main. `stage_spread` read 0.433, 0.328 and 0.518 ps, and every other row of the bench held as on main. The row was already missed on main.
+- Cause: the row times t7 against the reference with Vctrl held, and the two dummies add two starved stages to that path, whose delay follows the supply like every stage of the line. The loop holds φ0 to φ8 at T but not the reference to φ0.
+- Fix: none with the dummies. A line that follows the supply less (design review row M1) brings down both parts.
+
+### The loop's own model at ss and the start error with the dummies
+- Symptom: the loop bench at ss (out folder `loop_ss2`, commit dfcbb67, 733 s) locked at the logic's band 1 and code 27, with `phase_error` 2.39 ps, `first_correction` 1.147 and `spur` -37.0 dBc, but `model_agreement` read 23.7 % against 20 (the loop's own models; `rimec_model` 3.3 %) and `initial_error` 19.92 ps against at least 20. CI run 13 read 16.38 % and 24.58 ps at ss on main. The transistors settled in 12 cycles.
+- Cause: not traced. The dummies add about a quarter of D from the reference to φ0, which moves the edge that the armed PFD pairs first and with it the start error. The loop's own models count the settling in whole cycles, so a smaller start error moves the comparison by a cycle, as in the entry on the dummy stages and the loop's model agreement.
+- Fix: none. The dummies are not landed, and `stage_spread` stays open.
+
+### Bandwidth at tt over 60 MHz with the dummies
+- Symptom: the model bench at tt read `bw_max` 61.54 MHz against 60 (out folder `model_tt2`, commit dfcbb67, 305 s), at 1.2 GHz in band 2, where the trim took code 12 (g 0.257), and 1.0 GHz read 60.39 MHz at code 11. CI run 13 read 59.27 MHz on main, at code 11 at 1.2 GHz. `bw_min` 54.40 MHz, `bw_ratio` 0.0706, `lock_cycles` 472 and `trim_failures` 0 met their rows. Before the model's levels were lengthened the same line read 63.31 MHz at code 12 (g 0.263, out folder `model_tt`, 256 s).
+- Cause: not traced. Main sits 1.2 % under the row, and a code moves g by about 4 %, so a small change in the line table or in the bias's time constant carries the trim over a code. With the dummies the bias drives twelve cells in place of ten, and its time constant rose from 114.9 to 133.5 ps. The run does not separate the dummies from the longer levels, since main was not run with them.
+- Fix: none. The row has no room for a code step at tt, which the trim's targets would have to give.
