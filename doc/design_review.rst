@@ -215,7 +215,9 @@ fix we carry and the bench or run that holds it.
      - Not landed. Two dummy delay cells (``dpa``, ``dpb``) ahead of d0, each rail loaded by two taps
        as a phase, brought the spread on the running line to 0.43, 0.33 and 0.52 ps at tt, ss and ff
        (one dummy only moved the short stage onto stage 1), and the folded cells of N3 paid for them,
-       but they moved the loop's model agreement at ss to 24.2 % (``doc/failures.md``).
+       but they moved the loop's model agreement at ss to 24.2 % (``doc/failures.md``). Tried again
+       alone after M8's table repair (branch ``h4-dummy``): 0.433, 0.328 and 0.518 ps, but the loop at
+       ss read 23.7 % for its own models and 19.92 ps of start error, and ``bw_max`` at tt 61.54 MHz.
      - Row ``stage_spread`` on the running line: 4.50, 4.58 and 4.24 ps at tt, ss and ff without the
        dummies in CI run 9 (open). The four high times of ``outpath`` are not built.
    * - L8
@@ -326,8 +328,8 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
      - ``logic`` cases ``clamp_low_gain`` and ``clamp_high_gain`` (g 0.14 and 0.75 at the mid code
        end at codes 31 and 0 in their own band with ``trim_clamp``) and ``trim_timeout``. ``model``
        prints the trim's outcome at each reference and row ``trim_failures`` counts those that clamp
-       or time out: 0 at tt, 1 at ss (1.2 GHz, code 31) and 3 at ff (0.8 to
-       1.0 GHz, code 0), the first cut's trim range, which misses at ss and ff until M2's redesign.
+       or time out: 0 at tt, 0 at ss and 3 at ff (0.8 to 1.0 GHz, code 0) in CI run 13, the first
+       cut's trim range, which misses at ff until M2's redesign lands.
    * - M6
      - high
      - A band or trim override written while locked acted at once with ``locked`` high: writing band 0
@@ -463,7 +465,10 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        diode, about a fifth of the current, moved t7 -0.116, +0.064 and +0.099 %/% at ss, tt and ff on
        a scratch running-line deck and 0.104 %/% at tt in the line bench (with two dummy stages ahead
        of d0), but stopped the line bench
-       at ss and ff and failed logic cases on its block runs (``doc/failures.md``).
+       at ss and ff and failed logic cases on its block runs (``doc/failures.md``). With band
+       capacitors of 2.2, 4.8 and 11.5 fF on 8.6 fF (branch ``h4-line``) it read 0.081 and 0.096 %/%
+       at tt and ff but -0.206 at ss, where the lock point sits 18 mV under the window's top, and its
+       lower Kd clamped the trim at code 31 at ss.
      - Row ``supply_sens`` (open).
    * - M2
      - high

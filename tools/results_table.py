@@ -82,7 +82,11 @@ def main():
         values = {(line["row"], line["where"]): (line["value"], line["netlist"]) for line in csv.DictReader(handle)}
     if not values:
         sys.exit(f"{run}/spec/values.csv holds no value")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    # The run's own checkout, not this one's HEAD: the table is often written after later commits.
+    found = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    commit = found.stdout.strip()
+    if found.returncode != 0 or not commit:
+        sys.exit(f"{run} is not inside a git checkout, so the run's commit is unknown")
     stamp = (run / "report.json").stat().st_mtime
     when = subprocess.run(["date", "-u", "-d", f"@{stamp:.0f}", "+%Y-%m-%d %H:%M UTC"], capture_output=True, text=True).stdout.strip()
 
