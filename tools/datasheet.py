@@ -20,6 +20,9 @@ PLOTS = (("tuning.png", "Tuning curves of every band on the running line"),
          ("phase_noise.png", "Phase noise by source, the random-jitter estimate"),
          ("outpath.png", "Output duty and supply-ripple jitter"),
          ("flow.png", "The control logic after routing"))
+JITTER_PP = ("`jitter_pp` is the peak-to-peak movement of each output edge under the ripple against the mean of "
+             "its own slot in the reference cycle, and the fixed pattern of the four output edges in a "
+             "reference cycle is not included.")
 PINS = (
     ("ref", "in", "reference clock, 0.8 to 1.2 GHz, single-ended"),
     ("clk_out", "out", "output clock, four times the reference, into 20 fF"),
@@ -173,7 +176,7 @@ def main():
                     f"{params.get('wire_cap', 0) * 1e15:g} |")
     text += ["", "## Performance", ""]
     text += performance(rows, values, report, pending, name)
-    text += ["", "## Calibration sequence", "",
+    text += ["", JITTER_PP, "", "## Calibration sequence", "",
              "After `rst_n` rises the logic presets Vctrl to Vmid with the pump off, searches the band in "
              "three steps by reading the sampled tap pattern, closes the loop at the mid trim code, counts "
              "calibration windows to trim the pump for the band's gain target, and declares lock after 16 "

@@ -158,7 +158,9 @@ at Vmid on the running line, and holds Vctrl where D from t0 to t8 equals T at e
 has a rail of its own behind a regulator's resistance and decoupling. At ss and 4.8 GHz, 20 mV peak to
 peak of 100 MHz ripple reaches the rails through a source resistance, on all of them and then on one
 at a time, so that the ripple jitter splits by block (`doc/outpath.png`, drawn by
-`tools/plot_outpath.py` from the outpath runs of CI run 13). The combiner bench also drives its phases at 40 and 60 % duty
+`tools/plot_outpath.py` from the outpath runs of CI run 13). `jitter_pp` is the peak-to-peak movement
+of each output edge under the ripple against the mean of its own slot in the reference cycle, and the
+fixed pattern of the four output edges in a reference cycle is not included. The combiner bench also drives its phases at 40 and 60 % duty
 and prints the largest change of a high time (`duty_shift_ps`), since each product of the first
 combiner held other taps in its stacks and passed the reference's duty to the output.
 

@@ -85,6 +85,8 @@ The registers are listed in `doc/logic.md`.
 | fold_window_match | ≤ 0.05 | mV | 0.001 | 0.0002 | 0.001 | 0.049 | schematic | pass |
 | trim_failures | ≤ 0 |  | 0 | 0 | 3 | -3 | model | open |
 
+`jitter_pp` is the peak-to-peak movement of each output edge under the ripple against the mean of its own slot in the reference cycle, and the fixed pattern of the four output edges in a reference cycle is not included.
+
 ## Calibration sequence
 
 After `rst_n` rises the logic presets Vctrl to Vmid with the pump off, searches the band in three steps by reading the sampled tap pattern, closes the loop at the mid trim code, counts calibration windows to trim the pump for the band's gain target, and declares lock after 16 cycles inside the fine window with neither comparator set. A comparator held in acquisition steps the band, a lost reference parks the loop at Vmid and restarts it when the reference returns, and three failed tries set `cal_fail`.
