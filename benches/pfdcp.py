@@ -248,8 +248,9 @@ def internal_nodes(netlist, cell):
     return sorted(nets - {port.lower() for port in ports} - {"0"})
 
 
-PUMP_MODES = {"idle": ("0", "0", "0", "0"), "up": ("vdd", "0", "0", "0"),
-              "dn": ("0", "vdd", "0", "0"), "cal": ("0", "0", "vdd", "vdd")}  # up, dn, cal, win
+# up, dn, en, cal, win; "trim" holds the levels that the logic drives while it counts windows
+PUMP_MODES = {"idle": ("0", "0", "vdd", "0", "0"), "up": ("vdd", "0", "vdd", "0", "0"),
+              "dn": ("0", "vdd", "vdd", "0", "0"), "trim": ("0", "0", "0", "vdd", "vdd")}
 
 
 def middle_voltage(env):
@@ -278,9 +279,9 @@ def pump_states(env, vmid):
     lines.append(f"Vline vline 0 {vmid}")
     bias(lines, "vline")
     probes = []
-    for mode, (up, dn, cal, win) in PUMP_MODES.items():
+    for mode, (up, dn, en, cal, win) in PUMP_MODES.items():
         lines += [f"V{mode} {mode}_v 0 {vmid}",
-                  f"X{mode} {up} {dn} {win} {code_bits(MID_CODE)} vdd {cal} 0 vmid {mode}_v vdd 0 charge_pump CF={CF_BENCH}",
+                  f"X{mode} {up} {dn} {win} {code_bits(MID_CODE)} {en} {cal} 0 vmid {mode}_v vdd 0 charge_pump CF={CF_BENCH}",
                   f".ic v(x{mode}.sense)={vmid} v(x{mode}.replica)={vmid}"]
         probes += [f"v(x{mode}.{node})" for node in nodes]
     lines += control("state", "1p", 16e-9, probes, "50p", env["vdd"])
@@ -300,20 +301,20 @@ def pump_currents(env, vmid, states):
     bias(lines, "vline")
     probes = []
 
-    def pump(name, vctrl, up, dn, code, cal="0", win="0"):
+    def pump(name, vctrl, mode, code):
+        up, dn, en, cal, win = PUMP_MODES[mode]
         lines.append(f"V{name} {name}_v 0 {vctrl:.4f}")
-        lines.append(f"X{name} {up} {dn} {win} {code_bits(code)} vdd {cal} 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
-        mode = "cal" if cal != "0" else "up" if up != "0" else "dn"
+        lines.append(f"X{name} {up} {dn} {win} {code_bits(code)} {en} {cal} 0 vmid {name}_v vdd 0 charge_pump CF={CF_BENCH}")
         lines.append(pump_start(f"x{name}", dict(states[mode], sense=vctrl, replica=vctrl)))
         probes.append(f"i(v{name})")
 
     for k, level in enumerate(levels):
-        pump(f"up{k}", level, "vdd", "0", MID_CODE)
-        pump(f"dn{k}", level, "0", "vdd", MID_CODE)
+        pump(f"up{k}", level, "up", MID_CODE)
+        pump(f"dn{k}", level, "dn", MID_CODE)
     for code in (0, 31):
-        pump(f"up_c{code}", vmid, "vdd", "0", code)
-        pump(f"dn_c{code}", vmid, "0", "vdd", code)
-    pump("cal", vmid, "0", "0", MID_CODE, cal="vdd", win="vdd")
+        pump(f"up_c{code}", vmid, "up", code)
+        pump(f"dn_c{code}", vmid, "dn", code)
+    pump("trim", vmid, "trim", MID_CODE)
     stop = 12e-9
     lines += control("pump", "1p", stop, probes, "50p", env["vdd"])
     wave = run_deck(env["work"], "pump", "\n".join(lines) + "\n")
@@ -342,9 +343,12 @@ def pump_currents(env, vmid, states):
         fail(str(error))
     mid = levels.index(vmid)
     codes = {code: pair(f"up_c{code}", f"dn_c{code}") for code in (0, 31)}
-    cal = -held("cal")
-    if cal <= 0:
-        fail(f"the calibration path sinks no current ({cal:.4e} A)")
+    # a shut sink is a figure here, not a stop: the trim's row judges it
+    sink = -held("trim")
+    try:
+        share = measure.sink_share(sink, dn[mid])
+    except ValueError as error:
+        fail(str(error))
     return {
         "icp_up_ua": up[mid] * 1e6,
         "icp_dn_ua": dn[mid] * 1e6,
@@ -353,7 +357,8 @@ def pump_currents(env, vmid, states):
         "pump_mismatch_pct": abs(wide[1]) * 100,
         "pump_mismatch_window_pct": narrow[1] * 100,
         "pump_mismatch_window_v": narrow[0],
-        "icp_cal_ua": cal * 1e6,
+        "trim_sink_ua": sink * 1e6,
+        "trim_sink_ratio": share,
     }
 
 

@@ -100,8 +100,19 @@ module charge_pump (
     return 0.5 * (up_point[code] + dn_point[code]);
   endfunction
 
+  // GATES
+  // As in the transistor pump: cal holds up and dn off as en does, and the
+  // calibration sink opens only with cal, win and en all high.
+  function automatic logic pumping(input logic enable, input logic calibrate);
+    return enable && !calibrate;
+  endfunction
+
+  function automatic logic sinking(input logic enable, input logic calibrate, input logic window);
+    return calibrate && window && enable;
+  endfunction
+
   // INTEGRATION
-  // C_f dV/dt = en (up Iup - dn Idn) - cal win f_cal Idn - preset C_f (V - Vmid)/tau
+  // C_f dV/dt = run (up Iup - dn Idn) - sink f_cal Idn - preset C_f (V - Vmid)/tau
   // is solved exactly over each interval in which the switches held still.
   // While only one switch is on, its current is scaled by pump_pulse_gain: the
   // transistor pump moves that much more charge per second of phase error in
@@ -114,9 +125,9 @@ module charge_pump (
     dt = $realtime - last_time;
     if (dt > 0.0) begin
       current = 0.0;
-      if (was_en && was_up) current = current + up_point[was_trim] * (was_dn ? 1.0 : pulse_gain);
-      if (was_en && was_dn) current = current - dn_point[was_trim] * (was_up ? 1.0 : pulse_gain);
-      if (was_cal && was_win) current = current - cal_gain * cal_fraction * dn_point[was_trim];
+      if (pumping(was_en, was_cal) && was_up) current = current + up_point[was_trim] * (was_dn ? 1.0 : pulse_gain);
+      if (pumping(was_en, was_cal) && was_dn) current = current - dn_point[was_trim] * (was_up ? 1.0 : pulse_gain);
+      if (sinking(was_en, was_cal, was_win)) current = current - cal_gain * cal_fraction * dn_point[was_trim];
       if (was_preset) begin
         settled = vmid + current * preset_tau / cf;
         vctrl   = settled + (vctrl - settled) * $exp(-dt / preset_tau);
@@ -141,7 +152,7 @@ module charge_pump (
   // zero-charge point, so the loop settles with t8 late by extra_offset and the
   // fine window sees it, as with a pump mismatch.
   always @(negedge up) begin
-    if (en && extra_offset != 0.0) begin
+    if (pumping(en, cal) && extra_offset != 0.0) begin
       advance();
       vctrl = vctrl - pulse_gain * current_mean(trim) * extra_offset / cf;
     end
@@ -149,7 +160,7 @@ module charge_pump (
 
   // OPERATING RANGE
   always @(posedge up or posedge dn) begin
-    assert (!en || (vctrl >= v_min && vctrl <= v_max)) else begin
+    assert (!pumping(en, cal) || (vctrl >= v_min && vctrl <= v_max)) else begin
       range_errors = range_errors + 1;
       if (range_errors <= 3)
         $error("%0.3f ns charge_pump: Vctrl %0.4f V outside saturation %0.3f to %0.3f V",

@@ -631,7 +631,7 @@ def pump_start(env, folder):
         raise ExtractionError(f"the pump settling runs failed ({stop}); see {work}") from None
     except (TypeError, AttributeError, ValueError) as error:
         raise ExtractionError(f"benches/pfdcp.py no longer offers the settling runs used here: {error}") from None
-    for mode in ("idle", "up", "dn", "cal"):
+    for mode in ("idle", "up", "dn", "trim"):
         if mode not in states or not states[mode]:
             raise ExtractionError(f"no settled pump state for mode {mode}")
     return {"settings": settings, "vmid": vmid, "bias_start": bias_start, "states": states, "pfdcp": pfdcp}
@@ -648,7 +648,7 @@ def pump_cases():
 def pump_deck(env, start, mode, codes, cf_cell):
     vmid, vdd = start["vmid"], env["vdd"]
     up, dn, cal, win = PUMP_MODES[mode]
-    state = start["states"][mode]
+    state = start["states"]["trim" if mode == "cal" else mode]
     deck = head(env, f"rimec pump current, {mode}", "method=gear klu") + bits("trim", codes[0], 5) + [
         "Vdd vdd 0 {vdd}", f"Vline vline 0 {vmid}", "Xbias vline vbn vbp vmid vdd vdd 0 replica_bias",
         f"Vhold hold 0 {vmid}", f"Vup up 0 {up}", f"Vdn dn 0 {dn}", f"Vcal cal 0 {cal}", f"Vwin win 0 {win}",

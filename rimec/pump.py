@@ -70,6 +70,15 @@ def mismatch(up, dn):
     return (up - dn) / (0.5 * (up + dn))
 
 
+def sink_share(sink, pump_sink):
+    """A sink current over the pump's own sink current, which must be positive."""
+    sink = _number(sink, "sink")
+    pump_sink = _number(pump_sink, "pump_sink")
+    if pump_sink <= 0:
+        raise ValueError(f"the pump sinks no current ({pump_sink:.4e} A)")
+    return sink / pump_sink
+
+
 def worst_mismatch(levels, up, dn, low, high, tolerance=1e-3):
     """Level and signed mismatch of the largest mismatch over low to high.
 

@@ -13,6 +13,7 @@ from rimec.pump import (
     pulse_pair,
     pulse_ratio,
     pump_currents,
+    sink_share,
     worst_mismatch,
     zero_charge_offset,
 )
@@ -78,6 +79,27 @@ def test_mismatch_of_a_dead_half_fails():
         mismatch(0.0, 40 * UA)
     with pytest.raises(ValueError):
         mismatch(40 * UA, -40 * UA)
+
+
+def test_sink_share_known_answer_and_order():
+    assert sink_share(5 * UA, 40 * UA) == pytest.approx(0.125)
+    # the pump's sink as the numerator would read 8, far outside any window around 1/8
+    assert sink_share(40 * UA, 5 * UA) == pytest.approx(8.0)
+
+
+def test_sink_share_of_a_shut_sink_is_a_figure():
+    # 24 pA against 40 uA: the sink is shut, which the row judges, so no error here
+    assert sink_share(24e-12, 40 * UA) == pytest.approx(6e-7)
+    assert sink_share(-24e-12, 40 * UA) == pytest.approx(-6e-7)
+
+
+def test_sink_share_without_a_pump_sink_or_with_garbled_input_fails():
+    for pump_sink in (0.0, -40 * UA, None, "x", float("nan")):
+        with pytest.raises(ValueError):
+            sink_share(5 * UA, pump_sink)
+    for sink in (None, "x", float("inf")):
+        with pytest.raises(ValueError):
+            sink_share(sink, 40 * UA)
 
 
 LEVELS = [0.22, 0.25, 0.30, 0.335, 0.375, 0.42, 0.45]
