@@ -43,15 +43,14 @@ Ndng_on_n dng_on db vss vss nmos_rvt l=20n nfin=1 ; slow fall
 Ndng_off_p dng_off da vdd vdd pmos_rvt l=20n nfin=4 ; 8 steering and 4 dummy fins
 Ndng_off_n dng_off da vss vss nmos_rvt l=20n nfin=1
 
-* calibration window, open while cal, win and en are all high
-* win sits nearest the output and the static inputs are wide, so the window opens about as fast
-* as it closes. With one-fin devices and win in the middle it opened 16 ps late at ss.
+* calibration window, open while cal and win are both high
+* en stays out of this gate. The logic holds en low while it counts windows, and cal alone keeps
+* up and dn off then. win sits nearest the output and cal is wide, so the window opens about as
+* fast as it closes. With one-fin devices and win in the middle it opened 16 ps late at ss.
 Ncalb_n1 calb win calb_x vss nmos_rvt l=20n nfin=1 ; one fin, the load that the combiner bench puts on win
-Ncalb_n2 calb_x cal calb_y vss nmos_rvt l=20n nfin=3
-Ncalb_n3 calb_y en vss vss nmos_rvt l=20n nfin=3
+Ncalb_n2 calb_x cal vss vss nmos_rvt l=20n nfin=3
 Ncalb_p1 calb cal vdd vdd pmos_rvt l=20n nfin=1
 Ncalb_p2 calb win vdd vdd pmos_rvt l=20n nfin=1
-Ncalb_p3 calb en vdd vdd pmos_rvt l=20n nfin=1
 Ncalg_n calg calb vss vss nmos_rvt l=20n nfin=1
 Ncalg_p calg calb vdd vdd pmos_rvt l=20n nfin=1
 
@@ -268,7 +267,6 @@ Cw_dnb dnb vss {wire_cap}
 Cw_dnb_x dnb_x vss {wire_cap}
 Cw_calb calb vss {wire_cap}
 Cw_calb_x calb_x vss {wire_cap}
-Cw_calb_y calb_y vss {wire_cap}
 Cw_calg calg vss {wire_cap}
 Cw_presetb presetb vss {wire_cap}
 Cw_legbias legbias vss {wire_cap}

@@ -564,6 +564,12 @@ benches at commit 9edc5b1 (out folders ``logic_tt``, ``model_tt2``, ``model_ss2`
        -0.34 ps (0.07, -1.57 and 0.94 in CI run 9). Runs of ``signoff sim``
        at commit 27d6dd2, out folders ``c3_loop_ss``, ``c4_loop_tt``, ``c4_loop_ff``,
        ``c3_model_ss``, ``c4_model_tt``, ``c4_model_ff``, ``c4_pfdcp_*`` and ``c4_leak_*``.
+   * - M10, trim
+     - high
+     - The sink's gate took ``en``, which is low while the trim counts, so every trim timed out at
+       code 16.
+     - The gate takes only ``cal`` and the window, and the model's pump gates alike.
+     - ``pfdcp`` row ``trim_sink``, ``model`` row ``trim_failures``.
 
 Cases shown by the logic bench
 ------------------------------

@@ -102,13 +102,14 @@ module charge_pump (
 
   // GATES
   // As in the transistor pump: cal holds up and dn off as en does, and the
-  // calibration sink opens only with cal, win and en all high.
+  // calibration sink opens with cal and win whatever en is, since the logic
+  // holds en low while it counts windows.
   function automatic logic pumping(input logic enable, input logic calibrate);
     return enable && !calibrate;
   endfunction
 
-  function automatic logic sinking(input logic enable, input logic calibrate, input logic window);
-    return calibrate && window && enable;
+  function automatic logic sinking(input logic calibrate, input logic window);
+    return calibrate && window;
   endfunction
 
   // INTEGRATION
@@ -127,7 +128,7 @@ module charge_pump (
       current = 0.0;
       if (pumping(was_en, was_cal) && was_up) current = current + up_point[was_trim] * (was_dn ? 1.0 : pulse_gain);
       if (pumping(was_en, was_cal) && was_dn) current = current - dn_point[was_trim] * (was_up ? 1.0 : pulse_gain);
-      if (sinking(was_en, was_cal, was_win)) current = current - cal_gain * cal_fraction * dn_point[was_trim];
+      if (sinking(was_cal, was_win)) current = current - cal_gain * cal_fraction * dn_point[was_trim];
       if (was_preset) begin
         settled = vmid + current * preset_tau / cf;
         vctrl   = settled + (vctrl - settled) * $exp(-dt / preset_tau);

@@ -637,22 +637,23 @@ def pump_start(env, folder):
     return {"settings": settings, "vmid": vmid, "bias_start": bias_start, "states": states, "pfdcp": pfdcp}
 
 
-PUMP_MODES = {"up": ("{vdd}", "0", "0", "0"), "dn": ("0", "{vdd}", "0", "0"),
-              "cal": ("0", "0", "{vdd}", "{vdd}")}  # up, dn, cal, win
+# up, dn, en, cal, win; the sink is measured at the levels that the logic drives while it counts
+PUMP_MODES = {"up": ("{vdd}", "0", "{vdd}", "0", "0"), "dn": ("0", "{vdd}", "{vdd}", "0", "0"),
+              "trim": ("0", "0", "0", "{vdd}", "{vdd}")}
 
 
 def pump_cases():
-    return {"up": ICP_CODES, "dn": ICP_CODES, "cal": (CAL_CODE,)}
+    return {"up": ICP_CODES, "dn": ICP_CODES, "trim": (CAL_CODE,)}
 
 
 def pump_deck(env, start, mode, codes, cf_cell):
     vmid, vdd = start["vmid"], env["vdd"]
-    up, dn, cal, win = PUMP_MODES[mode]
-    state = start["states"]["trim" if mode == "cal" else mode]
+    up, dn, en, cal, win = PUMP_MODES[mode]
+    state = start["states"][mode]
     deck = head(env, f"rimec pump current, {mode}", "method=gear klu") + bits("trim", codes[0], 5) + [
         "Vdd vdd 0 {vdd}", f"Vline vline 0 {vmid}", "Xbias vline vbn vbp vmid vdd vdd 0 replica_bias",
         f"Vhold hold 0 {vmid}", f"Vup up 0 {up}", f"Vdn dn 0 {dn}", f"Vcal cal 0 {cal}", f"Vwin win 0 {win}",
-        "Ven en 0 {vdd}",
+        f"Ven en 0 {en}",
         f"Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal 0 vmid hold vdd 0 charge_pump CF={cf_cell}",
         f".ic v(vdd)={vdd}", start["bias_start"],
         ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(state.items())),
@@ -706,9 +707,9 @@ def pump_table(records):
     for low, high in zip(ICP_CODES, ICP_CODES[1:]):
         if not (table[high][0] > table[low][0] and table[high][1] > table[low][1]):
             raise ExtractionError(f"pump current does not rise from code {low} to code {high}")
-    if (CAL_CODE, "cal") not in records:
+    if (CAL_CODE, "trim") not in records:
         raise ExtractionError("calibration current missing")
-    cal = -records[(CAL_CODE, "cal")]
+    cal = -records[(CAL_CODE, "trim")]
     fraction = cal / table[CAL_CODE][1]
     if not 0 < fraction < 1:
         raise ExtractionError(f"calibration sink over dn current is {fraction:.4f}, outside (0, 1)")
@@ -774,7 +775,7 @@ def window_charge_ratio(widths, charges, idle, current):
 
 
 def cal_deck(env, start, cf_cell, step):
-    """Pump at the trim's counting code with Vctrl held, cal and en high, win opened by a logic driver."""
+    """Pump at the trim's counting code with Vctrl held, en low and cal high, win opened by a logic driver."""
     vmid, vdd = start["vmid"], env["vdd"]
     windows, measured = cal_schedule(CAL_WIDTHS, CAL_PERIOD, CAL_START, CAL_REPEAT)
     points = [(0.0, 0.0)]
@@ -783,13 +784,13 @@ def cal_deck(env, start, cf_cell, step):
     stop = measured[-1] + CAL_PERIOD
     deck = head(env, "rimec calibration window charge", "method=gear klu") + bits("trim", CAL_WINDOW_CODE, 5) + [
         "Vdd vdd 0 {vdd}", f"Vline vline 0 {vmid}", "Xbias vline vbn vbp vmid vdd vdd 0 replica_bias",
-        f"Vhold hold 0 {vmid}", "Vup up 0 0", "Vdn dn 0 0", "Vcal cal 0 {vdd}", "Ven en 0 {vdd}",
+        f"Vhold hold 0 {vmid}", "Vup up 0 0", "Vdn dn 0 0", "Vcal cal 0 {vdd}", "Ven en 0 0",
         "Vwin win_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")",
         "Rwin win_src win_in {1k*res_scale}",
         "Xwin1 0 vdd win_in win_b INVx1_ASAP7_75t_R", "Xwin2 0 vdd win_b win INVx1_ASAP7_75t_R",
         f"Xpump up dn win trim4 trim3 trim2 trim1 trim0 en cal 0 vmid hold vdd 0 charge_pump CF={cf_cell}",
         f".ic v(vdd)={vdd} v(win)=0 v(win_b)={vdd}", start["bias_start"],
-        ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(start["states"]["idle"].items())),
+        ".ic " + " ".join(f"v(xpump.{node})={volts:.5f}" for node, volts in sorted(start["states"]["trim"].items())),
         ".save i(vhold) v(win)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
         f"tran {FIRST_STEP} {stop:.6e} 0 {step} uic", "wrdata cal_window.txt v(win) i(vhold)", ".endc", ".end"]
     return deck, measured

@@ -306,7 +306,7 @@ def pump_records(up=(19.1, 29.5, 39.6, 49.3, 57.6), dn=(19.1, 29.5, 39.7, 49.5, 
     for code, source, sink in zip(mp.ICP_CODES, up, dn):
         records[(code, "up")] = source * UA
         records[(code, "dn")] = -sink * UA
-    records[(mp.CAL_CODE, "cal")] = -cal * UA
+    records[(mp.CAL_CODE, "trim")] = -cal * UA
     return records
 
 

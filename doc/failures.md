@@ -923,3 +923,11 @@ The two dummy stages `dpa` and `dpb` of branch `h2-bias` ahead of d0, with their
 - Symptom: the model bench at tt read `bw_max` 61.54 MHz against 60 (out folder `model_tt2`, commit dfcbb67, 305 s), at 1.2 GHz in band 2, where the trim took code 12 (g 0.257), and 1.0 GHz read 60.39 MHz at code 11. CI run 13 read 59.27 MHz on main, at code 11 at 1.2 GHz. `bw_min` 54.40 MHz, `bw_ratio` 0.0706, `lock_cycles` 472 and `trim_failures` 0 met their rows. Before the model's levels were lengthened the same line read 63.31 MHz at code 12 (g 0.263, out folder `model_tt`, 256 s).
 - Cause: not traced. Main sits 1.2 % under the row, and a code moves g by about 4 %, so a small change in the line table or in the bias's time constant carries the trim over a code. With the dummies the bias drives twelve cells in place of ten, and its time constant rose from 114.9 to 133.5 ps. The run does not separate the dummies from the longer levels, since main was not run with them.
 - Fix: none. The row has no room for a code step at tt, which the trim's targets would have to give.
+
+## Calibration sink during the trim
+
+### The pump's calibration sink shut while the trim counts
+- Symptom: with the model's pump gated as the cell gates it, the model bench at tt timed out the trim at code 16 at every reference from 0.8 to 1.2 GHz, `trim_failures` 5, with bandwidths of 74.2 to 95.1 MHz (`bw_max` and `bw_ratio` missed). The PFD and pump bench read the sink at the trim's levels (`en` low, `cal` and `win` high, code 16) as -0.47 nA against the pump's 40.06 µA sink, `trim_sink_ratio` -1.2e-5 (`signoff sim` runs `model` and `pfdcp` at tt, commit 4721f39, 465 and 193 s).
+- Cause: the cell's sink gate was a NAND of `win`, `cal` and `en`, and `rimec_seq` holds `cp_en` low for the whole trim. The real-number pump gated its sink by `cal` and `win` alone, and the block runs held `en` high with `cal`, so no run put the trim's levels on the transistor pump.
+- Fix: the gate is a NAND of `win` and `cal`, and `cal` still holds up and dn off by itself. The model's pump gates as the cell does, and the block runs measure the sink and its windows at the trim's levels. At tt the sink reads 5.054 µA, 0.1262 of the pump's sink, and the model trims to codes 5, 5, 10, 6 and 11 at 0.8 to 1.2 GHz, `bw_min` 47.49 and `bw_max` 59.38 MHz, `bw_ratio` 0.0594, `trim_failures` 0 (`signoff sim` runs `pfdcp` and `model` at tt on the mended cell, 230 and 427 s).
+- Note: the two-input gate opens the window sooner, and `cal_window_gain` at tt rose from 0.9465 to 0.9623. On the same block runs that alone moves the trim at 0.8 GHz from code 7 to code 5 and at 0.9 and 1.0 GHz by one code (model runs outside the bench with each gain), since a count at the mid code is worth 3 to 5 %.

@@ -123,12 +123,14 @@ search began at band 4, at 1.71T, where smp[8] alone reads the line as fast.
 ## Trim
 
 With the pump gated and the trim at the mid code, the calibration gate lets one t0 to t1 window a
-reference cycle through at one eighth of the pump current. The window counter counts windows from the
-first one until the pattern shows t7 after t0 (D = 8T/7), then freezes. `cal` changes on the falling
-edge of t0, after the window has closed, so no window is cut short. The count itself reads `running`,
-which `cal` follows half a cycle late and so equals at every rising edge. The falling-edge flop then
-drives only the gate and is in no path into the count. The count and its timeout are frozen before
-`done` rises, so `clk_logic` reads them once `done` has passed its synchronizer.
+reference cycle through at one eighth of the pump current. `cp_en` is low for the whole trim, so the
+pump's sink gate takes only `cal` and the window, and `cal` holds up and dn off by itself. The window
+counter counts windows from the first one until the pattern shows t7 after t0 (D = 8T/7), then freezes.
+`cal` changes on the falling edge of t0, after the window has closed, so no window is cut short. The
+count itself reads `running`, which `cal` follows half a cycle late and so equals at every rising edge.
+The falling-edge flop then drives only the gate and is in no path into the count. The count and its
+timeout are frozen before `done` rises, so `clk_logic` reads them once `done` has passed its
+synchronizer.
 
 The pump current is taken as proportional to 15 + code up to the mid code. Above it the current
 grows about 6 % slower a code (19.1, 39.6 and 57.7 µA at codes 0, 16 and 31 at tt), so a straight
@@ -166,9 +168,9 @@ The code reaches 0.48 to 1.46 times the mid code's current, so a gain at the mid
 | `ref_lost` | in | async | reference monitor |
 | `band[2:0]` | out | `clk_logic` | delay line band |
 | `trim[4:0]` | out | `clk_logic` | pump trim code |
-| `cp_en` | out | `clk_logic` | pump enable, gated by `ref_lost` |
+| `cp_en` | out | `clk_logic` | pump enable for up and dn, gated by `ref_lost`; the calibration sink does not read it |
 | `preset` | out | `clk_logic` | Vmid preset, forced by `ref_lost` |
-| `cal` | out | `clk_ref` falling | calibration gate, gated by `ref_lost` |
+| `cal` | out | `clk_ref` falling | calibration gate, opens the sink with t0·/t1 and holds up and dn off, gated by `ref_lost` |
 | `pfd_arm` | out | `clk_logic` | PFD arm, re-timed in the PFD, gated by `ref_lost` |
 | `locked` | out | `clk_logic` | lock flag, gated by `ref_lost` |
 | `cal_fail` | out | `clk_logic` | calibration failed, loop held at Vmid |
@@ -260,8 +262,9 @@ parameter file's list.
   lock point has no point between Vmid and 0.45 V, where a point at 0.39 V is met within 0.2 to
   0.5 % at tt.
 - The pump integrates its currents on C_f exactly between events, with the preset as a time constant
-  toward Vmid and the calibration sink gated by t0·/t1. While only one switch is on its current is
-  scaled by `pump_pulse_gain`, and the sink's by `cal_window_gain`.
+  toward Vmid and the calibration sink gated by `cal` and t0·/t1. Up and dn run only with `cp_en` high
+  and `cal` low, as in the cell. While only one switch is on its current is scaled by
+  `pump_pulse_gain`, and the sink's by `cal_window_gain`.
 - The PFD re-times its arm to the falling edge of t0 and resets both outputs one overlap after the
   later rising edge. The measured input offset includes the pump's mismatch times the overlap, which
   the pump adds by itself, so the PFD carries only the rest. An output that rises while the arm is
