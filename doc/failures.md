@@ -929,5 +929,5 @@ The two dummy stages `dpa` and `dpb` of branch `h2-bias` ahead of d0, with their
 ### The pump's calibration sink shut while the trim counts
 - Symptom: with the model's pump gated as the cell gates it, the model bench at tt timed out the trim at code 16 at every reference from 0.8 to 1.2 GHz, `trim_failures` 5, with bandwidths of 74.2 to 95.1 MHz (`bw_max` and `bw_ratio` missed). The PFD and pump bench read the sink at the trim's levels (`en` low, `cal` and `win` high, code 16) as -0.47 nA against the pump's 40.06 µA sink, `trim_sink_ratio` -1.2e-5 (`signoff sim` runs `model` and `pfdcp` at tt, commit 4721f39, 465 and 193 s).
 - Cause: the cell's sink gate was a NAND of `win`, `cal` and `en`, and `rimec_seq` holds `cp_en` low for the whole trim. The real-number pump gated its sink by `cal` and `win` alone, and the block runs held `en` high with `cal`, so no run put the trim's levels on the transistor pump.
-- Fix: the gate is a NAND of `win` and `cal`, and `cal` still holds up and dn off by itself. The model's pump gates as the cell does, and the block runs measure the sink and its windows at the trim's levels. At tt the sink reads 5.054 µA, 0.1262 of the pump's sink, and the model trims to codes 5, 5, 10, 6 and 11 at 0.8 to 1.2 GHz, `bw_min` 47.49 and `bw_max` 59.38 MHz, `bw_ratio` 0.0594, `trim_failures` 0 (`signoff sim` runs `pfdcp` and `model` at tt on the mended cell, 230 and 427 s).
+- Fix: the gate is a NAND of `win` and `cal`, and `cal` still holds up and dn off by itself. The model's pump gates as the cell does, and the block runs measure the sink and its windows at the trim's levels. At tt the sink reads 5.054 µA, 0.1262 of the pump's sink, and the model trims to codes 5, 5, 10, 6 and 11 at 0.8 to 1.2 GHz, `bw_min` 47.49 and `bw_max` 59.38 MHz, `bw_ratio` 0.0594, `trim_failures` 0 (`signoff sim` runs `pfdcp` and `model` at tt, commit 544abbb, 230 and 427 s). The loop bench at tt on the same cell closed at the logic's band 2 and code 11 with every figure as in CI run 13 (1235 s on a slower day).
 - Note: the two-input gate opens the window sooner, and `cal_window_gain` at tt rose from 0.9465 to 0.9623. On the same block runs that alone moves the trim at 0.8 GHz from code 7 to code 5 and at 0.9 and 1.0 GHz by one code (model runs outside the bench with each gain), since a count at the mid code is worth 3 to 5 %.
