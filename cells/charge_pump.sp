@@ -47,10 +47,15 @@ Ndng_off_n dng_off da vss vss nmos_rvt l=20n nfin=1
 * en stays out of this gate. The logic holds en low while it counts windows, and cal alone keeps
 * up and dn off then. win sits nearest the output and cal is wide, so the window opens about as
 * fast as it closes. With one-fin devices and win in the middle it opened 16 ps late at ss.
+* The third stack device and its PMOS are held at vdd so that the window carries the charge that
+* the trim's curvature register is fitted to. A two-input gate opened it sooner, and the trim at tt
+* then landed up to two codes low.
 Ncalb_n1 calb win calb_x vss nmos_rvt l=20n nfin=1 ; one fin, the load that the combiner bench puts on win
-Ncalb_n2 calb_x cal vss vss nmos_rvt l=20n nfin=3
+Ncalb_n2 calb_x cal calb_y vss nmos_rvt l=20n nfin=3
+Ncalb_n3 calb_y vdd vss vss nmos_rvt l=20n nfin=3
 Ncalb_p1 calb cal vdd vdd pmos_rvt l=20n nfin=1
 Ncalb_p2 calb win vdd vdd pmos_rvt l=20n nfin=1
+Ncalb_p3 calb vdd vdd vdd pmos_rvt l=20n nfin=1
 Ncalg_n calg calb vss vss nmos_rvt l=20n nfin=1
 Ncalg_p calg calb vdd vdd pmos_rvt l=20n nfin=1
 
@@ -267,6 +272,7 @@ Cw_dnb dnb vss {wire_cap}
 Cw_dnb_x dnb_x vss {wire_cap}
 Cw_calb calb vss {wire_cap}
 Cw_calb_x calb_x vss {wire_cap}
+Cw_calb_y calb_y vss {wire_cap}
 Cw_calg calg vss {wire_cap}
 Cw_presetb presetb vss {wire_cap}
 Cw_legbias legbias vss {wire_cap}
