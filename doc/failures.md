@@ -571,6 +571,11 @@ In CI the bench took 377, 378 and 567 s, and we found no way to make it faster t
 - Cause: the device models' convergence, mostly when cold, as in the entries on cold runs above; not traced further.
 - Fix: the monitor, PFD and combiner benches keep their steps. The sampler runs at 4 ps and falls back to 2 ps where that stalls, which is ff. The divider deck runs at 4 ps and stops its 1.2 GHz reference after the last checked cycle.
 
+### Bench time-outs on a slower day
+- Symptom: CI run 16 (commit 72513df) stopped the output-path bench at ff after its 40 minutes, and CI run 17 (commit c8af2df, nothing else running) stopped it there again and the random-jitter bench at ff after its 10 minutes, so `duty_min`, `duty_max` and `rj_rms` had no value at ff and the sign-off failed.
+- Cause: the machine ran every bench 2.5 to 3 times slower than on the day of CI run 13: the loop at tt, the same deck with the same figures, took 1523 s against 532 s, and the random-jitter bench at ff took 531 s in CI run 16 against 206 s. The output path at ff took 19 minutes in CI run 13.
+- Fix: the two benches' time-outs are 30 and 90 minutes. The run's length against CI's 120 minutes stays open as `run_time`.
+
 ## Control logic after the third review
 
 ### Trim off its target once counted at the mid code
