@@ -47,9 +47,9 @@ Ndng_off_n dng_off da vss vss nmos_rvt l=20n nfin=1
 * en stays out of this gate. The logic holds en low while it counts windows, and cal alone keeps
 * up and dn off then. win sits nearest the output and cal is wide, so the window opens about as
 * fast as it closes. With one-fin devices and win in the middle it opened 16 ps late at ss.
-* The third stack device and its PMOS are held at vdd so that the window carries the charge that
-* the trim's curvature register is fitted to. A two-input gate opened it sooner, and the trim at tt
-* then landed up to two codes low.
+* The third stack device and its PMOS are held at vdd, so the window carries the charge that the
+* trim's curvature register is fitted to. A two-input gate opens it sooner, about 1.7 % more charge
+* at tt, which is one to two trim codes.
 Ncalb_n1 calb win calb_x vss nmos_rvt l=20n nfin=1 ; one fin, the load that the combiner bench puts on win
 Ncalb_n2 calb_x cal calb_y vss nmos_rvt l=20n nfin=3
 Ncalb_n3 calb_y vdd vss vss nmos_rvt l=20n nfin=3
