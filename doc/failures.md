@@ -934,7 +934,7 @@ The two dummy stages `dpa` and `dpb` of branch `h2-bias` ahead of d0, with their
 ### The pump's calibration sink shut while the trim counts
 - Symptom: with the model's pump gated as the cell gates it, the model bench at tt timed out the trim at code 16 at every reference from 0.8 to 1.2 GHz, `trim_failures` 5, with bandwidths of 74.2 to 95.1 MHz (`bw_max` and `bw_ratio` missed). The PFD and pump bench read the sink at the trim's levels (`en` low, `cal` and `win` high, code 16) as -0.47 nA against the pump's 40.06 µA sink, `trim_sink_ratio` -1.2e-5 (`signoff sim` runs `model` and `pfdcp` at tt, commit 4721f39, 465 and 193 s).
 - Cause: the cell's sink gate was a NAND of `win`, `cal` and `en`, and `rimec_seq` holds `cp_en` low for the whole trim. The real-number pump gated its sink by `cal` and `win` alone, and the block runs held `en` high with `cal`, so no run put the trim's levels on the transistor pump.
-- Fix: the gate no longer reads `en`, and `cal` still holds up and dn off by itself. It was first a two-input NAND of `win` and `cal` (commit 544abbb, which the entry below replaced), and its stack now keeps a third device held on. The model's pump gates as the cell does, and the block runs measure the sink and its windows at the trim's levels. At tt the sink reads 5.054 µA, 0.1262 of the pump's sink, `cal_window_gain` 0.9465, and the model trims to codes 7, 6, 11, 6 and 11 at 0.8 to 1.2 GHz, `bw_min` 53.06 and `bw_max` 59.27 MHz, `bw_ratio` 0.0674, `trim_failures` 0 (`signoff sim` runs `pfdcp` and `model` at tt on the three-device stack, 312 and 673 s). The logic bench's cases on that run's parameters had 0 failures and the 7 listed misses (`benches/logic.py --params`, 63 s).
+- Fix: the gate no longer reads `en`, and `cal` still holds up and dn off by itself. It was first a two-input NAND of `win` and `cal` (commit 544abbb, which the entry below replaced), and its stack now keeps a third device held on. The model's pump gates as the cell does, and the block runs measure the sink and its windows at the trim's levels. At tt the sink reads 5.054 µA, 0.1262 of the pump's sink, `cal_window_gain` 0.9465, and the model trims to codes 7, 6, 11, 6 and 11 at 0.8 to 1.2 GHz, `bw_min` 53.06 and `bw_max` 59.27 MHz, `bw_ratio` 0.0674, `trim_failures` 0 (`signoff sim` runs `pfdcp` and `model` at tt on the three-device stack, commit c8af2df, 312 and 673 s). The logic bench's cases on that run's parameters had 0 failures and the 7 listed misses (`benches/logic.py --params`, 63 s).
 
 ### The two-input sink gate moved the trim at tt off its targets
 - Symptom: CI run 16 (`.ci/run` on a fresh clone of commit 72513df, empty HOME, 8 cores, 60 minutes) failed `logic_bench` with 3 failures at tt, a row that CI run 13 met: on the tt block runs `lock_0p8` trimmed g 9.2 % under its target at code 5, `lock_1p0` 6.0 % under at code 10, and `registers` 6 % under a written target, against 5 % allowed. The model bench at tt read `bw_min` 47.49 MHz at 0.8 GHz, where CI run 13 read 53.21 MHz at its worst reference. Every other row held as in CI run 13 (at ss the logic's code at 1.2 GHz moved from 28 to 27).
